@@ -1,0 +1,106 @@
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURES = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matrix|no such vector|"
+                      r"could not find|unknown|fatal|not converge).*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner values from the environment that signoff sets for a command bench."""
+    names = ("CORNER", "VDD", "TEMP", "CSCALE", "RSCALE", "WIRE", "HEADER", "NETLIST", "DIR")
+    values = {}
+    for name in names:
+        value = os.environ.get("SIGNOFF_" + name)
+        if not value:
+            raise SimulationError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+        values[name.lower()] = value
+    for name in ("vdd", "temp", "cscale", "rscale", "wire"):
+        values[name] = float(values[name])
+    return values
+
+
+def includes(env, *parents):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in parents]
+    return "\n".join(lines)
+
+
+def run(deck, name, folder):
+    """Run one deck in batch mode, one thread, and fail on any error in its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"{osdi} is missing")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    found = [m.group(0) for m in FAILURES.finditer(text)]
+    if result.returncode != 0 or found or "DONE" not in text:
+        detail = "; ".join(found[:3]) or f"exit {result.returncode}"
+        raise SimulationError(f"{folder / name}.sp failed: {detail}")
+    return text, cpu
+
+
+
+
+def _logical_lines(path):
+    lines = []
+    for raw in Path(path).read_text(errors="replace").splitlines():
+        line = raw.split("$ ")[0].rstrip() if raw[:1].lower() == "n" else raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def device_count(deck):
+    """Transistors in a deck, through its included netlists and subcircuits (model files skipped)."""
+    bodies, top, stack, files = {}, [], [], [Path(deck)]
+    while files:
+        path = files.pop()
+        for line in _logical_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include":
+                name = Path(words[1].strip("'\""))
+                if not name.suffix == ".pm":
+                    files.append(name)
+            elif keyword == ".subckt":
+                stack.append(words[1].lower())
+                bodies[stack[-1]] = []
+            elif keyword == ".ends":
+                stack.pop()
+            else:
+                (bodies[stack[-1]] if stack else top).append(words)
+
+    def count(lines, seen=()):
+        total = 0
+        for words in lines:
+            kind = words[0][0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                name = [word for word in words[1:] if "=" not in word][-1].lower()
+                if name not in bodies or name in seen:
+                    raise SimulationError(f"subcircuit {name} is not defined")
+                total += count(bodies[name], seen + (name,))
+        return total
+
+    return count(top)
