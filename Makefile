@@ -1,7 +1,8 @@
 CONFIG := signoff/vibra.toml
-LEAVES := $(filter-out circuits/delay_line.sp circuits/dll.sp,$(wildcard circuits/*.sp))
 
-.PHONY: all netlists loop delay-line test pytest signoff plots stand-in clean
+RUN := build/signoff/vibra
+
+.PHONY: all netlists loop delay-line test pytest signoff report clean
 
 all: netlists
 
@@ -26,8 +27,9 @@ signoff:
 	@echo "pending items:"; cat signoff/pending
 	signoff run $(CONFIG)
 
-plots:
-	python3 -m vibra.plots build/signoff/vibra.sim.delay_line/spec/delay_line/tt/tuning.csv doc/tuning_tt.png
+report:
+	python3 -m vibra.report $(RUN) doc "the sign-off run"
+	python3 -m vibra.plots $(RUN)/spec/delay_line/tt/tuning.csv doc/tuning_tt.png
 
 clean:
 	rm -rf build

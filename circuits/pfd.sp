@@ -50,10 +50,16 @@ Nn_up_qb_clock up_qb ck_ref up_qb_eval vss nmos_lvt nfin=6 delvtrand={mismatch*a
 Nn_up_qb_y up_qb_eval up_y vss vss nmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
 
 * up switch drive
-Nn_up up up_qb vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, fall matched to pass gate
-Np_up up up_qb vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, rise matched to pass gate
-Nn_up_pass upb vdd up_qb vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches inverter
-Np_up_pass upb vss up_qb vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches inverter
+* the true and complement pump drivers are equal inverters behind a matched split.
+* a pass gate driving the switch gates directly gives slow complement edges and a net down charge near 3.5 ps at zero skew.
+Nn_up_pass up_qb_delayed vdd up_qb vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches the split inverter
+Np_up_pass up_qb_delayed vss up_qb vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches the split inverter
+Nn_up_split up_split up_qb vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ twice the pass gate, so both pump drivers switch together
+Np_up_split up_split up_qb vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ twice the pass gate, so both pump drivers switch together
+Nn_up up up_qb_delayed vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, same as the complement driver
+Np_up up up_qb_delayed vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, same as the complement driver
+Nn_up_complement upb up_split vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, same as the true driver
+Np_up_complement upb up_split vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, same as the true driver
 
 * dn flop
 Np_dn_data dn_x_pull ready vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ minimum, data is a slow level
@@ -71,10 +77,14 @@ Nn_dn_qb_clock dn_qb ck_fb dn_qb_eval vss nmos_lvt nfin=6 delvtrand={mismatch*ag
 Nn_dn_qb_y dn_qb_eval dn_y vss vss nmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
 
 * dn switch drive
-Nn_dn dn dn_qb vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, fall matched to pass gate
-Np_dn dn dn_qb vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, rise matched to pass gate
-Nn_dn_pass dnb vdd dn_qb vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches inverter
-Np_dn_pass dnb vss dn_qb vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches inverter
+Nn_dn_pass dn_qb_delayed vdd dn_qb vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches the split inverter
+Np_dn_pass dn_qb_delayed vss dn_qb vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ always on, delay matches the split inverter
+Nn_dn_split dn_split dn_qb vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ twice the pass gate, so both pump drivers switch together
+Np_dn_split dn_split dn_qb vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ twice the pass gate, so both pump drivers switch together
+Nn_dn dn dn_qb_delayed vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, same as the complement driver
+Np_dn dn dn_qb_delayed vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, same as the complement driver
+Nn_dn_complement dnb dn_split vss vss nmos_lvt nfin=7 delvtrand={mismatch*agauss(0, 0.015/sqrt(7), 1)} $ drives pump switch, same as the true driver
+Np_dn_complement dnb dn_split vdd vdd pmos_lvt nfin=6 delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives pump switch, same as the true driver
 
 * reset path
 Nn_nand_up reset_0 up reset_nand vss nmos_lvt nfin=3 delvtrand={mismatch*agauss(0, 0.015/sqrt(3), 1)} $ stacked pair
@@ -114,6 +124,8 @@ Cw_up_y up_y vss {wire*cscale}
 Cw_up_y_eval up_y_eval vss {wire*cscale}
 Cw_up_qb up_qb vss {wire*cscale}
 Cw_up_qb_eval up_qb_eval vss {wire*cscale}
+Cw_up_qb_delayed up_qb_delayed vss {wire*cscale}
+Cw_up_split up_split vss {wire*cscale}
 Cw_dn_y_block dn_y_block vss {wire*cscale}
 Cw_dn_y_pull dn_y_pull vss {wire*cscale}
 Cw_dn_x_pull dn_x_pull vss {wire*cscale}
@@ -122,6 +134,8 @@ Cw_dn_y dn_y vss {wire*cscale}
 Cw_dn_y_eval dn_y_eval vss {wire*cscale}
 Cw_dn_qb dn_qb vss {wire*cscale}
 Cw_dn_qb_eval dn_qb_eval vss {wire*cscale}
+Cw_dn_qb_delayed dn_qb_delayed vss {wire*cscale}
+Cw_dn_split dn_split vss {wire*cscale}
 Cw_reset_0 reset_0 vss {wire*cscale}
 Cw_reset_nand reset_nand vss {wire*cscale}
 Cw_reset_1 reset_1 vss {wire*cscale}

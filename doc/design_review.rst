@@ -62,9 +62,9 @@ or the reason for none, and the test or run that covers it, with the state of th
    * - 8
      - The detector overlap could not be 15 to 30 ps.
      - major
-     - Built. NAND, three inverters and the NAND-reset flop give an overlap of 42 ps at tt, 61 ps at ss_hot
-       and 30 ps at ff_cold (pfd check deck, schematic). up and dn drives have the same stages, and a dummy
-       start flop loads ck_fb as the start flop loads ck_ref.
+     - Built. NAND, three inverters and the NAND-reset flop give an overlap of 43 ps at tt, 62 ps at ss_hot
+       and 31 ps at ff_cold (detector and pump deck, schematic). up, upb, dn and dnb come from four equal
+       drivers behind a matched split, and a dummy start flop loads ck_fb as the start flop loads ck_ref.
      - Row pump_offset needs the pump bench, which is pending.
    * - 9
      - A reference that stops left lock asserted.

@@ -37,6 +37,15 @@ at a rate of 6% a cycle (the static phase error limit is 5 ps). The pump's DC cu
 and the leakage on vctrl is 2 pA, but the detector and pump together remove 0.16 fC a cycle at zero skew
 (tt, vctrl 0.437 V, icode 3), which is -3.5 ps of offset. The loop cancels it with ck360 late.
 
+The cause was the detector's output drivers. up and dn came from 7n/6p inverters, but upb and dnb came from
+2-fin pass gates that drove the pump's steering gates directly. Their edges took 10 to 12 ps against 4.7 ps,
+and dnb fell 1.8 ps before dn rose, so the nodes where each group's current splits dipped by about 0.1 V and
+recharged from vctrl. Driven by ideal complementary pulses the same pump stayed within -0.54 ps. Each side of
+the detector now splits early at a light load into a pass gate and a 4-fin inverter, each followed by the
+same 7n/6p driver, so the four pump gates switch together. At zero skew the offset is now -1.26 to +1.09 ps
+at tt, -0.63 to +0.51 ps at ss_hot and -1.04 to +1.57 ps at ff_cold over the window for icode 0, 3 and 7
+(detector and pump deck, schematic), and the overlap at tt grew from 39 to 43 ps.
+
 Operating point of the whole line
 ---------------------------------
 

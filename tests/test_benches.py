@@ -26,10 +26,11 @@ def test_step_delays_known_answer():
 def test_step_delays_lost_pulse_ends_the_list():
     truth = [300e-12, 320e-12, 350e-12, 400e-12]
     starts, ends = edges(truth)
-    ends = np.delete(ends, 5)
+    launch = starts[starts >= 3 * HOLD + delay_line.SETTLE][0]
+    ends = ends[np.abs(ends - launch - truth[2]) > 1e-12]
     found = delay_line.step_delays(starts, ends, len(truth))
-    assert math.isinf(found[-1])
-    assert np.allclose(found[:1], truth[:1])
+    assert np.allclose(found[:2], truth[:2], atol=1e-15)
+    assert np.all(np.isinf(found[2:]))
 
 
 def test_step_delays_no_arrival_is_inf():

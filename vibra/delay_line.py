@@ -10,8 +10,8 @@ from . import measure, spice
 BANDS = range(8)
 VBOT = 0.30
 STEP = 0.05
-HOLD = 2.5e-9
-SETTLE = 0.7e-9
+HOLD = 3e-9
+SETTLE = 0.6e-9
 INPUT_PERIOD = 1e-9
 EDGE = 15e-12
 
@@ -74,23 +74,33 @@ echo DONE
 
 
 def step_delays(starts, ends, count):
-    """Line delay at each of count steps from the rising edges at ck000 and ck360, paired by count.
+    """Line delay at each of count steps from the rising edges at ck000 (starts) and ck360 (ends).
 
-    The first held step is skipped. A step whose edge does not cross the line inside it is inf, and so is
-    every later one, since a pulse lost in a starved line would pair the rest wrongly.
+    The first held step is skipped. In the first measured step the arrival is the next ck360 edge, so the line
+    must be shorter than a period there (the top of the window). Later arrivals are the ck360 edge nearest to
+    the launch plus the last delay. A step with no such edge inside it is inf, and so is every later one.
     """
+    starts, ends = np.asarray(starts), np.asarray(ends)
     delays = np.full(count, math.inf)
+    previous = None
     for index in range(count):
         begin, finish = (index + 1) * HOLD + SETTLE, (index + 2) * HOLD
-        launches = [number for number, launch in enumerate(starts) if begin <= launch < finish]
-        if not launches or launches[0] >= len(ends):
+        launches = starts[(starts >= begin) & (starts < finish)]
+        if not len(launches):
             break
-        launch, arrival = starts[launches[0]], ends[launches[0]]
-        if not launch < arrival < finish:
+        launch = launches[0]
+        later = ends[ends > launch]
+        if not len(later):
             break
-        if index and arrival - launch < delays[index - 1] - INPUT_PERIOD / 2:
+        if previous is None:
+            arrival = later[0]
+        else:
+            arrival = later[np.argmin(np.abs(later - launch - previous))]
+            if abs(arrival - launch - previous) > INPUT_PERIOD / 2:
+                break
+        if arrival >= finish:
             break
-        delays[index] = arrival - launch
+        delays[index] = previous = arrival - launch
     return delays
 
 

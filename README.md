@@ -60,8 +60,8 @@ The tests, pytest and then the whole sign-off:
 make test
 ```
 
-`make delay-line` prints the tuning figures at tt, and `make plots` redraws `doc/tuning_tt.png` from the last
-delay-line run.
+`make delay-line` prints the tuning figures at tt. After `make test`, `make report` writes the bench figures,
+the CPU table and `doc/tuning_tt.png` from that sign-off run.
 
 ## Contents
 
