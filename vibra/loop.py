@@ -11,7 +11,7 @@ CYCLES = 100
 LAST = 32
 EARLY = 25e-12
 DELAY = 50e-12
-ICODE = 3
+ICODE = 7
 PHASES = ("p045", "p090", "p135", "p180", "p225", "p270", "p315", "p360")
 WORD = [f"word{k}_r" for k in range(1, 9)]
 
@@ -36,7 +36,43 @@ def preset(env, folder):
     return band, vctrl, target, cpu
 
 
-def deck(env, band, vctrl, stop, name):
+def analog_state(env, vctrl, folder):
+    """Node voltages of the bias and pump at the preset vctrl, from an operating point of those blocks alone."""
+    icode = [(ICODE >> k) & 1 for k in range(3)]
+    deck = f"""bias and pump at the preset
+{spice.includes(env)}
+vsupply vdd 0 {{vdd}}
+vc vctrl 0 {vctrl:.4f}
+vt vt 0 {vctrl:.4f}
+vready ready 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+{chr(10).join(f"vi{k} i{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(icode))}
+xbias vctrl vbp vbn pump_p pump_n vdd 0 bias
+xcp up upb dn dnb i0 i1 i2 ready vctrl vt pump_p pump_n vdd 0 charge_pump
+.control
+op
+print all
+echo DONE
+.endc
+.end
+"""
+    text, cpu = spice.run(deck, "preset_state", folder)
+    state = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and "#" not in words[0]:
+            name = words[0]
+            if name in ("vbp", "vbn", "pump_p", "pump_n") or name.startswith(("xbias.", "xcp.")):
+                state[name] = float(words[2])
+    if "vbp" not in state or not any(name.startswith("xcp.") for name in state):
+        raise spice.SimulationError(f"{folder}/preset_state.sp gave no bias or pump voltages")
+    return state, cpu
+
+
+def deck(env, band, vctrl, stop, name, state):
     bits = [(band >> k) & 1 for k in range(3)]
     icode = [(ICODE >> k) & 1 for k in range(3)]
     loads = "\n".join(f"Cs{p} {p} 0 {{10f*cscale}}" for p in PHASES)
@@ -54,9 +90,10 @@ vdrive drive 0 {{vdd}}
 xdrive 0 drive src ref INVx2_ASAP7_75t_R
 xdll ref start b0 b1 b2 i0 i1 i2 ws0 ws1 bt {' '.join(PHASES)} clk4 {' '.join(WORD)} late_r ready vctrl vdd 0 dll
 {loads}
-* the run powers up without an operating point. ready is held low until the first reference edge, and vtop
-* starts at the preset vctrl so that the preset switch moves nothing before then
+* the run powers up without an operating point, with the bias and pump at their preset state. ready is held
+* low until the first reference edge, and vtop starts at the preset vctrl so the preset switch moves nothing
 .ic v(vctrl)={vctrl:.4f} v(xdll.vt)={vctrl:.4f} v(xdll.xpfd.start_qb)={{vdd}} v(xdll.xpfd.start_y)={{vdd}}
+{chr(10).join(f".ic v(xdll.{node})={value:.6g}" for node, value in sorted(state.items()))}
 .options method=trap reltol=1e-4
 .control
 set wr_vecnames
@@ -84,10 +121,12 @@ def main():
     env = spice.corner()
     folder = Path(env["dir"])
     band, vctrl, delay, preset_cpu = preset(env, folder)
+    state, seconds = analog_state(env, vctrl, folder)
+    preset_cpu += seconds
 
     name = "loop"
     stop = DELAY + CYCLES * PERIOD
-    text, cpu = spice.run(deck(env, band, vctrl, stop, name), name, folder)
+    text, cpu = spice.run(deck(env, band, vctrl, stop, name, state), name, folder)
     devices = spice.device_count(folder / f"{name}.sp")
     evaluation = load_seconds(text) / (iterations(text) * devices)
 
