@@ -112,6 +112,8 @@ or the reason for none, and the test or run that covers it, with the state of th
      - The self-test samples one inverter after half a cell, so at a reference duty cycle of 47% ck225 falls
        close to the sampling edge.
      - major
-     - Still open. Centring the sampling instant at half a cell gives about 16 ps either side at 47 and 53%;
-       the inverter after the half cell takes about HALF_INV ps of that.
+     - Still open. Centring the sampling instant at half a cell gives about 16 ps either side at 47 and 53%.
+       The sampling edge comes 12.4 ps after half a cell at tt and 13.9 ps at ss_hot (loop bench,
+       development runs), so at 47% duty ck225 falls about 4 ps after it. Delaying the saff data inputs by
+       a matched inverter, or taking the clock one inverter earlier, is the fix still to be made.
      - Selftest bench at 47 and 53% duty is pending.

@@ -79,3 +79,20 @@ def test_report_fails_without_logs(tmp_path):
     from vibra import report
     with pytest.raises(SystemExit):
         report.figures(tmp_path)
+
+
+def test_device_count_counts_through_subcircuits(tmp_path):
+    from vibra import spice
+    (tmp_path / "cells.sp").write_text(".subckt pair a b\nNn1 a b 0 0 nmos_lvt nfin=1\nNp1 a b 0 0 pmos_lvt nfin=1\n"
+                                       "Cw_a a 0 1f\n.ends pair\n.subckt quad a b\nx1 a b pair\nx2 a b pair\n.ends quad\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {tmp_path / 'cells.sp'}\nv1 a 0 1\nx1 a b quad\nx2 a b pair\n.end\n")
+    assert spice.device_count(deck) == 6
+
+
+def test_device_count_refuses_a_behavioural_block(tmp_path):
+    from vibra import spice
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.subckt pump a\nBpump 0 a I=1u\n.ends pump\nx1 a pump\n.end\n")
+    with pytest.raises(spice.SimulationError, match="not a transistor-level"):
+        spice.device_count(deck)

@@ -71,7 +71,11 @@ def _logical_lines(path):
 
 
 def device_count(deck):
-    """Transistors in a deck, through its included netlists and subcircuits (model files skipped)."""
+    """Transistors in a deck, through its included netlists and subcircuits (model files skipped).
+
+    Fails on a subcircuit that holds anything but transistors, capacitors, resistors and instances, so a
+    behavioural stand-in can't reach a transistor bench.
+    """
     bodies, top, stack, files = {}, [], [], [Path(deck)]
     while files:
         path = files.pop()
@@ -87,7 +91,11 @@ def device_count(deck):
                 bodies[stack[-1]] = []
             elif keyword == ".ends":
                 stack.pop()
+            elif keyword.startswith("."):
+                continue
             else:
+                if stack and keyword[0] not in "ncrx":
+                    raise SimulationError(f"{path}: {words[0]} in {stack[-1]} is not a transistor-level element")
                 (bodies[stack[-1]] if stack else top).append(words)
 
     def count(lines, seen=()):

@@ -28,7 +28,24 @@ pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V.
 Figures from the schematic (transistors, no layout) unless the row says otherwise. Each names the run that made
 it. Rows not yet met or not yet built are in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| locked (error within ±1 ps of its mean over the last 32 cycles, mean inside ±6 ps, word 00001111) | 1 | 0 | 1 | 1 | loop bench, schematic |
+| static phase error, \|mean of t(ck360) − t(ck000) − T\| (ps) | 0.45 | 1.64 | 0.25 | 5 | loop bench, schematic |
+| power in lock (mW) | 1.88 | 1.24 | 2.32 | 20 at tt | loop bench, schematic |
+| self-test word in lock | 00001111 | 00001111 | 00001111 | 00001111 | loop bench, schematic |
+| lowest reference covered (GHz) | 0.81 | 0.74 | see `doc/results.rst` | 1.8 | delay_line bench, schematic |
+| highest reference covered (GHz) | 3.54 | 2.28 | see `doc/results.rst` | 2.2 | delay_line bench, schematic |
+| least band overlap (%) | 86 | 66 | see `doc/results.rst` | 20 | delay_line bench, schematic |
+| K_d at the 2 GHz lock point (ns/V) | 1.41 | 1.08 | see `doc/results.rst` | 1.2 to 3 (plan) | delay_line bench, schematic |
+
+The loop bench presets the band that the band search would keep and a vctrl that starts ck360 25 ps early, then
+runs 100 reference cycles of the whole transistor deck at icode 7. At ss_hot the loop has not settled within
+100 cycles, so lock_corners is pending. The range is measured from the window top down to the lowest vctrl at
+which every band still passes a 1 GHz clock (0.30 V at tt). `doc/results.rst` lists every figure of the
+sign-off run at every corner, and `doc/cpu.rst` its CPU time.
+
+![tuning curves at tt](doc/tuning_tt.png)
 
 ## Tools
 
