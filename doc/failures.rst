@@ -59,3 +59,10 @@ Time step collapse in long runs
 
 Runs with a maximum step of 2 ps stopped with "timestep too small" near 16 ns, at tt and ff_cold, whatever
 the source of the reference. A maximum step of 1 ps with reltol 1e-4 runs through.
+
+Delay-line bench over its time limit
+------------------------------------
+
+The first whole sign-off run stopped the delay-line bench at ff_cold after the default 30 minutes, before its
+last band. Each band is one run of about 21 ns on 460 transistors with a 1 ps maximum step, and ff_cold's sharp
+edges take the most steps. The bench now has 60 minutes.
