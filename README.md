@@ -25,8 +25,9 @@ pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V.
 
 ## Results
 
-Figures from the schematic (transistors, no layout) unless the row says otherwise. Each names the run that made
-it. Rows not yet met or not yet built are in `signoff/pending`, which CI prints.
+Every figure is from the schematic (transistors, no layout), made by the benches named in the last column in
+the sign-off run of a clean clone (`.ci/run`). That run ends SIGNOFF OPEN: lock_typical, static_phase_error,
+power and the three range rows are met, and every other row is in `signoff/pending`, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -34,15 +35,16 @@ it. Rows not yet met or not yet built are in `signoff/pending`, which CI prints.
 | static phase error, \|mean of t(ck360) − t(ck000) − T\| (ps) | 0.45 | 1.64 | 0.25 | 5 | loop bench, schematic |
 | power in lock (mW) | 1.88 | 1.24 | 2.32 | 20 at tt | loop bench, schematic |
 | self-test word in lock | 00001111 | 00001111 | 00001111 | 00001111 | loop bench, schematic |
-| lowest reference covered (GHz) | 0.81 | 0.74 | see `doc/results.rst` | 1.8 | delay_line bench, schematic |
-| highest reference covered (GHz) | 3.54 | 2.28 | see `doc/results.rst` | 2.2 | delay_line bench, schematic |
-| least band overlap (%) | 86 | 66 | see `doc/results.rst` | 20 | delay_line bench, schematic |
-| K_d at the 2 GHz lock point (ns/V) | 1.41 | 1.08 | see `doc/results.rst` | 1.2 to 3 (plan) | delay_line bench, schematic |
+| lowest reference covered (GHz) | 0.81 | 0.74 | 1.34 | 1.8 | delay_line bench, schematic |
+| highest reference covered (GHz) | 3.54 | 2.28 | 5.45 | 2.2 | delay_line bench, schematic |
+| least band overlap (%) | 86 | 66 | 88 | 20 | delay_line bench, schematic |
+| K_d at the 2 GHz lock point (ns/V) | 1.41 | 1.08 | 2.19 | 1.2 to 3 (plan) | delay_line bench, schematic |
 
 The loop bench presets the band that the band search would keep and a vctrl that starts ck360 25 ps early, then
 runs 100 reference cycles of the whole transistor deck at icode 7. At ss_hot the loop has not settled within
-100 cycles, so lock_corners is pending. The range is measured from the window top down to the lowest vctrl at
-which every band still passes a 1 GHz clock (0.30 V at tt). `doc/results.rst` lists every figure of the
+100 cycles, so lock_corners is pending. The range is measured from the window top down to 0.30 V in 50 mV
+steps, not to the window bottom of 0.15 V, where the starved line no longer passes a clock; the lowest reference
+is therefore an upper bound. `doc/results.rst` lists every figure of the
 sign-off run at every corner, and `doc/cpu.rst` its CPU time.
 
 ![tuning curves at tt](doc/tuning_tt.png)
