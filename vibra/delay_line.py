@@ -106,7 +106,10 @@ def step_delays(starts, ends, count):
 
 def staircase(env, steps, name, folder):
     """Line delay D = t(ck360) - t(ck000) at each (vctrl, band) of steps, from one run."""
-    text, cpu = spice.run(deck(env, steps, name), name, folder)
+    text = deck(env, steps, name)
+    Path(folder, f"{name}.sp").write_text(text)
+    spice.device_count(Path(folder, f"{name}.sp"))
+    text, cpu = spice.run(text, name, folder)
     table = measure.read_table(Path(folder) / f"{name}.txt", ["time", "v(ck000)", "v(ck360)"])
     level = env["vdd"] / 2
     starts = measure.crossings(table["time"], table["v(ck000)"], level)

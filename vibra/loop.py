@@ -33,7 +33,7 @@ def preset(env, folder):
     if not inside.any() or delays[inside].max() < target:
         raise measure.MeasureError(f"band {band} does not reach {target * 1e12:.0f} ps below vtop: {delays}")
     vctrl = float(np.interp(target, delays[inside], points[inside]))
-    return band, vctrl, target, cpu
+    return band, vctrl, cpu
 
 
 def analog_state(env, vctrl, folder):
@@ -120,14 +120,16 @@ def load_seconds(text):
 def main():
     env = spice.corner()
     folder = Path(env["dir"])
-    band, vctrl, delay, preset_cpu = preset(env, folder)
+    band, vctrl, preset_cpu = preset(env, folder)
     state, seconds = analog_state(env, vctrl, folder)
     preset_cpu += seconds
 
     name = "loop"
     stop = DELAY + CYCLES * PERIOD
-    text, cpu = spice.run(deck(env, band, vctrl, stop, name, state), name, folder)
+    text = deck(env, band, vctrl, stop, name, state)
+    (folder / f"{name}.sp").write_text(text)
     devices = spice.device_count(folder / f"{name}.sp")
+    text, cpu = spice.run(text, name, folder)
     evaluation = load_seconds(text) / (iterations(text) * devices)
 
     columns = ["time", "v(xdll.ck000)", "v(xdll.ck360)", "v(xdll.sclk)", "v(vctrl)", "v(ready)", "v(clk4)"]
@@ -169,7 +171,6 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"lock_vctrl_v = {table['v(vctrl)'][-1]:.4f}")
-    print(f"preset_delay_ps = {delay * 1e12:.2f}")
     print(f"loop_cpu_s = {cpu:.1f}")
     print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"devices = {devices}")
