@@ -1,4 +1,4 @@
-.subckt delay_line line ck000 ck360 ck405 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb180 lb360 lb405 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss
+.subckt delay_line line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss
 
 * front dummy, eight cells, end dummy
 xd000 line ck000 vbp vbn band0 band1 band2 vdd vss delay_cell
@@ -31,12 +31,12 @@ xl000 ck000 lb000 vdd vss phase_buffer
 xl045 ck045 ld045 vdd vss phase_buffer
 xl090 ck090 ld090 vdd vss phase_buffer
 xl135 ck135 ld135 vdd vss phase_buffer
-xl180 ck180 lb180 vdd vss phase_buffer
+xl180 ck180 ld180 vdd vss phase_buffer
 xl225 ck225 ld225 vdd vss phase_buffer
 xl270 ck270 ld270 vdd vss phase_buffer
 xl315 ck315 ld315 vdd vss phase_buffer
 xl360 ck360 lb360 vdd vss phase_buffer
-xl405 ck405 lb405 vdd vss phase_buffer
+xl405 ck405 ld405 vdd vss phase_buffer
 
 * self-test samplers, dummies at the ends
 xs000 sclk ck000 mref sd000 vdd vss saff
@@ -49,6 +49,14 @@ xs270 sclk ck270 mref word6 vdd vss saff
 xs315 sclk ck315 mref word7 vdd vss saff
 xs360 sclk ck360 mref word8 vdd vss saff
 xs405 sclk ck405 mref sd405 vdd vss saff
+
+* twin path, loaded as the front dummy, gives the sampling clock
+xtwin twin tw000 vbp vbn band0 band1 band2 vdd vss delay_cell
+xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
+xtp tw000 tpd vdd vss phase_buffer
+Cts tpd vss {10f*cscale}
+xtl tw000 tld vdd vss phase_buffer
+xts sclk tw000 mref tsd vdd vss saff
 
 Cw_ck045 ck045 vss {wire*cscale}
 Cw_ck090 ck090 vss {wire*cscale}
@@ -67,4 +75,11 @@ Cw_pd000 pd000 vss {wire*cscale}
 Cw_sd000 sd000 vss {wire*cscale}
 Cw_pd405 pd405 vss {wire*cscale}
 Cw_sd405 sd405 vss {wire*cscale}
+Cw_ck405 ck405 vss {wire*cscale}
+Cw_ld180 ld180 vss {wire*cscale}
+Cw_ld405 ld405 vss {wire*cscale}
+Cw_tw000 tw000 vss {wire*cscale}
+Cw_tpd tpd vss {wire*cscale}
+Cw_tld tld vss {wire*cscale}
+Cw_tsd tsd vss {wire*cscale}
 .ends delay_line

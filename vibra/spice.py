@@ -57,6 +57,23 @@ def run(deck, name, folder):
     return text, cpu
 
 
+def bench(env, deck, folder, parents=(), params=None, seed=None):
+    """Run a plain deck of benches/ in its own folder beside an include.sp that it reads.
+
+    include.sp holds the corner's header and netlist, the parents and the parameters, so a designer can rerun the
+    copy in the folder by hand. A seed line goes above the header, since ngspice keeps the first seed it reads.
+    """
+    source = ROOT / "benches" / deck
+    if not source.is_file():
+        raise SimulationError(f"{source} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f".option seed={int(seed)}"] if seed is not None else []
+    lines.append(includes(env, *parents))
+    lines += [f".param {name}={value:.6g}" if isinstance(value, float) else f".param {name}={value}"
+              for name, value in (params or {}).items()]
+    (folder / "include.sp").write_text("\n".join(lines) + "\n")
+    return run(source.read_text(), source.stem, folder)
 
 
 def _logical_lines(path):
