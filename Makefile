@@ -1,10 +1,16 @@
 CONFIG := signoff/vibra.toml
-
 RUN := build/signoff/vibra
+FREF ?= 2e9
 
-.PHONY: all netlists loop delay-line test pytest signoff report clean
+.PHONY: all setup netlists loop delay-line test pytest signoff report clean
 
-all: netlists
+all: setup netlists
+
+setup: build/setup.ok
+
+build/setup.ok: .ci/install
+	bash .ci/install
+	@mkdir -p build && touch $@
 
 netlists: build/netlists.ok
 
@@ -12,13 +18,13 @@ build/netlists.ok: $(wildcard circuits/*.sp) vibra/netlists.py
 	python3 -m vibra.netlists circuits
 	@mkdir -p build && touch $@
 
-loop:
-	signoff sim $(CONFIG) loop --corner tt
+loop: setup netlists
+	signoff sim $(CONFIG) loop --corner tt -D fref=$(FREF)
 
-delay-line:
+delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
 
-test: pytest signoff
+test: setup netlists pytest signoff
 
 pytest:
 	python3 -m pytest -q tests

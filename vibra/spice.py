@@ -57,11 +57,12 @@ def run(deck, name, folder):
     return text, cpu
 
 
-def bench(env, deck, folder, parents=(), params=None, seed=None):
+def bench(env, deck, folder, parents=(), params=None, seed=None, extra=()):
     """Run a plain deck of benches/ in its own folder beside an include.sp that it reads.
 
-    include.sp holds the corner's header and netlist, the parents and the parameters, so a designer can rerun the
-    copy in the folder by hand. A seed line goes above the header, since ngspice keeps the first seed it reads.
+    include.sp holds the corner's header and netlist, the parents, the parameters and any further lines (sources
+    too long for a parameter, initial conditions), so a designer can rerun the copy in the folder by hand. A seed
+    line goes above the header, since ngspice keeps the first seed it reads.
     """
     source = ROOT / "benches" / deck
     if not source.is_file():
@@ -72,6 +73,7 @@ def bench(env, deck, folder, parents=(), params=None, seed=None):
     lines.append(includes(env, *parents))
     lines += [f".param {name}={value:.6g}" if isinstance(value, float) else f".param {name}={value}"
               for name, value in (params or {}).items()]
+    lines += list(extra)
     (folder / "include.sp").write_text("\n".join(lines) + "\n")
     return run(source.read_text(), source.stem, folder)
 

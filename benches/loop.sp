@@ -1,0 +1,48 @@
+closed loop on transistors
+* include.sp sets the corner, the circuits, the codes, the times and the reference source (vsrc src 0 ...)
+.include include.sp
+
+vsupply vdd 0 {vdd}
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+vi0 i0 0 {icode0*vdd}
+vi1 i1 0 {icode1*vdd}
+vi2 i2 0 {icode2*vdd}
+vi3 i3 0 {icode3*vdd}
+vclear clear 0 0
+
+* start low holds the preset while the line powers up
+vstart start 0 pwl(0 0 {release} 0 {release+20p} {vdd})
+
+* window pair over the last cycles: +6 ps, then -6 ps
+vws0 ws0 0 pwl(0 0 {plus} 0 {plus+20p} {vdd} {minus} {vdd} {minus+20p} 0)
+vws1 ws1 0 pwl(0 0 {minus} 0 {minus+20p} {vdd})
+
+vdrive drive 0 {vdd}
+xdrive 0 drive src ref INVx2_ASAP7_75t_R
+xdll ref start b0 b1 b2 i0 i1 i2 i3 ws0 ws1 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4
++ w1 w2 w3 w4 w5 w6 w7 w8 late_r missing ready vctrl vdd 0 dll
+
+* sampler loads
+Cs045 p045 0 {10f*cscale}
+Cs090 p090 0 {10f*cscale}
+Cs135 p135 0 {10f*cscale}
+Cs180 p180 0 {10f*cscale}
+Cs225 p225 0 {10f*cscale}
+Cs270 p270 0 {10f*cscale}
+Cs315 p315 0 {10f*cscale}
+Cs360 p360 0 {10f*cscale}
+
+* no operating point for the whole line at ff_cold, so the run powers up from the initial conditions in include.sp
+.options method=trap reltol=1e-4
+.tran 0.5p {stop} 0 1p uic
+.control
+set wr_vecnames
+set wr_singlescale
+run
+rusage all
+wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) i(vsupply)
+echo DONE
+.endc
+.end
