@@ -10,10 +10,12 @@ vi0 i0 0 {icode0*vdd}
 vi1 i1 0 {icode1*vdd}
 vi2 i2 0 {icode2*vdd}
 vi3 i3 0 {icode3*vdd}
-vclear clear 0 0
 
 * start low holds the preset while the line powers up
 vstart start 0 pwl(0 0 {release} 0 {release+20p} {vdd})
+
+* clear pulse in the preset, as the controller gives after reset, since the monitor's latch powers up at random
+vclear clear 0 pwl(0 0 {release/4} 0 {release/4+20p} {vdd} {release/2} {vdd} {release/2+20p} 0)
 
 * window pair over the last cycles: +6 ps, then -6 ps
 vws0 ws0 0 pwl(0 0 {plus} 0 {plus+20p} {vdd} {minus} {vdd} {minus+20p} 0)

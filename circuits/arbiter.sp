@@ -1,69 +1,96 @@
-.subckt arbiter ck_ref ck_fb ck_band band_test wsel0 wsel1 vbp vbn late vdd vss
+.subckt arbiter ck_ref ck_fb wsel0 wsel1 band0 band1 band2 vbp vbn late vdd vss
 
-* band select
-Np_band_b band_test_b band_test vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static select, minimum size
-Nn_band_b band_test_b band_test vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static select, minimum size
+* reference buffers
+Np_in_ref in_ref ck_ref vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ light load on the loop buffer
+Nn_in_ref in_ref ck_ref vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ light load on the loop buffer
+Np_drive_ref drive_ref in_ref vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ drives the starved switches
+Nn_drive_ref drive_ref in_ref vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ drives the starved switches
 
-* feedback mux
-Nn_fb_line fb_mux band_test_b ck_fb vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ passes the starved gates within a few ps
-Np_fb_line fb_mux band_test ck_fb vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ passes the starved gates within a few ps
-Nn_fb_band fb_mux band_test ck_band vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ as the line side
-Np_fb_band fb_mux band_test_b ck_band vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ as the line side
+* starved stage, wsel0 adds the step
+* the step is the line's node load scaled, fixed part and band bank, so it stays a share of the cell delay
+Np_starve_ref up_ref vbp vdd vdd pmos_slvt nfin=256 delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ twice the line's starving device, so step sigma near 1%
+Np_switch_ref slow_ref drive_ref up_ref vdd pmos_slvt nfin=136 delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ the line's ratio of switch to starving device
+Nn_switch_ref slow_ref drive_ref down_ref vss nmos_slvt nfin=136 delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ the line's ratio of switch to starving device
+Nn_starve_ref down_ref vbn vss vss nmos_slvt nfin=256 delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ twice the line's starving device, so step sigma near 1%
+Cstep_ref slow_ref step_ref {30.6f*cscale}
+Cunit0_ref slow_ref unit0_ref {9.14f*cscale}
+Nn_band0_ref unit0_ref band0 step_ref vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ in series with the select, twice the line's switch per ff
+Cunit1_ref slow_ref unit1_ref {18.28f*cscale}
+Nn_band1_ref unit1_ref band1 step_ref vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ 2 units
+Cunit2_ref slow_ref unit2_ref {36.56f*cscale}
+Nn_band2_ref unit2_ref band2 step_ref vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 4 units
+Nn_select_ref step_ref wsel0 vss vss nmos_slvt nfin=96 delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ carries the whole step
 
-* reference mux, a copy held on ck_ref
-Nn_ref_line ref_mux vdd ck_ref vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ copy of the feedback mux
-Np_ref_line ref_mux vss ck_ref vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ copy of the feedback mux
-Nn_ref_idle ref_mux vss vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ off, loads ref_mux as the band side does
-Np_ref_idle ref_mux vdd vss vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ off, loads ref_mux as the band side does
+* restoring inverter
+Np_sharp_ref sharp_ref slow_ref vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ fast edge into the sampler
+Nn_sharp_ref sharp_ref slow_ref vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ fast edge into the sampler
 
-* starved stage, reference side
-Np_ref_starve ref_up vbp vdd vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ quarter of a line stage
-Np_ref_switch ref_slow ref_mux ref_up vdd pmos_slvt nfin=12 delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ quarter of a line switch
-Nn_ref_switch ref_slow ref_mux ref_down vss nmos_slvt nfin=12 delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ quarter of a line switch
-Nn_ref_starve ref_down vbn vss vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ quarter of a line stage
-Cref_slow ref_slow vss {5f*cscale} $ quarter of the line node load
-Cref_step ref_slow ref_step {3.8f*cscale} $ sets s = +6 ps
-Nn_ref_step ref_step wsel0 vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ r*c well under the step
+* feedback buffers
+Np_in_fb in_fb ck_fb vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ as the reference side
+Nn_in_fb in_fb ck_fb vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ as the reference side
+Np_drive_fb drive_fb in_fb vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the reference side
+Nn_drive_fb drive_fb in_fb vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the reference side
 
-* starved stage, feedback side
-Np_fb_starve fb_up vbp vdd vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as reference side
-Np_fb_switch fb_slow fb_mux fb_up vdd pmos_slvt nfin=12 delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ as reference side
-Nn_fb_switch fb_slow fb_mux fb_down vss nmos_slvt nfin=12 delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ as reference side
-Nn_fb_starve fb_down vbn vss vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as reference side
-Cfb_slow fb_slow vss {5.45f*cscale} $ 0.45 fF over the reference side cancels the saff aperture
-Cfb_step fb_slow fb_step {3.5f*cscale} $ sets s = -6 ps
-Nn_fb_step fb_step wsel1 vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ as reference side
+* starved stage, wsel1 adds the step
+* the feedback copy is smaller because the sampler moves more for a late data edge than for a late clock
+Np_starve_fb up_fb vbp vdd vdd pmos_slvt nfin=256 delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ as the reference side
+Np_switch_fb slow_fb drive_fb up_fb vdd pmos_slvt nfin=136 delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ as the reference side
+Nn_switch_fb slow_fb drive_fb down_fb vss nmos_slvt nfin=136 delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ as the reference side
+Nn_starve_fb down_fb vbn vss vss nmos_slvt nfin=256 delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ as the reference side
+Cstep_fb slow_fb step_fb {27.05f*cscale}
+Cunit0_fb slow_fb unit0_fb {7.68f*cscale}
+Nn_band0_fb unit0_fb band0 step_fb vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ as the reference side
+Cunit1_fb slow_fb unit1_fb {15.36f*cscale}
+Nn_band1_fb unit1_fb band1 step_fb vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the reference side
+Cunit2_fb slow_fb unit2_fb {30.72f*cscale}
+Nn_band2_fb unit2_fb band2 step_fb vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ as the reference side
+Nn_select_fb step_fb wsel1 vss vss nmos_slvt nfin=96 delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ as the reference side
 
-* restoring inverters
-Np_ref_sharp ref_sharp ref_slow vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives one saff clock and one tap inverter
-Nn_ref_sharp ref_sharp ref_slow vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives one saff clock and one tap inverter
-Np_fb_sharp fb_sharp fb_slow vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ as reference side
-Nn_fb_sharp fb_sharp fb_slow vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ as reference side
+* restoring inverter
+Np_sharp_fb sharp_fb slow_fb vdd vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the reference side
+Nn_sharp_fb sharp_fb slow_fb vss vss nmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the reference side
 
-* sampler, with a mirrored dummy so both buffers see one clock and one d load
-xm mid vdd vss midrail
-xs ref_sharp fb_sharp mid early vdd vss saff
-xs_dummy fb_sharp ref_sharp mid dummy_q vdd vss saff
+* sampler aperture
+* the latch still takes a data edge that comes a few ps after the clock, so the feedback side is held back
+Caperture drive_fb vss {3f*cscale}
+
+* sampler, clock from the reference side
+xmid mid vdd vss midrail
+xsample sharp_ref sharp_fb mid early vdd vss saff
+
+* dummy sampler loads, each side sees one clock and one data input
+Nn_dummy_tail dummy_clock sharp_fb vss vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ as the sampler's tail
+Np_dummy_precharge dummy_clock sharp_fb vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ as the sampler's four precharge devices
+Np_dummy_tap dummy_tap sharp_ref vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as the sampler's tap inverter
+Nn_dummy_tap dummy_tap sharp_ref vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as the sampler's tap inverter
 
 * early to late
-Np_late late early vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives a short route
-Nn_late late early vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives a short route
+Np_late late early vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives the retiming flop
+Nn_late late early vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives the retiming flop
 
 * wire load
-Cw_band_test_b band_test_b vss {wire*cscale}
-Cw_fb_mux fb_mux vss {wire*cscale}
-Cw_ref_mux ref_mux vss {wire*cscale}
-Cw_ref_up ref_up vss {wire*cscale}
-Cw_ref_down ref_down vss {wire*cscale}
-Cw_ref_slow ref_slow vss {wire*cscale}
-Cw_ref_step ref_step vss {wire*cscale}
-Cw_fb_up fb_up vss {wire*cscale}
-Cw_fb_down fb_down vss {wire*cscale}
-Cw_fb_slow fb_slow vss {wire*cscale}
-Cw_fb_step fb_step vss {wire*cscale}
-Cw_ref_sharp ref_sharp vss {wire*cscale}
-Cw_fb_sharp fb_sharp vss {wire*cscale}
+Cw_in_ref in_ref vss {wire*cscale}
+Cw_drive_ref drive_ref vss {wire*cscale}
+Cw_up_ref up_ref vss {wire*cscale}
+Cw_down_ref down_ref vss {wire*cscale}
+Cw_slow_ref slow_ref vss {wire*cscale}
+Cw_step_ref step_ref vss {wire*cscale}
+Cw_unit0_ref unit0_ref vss {wire*cscale}
+Cw_unit1_ref unit1_ref vss {wire*cscale}
+Cw_unit2_ref unit2_ref vss {wire*cscale}
+Cw_sharp_ref sharp_ref vss {wire*cscale}
+Cw_in_fb in_fb vss {wire*cscale}
+Cw_drive_fb drive_fb vss {wire*cscale}
+Cw_up_fb up_fb vss {wire*cscale}
+Cw_down_fb down_fb vss {wire*cscale}
+Cw_slow_fb slow_fb vss {wire*cscale}
+Cw_step_fb step_fb vss {wire*cscale}
+Cw_unit0_fb unit0_fb vss {wire*cscale}
+Cw_unit1_fb unit1_fb vss {wire*cscale}
+Cw_unit2_fb unit2_fb vss {wire*cscale}
+Cw_sharp_fb sharp_fb vss {wire*cscale}
 Cw_mid mid vss {wire*cscale}
 Cw_early early vss {wire*cscale}
-Cw_dummy_q dummy_q vss {wire*cscale}
+Cw_dummy_clock dummy_clock vss {wire*cscale}
+Cw_dummy_tap dummy_tap vss {wire*cscale}
 .ends arbiter

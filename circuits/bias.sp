@@ -1,16 +1,20 @@
 .subckt bias vctrl vbp vbn pump_p pump_n vdd vss
 
-* degenerated reference, current near linear in vctrl
-Nn_ref vbp vctrl ns vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ low density, vgs small against the resistor drop
-Rdeg ns vss {2k*rscale} $ about 130 ua at the window top, vbn near 0.45 v
+* degenerated reference, current near (vctrl - vt)/r
+Nn_ref ref vctrl ns vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ weak inversion, 1/gm under a fifth of the resistor
+Rdeg ns vss {2.7k*rscale} $ about 100 ua at vpre at tt
+Np_ref ref ref vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ low density, keeps Nn_ref saturated at vpre
 Cw_ns ns vss {wire*cscale}
+Cw_ref ref vss {wire*cscale}
 
-* starving gates, eight times the reference in a 64-fin device
-Np_dio vbp vbp vdd vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ diode, 1:8 into 64-fin starving devices
-Np_mir vbn vbp vdd vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ copies the reference
-Nn_dio vbn vbn vss vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ diode, 1:8 into 64-fin starving devices
-Cbp vbp vdd {200f*cscale} $ holds vbp against 20 stages of kickback
-Cbn vbn vss {200f*cscale} $ holds vbn against 20 stages of kickback
+* starving gates
+* the reference runs into its own light diode and is copied twice, because vbp sits too low to take its drain
+Np_mir vbn ref vdd vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ twice the reference, fast vbn
+Nn_dio vbn vbn vss vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ diode, 1:7.5 into 120-fin starving devices
+Nn_mir vbp vbn vss vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ copies the vbn diode
+Np_dio vbp vbp vdd vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ diode, 1:7.5 into 120-fin starving devices
+Cbp vbp vdd {100f*cscale} $ against kickback, bias settles within a nanosecond
+Cbn vbn vss {100f*cscale} $ against kickback, bias settles within a nanosecond
 
 * pump unit, an eighth of the reference
 Np_pm pump_n vbp vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit from the reference

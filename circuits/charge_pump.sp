@@ -1,118 +1,83 @@
-.subckt charge_pump up upb dn dnb icode0 icode1 icode2 ready vctrl vtop pump_p pump_n vdd vss
+.subckt charge_pump up upb dn dnb icode0 icode1 icode2 icode3 ready vctrl vtop pump_p pump_n vdd vss
 
-* code inverters for the pmos enables
+* code inverters
 Np_icode0 icode0b icode0 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 Nn_icode0 icode0b icode0 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 Np_icode1 icode1b icode1 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 Nn_icode1 icode1b icode1 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 Np_icode2 icode2b icode2 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 Nn_icode2 icode2b icode2 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
+Np_icode3 icode3b icode3 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
+Nn_icode3 icode3b icode3 vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ static level, minimum
 
-* up units
-Np_up_unit_fixed_1 up_source_fixed pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_fixed_2 up_source_fixed pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_fixed_3 up_source_fixed pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_fixed_4 up_source_fixed pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit0_1 up_source_bit0 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit1_1 up_source_bit1 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit1_2 up_source_bit1 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit2_1 up_source_bit2 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit2_2 up_source_bit2 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit2_3 up_source_bit2 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Np_up_unit_bit2_4 up_source_bit2 pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
+* down reference, a degenerated diode fed from the bias share on pump_p
+Np_feed down_gate pump_p vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ twice the bias diode, two units into the diode below
+Nn_down_diode down_gate down_gate down_diode_source vss nmos_rvt nfin=192 delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ two units, same density and degeneration as the units
+Rdown_diode down_diode_source vss {8k*rscale} $ two units
+Cdown_gate down_gate vss {100f*cscale} $ quiet gate under switching
 
-* up cascodes and enables
-Np_up_cascode_fixed up_cascode_fixed cascode_gate up_source_fixed vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 fins a unit, takes little headroom
-Np_up_enable_fixed up_steer_fixed vss up_cascode_fixed vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, drops as the switched groups do
-Np_up_cascode_bit0 up_cascode_bit0 cascode_gate up_source_bit0 vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ 8 fins a unit, takes little headroom
-Np_up_enable_bit0 up_steer_bit0 icode0b up_cascode_bit0 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one fin a unit, small drop
-Np_up_cascode_bit1 up_cascode_bit1 cascode_gate up_source_bit1 vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ 8 fins a unit, takes little headroom
-Np_up_enable_bit1 up_steer_bit1 icode1b up_cascode_bit1 vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ one fin a unit, small drop
-Np_up_cascode_bit2 up_cascode_bit2 cascode_gate up_source_bit2 vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 fins a unit, takes little headroom
-Np_up_enable_bit2 up_steer_bit2 icode2b up_cascode_bit2 vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, small drop
+* up gate, a degenerated diode whose current the matching amplifier sets
+Rup_diode vdd up_diode_source {2k*rscale} $ four units
+Np_up_diode up_gate up_gate up_diode_source vdd pmos_rvt nfin=384 delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ four units, same density and degeneration as the units
+Nn_convert up_gate match_out convert_source vss nmos_rvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ gate near the amplifier output level
+Rconvert convert_source vss {2k*rscale} $ sets the matching loop gain
 
-* down units
-Nn_down_unit_fixed_1 down_source_fixed pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_fixed_2 down_source_fixed pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_fixed_3 down_source_fixed pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_fixed_4 down_source_fixed pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit0_1 down_source_bit0 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit1_1 down_source_bit1 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit1_2 down_source_bit1 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit2_1 down_source_bit2 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit2_2 down_source_bit2 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit2_3 down_source_bit2 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
-Nn_down_unit_bit2_4 down_source_bit2 pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit, matches the bias diode
+* up units, 96 fins and 8 kohm a unit, enabled at the drain
+Rup_fixed vdd up_source_fixed {1.6k*rscale} $ 5 units
+Np_up_fixed up_sum up_gate up_source_fixed vdd pmos_rvt nfin=480 delvtrand={mismatch*agauss(0, 0.015/sqrt(480), 1)} $ 5 units
+Rup_bit0 vdd up_source_bit0 {8k*rscale} $ 1 unit
+Np_up_bit0 up_drain_bit0 up_gate up_source_bit0 vdd pmos_rvt nfin=96 delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ 1 unit
+Np_up_enable_bit0 up_sum icode0b up_drain_bit0 vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, a few mv at the top of the window
+Np_up_park_bit0 up_drain_bit0 icode0 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Rup_bit1 vdd up_source_bit1 {4k*rscale} $ 2 units
+Np_up_bit1 up_drain_bit1 up_gate up_source_bit1 vdd pmos_rvt nfin=192 delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ 2 units
+Np_up_enable_bit1 up_sum icode1b up_drain_bit1 vdd pmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, a few mv at the top of the window
+Np_up_park_bit1 up_drain_bit1 icode1 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Rup_bit2 vdd up_source_bit2 {2k*rscale} $ 4 units
+Np_up_bit2 up_drain_bit2 up_gate up_source_bit2 vdd pmos_rvt nfin=384 delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ 4 units
+Np_up_enable_bit2 up_sum icode2b up_drain_bit2 vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, a few mv at the top of the window
+Np_up_park_bit2 up_drain_bit2 icode2 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Rup_bit3 vdd up_source_bit3 {1k*rscale} $ 8 units
+Np_up_bit3 up_drain_bit3 up_gate up_source_bit3 vdd pmos_rvt nfin=768 delvtrand={mismatch*agauss(0, 0.015/sqrt(768), 1)} $ 8 units
+Np_up_enable_bit3 up_sum icode3b up_drain_bit3 vdd pmos_slvt nfin=64 delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ static switch, a few mv at the top of the window
+Np_up_park_bit3 up_drain_bit3 icode3 vdd vdd pmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 
-* down cascodes and enables
-Nn_down_cascode_fixed down_cascode_fixed cascode_gate down_source_fixed vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 fins a unit, takes little headroom
-Nn_down_enable_fixed down_steer_fixed vdd down_cascode_fixed vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, drops as the switched groups do
-Nn_down_cascode_bit0 down_cascode_bit0 cascode_gate down_source_bit0 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ 8 fins a unit, takes little headroom
-Nn_down_enable_bit0 down_steer_bit0 icode0 down_cascode_bit0 vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one fin a unit, small drop
-Nn_down_cascode_bit1 down_cascode_bit1 cascode_gate down_source_bit1 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ 8 fins a unit, takes little headroom
-Nn_down_enable_bit1 down_steer_bit1 icode1 down_cascode_bit1 vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ one fin a unit, small drop
-Nn_down_cascode_bit2 down_cascode_bit2 cascode_gate down_source_bit2 vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 fins a unit, takes little headroom
-Nn_down_enable_bit2 down_steer_bit2 icode2 down_cascode_bit2 vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, small drop
+* down units, 96 fins and 16 kohm a unit, enabled at the drain
+Nn_down_fixed down_sum down_gate down_source_fixed vss nmos_rvt nfin=480 delvtrand={mismatch*agauss(0, 0.015/sqrt(480), 1)} $ 5 units
+Rdown_fixed down_source_fixed vss {3.2k*rscale} $ 5 units
+Nn_down_bit0 down_drain_bit0 down_gate down_source_bit0 vss nmos_rvt nfin=96 delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ 1 unit
+Rdown_bit0 down_source_bit0 vss {16k*rscale} $ 1 unit
+Nn_down_enable_bit0 down_sum icode0 down_drain_bit0 vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, a few mv
+Nn_down_park_bit0 down_drain_bit0 icode0b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Nn_down_bit1 down_drain_bit1 down_gate down_source_bit1 vss nmos_rvt nfin=192 delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ 2 units
+Rdown_bit1 down_source_bit1 vss {8k*rscale} $ 2 units
+Nn_down_enable_bit1 down_sum icode1 down_drain_bit1 vss nmos_slvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, a few mv
+Nn_down_park_bit1 down_drain_bit1 icode1b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Nn_down_bit2 down_drain_bit2 down_gate down_source_bit2 vss nmos_rvt nfin=384 delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ 4 units
+Rdown_bit2 down_source_bit2 vss {4k*rscale} $ 4 units
+Nn_down_enable_bit2 down_sum icode2 down_drain_bit2 vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, a few mv
+Nn_down_park_bit2 down_drain_bit2 icode2b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
+Nn_down_bit3 down_drain_bit3 down_gate down_source_bit3 vss nmos_rvt nfin=768 delvtrand={mismatch*agauss(0, 0.015/sqrt(768), 1)} $ 8 units
+Rdown_bit3 down_source_bit3 vss {2k*rscale} $ 8 units
+Nn_down_enable_bit3 down_sum icode3 down_drain_bit3 vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ static switch, a few mv
+Nn_down_park_bit3 down_drain_bit3 icode3b vss vss nmos_lvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 
-* steering, one pair a group so every code keeps the replica density
-Np_steer_up_fixed vctrl upb up_steer_fixed vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, as the replica
-Np_dump_up_fixed dump up up_steer_fixed vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ same as its partner
-Np_steer_up_bit0 vctrl upb up_steer_bit0 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one fin a unit, as the replica
-Np_dump_up_bit0 dump up up_steer_bit0 vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ same as its partner
-Np_steer_up_bit1 vctrl upb up_steer_bit1 vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ one fin a unit, as the replica
-Np_dump_up_bit1 dump up up_steer_bit1 vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ same as its partner
-Np_steer_up_bit2 vctrl upb up_steer_bit2 vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, as the replica
-Np_dump_up_bit2 dump up up_steer_bit2 vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ same as its partner
-Nn_steer_down_fixed vctrl dn down_steer_fixed vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, as the replica
-Nn_dump_down_fixed dump dnb down_steer_fixed vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ same as its partner
-Nn_steer_down_bit0 vctrl dn down_steer_bit0 vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one fin a unit, as the replica
-Nn_dump_down_bit0 dump dnb down_steer_bit0 vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ same as its partner
-Nn_steer_down_bit1 vctrl dn down_steer_bit1 vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ one fin a unit, as the replica
-Nn_dump_down_bit1 dump dnb down_steer_bit1 vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ same as its partner
-Nn_steer_down_bit2 vctrl dn down_steer_bit2 vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ one fin a unit, as the replica
-Nn_dump_down_bit2 dump dnb down_steer_bit2 vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ same as its partner
+* steering
+Np_steer_up vctrl upb up_sum vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ small drop at 20 units
+Np_dump_up dump up up_sum vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ same as its partner
+Nn_steer_down vctrl dn down_sum vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ small drop at 20 units
+Nn_dump_down dump dnb down_sum vss nmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ same as its partner
 
-* replica branch, one unit each way
-Np_replica_unit replica_up pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit
-Np_replica_cascode replica_up_cascode cascode_gate replica_up vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ as a unit cascode
-Np_replica_enable replica_up_steer vss replica_up_cascode vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as a unit enable
-Np_replica_steer replica vss replica_up_steer vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as a unit steering switch
-Nn_replica_steer replica vdd replica_down_steer vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as a unit steering switch
-Nn_replica_enable replica_down_steer vdd replica_down_cascode vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ as a unit enable
-Nn_replica_cascode replica_down_cascode cascode_gate replica_down vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ as a unit cascode
-Nn_replica_unit replica_down pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit
-
-* matching amplifier, sets the cascode gate so the replica sits at vctrl
-* one gate serves both sides: it throttles the up side low in the window and the down side high in it
-* both pairs, so it holds at either end of the window
-Nn_match_nmos_tail match_nmos_tail pump_n vss vss nmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit of tail current
-Nn_match_replica match_up replica match_nmos_tail vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ nmos pair, upper half of the window
-Nn_match_vctrl match_pmos_load vctrl match_nmos_tail vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ nmos pair, upper half of the window
-Np_match_pmos_tail match_pmos_tail pump_p vdd vdd pmos_slvt nfin=1 delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ one unit of tail current
-Np_match_replica match_down replica match_pmos_tail vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ pmos pair, lower half of the window
-Np_match_vctrl match_nmos_load vctrl match_pmos_tail vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ pmos pair, lower half of the window
-Np_match_pmos_load match_pmos_load match_pmos_load vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ diode load
-Nn_match_nmos_load match_nmos_load match_nmos_load vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ diode load
-Nn_match_fold_up match_up match_nmos_load vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ folds the pmos pair's vctrl side into the pull-up
-Np_match_fold_down match_down match_pmos_load vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ folds the nmos pair's vctrl side into the pull-down
-Np_match_up match_up match_up vdd vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ diode, carries both pairs
-Nn_match_down match_down match_down vss vss nmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ diode, carries both pairs
-Np_match_source1 match_source_mid match_up vdd vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ pulls the cascode gate up, twice the fins of a one-device mirror
-Np_match_source2 cascode_gate match_up match_source_mid vdd pmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ stacked for output resistance
-Nn_match_sink1 match_sink_mid match_down vss vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ pulls the cascode gate down, twice the fins of a one-device mirror
-Nn_match_sink2 cascode_gate match_down match_sink_mid vss nmos_slvt nfin=8 delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ stacked for output resistance
-Ccascode_gate cascode_gate vss {200f*cscale} $ dominant pole, the replica node gives the second
-
-* dump buffer, two stages for a small offset
-Np_buffer_tail buffer_tail pump_p vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ two units of tail current
-Np_buffer_dump buffer_mirror dump buffer_tail vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ pmos pair follows down to the window bottom
-Np_buffer_vctrl buffer_gain vctrl buffer_tail vdd pmos_slvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ pmos pair follows down to the window bottom
-Nn_buffer_diode buffer_mirror buffer_mirror vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ mirror load
-Nn_buffer_mirror buffer_gain buffer_mirror vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ mirror load
-Nn_buffer_output dump buffer_gain vss vss nmos_slvt nfin=5 delvtrand={mismatch*agauss(0, 0.015/sqrt(5), 1)} $ near the mirror density, trims the offset at the window bottom
-Np_buffer_current dump pump_p vdd vdd pmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ two units of output current
-Cbuffer_miller dump buffer_gain {100f*cscale} $ miller, keeps the output pole beyond unity gain
-Cdump dump vss {100f*cscale} $ holds the dump node through a lone pulse
+* matching amplifier, holds the dump node at vctrl so that up equals dn while both dump
+Nn_match_tail match_tail pump_n vss vss nmos_slvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ twice the bias diode
+Nn_match_vctrl match_mirror vctrl match_tail vss nmos_slvt nfin=128 delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ low density, works down to 0.3 v, small offset
+Nn_match_dump match_out dump match_tail vss nmos_slvt nfin=128 delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ low density, works down to 0.3 v, small offset
+Np_match_mirror match_mirror match_mirror vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ mirror load, its diode sits near the converter gate
+Np_match_load match_out match_mirror vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ mirror load
+Rmatch_zero match_out match_zero {5k*rscale} $ zero below crossover, since the dump capacitor is a second integrator
+Cmatch match_zero vss {4p*cscale} $ amplifier pole
+Rdump_keep dump vctrl {10meg*rscale} $ defines the dump node while both switches feed vctrl, under a nanoampere
+Cdump dump vss {1p*cscale} $ integrates the up and dn difference while both dump
 
 * preset
 Np_preset vctrl ready vtop vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ well below the divider resistance, lvt for low leakage
@@ -121,48 +86,35 @@ Np_preset vctrl ready vtop vdd pmos_lvt nfin=16 delvtrand={mismatch*agauss(0, 0.
 Cw_icode0b icode0b vss {wire*cscale}
 Cw_icode1b icode1b vss {wire*cscale}
 Cw_icode2b icode2b vss {wire*cscale}
+Cw_icode3b icode3b vss {wire*cscale}
+Cw_down_gate down_gate vss {wire*cscale}
+Cw_down_diode_source down_diode_source vss {wire*cscale}
+Cw_up_diode_source up_diode_source vss {wire*cscale}
+Cw_up_gate up_gate vss {wire*cscale}
+Cw_convert_source convert_source vss {wire*cscale}
 Cw_up_source_fixed up_source_fixed vss {wire*cscale}
 Cw_up_source_bit0 up_source_bit0 vss {wire*cscale}
+Cw_up_drain_bit0 up_drain_bit0 vss {wire*cscale}
 Cw_up_source_bit1 up_source_bit1 vss {wire*cscale}
+Cw_up_drain_bit1 up_drain_bit1 vss {wire*cscale}
 Cw_up_source_bit2 up_source_bit2 vss {wire*cscale}
-Cw_up_cascode_fixed up_cascode_fixed vss {wire*cscale}
-Cw_up_steer_fixed up_steer_fixed vss {wire*cscale}
-Cw_up_cascode_bit0 up_cascode_bit0 vss {wire*cscale}
-Cw_up_steer_bit0 up_steer_bit0 vss {wire*cscale}
-Cw_up_cascode_bit1 up_cascode_bit1 vss {wire*cscale}
-Cw_up_steer_bit1 up_steer_bit1 vss {wire*cscale}
-Cw_up_cascode_bit2 up_cascode_bit2 vss {wire*cscale}
-Cw_up_steer_bit2 up_steer_bit2 vss {wire*cscale}
+Cw_up_drain_bit2 up_drain_bit2 vss {wire*cscale}
+Cw_up_source_bit3 up_source_bit3 vss {wire*cscale}
+Cw_up_drain_bit3 up_drain_bit3 vss {wire*cscale}
 Cw_down_source_fixed down_source_fixed vss {wire*cscale}
 Cw_down_source_bit0 down_source_bit0 vss {wire*cscale}
+Cw_down_drain_bit0 down_drain_bit0 vss {wire*cscale}
 Cw_down_source_bit1 down_source_bit1 vss {wire*cscale}
+Cw_down_drain_bit1 down_drain_bit1 vss {wire*cscale}
 Cw_down_source_bit2 down_source_bit2 vss {wire*cscale}
-Cw_down_cascode_fixed down_cascode_fixed vss {wire*cscale}
-Cw_down_steer_fixed down_steer_fixed vss {wire*cscale}
-Cw_down_cascode_bit0 down_cascode_bit0 vss {wire*cscale}
-Cw_down_steer_bit0 down_steer_bit0 vss {wire*cscale}
-Cw_down_cascode_bit1 down_cascode_bit1 vss {wire*cscale}
-Cw_down_steer_bit1 down_steer_bit1 vss {wire*cscale}
-Cw_down_cascode_bit2 down_cascode_bit2 vss {wire*cscale}
-Cw_down_steer_bit2 down_steer_bit2 vss {wire*cscale}
+Cw_down_drain_bit2 down_drain_bit2 vss {wire*cscale}
+Cw_down_source_bit3 down_source_bit3 vss {wire*cscale}
+Cw_down_drain_bit3 down_drain_bit3 vss {wire*cscale}
+Cw_up_sum up_sum vss {wire*cscale}
+Cw_down_sum down_sum vss {wire*cscale}
 Cw_dump dump vss {wire*cscale}
-Cw_replica_up replica_up vss {wire*cscale}
-Cw_replica_upcas replica_up_cascode vss {wire*cscale}
-Cw_replica_upsum replica_up_steer vss {wire*cscale}
-Cw_replica replica vss {wire*cscale}
-Cw_replica_downsum replica_down_steer vss {wire*cscale}
-Cw_replica_downcas replica_down_cascode vss {wire*cscale}
-Cw_replica_down replica_down vss {wire*cscale}
-Cw_match_source_mid match_source_mid vss {wire*cscale}
-Cw_match_sink_mid match_sink_mid vss {wire*cscale}
-Cw_match_nmos_tail match_nmos_tail vss {wire*cscale}
-Cw_match_pmos_tail match_pmos_tail vss {wire*cscale}
-Cw_match_up match_up vss {wire*cscale}
-Cw_match_down match_down vss {wire*cscale}
-Cw_match_pmos_load match_pmos_load vss {wire*cscale}
-Cw_match_nmos_load match_nmos_load vss {wire*cscale}
-Cw_cascode_gate cascode_gate vss {wire*cscale}
-Cw_buffer_tail buffer_tail vss {wire*cscale}
-Cw_buffer_mirror buffer_mirror vss {wire*cscale}
-Cw_buffer_gain buffer_gain vss {wire*cscale}
+Cw_match_tail match_tail vss {wire*cscale}
+Cw_match_mirror match_mirror vss {wire*cscale}
+Cw_match_out match_out vss {wire*cscale}
+Cw_match_zero match_zero vss {wire*cscale}
 .ends charge_pump

@@ -1,16 +1,22 @@
 .subckt divider clk clk4 word1 word2 word3 word4 word5 word6 word7 word8 late word1_r word2_r word3_r word4_r word5_r word6_r word7_r word8_r late_r vdd vss
 
+* clock inverted
+* the divider runs on the falling edge of clk, so the retiming flops capture about half a reference period away
+* from the samplers, whose outputs change at the rising edge plus a cell and a half
+Nn_clk_in clk_b clk vss vss nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives eight clock fins of the first stage
+Np_clk_in clk_b clk vdd vdd pmos_lvt nfin=4 delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives eight clock fins of the first stage
+
 * clk divided by two
 * there is no reset because every node is driven once per clk cycle, so the divider settles from any power-up state within a few clk cycles
 Np_half_data half_stack clk2_bar vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-up, two fins for 2.4 ghz at ss
-Np_half_gate half_first clk half_stack vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-up, two fins for 2.4 ghz at ss
+Np_half_gate half_first clk_b half_stack vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-up, two fins for 2.4 ghz at ss
 Nn_half_data half_first clk2_bar vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ matches the stacked pull-up
-Np_half_precharge half_second clk vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ precharge within half a clk period
+Np_half_precharge half_second clk_b vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ precharge within half a clk period
 Nn_half_first half_second half_first half_sink2 vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked evaluate, two fins
-Nn_half_evaluate half_sink2 clk vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked evaluate, two fins
+Nn_half_evaluate half_sink2 clk_b vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked evaluate, two fins
 Np_half_second clk2_bar half_second vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives feedback and the clock inverter
 Nn_half_second clk2_bar half_second half_sink3 vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-down, two fins
-Nn_half_hold half_sink3 clk vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-down, two fins
+Nn_half_hold half_sink3 clk_b vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ stacked pull-down, two fins
 Nn_half_out clk2 clk2_bar vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives eight clock fins of the second stage
 Np_half_out clk2 clk2_bar vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ drives eight clock fins of the second stage
 
@@ -150,6 +156,7 @@ Nn_late_out late_r late_bar vss vss nmos_lvt nfin=2 delvtrand={mismatch*agauss(0
 Np_late_out late_r late_bar vdd vdd pmos_lvt nfin=2 delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ as the word1 flop
 
 * wire load
+Cw_clk_b clk_b vss {wire*cscale}
 Cw_half_stack half_stack vss {wire*cscale}
 Cw_half_first half_first vss {wire*cscale}
 Cw_half_second half_second vss {wire*cscale}

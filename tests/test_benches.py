@@ -6,64 +6,134 @@ import pytest
 from vibra import delay_line, measure
 
 HOLD = delay_line.HOLD
+PERIOD = delay_line.PERIOD
 
 
-def edges(delays, period=1e-9, offset=50e-12, steps=None):
-    """ck000 and ck360 rising edges for a line whose delay is delays[k] during held step k (step 0 held twice)."""
-    count = len(delays) + 1
-    starts = offset + period * np.arange(int(count * HOLD / period))
-    held = [delays[0]] + list(delays)
-    ends = np.array([start + held[min(int(start // HOLD), count - 1)] for start in starts])
-    return starts, ends
+def edges(cells, offset=50e-12):
+    """ck0, ck1 and ck2 rising edges for a cell delay of cells[k] during held step k (step 0 held twice)."""
+    count = len(cells) + 1
+    held = [cells[0]] + list(cells)
+    ck0 = offset + PERIOD * np.arange(int(count * HOLD / PERIOD))
+    delay = np.array([held[min(int(start // HOLD), count - 1)] for start in ck0])
+    return ck0, ck0 + delay, ck0 + 2 * delay
 
 
 def test_step_delays_known_answer():
-    truth = [300e-12, 320e-12, 350e-12, 400e-12]
+    truth = [30e-12, 45e-12, 70e-12, 120e-12]
     found = delay_line.step_delays(*edges(truth), len(truth))
     assert np.allclose(found, truth, atol=1e-15)
 
 
-def test_step_delays_lost_pulse_ends_the_list():
-    truth = [300e-12, 320e-12, 350e-12, 400e-12]
-    starts, ends = edges(truth)
-    launch = starts[starts >= 3 * HOLD + delay_line.SETTLE][0]
-    ends = ends[np.abs(ends - launch - truth[2]) > 1e-12]
-    found = delay_line.step_delays(starts, ends, len(truth))
-    assert np.allclose(found[:2], truth[:2], atol=1e-15)
-    assert np.all(np.isinf(found[2:]))
+def test_step_delays_lost_pulse_fails_that_step_only():
+    truth = [30e-12, 45e-12, 70e-12]
+    ck0, ck1, ck2 = edges(truth)
+    lost = (ck0 >= 2 * HOLD + delay_line.SETTLE) & (ck0 < 3 * HOLD - PERIOD)
+    ck2 = ck2[~lost]
+    found = delay_line.step_delays(ck0, ck1, ck2, len(truth))
+    assert np.isclose(found[0], truth[0]) and math.isinf(found[1]) and np.isclose(found[2], truth[2])
 
 
-def test_step_delays_no_arrival_is_inf():
-    found = delay_line.step_delays(*edges([300e-12, 2.4e-9]), 2)
-    assert found[0] == pytest.approx(300e-12) and math.isinf(found[1])
+def test_step_delays_extra_edge_fails_that_step():
+    truth = [30e-12, 45e-12, 70e-12]
+    ck0, ck1, ck2 = edges(truth)
+    launch = ck0[ck0 >= 2 * HOLD + delay_line.SETTLE][0]
+    ck2 = np.sort(np.append(ck2, launch + 2 * truth[1] + 100e-12))
+    found = delay_line.step_delays(ck0, ck1, ck2, len(truth))
+    assert np.isclose(found[0], truth[0]) and math.isinf(found[1]) and np.isclose(found[2], truth[2])
 
 
-def curves(order):
-    vctrl = np.linspace(0.30, 0.55, 6)
-    rows = [(280e-12 + 40e-12 * band) * (0.55 - 0.20) / (vctrl - 0.20) for band in range(8)]
-    return vctrl, np.array(rows)[order]
+def test_step_delays_cell_longer_than_a_period_passes_no_clock():
+    found = delay_line.step_delays(*edges([40e-12, 1.2 * PERIOD]), 2)
+    assert found[0] == pytest.approx(40e-12, rel=1e-6, abs=1e-18) and math.isinf(found[1])
+
+
+def test_bottom_is_the_last_passing_point_above_the_first_failure():
+    grid = np.array([0.36, 0.34, 0.32, 0.30])
+    assert delay_line.bottom(grid, [1e-9, 1.1e-9, math.inf, math.inf]) == pytest.approx(0.34, rel=1e-6, abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        delay_line.bottom(grid, [1e-9] * 4)
+    with pytest.raises(measure.MeasureError):
+        delay_line.bottom(grid, [math.inf] * 4)
+
+
+def bands(step=1.12, stretch=1.5):
+    top = 300e-12 * step ** np.arange(8)
+    return top, top * stretch
+
+
+def test_band_limits_known_answer():
+    top, floor = bands()
+    limits = delay_line.band_limits(top, floor)
+    assert limits["fref_high"] == pytest.approx(1 / 306e-12, rel=1e-6, abs=1e-18)
+    assert limits["fref_low"] == pytest.approx(1 / floor[-1], rel=1e-6, abs=1e-18)
+    assert limits["step_max"] == pytest.approx(1.12, rel=1e-6, abs=1e-18)
+    assert limits["stretch_pct"] == pytest.approx(100 * (1.5 / 1.12 - 1), rel=1e-6, abs=1e-18)
+    high = [1 / (t + 6e-12) for t in top]
+    low = [1 / f for f in floor]
+    expected = min(100 * (high[b + 1] - low[b]) / min(high[b] - low[b], high[b + 1] - low[b + 1]) for b in range(7))
+    assert limits["overlap_pct"] == pytest.approx(expected, rel=1e-6, abs=1e-18)
+
+
+def test_band_limits_gap_stops_the_range_and_overlap_goes_negative():
+    top, floor = bands()
+    floor[3] = top[4] * 0.98
+    limits = delay_line.band_limits(top, floor)
+    assert limits["overlap_pct"] < 0
+    assert limits["fref_low"] == pytest.approx(1 / floor[3], rel=1e-6, abs=1e-18)
+
+
+def test_band_limits_worst_overlap_in_either_order():
+    top, floor = bands()
+    narrow, wide = floor.copy(), floor.copy()
+    narrow[1] = top[2] * 1.05
+    wide[5] = top[6] * 1.05
+    first = delay_line.band_limits(top, narrow)["overlap_pct"]
+    last = delay_line.band_limits(top, wide)["overlap_pct"]
+    assert first < 50 and last < 50
+    both = floor.copy()
+    both[1], both[5] = narrow[1], top[6] * 1.20
+    assert delay_line.band_limits(top, both)["overlap_pct"] == pytest.approx(first, rel=1e-6, abs=1e-18)
+    both[1], both[5] = top[2] * 1.20, wide[5]
+    assert delay_line.band_limits(top, both)["overlap_pct"] == pytest.approx(last, rel=1e-6, abs=1e-18)
+
+
+def test_band_limits_refuses_bands_out_of_order_or_missing():
+    top, floor = bands()
+    with pytest.raises(measure.MeasureError):
+        delay_line.band_limits(top[::-1], floor[::-1])
+    with pytest.raises(measure.MeasureError):
+        delay_line.band_limits(top, floor[:-1])
+    floor[2] = math.inf
+    with pytest.raises(measure.MeasureError):
+        delay_line.band_limits(top, floor)
+
+
+def test_search_keeps_the_slowest_band_under_the_period_less_the_skew():
+    top, _ = bands()
+    assert delay_line.search(top, top[3] + 6.5e-12) == 3
+    assert delay_line.search(top, top[3] + 5.5e-12) == 2
+    assert delay_line.search(top[::-1], top[3] + 6.5e-12) == 7
+    with pytest.raises(measure.MeasureError):
+        delay_line.search(top, top[0])
 
 
 def test_lock_point_known_answer():
-    vctrl, delays = curves(list(range(8)))
-    band, lock, kd = delay_line.lock_point(vctrl, delays, 500e-12, 0.55)
-    assert band == 4
-    expected = 0.20 + (440e-12 * 0.35) / 500e-12
-    assert lock == pytest.approx(expected, abs=5e-3)
-    assert kd == pytest.approx(500e-12 / (expected - 0.20), rel=0.15)
+    vctrl = np.array([0.30, 0.36, 0.42, 0.48])
+    delays = 1 / (1e10 * (vctrl - 0.10))
+    lock, kd = delay_line.lock_point(vctrl, delays, 400e-12)
+    assert lock == pytest.approx(0.35, abs=1e-6)
+    assert kd == pytest.approx(400e-12 / 0.25, rel=1e-6, abs=0)
 
 
-def test_lock_point_takes_the_highest_band_that_passes_in_either_order():
-    vctrl, delays = curves([7, 6, 5, 4, 3, 2, 1, 0])
-    band, lock, _ = delay_line.lock_point(vctrl, delays, 500e-12, 0.55)
-    assert band == 7
-    assert lock == pytest.approx(0.20 + 280e-12 * 0.35 / 500e-12, abs=5e-3)
-
-
-def test_lock_point_fails_when_no_band_is_short_enough():
-    vctrl, delays = curves(list(range(8)))
+def test_lock_point_either_order_and_outside_fails():
+    vctrl = np.array([0.48, 0.42, 0.36, 0.30])
+    delays = 1 / (1e10 * (vctrl - 0.10))
+    lock, _ = delay_line.lock_point(vctrl, delays, 1 / (1e10 * 0.3))
+    assert lock == pytest.approx(0.40, abs=1e-6)
     with pytest.raises(measure.MeasureError):
-        delay_line.lock_point(vctrl, delays * 3, 500e-12, 0.55)
+        delay_line.lock_point(vctrl, delays, 600e-12)
+    with pytest.raises(measure.MeasureError):
+        delay_line.lock_point(vctrl, delays[::-1], 1 / (1e10 * 0.3))
 
 
 def test_report_reads_figures_and_skips_other_lines(tmp_path):

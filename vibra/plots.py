@@ -10,17 +10,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 def tuning(source, target, title):
     with open(source) as handle:
         rows = list(csv.reader(handle))
-    names, data = rows[0], [[float(value) for value in row] for row in rows[1:]]
+    names = rows[0]
+    data = [[float(value) if value else None for value in row] for row in rows[1:]]
     vctrl = [row[0] for row in data]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for column, name in enumerate(names[1:], 1):
-        points = [(v, row[column]) for v, row in zip(vctrl, data) if row[column] < 1e6]
+        points = [(v, row[column]) for v, row in zip(vctrl, data) if row[column] is not None]
         axes.plot([p[0] for p in points], [1e3 / p[1] for p in points], marker="o", markersize=3,
                   label=name.replace("_ps", ""))
     axes.axhspan(1.8, 2.2, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("reference locked by the line (GHz)")
-    axes.set_ylim(0.8, 3.8)
+    axes.set_ylim(0.5, 4.5)
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=2)

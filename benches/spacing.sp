@@ -1,0 +1,48 @@
+eight phases of the loaded line at a fixed vctrl
+* include.sp sets the corner, the circuits, the seed, vlock, band0..band2, stop, the reference source vsrc
+* and the settled vbp and vbn as initial conditions
+.include include.sp
+
+vsupply vdd 0 {vdd}
+vc vctrl 0 {vlock}
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
+xbias vctrl vbp vbn pump_p pump_n vdd 0 bias
+xmid mref vdd 0 midrail
+
+* reference through the kit's inverter and the preamp
+xdrive 0 vdd src ref INVx2_ASAP7_75t_R
+xpre ref line twin vdd 0 preamp
+xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 sclk mref
++ w1 w2 w3 w4 w5 w6 w7 w8 vbp vbn b0 b1 b2 vdd 0 delay_line
+
+* sampler loads, and the detector and arbiter inputs on the loop buffers
+Cs045 p045 0 {10f*cscale}
+Cs090 p090 0 {10f*cscale}
+Cs135 p135 0 {10f*cscale}
+Cs180 p180 0 {10f*cscale}
+Cs225 p225 0 {10f*cscale}
+Cs270 p270 0 {10f*cscale}
+Cs315 p315 0 {10f*cscale}
+Cs360 p360 0 {10f*cscale}
+Clb000 lb000 0 {wire*cscale}
+Clb360 lb360 0 {wire*cscale}
+
+* stage current at half swing: in high leaves the second pmos stage pulling, in low the nmos
+xup vdd up vbp vbn 0 0 0 vdd 0 delay_cell
+vup up 0 {vdd/2}
+xdown 0 down vbp vbn 0 0 0 vdd 0 delay_cell
+vdown down 0 {vdd/2}
+
+* no operating point for the whole line at ff_cold, so the run powers up from zero with the bias preset
+.options method=trap reltol=1e-4
+.tran 1p {stop} 0 1p uic
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata spacing.txt v(ck000) v(xline.ck045) v(xline.ck090) v(xline.ck135) v(xline.ck180) v(xline.ck225) v(xline.ck270) v(xline.ck315) v(ck360) v(p045) v(p090) v(p135) v(p180) v(p225) v(p270) v(p315) v(p360) i(vup) i(vdown)
+echo DONE
+.endc
+.end
