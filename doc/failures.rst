@@ -24,10 +24,11 @@ band 0 delay of 49 ps a cell at tt, so the resistor is 2 kohm, which gives about
 Behavioural detector and pump settled slowly
 --------------------------------------------
 
-The first closed loop used the transistor line with the behavioural detector and pump of the stand-in
-deck (``benches/loop_stand_in.sp``) at tt, band 4, started 25 ps early. Over 55 reference cycles the
+The first closed loop used the transistor line with a behavioural detector and pump at tt, band 4, started
+25 ps early. Over 55 reference cycles the
 error only went from -45 ps to -21 ps, about a fifth of the rate that 70 uA and K_d = 1.4 ns/V give. The
-stand-in was not examined further, because the transistor detector and pump were ready.
+stand-in was not examined further, because the transistor detector and pump were ready, and its deck has
+since been removed.
 
 Transistor detector and pump leave ck360 late
 ---------------------------------------------

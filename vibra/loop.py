@@ -12,6 +12,7 @@ PRESET_CYCLES = 6
 SETTLED = 0.5e-12
 MARGIN_CYCLES = 8
 MOST_CYCLES = 110
+DISTURBED = 8
 DELAY = 50e-12
 PHASES = ("p045", "p090", "p135", "p180", "p225", "p270", "p315", "p360")
 WORD = [f"w{k}" for k in range(1, 9)]
@@ -23,22 +24,9 @@ def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def search(fit, period):
-    """Band the controller keeps: upward from band 0 while ck360 at vpre reads early at the -6 ps setting."""
-    threshold = fit.skew[2]
-    kept = None
-    for band in range(8):
-        error = fit.line_delay(fit.vpre, band) - period
-        if error > threshold or error < -period / 2:
-            break
-        kept = band
-    if kept is None:
-        raise measure.MeasureError(f"band 0 is late at vpre for {1e-9 / period:.3f} GHz: the search fails")
-    return kept
-
-
 def plan(fit, fref, band, icode):
-    """Cycles to run: the model's settling from release, then LAST more and a margin, at most MOST_CYCLES."""
+    """Cycles to run: the model's settling from release to within SETTLED of its final error, then LAST more and a
+    margin, at most MOST_CYCLES."""
     loop = model.Loop(fit, fref)
     errors = []
     for cycle in range(MOST_CYCLES):
@@ -46,9 +34,19 @@ def plan(fit, fref, band, icode):
         if cycle >= PRESET_CYCLES:
             errors.append(loop.error)
     errors = np.array(errors)
-    outside = np.nonzero(np.abs(errors) > SETTLED)[0]
+    outside = np.nonzero(np.abs(errors - errors[-1]) > SETTLED)[0]
     settle = int(outside[-1]) + 1 if len(outside) else 0
     return min(PRESET_CYCLES + settle + LAST + MARGIN_CYCLES, MOST_CYCLES), settle
+
+
+def agreement(fit, fref, band, icode, errors):
+    """Largest per-cycle difference between the transistors and the model, as a share of the starting error.
+
+    The model starts from the largest error of the first DISTURBED comparisons, where the power-up has passed.
+    """
+    first = int(np.argmax(np.abs(errors[:DISTURBED])))
+    track = model.track(fit, fref, band, icode, errors[first:first + 1], len(errors) - first)
+    return float(np.max(np.abs(errors[first:] - track)) / abs(errors[first])), first, track
 
 
 def preset_state(env, fit, icode, folder):
@@ -75,8 +73,11 @@ def main(argv=None):
     period = 1 / args.fref
 
     fit, fit_cpu = model.fit_corner(env, folder / "fit")
-    band = search(fit, period)
-    icode = model.trim_table()[band]
+    fit.save(folder / "fit.json")
+    band = model.search(fit, args.fref)
+    if band is None:
+        raise measure.MeasureError(f"band 0 is late at vpre for {args.fref / 1e9:.3f} GHz: the search fails")
+    icode = model.read_trim()[band]
     cycles, settle = plan(fit, args.fref, band, icode)
     state, state_cpu = preset_state(env, fit, icode, folder / "state")
 
@@ -117,21 +118,20 @@ def main(argv=None):
         raise measure.MeasureError("no retimed arbiter result at one of the window settings")
     word = words[-1]
     inside = not any(late_plus) and all(late_minus)
-    locked = measure.is_locked(errors, word, LAST) and all(w == word for w in words)
-    missing = measure.value_at(t, table["v(missing)"], t[-1]) > level
+    missing = bool(np.any(table["v(missing)"][t > release] > level))
+    locked = measure.is_locked(errors, word, LAST) and all(w == word for w in words) and not missing
     start, end = times[-LAST], times[-1]
     current = -measure.average(t, table["i(vsupply)"], start, end)
 
-    track = model.track(fit, args.fref, band, icode, errors[:1], len(errors))
-    span = slice(0, min(len(errors), len(track)))
-    agreement = np.max(np.abs(errors[span] - track[span])) / abs(errors[0])
+    share, first, track = agreement(fit, args.fref, band, icode, errors)
 
     print(f"locked = {int(locked)}")
     print(f"static_error_ps = {measure.static_error(errors, LAST) * 1e12:.3f}")
     print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
     print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"agreement_pct = {agreement * 100:.2f}")
+    print(f"agreement_pct = {share * 100:.2f}")
+    print(f"agreement_start_cycle = {first}")
     print(f"power_mw = {current * vdd * 1e3:.4f}")
     print(f"word_code = {int(word, 2)}")
     print(f"word_changes = {sum(w != word for w in words)}")
@@ -145,8 +145,8 @@ def main(argv=None):
     print(f"loop_cpu_s = {cpu:.1f}")
     print(f"preset_cpu_s = {fit_cpu + state_cpu:.1f}")
     print(f"devices = {devices}")
-    np.savetxt(folder / "errors.txt", np.column_stack([times, errors, np.pad(track[span], (0, len(errors) - span.stop),
-               constant_values=math.nan)]), header="t_ref_s error_s model_error_s")
+    modelled = np.concatenate([np.full(first, math.nan), track])
+    np.savetxt(folder / "errors.txt", np.column_stack([times, errors, modelled]), header="t_ref_s error_s model_error_s")
     print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, "
           f"errors in {folder / 'errors.txt'}", file=sys.stderr)
 

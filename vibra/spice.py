@@ -102,7 +102,7 @@ def device_count(deck):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".include":
-                name = Path(words[1].strip("'\""))
+                name = path.parent / words[1].strip("'\"")
                 if not name.suffix == ".pm":
                     files.append(name)
             elif keyword == ".subckt":

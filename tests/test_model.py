@@ -1,0 +1,250 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from vibra import model
+
+PERIOD = 500e-12
+KD = 1e-9
+UNIT = 20e-6
+
+
+def linear_fit(offset=0.0, overlap=20e-12, skew=(0.0, 6e-12, -6e-12), vpre=0.55):
+    """Line of 500 ps at 0.45 V falling 1 ns/V in band 0, each band 12% longer; pump (5 + icode) * 20 uA."""
+    vctrl = np.round(np.arange(0.20, 0.7001, 0.05), 3)
+    cell = np.array([(PERIOD - KD * (vctrl - 0.45)) * (1 + 0.12 * band) / 8 for band in range(8)])
+    pump = np.array([np.full(vctrl.size, (5 + icode) * UNIT) for icode in range(16)])
+    return model.Fit(corner="tt", vdd=0.7, c_loop=1e-12, vctrl=vctrl, cell_delay=cell, pump_up=pump,
+                     pump_dn=pump.copy(), leak=0.0, overlap=overlap, offset=offset, skew=skew, sampling=0.0,
+                     vpre=vpre, vbottom=0.2, window_top=0.55)
+
+
+def at_delay(fit, delay, band=0):
+    """A running loop whose line delay is delay, observed as the next cycle sees it."""
+    loop = model.Loop(fit, 1 / PERIOD, vctrl=fit.lock_vctrl(delay, band))
+    loop.delay = delay
+    return loop
+
+
+def test_settling_rate_known_answer():
+    # a = (5 + 0) * 20 uA * 1 ns/V / 1 pF = 0.1
+    errors = model.track(linear_fit(), 2e9, 0, 0, [20e-12], 6)
+    assert errors[0] == pytest.approx(20e-12)
+    assert errors[1:] / errors[:-1] == pytest.approx(np.full(5, 0.9), rel=1e-6)
+    assert model.loop_gain(linear_fit(), 2e9, 0, 0) == pytest.approx(0.1, rel=1e-6)
+    assert model.loop_gain(linear_fit(), 2e9, 0, 5) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_bandwidth_known_answer():
+    # cos w = (1 + 0.9^2 - 2 * 0.1^2) / (2 * 0.9) = 1.79 / 1.8, f = acos(.) / 2 pi * 2 GHz
+    assert model.bandwidth(0.1, 2e9) == pytest.approx(33.568e6, rel=1e-4)
+    assert model.bandwidth(0.1, 2e9) > 1.05 * 2e9 * 0.1 / (2 * math.pi)
+    assert model.bandwidth(0.2, 2e9) == pytest.approx(math.acos((1 + 0.64 - 0.08) / 1.6) / math.pi * 1e9)
+    assert math.isinf(model.bandwidth(1.0, 2e9))
+    with pytest.raises(model.ModelError):
+        model.bandwidth(2.5, 2e9)
+
+
+def test_early_line_gets_longer_and_late_shorter():
+    fit = linear_fit()
+    for start in (-20e-12, 20e-12):
+        errors = model.track(fit, 2e9, 0, 0, [start], 3)
+        assert abs(errors[1]) < abs(errors[0]) and np.sign(errors[1]) == np.sign(start)
+    loop = at_delay(fit, PERIOD - 20e-12)
+    loop.ready, loop._arrivals = True, [PERIOD - 20e-12]
+    before = loop.vctrl
+    loop.cycle(True, 0, 0, 0)
+    assert loop.vctrl < before and loop.delay > PERIOD - 20e-12
+
+
+def test_offset_sets_the_settling_error():
+    errors = model.track(linear_fit(offset=3e-12), 2e9, 0, 5, [20e-12], 200)
+    assert errors[-1] == pytest.approx(3e-12, abs=0.05e-12)
+    errors = model.track(linear_fit(offset=-3e-12), 2e9, 0, 5, [-20e-12], 200)
+    assert errors[-1] == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_start_from_preset_locks_on_one_period():
+    loop = model.settle(linear_fit(), 2e9, 1, 5, cycles=300)
+    assert not loop.flags
+    assert abs(loop.error) < 0.01e-12 and loop.word == "00001111"
+
+
+def test_start_above_one_period_is_flagged():
+    # band 7 at vpre is 8 * 50 ps * 1.84 = 736 ps, longer than the 500 ps period
+    loop = model.settle(linear_fit(), 2e9, 7, 5, cycles=300)
+    assert loop.start_above_period and "band 7" in loop.flags[0]
+    assert loop.word == "00110011"
+
+
+def test_words_at_one_and_two_periods():
+    fit = linear_fit()
+    for delay, word in ((PERIOD, "00001111"), (2 * PERIOD, "00110011")):
+        loop = at_delay(fit, delay)
+        loop._observe(0)
+        assert loop.word == word
+
+
+@pytest.mark.parametrize("error, wsel, late", [(-10e-12, 0, False), (3e-12, 0, True), (-3e-12, 0, False),
+                                               (3e-12, 1, False), (10e-12, 1, True), (-3e-12, 2, True),
+                                               (-10e-12, 2, False)])
+def test_arbiter_truth_table(error, wsel, late):
+    loop = at_delay(linear_fit(), PERIOD + error)
+    loop._observe(wsel)
+    assert loop.late is late
+
+
+def test_short_line_reads_late_with_a_word_of_zeros():
+    loop = at_delay(linear_fit(), 0.4 * PERIOD)
+    loop._observe(2)
+    assert loop.late and loop.word == "00000000"
+    assert model.band_test(linear_fit(vpre=0.70), 2e9, 0)
+
+
+def test_search_keeps_the_last_early_band():
+    # at vpre 0.55 V the bands are 400, 448, 496, 544 ps: band 2 is within 6 ps of 500 ps, so band 1 stays
+    assert model.search(linear_fit(), 2e9) == 1
+    assert model.search(linear_fit(), 1 / 560e-12) == 3
+
+
+def test_fit_round_trip(tmp_path):
+    fit = linear_fit()
+    fit.cell_delay[7, :2] = math.inf
+    fit = model.Fit(**{name: getattr(fit, name) for name in fit.__dataclass_fields__})
+    path = tmp_path / "fit.json"
+    fit.save(path)
+    again = model.Fit.load(path)
+    assert np.array_equal(again.cell_delay, fit.cell_delay)
+    assert again.line_delay(0.45, 0) == pytest.approx(PERIOD)
+    assert math.isinf(again.line_delay(0.22, 7))
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("pump_up"),
+    lambda data: data.update(extra=1),
+    lambda data: data.update(skew=[0.0, 6e-12]),
+    lambda data: data.update(pump_dn=data["pump_dn"][:15]),
+    lambda data: data.update(cell_delay=[row[::-1] for row in data["cell_delay"]]),
+    lambda data: data.update(vctrl=data["vctrl"][::-1]),
+    lambda data: data.update(c_loop="one picofarad"),
+    lambda data: data.update(vpre=0.9),
+])
+def test_garbled_fit_fails(tmp_path, change):
+    data = linear_fit().to_dict()
+    change(data)
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ModelError):
+        model.Fit.load(path)
+
+
+def test_truncated_or_missing_fit_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    linear_fit().save(path)
+    path.write_text(path.read_text()[:200])
+    with pytest.raises(model.ModelError):
+        model.Fit.load(path)
+    with pytest.raises(model.ModelError):
+        model.Fit.load(tmp_path / "absent.json")
+
+
+def test_trim_picks_the_centred_code_in_either_order():
+    slow, fast = linear_fit(), linear_fit()
+    fast.pump_up *= 1.5
+    fast.pump_dn *= 1.5
+    fast = model.Fit(**{name: getattr(fast, name) for name in fast.__dataclass_fields__})
+    fast.corner = "ff_cold"
+    frequencies = [2e9]
+    for fits in ((slow, fast), (fast, slow)):
+        codes, scores = model.choose_trim(fits, frequencies)
+        found = model.bandwidths(fits, 1, codes[1], frequencies)
+        assert 30e6 <= min(found) and max(found) <= 60e6
+        others = [model.score(model.bandwidths(fits, 1, code, frequencies)) for code in range(16)]
+        assert scores[1] == pytest.approx(max(others))
+
+
+def test_trim_file_round_trip(tmp_path):
+    path = tmp_path / "trim.svh"
+    model.write_trim([3, 4, 5, 6, 7, 8, 9, 15], "a test run", path)
+    assert model.read_trim(path) == [3, 4, 5, 6, 7, 8, 9, 15]
+    path.write_text(path.read_text().replace("4'd15", "4'd16"))
+    with pytest.raises(model.ModelError):
+        model.read_trim(path)
+
+
+def test_loop_capacitor_from_the_top_netlist(tmp_path):
+    path = tmp_path / "dll.sp"
+    path.write_text(".subckt dll vctrl vss\nCloop vctrl vss {1.5p*cscale}\n.ends dll\n")
+    assert model.loop_capacitor({"cscale": 1.2}, path) == pytest.approx(1.8e-12)
+    path.write_text(".subckt dll vctrl vss\nCloop vctrl vss 1p\n.ends dll\n")
+    with pytest.raises(model.ModelError):
+        model.loop_capacitor({"cscale": 1.0}, path)
+
+
+def test_window_margin_takes_the_nearer_edge_and_the_band_bottom():
+    fit = linear_fit()
+    assert model.window_margin(fit, 0, 0.45) == pytest.approx(0.10)
+    assert model.window_margin(fit, 0, 0.30) == pytest.approx(0.10)
+    fit.cell_delay[7, :3] = math.inf
+    fit = model.Fit(**{name: getattr(fit, name) for name in fit.__dataclass_fields__})
+    assert model.window_margin(fit, 7, 0.33) == pytest.approx(-0.02)
+    assert model.window_margin(fit, 0, 0.33) == pytest.approx(0.13)
+
+
+BIAS_LOG = """mref = 3.371360e-01
+vbp1 = 4.006837e-01
+vbn1 = 2.692905e-01
+pump_p1 = 4.006837e-01
+pump_n1 = 2.772434e-01
+x1.ns = 8.157911e-02
+x1.ref = 4.941662e-01
+n.x1.nn_ref#t = 4.941662e-01
+vbp2 = 2.973590e-01
+vbn2 = 3.667090e-01
+pump_p2 = 2.973590e-01
+pump_n2 = 3.581410e-01
+x2.ns = 2.662440e-01
+x2.ref = 4.500000e-01
+"""
+
+
+def test_initial_conditions_hold_each_point_at_its_own_bias():
+    lines = model.initial_conditions(BIAS_LOG, 0.7, [0.25, 0.48])
+    assert len(lines) == 2
+    first = dict(item.split("=") for item in lines[0].split()[1:])
+    assert first == {"v(vdd)": "0.7", "v(vctrl)": "0.25", "v(mref)": "0.337136", "v(vbp)": "0.400684",
+                     "v(vbn)": "0.26929", "v(pump_p)": "0.400684", "v(pump_n)": "0.277243",
+                     "v(xbias.ns)": "0.0815791", "v(xbias.ref)": "0.494166"}
+    assert "v(vbp)=0.297359" in lines[1] and "v(vctrl)=0.48" in lines[1]
+    inner = model.initial_conditions(BIAS_LOG, 0.7, [0.25], prefix="x.", midrail=False)[0]
+    assert "v(x.vbp)=0.400684" in inner and "v(x.xbias.ref)=0.494166" in inner and "mref" not in inner
+
+
+def test_initial_conditions_fail_on_a_missing_point_or_midrail():
+    with pytest.raises(model.spice.SimulationError):
+        model.initial_conditions(BIAS_LOG, 0.7, [0.25, 0.48, 0.6])
+    with pytest.raises(model.spice.SimulationError):
+        model.initial_conditions(BIAS_LOG.replace("mref", "nref"), 0.7, [0.25])
+
+
+def edge_table(delay, top=0.7, vdd=0.7):
+    """Every band's input falls at 150 ps and rises at 400 ps; its output follows delay later, up to top."""
+    time = np.arange(0, model.CELL_STOP, 1e-12)
+
+    def ramp(start, low, high):
+        return low + (high - low) * np.clip((time - start) / 15e-12, 0, 1)
+
+    signal_in = vdd - ramp(150e-12, 0, vdd) + ramp(400e-12, 0, vdd)
+    signal_out = vdd - ramp(150e-12 + delay, 0, vdd) + ramp(400e-12 + delay, 0, top)
+    table = {"time": time}
+    for band in range(8):
+        table[f"v(i{band})"], table[f"v(o{band})"] = signal_in, signal_out
+    return table
+
+
+def test_point_delays_known_answer_and_rail_to_rail():
+    assert model.point_delays(edge_table(60e-12)) == pytest.approx(np.full(8, 60e-12), abs=0.5e-12)
+    assert np.all(np.isinf(model.point_delays(edge_table(60e-12, top=0.6))))
+    assert np.all(np.isinf(model.point_delays(edge_table(500e-12))))
