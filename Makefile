@@ -36,6 +36,7 @@ signoff:
 report:
 	python3 -m vibra.report $(RUN) doc "the sign-off run"
 	python3 -m vibra.plots $(RUN)/spec/delay_line/tt/tuning.csv doc/tuning_tt.png
+	python3 -m vibra.plots lock $(RUN)/spec/loop/tt/errors.txt doc/lock_tt.png
 
 clean:
 	rm -rf build

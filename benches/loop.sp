@@ -36,8 +36,9 @@ Cs270 p270 0 {10f*cscale}
 Cs315 p315 0 {10f*cscale}
 Cs360 p360 0 {10f*cscale}
 
-* no operating point for the whole line at ff_cold, so the run powers up from the initial conditions in include.sp
-.options method=trap reltol=1e-4
+* no operating point for the whole line at ff_cold, so the run powers up from the initial conditions in include.sp.
+* trtol and abstol keep the kit inverter's extracted nodes from collapsing the step near 16 ns at ff_cold
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
 .tran 0.5p {stop} 0 1p uic
 .control
 set wr_vecnames

@@ -67,3 +67,132 @@ Delay-line bench over its time limit
 The first whole sign-off run stopped the delay-line bench at ff_cold after the default 30 minutes, before its
 last band. Each band is one run of about 21 ns on 460 transistors with a 1 ps maximum step, and ff_cold's sharp
 edges take the most steps. The bench now has 60 minutes.
+
+Switch-limited starved stage
+----------------------------
+
+With 64-fin switches, 120-fin starving devices and 45 fF nodes, band 0 at vpre was 525 ps a line at ss_hot.
+The starving drain rose only 0.12 V, so the starving device sat in triode and 26% less current gave only 14%
+more delay. The switches became 128 fins and the node capacitors 34 fF, which gives 391 ps.
+
+Reference in triode on vbp
+--------------------------
+
+With the starving devices at moderate density vbp sits about 0.35 V below vdd, which left the degenerated
+reference in triode at vpre. The reference now runs into its own light diode and is mirrored to vbn and vbp.
+With 8-fin diodes and 200 fF, vbp then took about 2 ns to settle after a step of vctrl; 16-fin diodes at twice
+the reference current and 100 fF settle within a cycle.
+
+Bank too small for gain tracking
+--------------------------------
+
+With 9 fF bank units band 7 at vpre was 370 ps at ff_cold, so every reference locked in band 7 far below vpre
+and K_d times the bias current spread 2.98:1 over the corners and 1.8 to 2.2 GHz. With 16 fF units band 7 is
+502 ps there and the spread is 2.90:1.
+
+Bottom of the window from a 2 GHz clock
+---------------------------------------
+
+The lowest working vctrl was first taken with a 2 GHz clock, where band 7 stops passing edges at 0.28 V at
+ss_hot although its line is then 1.4 ns, far longer than any lock. That raised the floor for every band and left
+8% band overlap. The bottom is now found with a 1 GHz clock.
+
+Pump replica and matching
+-------------------------
+
+One-fin replica and units gave 13% sigma of (I_up - I_dn)/I. Degenerated units of 24 to 96 fins with an 8-unit
+replica gave 1.2 to 1.8%. The replica and the dump buffer are now gone: while both sides dump, the pump's own up
+and down currents meet at the dump node, and the matching amplifier holds that node at vctrl by setting the up
+diode current, which gives 0.3 to 1.0% over 20 seeds. slvt units held off at the gate leaked about 4 uA at
+125 C, so the units are rvt. 16-fin steering switches dropped 90 mV at ss_hot, so they are 32 fins. The dump
+buffer's 3 to 8 mV offset on about 20 fF of sum node had given -7 ps at icode 0 and 0.30 V.
+
+Detector overlap
+----------------
+
+The overlap was 43, 62 and 31 ps (tt, ss_hot, ff_cold). slvt devices throughout and larger drivers gave 27 and
+36 ps at tt and ss_hot. Removing the pass gate gave 24 and 32 ps but misaligned up and upb (60% more charge at
+zero skew). A 16-fin PMOS that pulls each output off from the reset chain's second inverter, while the third
+still resets the flop, gives 22, 29 and 17 ps.
+
+Width skew of up and dn
+-----------------------
+
+up and dn differ in width by 1.14 to 1.33 ps against 0.5 ps. Dummy gate loads on the four pump gates gave
+singular matrices and were removed. A 16/10-fin dn driver brought the skew to 0.48 and 0.77 ps (tt, ss_hot), and
+a 12/14-fin up driver to 0.53 and 0.86 ps, but each raised the charge at zero skew by 60%, because the pump's
+own extra up charge is partly cancelled by the wider dn. The drivers were kept as they were, with the offset row
+ahead of the skew budget.
+
+Arbiter sampler aperture and steps
+----------------------------------
+
+With matched sides the threshold at s = 0 was +2.5 ps, because the StrongARM regenerates in about 25 ps and still
+accepts a data edge after its clock. 3 fF on the feedback drive node cancels it (the same capacitor on the 4-fin
+input node moved the threshold 12 ps a femtofarad). Equal step capacitors gave +5.45 and -6.45 ps, since the
+sampler moves more for a late data edge than for a late clock, so the feedback steps are 12 to 16% smaller.
+The sampler leans about 0.35 ps towards its last decision, so the bench approaches each threshold from a fixed
+side after a guard cycle.
+
+Arbiter window over corners
+---------------------------
+
+The window row is unmet after four attempts: 128-fin starving devices with a fixed-capacitor step gave band 0
+edges of 4.87 to 6.04 ps over 3 seeds; 256 fins gave an offset sigma of 0.27 ps and edges of 4.70 to 6.57 ps;
+approaching the -6 ps edge from late with a resized step gave 4.83 to 6.20 ps at tt but 6.3 to 7.9 ps at
+ss_hot; the line's switch ratio on the arbiter's stages left the step against the cell 1.6 times larger at ss_hot
+than at ff_cold. Even a fixed share of T/8 spreads 1.22 times between 1.8 and 2.2 GHz, which leaves about
+0.4 ps of the 5 to 7 ps range for offset, hysteresis and corners.
+
+Sampling edge and its aperture
+------------------------------
+
+The first figure of 12.4 ps beyond half a cell left out the sampler's own aperture: the tap inverter delays data
+by about 8 ps and the StrongARM decides 6 to 8 ps after its clock, with rising and falling data 4.5 to 6.3 ps
+apart. The bench now measures both apertures under the real sampling clock. The half_cell driver went from
+16/16 fins to 16/44, whose high trip point fires early on the slow falling half-cell node; 16/48 was 3 to 5 ps
+early and 16/40 left 10.9 ps at ss_hot. half_cell had also drifted from the resized delay cell (its copied stage
+kept 20, then 30 fF while the cell had 34 fF), so a test now compares the two.
+
+Retiming hold after the divider moved
+-------------------------------------
+
+Clocked from the preamp on the rising edge, clk4 fell 37 ps (tt) and 51 ps (ss_hot) after the line edge, just
+before the samplers change, inside the retiming flops' hold window: 8 ps of hold at ss_hot in lock and negative
+over the shortest cells. The divider now runs on the falling edge of dclk through an input inverter, which gives
+over 100 ps of setup and hold.
+
+Fits at ff_cold
+---------------
+
+The operating point of the bias and eight loaded chains failed at ff_cold with nodesets, gmin and source
+stepping, KLU and rshunt. Powering up with uic from .ic left the starving devices' sources at 0 V, which kicked vbp
+by 0.25 V and made the delays 60% long. The fit decks now give .ic without uic, which holds the supply, the
+midrail, the bias (from a bias-only operating point) and the chain nets through the operating point and
+releases them at the first step. With uic, every supply node needs its .ic as well, or a capacitor to vdd starts
+with the wrong charge.
+
+Pump currents in the model
+--------------------------
+
+The model first took I_up from a DC run with the up side alone. With the new pump that starves the dump node, the
+matching loop rails, and the fitted up current came out 129 uA against 74 uA down at 0.41 V (tt, icode 3), so
+the model settled 4.8 ps early at 2.12 GHz and the controller never confirmed there. The model now takes up equal
+to down and carries the rest in the offset from its detector run.
+
+Loop bench against the model
+----------------------------
+
+The first transistor loop at tt started at -9.24 ps and moved the wrong way for three cycles before converging,
+so a model track from the first comparison missed by 35% of the start. The model track now starts at the largest
+error of the first eight comparisons, after the power-up has passed. The edge monitor's latch also powered up
+set, so the loop bench pulses clear in the preset, and reset clears it in the controller.
+
+At ff_cold and 2 GHz the model's search kept band 7, which cleared the band test by 6.7 ps in the model, but the
+transistor line started 2.4 ps late, so the detector first shortened it and locked above vpre; the model track
+from that 2.4 ps start missed by 49% of it. The whole line at vpre is 2 to 3% longer than eight of the model's
+loaded cells (tt and ff_cold). The loop bench now presets the band below when the model clears the test by less
+than 3% of the period, which keeps every start below one period as the start control needs.
+
+The loop deck at ff_cold stopped again with "timestep too small" near 16 ns, on the kit inverter's extracted
+drain node, with the 1 ps maximum step. trtol=1 with abstol=1e-10 runs through, as in the edge-monitor bench.

@@ -349,6 +349,7 @@ module controller (
   assign band = band_q;
   assign icode = icode_q;
   assign wsel = wsel_q;
-  assign clear_missing = clear_q;
+  // reset clears the monitor too, since its latch powers up in either state
+  assign clear_missing = clear_q || !rst_n;
 
 endmodule

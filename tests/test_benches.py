@@ -140,9 +140,26 @@ def test_report_reads_figures_and_skips_other_lines(tmp_path):
     from vibra import report
     log = tmp_path / "spec" / "loop" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
-    log.write_text("locked = 1\nstatic_error_ps = 4.25\nloop: word 00001111\nloop_cpu_s = 1.2e3\n")
+    log.write_text("locked = 1\nstatic_error_ps = 4.25\nloop: word 00001111\nloop_cpu_s = 1.2e3\n"
+                   "window_ps = 5.5\nwindow_ps = 6.75\n")
     found = report.figures(tmp_path)
-    assert found["loop", "tt"] == {"locked": 1.0, "static_error_ps": 4.25, "loop_cpu_s": 1200.0}
+    assert found["loop", "tt"] == {"locked": [1.0], "static_error_ps": [4.25], "loop_cpu_s": [1200.0],
+                                   "window_ps": [5.5, 6.75]}
+
+
+def test_report_marks_a_bench_over_its_budget(tmp_path):
+    from vibra import report
+    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "400")):
+        log = tmp_path / "run" / "spec" / bench / "tt" / "command.log"
+        log.parent.mkdir(parents=True)
+        name = "loop_cpu_s" if bench == "loop" else "cpu_s"
+        log.write_text(f"{name} = {seconds}\n" + ("preset_cpu_s = 0\n" if bench == "loop" else ""))
+    report.write(tmp_path / "run", tmp_path, "a test run")
+    rows = {line.split()[0]: line.split() for line in (tmp_path / "cpu.rst").read_text().splitlines()
+            if line.split() and line.split()[0] in ("loop", "pump", "arbiter")}
+    assert rows["loop"][2:] == ["21.7", "20", "over"]
+    assert rows["pump"][2:] == ["5.0", "6"]
+    assert rows["arbiter"][2:] == ["6.7", "6", "over"]
 
 
 def test_report_fails_without_logs(tmp_path):
@@ -166,3 +183,18 @@ def test_device_count_refuses_a_behavioural_block(tmp_path):
     deck.write_text("title\n.subckt pump a\nBpump 0 a I=1u\n.ends pump\nx1 a pump\n.end\n")
     with pytest.raises(spice.SimulationError, match="not a transistor-level"):
         spice.device_count(deck)
+
+
+def test_loop_presets_the_band_below_one_that_only_just_passes():
+    from vibra import loop, model
+    fit = model.Fit.load("tests/cases/fit_ff_cold.json")
+    assert model.search(fit, 2.0e9) == 7
+    assert loop.preset_band(fit, 2.0e9) == 6
+    assert loop.preset_band(fit, 1.8e9) == model.search(fit, 1.8e9) == 7
+
+
+def test_loop_refuses_a_reference_above_band_0():
+    from vibra import loop, measure, model
+    fit = model.Fit.load("tests/cases/fit_tt.json")
+    with pytest.raises(measure.MeasureError, match="band 0 is late"):
+        loop.preset_band(fit, 5e9)

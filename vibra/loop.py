@@ -13,6 +13,12 @@ SETTLED = 0.5e-12
 MARGIN_CYCLES = 8
 MOST_CYCLES = 110
 DISTURBED = 8
+GUARD = 0.03
+
+# each window setting is held WINDOW_CYCLES; a new setting reaches late_r within RETIMED_CYCLES, one clk4
+# period for the retiming edge that may just miss the arbiter's decision and two more to the sampling edge
+WINDOW_CYCLES = 12
+RETIMED_CYCLES = 6
 DELAY = 50e-12
 PHASES = ("p045", "p090", "p135", "p180", "p225", "p270", "p315", "p360")
 WORD = [f"w{k}" for k in range(1, 9)]
@@ -49,6 +55,22 @@ def agreement(fit, fref, band, icode, errors):
     return float(np.max(np.abs(errors[first:] - track)) / abs(errors[first])), first, track
 
 
+def preset_band(fit, fref):
+    """Band the search keeps, or the one below it when the model clears the band test by less than GUARD.
+
+    The model's line is one loaded cell times eight, and the whole line on transistors started 2 to 3% longer at
+    vpre (tt and ff_cold at 2 GHz), so a band that only just passes in the model can start the transistor line
+    above the period, where the detector would first shorten it.
+    """
+    band = model.search(fit, fref)
+    if band is None:
+        raise measure.MeasureError(f"band 0 is late at vpre for {fref / 1e9:.3f} GHz: the search fails")
+    clearance = 1 / fref + fit.skew[2] - fit.line_delay(fit.vpre, band)
+    if clearance < GUARD / fref and band > 0:
+        band -= 1
+    return band
+
+
 def preset_state(env, fit, icode, folder):
     """Bias and pump nodes at vpre, from an operating point of those blocks alone."""
     params = {"vpre": float(fit.vpre)} | {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
@@ -74,17 +96,15 @@ def main(argv=None):
 
     fit, fit_cpu = model.fit_corner(env, folder / "fit")
     fit.save(folder / "fit.json")
-    band = model.search(fit, args.fref)
-    if band is None:
-        raise measure.MeasureError(f"band 0 is late at vpre for {args.fref / 1e9:.3f} GHz: the search fails")
+    band = preset_band(fit, args.fref)
     icode = model.read_trim()[band]
     cycles, settle = plan(fit, args.fref, band, icode)
     state, state_cpu = preset_state(env, fit, icode, folder / "state")
 
     release = DELAY + PRESET_CYCLES * period
     stop = DELAY + cycles * period
-    plus = stop - (LAST // 2) * period
-    minus = stop - (LAST // 4) * period
+    plus = stop - 2 * WINDOW_CYCLES * period
+    minus = stop - WINDOW_CYCLES * period
     params = {"stop": stop, "release": release, "plus": plus, "minus": minus}
     params |= {f"band{k}": bit for k, bit in enumerate(bits(band, 3))}
     params |= {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
@@ -112,8 +132,9 @@ def main(argv=None):
     words = [measure.decode_word([measure.value_at(t, table[f"v({w})"], edge) for w in WORD], vdd) for edge in clocks]
     if len(words) < 2:
         raise measure.MeasureError("clk4 has too few edges in the last cycles")
-    late_plus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if plus + 2 * period < edge < minus]
-    late_minus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if edge > minus + 2 * period]
+    settled = RETIMED_CYCLES * period
+    late_plus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if plus + settled < edge < minus]
+    late_minus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if edge > minus + settled]
     if not late_plus or not late_minus:
         raise measure.MeasureError("no retimed arbiter result at one of the window settings")
     word = words[-1]
