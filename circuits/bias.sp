@@ -4,7 +4,6 @@
 Nn_ref ref vctrl ns vss nmos_slvt nfin=64 delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ weak inversion, 1/gm under a fifth of the resistor
 Rdeg ns vss {2.7k*rscale} $ about 100 ua at vpre at tt
 Np_ref ref ref vdd vdd pmos_slvt nfin=32 delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ low density, keeps Nn_ref saturated at vpre
-Cref ref vdd {20f*cscale} $ holds the diode gate, whose node alone stalled the time step at ff_cold near 0.28 v
 Cw_ns ns vss {wire*cscale}
 Cw_ref ref vss {wire*cscale}
 
