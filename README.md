@@ -27,7 +27,38 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the sign-off run of a clean clone (`.ci/run`, 24 minutes of wall time on
+8 cores), from the bench named in the last column: "schematic" is a transistor run without layout, "model" the
+per-cycle loop model fitted at that corner from the model bench's own block runs. That run ends SIGNOFF OPEN:
+every binding row built so far is met except the arbiter's window and offset, which stay on `signoff/pending`
+with the controller's flow rows, which are not built yet. Only a last line of SIGNOFF PASS is signed off.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Bench |
+|---|---|---|---|---|---|
+| lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.03 | 2.15 | 0.23 | 5 (stretch 2) | loop, schematic |
+| model against transistors on the step from release (% of the step) | 17.4 | 15.5 | 5.9 | 20 | loop, schematic and model |
+| power in lock (mW) | 3.90 | 3.11 | 5.10 | 20 at tt | loop, schematic |
+| lowest / highest reference the search can lock (GHz) | 0.54 / 3.44 | 0.45 / 2.52 | 0.54 / 4.75 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
+| least band overlap (%) | 81 | 71 | 91 | 20 | delay_line, schematic |
+| worst adjacent spacing error, 20 seeds (ps) | 1.65 | 1.62 | 1.93 | 3 | spacing, schematic |
+| pump offset at zero skew, worst over window and codes (ps) | 1.82 | 3.38 | 1.56 | 4 | pump, schematic |
+| static error from mismatch, worst of 20 seeds (ps) | 1.69 | 3.20 | 1.34 | 5 | pump, schematic |
+| self-test wrong words / least sampling margin (ps) | 0 / 13.6 | 0 / 12.5 | 0 / 12.9 | 0 / 10 | selftest, schematic |
+| arbiter offset, worst of 20 seeds (ps) | 1.02 | 2.44 | not measured | 2 | arbiter, schematic |
+| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.63 to 7.77 | 6.21 to 12.37 | not measured | 5 to 7 | arbiter, schematic |
+| loop bandwidth after trim, 1.8 to 2.2 GHz (MHz) | 39.5 to 41.9 | 36.6 to 44.7 | 37.2 to 43.3 | 30 to 60 | model |
+| lock from reset, band search included (ns) | 187 | 138 | 227 | 1000 | model with the controller RTL |
+| harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
+| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 71 | 69 | 81 | 50 | model with the controller RTL |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.66 | 0.63 | 4 | model and noise budget |
+| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0, 6, 0 | logic, RTL in Icarus |
+| edge monitor trip after the last edge (ns), false trips | 4.4, 0 | 6.5, 0 | 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
+
+The loop bench presets the band that the model's search keeps (one lower where the model clears the band test
+by under 3% of the period), holds start low while the line powers up, then releases the loop from vpre and
+runs the model's settling count plus 32 cycles. `doc/results.rst` lists every figure of the sign-off run at
+every corner, and `doc/cpu.rst` its CPU time against each bench's budget.
 
 ![lock from start at tt](doc/lock_tt.png)
 
