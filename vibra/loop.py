@@ -20,7 +20,6 @@ GUARD = 0.03
 WINDOW_CYCLES = 12
 RETIMED_CYCLES = 6
 DELAY = 50e-12
-PHASES = ("p045", "p090", "p135", "p180", "p225", "p270", "p315", "p360")
 WORD = [f"w{k}" for k in range(1, 9)]
 COLUMNS = (["time", "v(xdll.ck000)", "v(xdll.ck360)", "v(vctrl)", "v(ready)", "v(clk4)"]
            + [f"v({w})" for w in WORD] + ["v(late_r)", "v(missing)", "i(vsupply)"])

@@ -27,7 +27,7 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone (`.ci/run`, 24 minutes of wall time on
+Every figure below comes from the sign-off run of a clean clone (`.ci/run`, 30 minutes of wall time on
 8 cores), from the bench named in the last column: "schematic" is a transistor run without layout, "model" the
 per-cycle loop model fitted at that corner from the model bench's own block runs. That run ends SIGNOFF OPEN:
 every binding row built so far is met except the arbiter's window and offset, which stay on `signoff/pending`
