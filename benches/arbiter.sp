@@ -41,9 +41,9 @@ Clate late 0 {1f*cscale}
 * the sampler leans towards its last decision, so each edge is approached from the side the loop leaves it
 * by: wsel1 from late, the others from early, and the guard sets that side first
 .param cycles={settle + 3*(points + 1) + table*18}
-* a 2 ps step with trtol=1 gives the decisions of a 1 ps step at half the cost; abstol keeps the bias
+* a 2 ps step with trtol=1 gives the decisions of a 1 ps step at half the cost; abstol and chgtol keep the bias
 * reference node from collapsing the step at ff_cold
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-10 chgtol=1e-16
 * the run powers up without an operating point, which the bias block does not always reach under mismatch
 .tran {tstep} {lead + (cycles + 1)*period} 0 {tstep} uic
 

@@ -200,4 +200,5 @@ drain node, with the 1 ps maximum step. trtol=1 with abstol=1e-10 runs through, 
 The arbiter bench at ff_cold stopped with "timestep too small" on the bias reference node at 8.1 ns of seed 5,
 at a 2 ps and at a 1 ps step. 20 fF on that node did not help. abstol=1e-10 ran the stored deck through by hand,
 but the bench's own run of the same seed, whose ramp centres differ by 2e-17 s, still stopped at the same
-instant; gear integration or chgtol=1e-16 ran it through by hand. The arbiter rows stay unmeasured at ff_cold.
+instant; gear integration or chgtol=1e-16 ran it through by hand. In the sign-off run seed 1 stopped the same way at
+3.6 ns. With chgtol=1e-16 added to the deck, the stored seed-1 decks of that run pass at 2 ps and at 1 ps.

@@ -52,7 +52,7 @@ with the controller's flow rows, which are not built yet. Only a last line of SI
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
 | lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 71 | 69 | 81 | 50 | model with the controller RTL |
 | added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.66 | 0.63 | 4 | model and noise budget |
-| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0, 6, 0 | logic, RTL in Icarus |
+| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.4, 0 | 6.5, 0 | 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
 
 The loop bench presets the band that the model's search keeps (one lower where the model clears the band test
