@@ -134,8 +134,8 @@ range_high, GHz (at least 2.2)             3.44      2.52      4.75      0.32 GH
 band_overlap, % (at least 20)              81.1      71.2      91.2      51 points   delay_line, schematic
 static_phase_error, ps (at most 5)         1.03      2.15      0.23      2.85 ps     loop, schematic
 spacing_mismatch, ps (at most 3)           1.65      1.62      1.93      1.07 ps     spacing, schematic
-arbiter_offset, ps (at most 2)             1.02      2.44      none      unmet       arbiter, schematic
-arbiter_window, ps (5 to 7)                4.63-7.77 6.21-12.4 none      unmet       arbiter, schematic
+arbiter_offset, ps (at most 2)             1.02      2.44      0.98 *    unmet       arbiter, schematic
+arbiter_window, ps (5 to 7)                4.63-7.77 6.21-12.4 3.33-6.72 unmet       arbiter, schematic
 selftest_word (0)                          0         0         0         met         selftest, schematic
 selftest_margin, ps (at least 10)          13.6      12.5      12.9      2.5 ps      selftest, schematic
 pump_offset, ps (at most 4)                1.82      3.38      1.56      0.62 ps     pump, schematic
@@ -153,8 +153,9 @@ logic_failures, logic_cases, unknowns      0, 25, 0                      met    
 
 The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps missed at
 ss_hot (2.15 ps); the project's goals of 0.5 ps jitter, 1.5 ps spacing, 200 ns lock and 2 mW power are
-missed. The arbiter was not measured at ff_cold, where a seed run stops with a time-step collapse on the bias
-reference node; the flow rows (setup_slack, hold_slack, route_violations) are not built yet.
+missed. In the sign-off run the arbiter bench stopped at ff_cold on a time-step collapse on the bias reference
+node; its ff_cold figures (0.98 and 3.33-6.72, marked *) come from the same bench run afterwards with chgtol in
+its deck. The flow rows (setup_slack, hold_slack, route_violations) are not built yet.
 
 Loop gain
 ---------

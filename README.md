@@ -45,8 +45,8 @@ with the controller's flow rows, which are not built yet. Only a last line of SI
 | pump offset at zero skew, worst over window and codes (ps) | 1.82 | 3.38 | 1.56 | 4 | pump, schematic |
 | static error from mismatch, worst of 20 seeds (ps) | 1.69 | 3.20 | 1.34 | 5 | pump, schematic |
 | self-test wrong words / least sampling margin (ps) | 0 / 13.6 | 0 / 12.5 | 0 / 12.9 | 0 / 10 | selftest, schematic |
-| arbiter offset, worst of 20 seeds (ps) | 1.02 | 2.44 | not measured | 2 | arbiter, schematic |
-| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.63 to 7.77 | 6.21 to 12.37 | not measured | 5 to 7 | arbiter, schematic |
+| arbiter offset, worst of 20 seeds (ps) | 1.02 | 2.44 | 0.98 (a later run) | 2 | arbiter, schematic |
+| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.63 to 7.77 | 6.21 to 12.37 | 3.33 to 6.72 (a later run) | 5 to 7 | arbiter, schematic |
 | loop bandwidth after trim, 1.8 to 2.2 GHz (MHz) | 39.5 to 41.9 | 36.6 to 44.7 | 37.2 to 43.3 | 30 to 60 | model |
 | lock from reset, band search included (ns) | 187 | 138 | 227 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
@@ -58,7 +58,9 @@ with the controller's flow rows, which are not built yet. Only a last line of SI
 The loop bench presets the band that the model's search keeps (one lower where the model clears the band test
 by under 3% of the period), holds start low while the line powers up, then releases the loop from vpre and
 runs the model's settling count plus 32 cycles. `doc/results.rst` lists every figure of the sign-off run at
-every corner, and `doc/cpu.rst` its CPU time against each bench's budget.
+every corner, and `doc/cpu.rst` its CPU time against each bench's budget. In the sign-off run the arbiter
+bench stopped at ff_cold on a time-step collapse; its ff_cold figures marked "a later run" come from the same
+bench run afterwards with chgtol in its deck (tt and ss_hot moved by under 0.3 ps in that run).
 
 ![lock from start at tt](doc/lock_tt.png)
 
