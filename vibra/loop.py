@@ -111,9 +111,9 @@ def main(argv=None):
     initial += [f".ic v(xdll.{node})={value:.6g}" for node, value in sorted(state.items())]
     source = f"vsrc src 0 {delay_line.clock(period, stop, DELAY)}"
     run_folder = folder / "loop"
-    text, cpu = spice.bench(env, "loop.sp", run_folder, parents=("delay_line", "dll"), params=params,
-                            extra=[source] + initial)
-    devices = spice.device_count(run_folder / "loop.sp")
+    options = {"parents": ("delay_line", "dll"), "params": params, "extra": [source] + initial}
+    devices = spice.device_count(spice.prepare(env, "loop.sp", run_folder, **options))
+    text, cpu = spice.bench(env, "loop.sp", run_folder, **options)
 
     table = measure.read_table(run_folder / "loop.txt", COLUMNS)
     t, vdd = table["time"], env["vdd"]

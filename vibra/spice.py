@@ -57,8 +57,8 @@ def run(deck, name, folder):
     return text, cpu
 
 
-def bench(env, deck, folder, parents=(), params=None, seed=None, extra=()):
-    """Run a plain deck of benches/ in its own folder beside an include.sp that it reads.
+def prepare(env, deck, folder, parents=(), params=None, seed=None, extra=()):
+    """Copy a plain deck of benches/ into folder beside an include.sp that it reads, and return the copy's path.
 
     include.sp holds the corner's header and netlist, the parents, the parameters and any further lines (sources
     too long for a parameter, initial conditions), so a designer can rerun the copy in the folder by hand. A seed
@@ -75,7 +75,15 @@ def bench(env, deck, folder, parents=(), params=None, seed=None, extra=()):
               for name, value in (params or {}).items()]
     lines += list(extra)
     (folder / "include.sp").write_text("\n".join(lines) + "\n")
-    return run(source.read_text(), source.stem, folder)
+    copy = folder / source.name
+    copy.write_text(source.read_text())
+    return copy
+
+
+def bench(env, deck, folder, parents=(), params=None, seed=None, extra=()):
+    """Run a plain deck of benches/ in folder, as prepare leaves it."""
+    copy = prepare(env, deck, folder, parents, params, seed, extra)
+    return run(copy.read_text(), copy.stem, folder)
 
 
 def _logical_lines(path):
