@@ -1,8 +1,10 @@
 CONFIG := signoff/vibra.toml
 RUN := build/signoff/vibra
 FREF ?= 2e9
+JOBS ?= 8
+SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop delay-line test pytest signoff report clean
+.PHONY: all setup netlists loop delay-line wire2 crossings test pytest signoff report clean
 
 all: setup netlists
 
@@ -24,6 +26,14 @@ loop: setup netlists
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
 
+# outside ci: every bench at wire = 0.3 fF, and the block benches at the crossings
+wire2: setup netlists
+	python3 -m vibra.study wire2 --jobs $(JOBS) --write doc/wire2.rst --title "Doubled wire load"
+
+crossings: setup netlists
+	python3 -m vibra.study crossings --jobs $(JOBS) --write doc/crossings.rst --title "Crossings"
+	python3 -m vibra.margins crossings build/crossings > doc/crossings_rows.rst
+
 test: setup netlists pytest signoff
 
 pytest:
@@ -34,9 +44,17 @@ signoff:
 	signoff run $(CONFIG)
 
 report:
-	python3 -m vibra.report $(RUN) doc "the sign-off run"
-	python3 -m vibra.plots $(RUN)/spec/delay_line/tt/tuning.csv doc/tuning_tt.png
-	python3 -m vibra.plots lock $(RUN)/spec/loop/tt/errors.txt doc/lock_tt.png
+	python3 -m vibra.report $(RUN) doc "$(SIGNOFF_RUN_NAME)"
+	python3 -m vibra.margins $(RUN) build/wire2 --base-name "$(SIGNOFF_RUN_NAME)" --study-name "make wire2" > doc/margins.rst
+	python3 -m vibra.area circuits/dll.sp > doc/area.rst
+	python3 -m vibra.plots tuning doc/tuning.png "delay-line tuning per band, $(SIGNOFF_RUN_NAME), schematic" \
+		tt=$(RUN)/spec/delay_line/tt/tuning.csv ss_hot=$(RUN)/spec/delay_line/ss_hot/tuning.csv \
+		ff_cold=$(RUN)/spec/delay_line/ff_cold/tuning.csv
+	python3 -m vibra.plots lock $(RUN)/spec/loop/tt/errors.txt doc/lock_tt.png \
+		"lock from start at 2 GHz, tt, $(SIGNOFF_RUN_NAME), schematic and model"
+	python3 -m vibra.plots phase doc/phase_noise_tt.png \
+		"phase noise at ck360 by source, tt, $(SIGNOFF_RUN_NAME), estimate from kick sensitivities and .noise" \
+		$(RUN)/spec/model/tt/noise/jitter_spectra.csv
 
 clean:
 	rm -rf build

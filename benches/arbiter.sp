@@ -1,6 +1,7 @@
 arbiter thresholds, input skew stepped over reference cycles with the window setting changed in the same run
 
 .include include.sp
+.csparam wire_used={wire}
 
 * bias at the operating point of the band under test
 vsupply vdd 0 {vdd}
@@ -33,70 +34,105 @@ Clate late 0 {1f*cscale}
 .csparam centre0={centre0}
 .csparam centre1={centre1}
 .csparam centre2={centre2}
+.csparam ramp0={ramp0}
+.csparam ramp1={ramp1}
+.csparam ramp2={ramp2}
 .csparam table={table}
+.csparam tstep={tstep}
+.csparam tmax={tmax}
 
-* cycle plan: settle cycles, then for each setting a guard cycle 2 ps outside its ramp and a ramp of points
-* steps of dstep about its centre, in the order none, wsel1, wsel0. the wsel1 ramp falls and the others rise.
-* with table=1, then per setting a guard cycle and the known-answer skews.
-* the sampler leans towards its last decision, so each edge is approached from the side the loop leaves it
-* by: wsel1 from late, the others from early, and the guard sets that side first
-.param cycles={settle + 3*(points + 1) + table*18}
-* a 2 ps step with trtol=1 gives the decisions of a 1 ps step at half the cost; abstol and chgtol keep the bias
-* reference node from collapsing the step at ff_cold
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10 chgtol=1e-16
-* the run powers up without an operating point, which the bias block does not always reach under mismatch
-.tran {tstep} {lead + (cycles + 1)*period} 0 {tstep} uic
+* abstol and chgtol keep the bias reference node from collapsing the step after the power-up
+.options method=trap reltol=1e-4 abstol=1e-10 chgtol=1e-16
 
 .control
-let count = settle + 3*(points + 1) + table*18
-let skew = vector(count)
-let code = vector(count)
+* cycle plan: settle cycles, then a ramp of points steps of dstep about the centre of each setting whose ramp
+* flag is set, in the order none, wsel1, wsel0; the wsel1 ramp falls and the others rise. with table=1, then
+* the known-answer skews for each setting.
+* the sampler leans towards its last decision, so each edge is approached from the side the loop leaves it by:
+* wsel1 from late, the others from early. a ramp that starts where the one before it ended needs no guard;
+* any other gets a guard cycle 2 ps outside it first.
+let centres = vector(3)
+let centres[0] = centre0
+let centres[1] = centre1
+let centres[2] = centre2
+let flags = vector(3)
+let flags[0] = ramp0
+let flags[1] = ramp1
+let flags[2] = ramp2
+let order = vector(3)
+let order[0] = 0
+let order[1] = 2
+let order[2] = 1
 let answers = vector(5)
 let answers[0] = -10p
 let answers[1] = -3p
 let answers[2] = 0
 let answers[3] = 3p
 let answers[4] = 10p
-let centres = vector(3)
-let centres[0] = centre0
-let centres[1] = centre1
-let centres[2] = centre2
 
-* cycle plan
-let order = vector(3)
-let order[0] = 0
-let order[1] = 2
-let order[2] = 1
-let k = 0
-while k lt count
-  let skew[k] = centres[0] - (points - 1)/2*dstep - 2p
-  let code[k] = 0
-  let k = k + 1
-end
-let k = settle
+* count
+let count = settle + table*15
+let side = 0
 let segment = 0
 while segment lt 3
   let setting = order[segment]
-  let sense = 1 - 2*(setting eq 2)
-  let first = centres[setting] - sense*(points - 1)/2*dstep
-  let skew[k] = first - sense*2p
-  let code[k] = setting
-  let k = k + 1
-  let step = 0
-  while step lt points
-    let skew[k] = first + sense*step*dstep
-    let code[k] = setting
-    let k = k + 1
-    let step = step + 1
+  if flags[setting] eq 1
+    let sense = 1 - 2*(setting eq 2)
+    let count = count + points + (side ne sense)
+    let side = -sense
   end
   let segment = segment + 1
 end
+let skew = vector(count)
+let code = vector(count)
+
+* settle at the first ramp's guard
+let k = 0
+let segment = 0
+while segment lt 3
+  let setting = order[segment]
+  if flags[setting] eq 1
+    if k eq 0
+      let sense = 1 - 2*(setting eq 2)
+      while k lt settle
+        let skew[k] = centres[setting] - sense*((points - 1)/2*dstep + 2p)
+        let code[k] = setting
+        let k = k + 1
+      end
+    end
+  end
+  let segment = segment + 1
+end
+
+* ramps
+let side = 0
+let segment = 0
+while segment lt 3
+  let setting = order[segment]
+  if flags[setting] eq 1
+    let sense = 1 - 2*(setting eq 2)
+    let first = centres[setting] - sense*(points - 1)/2*dstep
+    if side ne sense
+      let skew[k] = first - sense*2p
+      let code[k] = setting
+      let k = k + 1
+    end
+    let step = 0
+    while step lt points
+      let skew[k] = first + sense*step*dstep
+      let code[k] = setting
+      let k = k + 1
+      let step = step + 1
+    end
+    let side = -sense
+  end
+  let segment = segment + 1
+end
+
+* known answers, far from every threshold but the tie at s = 0, so they need no guard
 if table eq 1
   let setting = 0
   while setting lt 3
-    let skew[k] = answers[0]
-    let code[k] = setting
-    let k = k + 1
     let step = 0
     while step lt 5
       let skew[k] = answers[step]
@@ -108,20 +144,29 @@ if table eq 1
   end
 end
 
-* sources fall at the edge time, since the kit inverter turns them over; wsel moves half a cycle early
+* sources fall at the edge time, since the kit inverter turns them over; wsel moves half a cycle early and
+* only where the setting changes. both sources rise together at the half period, as only the falling source
+* edges are compared.
 let edge = 15p
 let ref_points = vector(8*count + 2)
 let fb_points = vector(8*count + 2)
-let w0_points = vector(8*count + 2)
-let w1_points = vector(8*count + 2)
 let ref_points[0] = 0
 let ref_points[1] = vdd
 let fb_points[0] = 0
 let fb_points[1] = vdd
+let changes = 0
+let k = 1
+while k lt count
+  let changes = changes + (code[k] ne code[k - 1])
+  let k = k + 1
+end
+let w0_points = vector(4*changes + 2)
+let w1_points = vector(4*changes + 2)
 let w0_points[0] = 0
 let w0_points[1] = (code[0] eq 1)*vdd
 let w1_points[0] = 0
 let w1_points[1] = (code[0] eq 2)*vdd
+let wsel = 2
 let k = 0
 while k lt count
   let start = lead + k*period
@@ -139,38 +184,40 @@ while k lt count
   let fb_points[index + 1] = vdd
   let fb_points[index + 2] = at + edge
   let fb_points[index + 3] = 0
-  let fb_points[index + 4] = at + period/2
+  let fb_points[index + 4] = start + period/2
   let fb_points[index + 5] = 0
-  let fb_points[index + 6] = at + period/2 + edge
+  let fb_points[index + 6] = start + period/2 + edge
   let fb_points[index + 7] = vdd
-  let before = k - (k gt 0)
-  let change = start - period/2
-  let w0_points[index] = change
-  let w0_points[index + 1] = (code[before] eq 1)*vdd
-  let w0_points[index + 2] = change + 20p
-  let w0_points[index + 3] = (code[k] eq 1)*vdd
-  let w1_points[index] = change
-  let w1_points[index + 1] = (code[before] eq 2)*vdd
-  let w1_points[index + 2] = change + 20p
-  let w1_points[index + 3] = (code[k] eq 2)*vdd
-  let w0_points[index + 4] = start + period/4
-  let w0_points[index + 5] = (code[k] eq 1)*vdd
-  let w0_points[index + 6] = start + period/4 + 1p
-  let w0_points[index + 7] = (code[k] eq 1)*vdd
-  let w1_points[index + 4] = start + period/4
-  let w1_points[index + 5] = (code[k] eq 2)*vdd
-  let w1_points[index + 6] = start + period/4 + 1p
-  let w1_points[index + 7] = (code[k] eq 2)*vdd
+  if k gt 0
+    if code[k] ne code[k - 1]
+      let change = start - period/2
+      let w0_points[wsel] = change
+      let w0_points[wsel + 1] = (code[k - 1] eq 1)*vdd
+      let w0_points[wsel + 2] = change + 20p
+      let w0_points[wsel + 3] = (code[k] eq 1)*vdd
+      let w1_points[wsel] = change
+      let w1_points[wsel + 1] = (code[k - 1] eq 2)*vdd
+      let w1_points[wsel + 2] = change + 20p
+      let w1_points[wsel + 3] = (code[k] eq 2)*vdd
+      let wsel = wsel + 4
+    end
+  end
   let k = k + 1
 end
 alter @vref[pwl] = ref_points
 alter @vfb[pwl] = fb_points
 alter @vw0[pwl] = w0_points
 alter @vw1[pwl] = w1_points
-run
+
+* tmax only bounds the quiet part of each cycle; the edges take the steps that trtol and reltol give them
+* the run powers up without an operating point, which the bias block does not always reach under mismatch
+let stop = lead + (count + 1)*period
+tran $&tstep $&stop 0 $&tmax uic
+set numdgt=15
 set wr_vecnames
 set wr_singlescale
 wrdata arbiter.txt v(lb000) v(lb360) v(late) v(w0) v(w1)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,6 +1,7 @@
 arbiter operating point, delay of one loaded cell against vctrl
 
 .include include.sp
+.csparam wire_used={wire}
 
 * vctrl falls from vhigh in eight steps of vstep, each held for hold
 vsupply vdd 0 {vdd}
@@ -28,14 +29,16 @@ xmid mref vdd 0 midrail
 xsaff sclk tap_out mref word vdd 0 saff
 vsclk sclk 0 0
 
-* a 2 ps step with trtol=1 gives the decisions of a 1 ps step at half the cost
-.options method=trap reltol=1e-4 trtol=1
-.tran {tstep} {8*hold} 0 {tstep}
+* abstol and chgtol keep the bias reference node from collapsing the step after the operating point
+.options method=trap reltol=1e-4 abstol=1e-10 chgtol=1e-16
+.tran {tstep} {8*hold} 0 {tmax}
 .control
 run
+set numdgt=15
 set wr_vecnames
 set wr_singlescale
 wrdata arbiter_bias.txt v(tap_in) v(tap_out)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

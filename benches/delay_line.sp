@@ -1,6 +1,7 @@
 delay line tuning, one loaded cell standing for the line
 * include.sp sets the corner, the circuits, stop, and the sources vc (vctrl), vb0..vb2 (band) and vsrc (reference)
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 xbias vctrl vbp vbn pump_p pump_n vdd 0 bias
@@ -44,6 +45,7 @@ set wr_singlescale
 save v(ck0) v(ck1) v(ck2) v(vctrl) v(vbp) v(vbn) @r.xbias.rdeg[i]
 run
 wrdata delay_line.txt v(ck0) v(ck1) v(ck2) v(vctrl) v(vbp) v(vbn) @r.xbias.rdeg[i]
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

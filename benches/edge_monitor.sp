@@ -1,6 +1,7 @@
 edge monitor and divider from a reference that runs, stops and restarts
 
 .include include.sp
+.csparam wire_used={wire}
 
 * supply rises with the reference already running, so the divider powers up without a reset
 vsupply vdd 0 pwl(0 0 200p {vdd})
@@ -54,7 +55,8 @@ xr9 0 vdd late_r r9 INVx2_ASAP7_75t_R
 * the supply starts at zero, so the run starts from zero on every node.
 * trtol=1 and abstol=1e-10 because at the defaults the step collapses on the kit inverter's drain, whose
 * extracted resistors of a few tens of milliohm leave nodes with no capacitance (ss_hot, ff_cold)
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
+* chgtol carries the supply branch through a step collapse near 18 ns at ff_cold with 0.3 fF wires
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-10 chgtol=1e-16
 .control
 set wr_vecnames
 set wr_singlescale
@@ -62,6 +64,7 @@ tran 1p $&finish 0 2p uic
 * a 1 ps grid, since the solver's own steps can come closer than the printed digits
 linearize
 wrdata edge_monitor.txt v(line) v(dummy_line) v(dclk) v(clk4) v(clear) v(missing) v(xmon.ramp_low) v(xmon.ramp_high) v(word1) v(word2) v(word3) v(word4) v(word5) v(word6) v(word7) v(word8) v(late) v(word1_r) v(word2_r) v(word3_r) v(word4_r) v(word5_r) v(word6_r) v(word7_r) v(word8_r) v(late_r)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

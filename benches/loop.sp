@@ -1,6 +1,7 @@
 closed loop on transistors
 * include.sp sets the corner, the circuits, the codes, the times and the reference source (vsrc src 0 ...)
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 vb0 b0 0 {band0*vdd}
@@ -46,6 +47,7 @@ set wr_singlescale
 run
 rusage all
 wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) i(vsupply)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,6 +1,7 @@
 bias and pump at the preset
 * include.sp sets the corner, the circuits, vpre and the pump code
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 vc vctrl 0 {vpre}
@@ -20,6 +21,7 @@ xcp up upb dn dnb i0 i1 i2 i3 ready vctrl vt pump_p pump_n vdd 0 charge_pump
 .control
 op
 print all
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

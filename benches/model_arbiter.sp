@@ -1,5 +1,6 @@
 arbiter thresholds at the three wsel settings
 .include include.sp
+.csparam wire_used={wire}
 
 * each arbiter has its own drivers; its feedback source sweeps the skew around the setting's nominal step
 .subckt probe ref fb wsel0 wsel1 band0 band1 band2 vbp vbn late vdd vss
@@ -40,7 +41,8 @@ Cw_late2 late2 0 {wire*cscale}
 + v(x2.xarb.in_fb)=0 v(x2.xarb.drive_fb)={vdd} v(x2.xarb.slow_fb)=0 v(x2.xarb.sharp_fb)={vdd}
 
 * the sources vref and vfb0 to vfb2 are written into include.sp
-.options method=trap reltol=1e-4
+* rshunt finds the operating point at ss and -40 C and at ff_cold with slow passives
+.options method=trap reltol=1e-4 rshunt=1e9
 .tran 1p {stop} 0 1p
 .control
 set wr_vecnames
@@ -48,6 +50,7 @@ set wr_singlescale
 run
 rusage all
 wrdata model_arbiter.txt v(late0) v(late1) v(late2)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,5 +1,6 @@
 bias state at the five cell points
 .include include.sp
+.csparam wire_used={wire}
 vsupply vdd 0 {vdd}
 xmid mref vdd 0 midrail
 vc1 c1 0 {v1}
@@ -15,6 +16,7 @@ x5 c5 vbp5 vbn5 pump_p5 pump_n5 vdd 0 bias
 .control
 op
 print all
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

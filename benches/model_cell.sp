@@ -1,5 +1,6 @@
 one loaded delay cell at one vctrl in every band
 .include include.sp
+.csparam wire_used={wire}
 
 * a cell loaded as in the line: driver, preamp with its twin dummy and a front cell before it, the next cell,
 * a phase buffer with its sampler, a loop buffer and a sampler input after it
@@ -63,6 +64,7 @@ set wr_singlescale
 run
 rusage all
 wrdata model_cell.txt v(i0) v(o0) v(i1) v(o1) v(i2) v(o2) v(i3) v(o3) v(i4) v(o4) v(i5) v(o5) v(i6) v(o6) v(i7) v(o7)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

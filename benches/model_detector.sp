@@ -1,5 +1,6 @@
 detector and pump at zero skew
 .include include.sp
+.csparam wire_used={wire}
 
 * both inputs from one source through equal drivers and loop buffers
 vsupply vdd 0 {vdd}
@@ -36,7 +37,8 @@ Cw_vt vt 0 {wire*cscale}
 .ic v(a)={vdd} v(b)={vdd} v(ck_ref)={vdd} v(ck_fb)={vdd}
 
 * the reference source vsrc is written into include.sp
-.options method=trap reltol=1e-4
+* rshunt finds the operating point at ss and -40 C and at ff_cold with slow passives
+.options method=trap reltol=1e-4 rshunt=1e9
 .tran 1p {stop} 0 1p
 .control
 set wr_vecnames
@@ -44,6 +46,7 @@ set wr_singlescale
 run
 rusage all
 wrdata model_detector.txt v(up) v(dn) v(ready) i(vc)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,5 +1,6 @@
 bias and pump currents over vctrl at every code
 .include include.sp
+.csparam wire_used={wire}
 
 * a pump at each code with down alone on; each drives vctrl through its own ammeter, all from one bias and one sweep
 .subckt codes m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vt up upb dn dnb ready pump_p pump_n vdd vss
@@ -52,6 +53,7 @@ set wr_singlescale
 run
 wrdata model_pump.txt v(vt) v(vbp) v(vbn) vidle#branch vd0#branch vd1#branch vd2#branch vd3#branch vd4#branch vd5#branch vd6#branch vd7#branch vd8#branch vd9#branch vd10#branch vd11#branch vd12#branch vd13#branch vd14#branch vd15#branch
 rusage all
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

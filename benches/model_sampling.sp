@@ -1,5 +1,6 @@
 sampling clock against ck000
 .include include.sp
+.csparam wire_used={wire}
 
 * the line's front end and the twin path, both loaded as in the line
 .subckt sampler src vctrl mref ck000 ck045 sclk band0 band1 band2 vdd vss
@@ -76,7 +77,8 @@ x src vctrl mref ck000 ck045 sclk b0 b1 b2 vdd 0 sampler
 .ic v(x.ref)=0 v(x.line)=0 v(x.twin)=0 v(ck000)=0 v(ck045)=0 v(x.next)=0 v(x.tw000)=0 v(sclk)=0
 + v(x.phase000)=0 v(x.loop000)=0 v(x.phase045)=0 v(x.loop045)=0 v(x.phase_twin)=0 v(x.loop_twin)=0
 
-.options method=trap reltol=1e-4
+* rshunt finds the operating point at ff_cold with 0.3 fF wires, with edges within 0.03 ps
+.options method=trap reltol=1e-4 rshunt=1e9
 .tran 1p {stop} 0 1p
 .control
 set wr_vecnames
@@ -84,6 +86,7 @@ set wr_singlescale
 run
 rusage all
 wrdata model_sampling.txt v(ck000) v(ck045) v(sclk)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -2,6 +2,7 @@ delay cell and bias noise at the lock point
 * include.sp sets the corner, the circuits, vlock, the band bits and the cell delay's sensitivities to vbn and
 * vbp (vbn_sense, vbp_sense, s/V) from the kick bench
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 vcontrol vctrl 0 dc {vlock} ac 1
@@ -61,6 +62,7 @@ wrdata noise_second.txt all
 noise v(bias_delay) vcontrol dec 10 1k 20g 1
 setplot noise5
 wrdata noise_bias.txt all
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -2,6 +2,7 @@ delay cell sensitivity to charge kicks
 * include.sp sets the corner, the circuits, vlock, period, the band bits, stop, the kick charge, width and
 * times, and the step of the cells' vbn and vbp with its times and rise
 .include include.sp
+.csparam wire_used={wire}
 .param peak={charge/width}
 
 vsupply vdd 0 {vdd}
@@ -83,6 +84,7 @@ set wr_singlescale
 run
 rusage all
 wrdata noise_kick.txt v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(xa.mid) v(vbn_line) v(vbp_line)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

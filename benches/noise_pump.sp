@@ -1,6 +1,7 @@
 charge pump noise into vctrl with up and down both on
 * include.sp sets the corner, the circuits, vlock and the icode bits
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 vready ready 0 {vdd}
@@ -30,6 +31,7 @@ setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise_pump.txt all
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,5 +1,6 @@
 detector and charge pump at zero skew
 .include include.sp
+.csparam wire_used={wire}
 
 * supply, start and a 2 ghz reference from a 15 ps edge
 vsupply vdd 0 {vdd}
@@ -45,6 +46,7 @@ set wr_vecnames
 set wr_singlescale
 tran 1p $&stop 0 1p
 wrdata pump.txt i(vctrl) v(up) v(dn) v(ready) v(lb000)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,5 +1,6 @@
 charge pump currents with the switches held
 .include include.sp
+.csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
 vready ready 0 {vdd}
@@ -49,6 +50,7 @@ foreach point 0.30 0.35 0.40 0.45 0.50 0.55
   meas tran net avg i(vctrl) from=120p to=200p
   echo "both $point $&net"
 end
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

@@ -1,6 +1,7 @@
 saff check, aperture of the self-test samplers under the sampling clock
 
 .include include.sp
+.csparam wire_used={wire}
 .include stimulus.sp
 .csparam stop={stop}
 
@@ -103,6 +104,7 @@ set wr_vecnames
 set wr_singlescale
 tran 1p $&stop 0 1p
 wrdata saff_check.txt v(sclk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

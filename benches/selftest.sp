@@ -1,6 +1,7 @@
 selftest, the line and the twin path at a held vctrl
 
 .include include.sp
+.csparam wire_used={wire}
 .include stimulus.sp
 .csparam stop={stop}
 
@@ -45,6 +46,7 @@ set wr_vecnames
 set wr_singlescale
 tran 1p $&stop 0 1p
 wrdata selftest.txt v(ck000) v(xline.ck045) v(xline.ck090) v(xline.ck135) v(xline.ck180) v(xline.ck225) v(xline.ck270) v(xline.ck315) v(ck360) v(sclk) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8)
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

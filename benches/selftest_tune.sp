@@ -1,6 +1,7 @@
 selftest tuning, one loaded cell of the line in every band at one vctrl
 
 .include include.sp
+.csparam wire_used={wire}
 .include stimulus.sp
 .csparam offset={offset}
 .csparam stop={stop}
@@ -43,6 +44,7 @@ echo vpre = $&vp
 echo vctrl = $&vset
 tran 1p $&stop 0 1p
 wrdata tune.txt v(ck000) v(ck045) b0 b1 b2
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

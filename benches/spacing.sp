@@ -1,7 +1,14 @@
 eight phases of the loaded line at a fixed vctrl
-* include.sp sets the corner, the circuits, the seed, vlock, band0..band2, stop, the reference source vsrc
-* and the settled vbp and vbn as initial conditions
+* include.sp sets the corner, the circuits, the seed, vlock, band0..band2, stop, step, settle, armed, the
+* reference source vsrc and the initial conditions
 .include include.sp
+.csparam wire_used={wire}
+.csparam stop={stop}
+.csparam step={step}
+.csparam settle={settle}
+.csparam keep={stop-2p}
+.csparam armed={armed}
+.csparam half={vdd/2}
 
 vsupply vdd 0 {vdd}
 vc vctrl 0 {vlock}
@@ -35,14 +42,22 @@ vup up 0 {vdd/2}
 xdown 0 down vbp vbn 0 0 0 vdd 0 delay_cell
 vdown down 0 {vdd/2}
 
-* no operating point for the whole line at ff_cold, so the run powers up from zero with the bias preset
+* the settle run powers the nominal line up from zero, since the whole line has no operating point at ff_cold,
+* and keeps every node at its end; the other runs start from that state, held through the operating point, and
+* end where p360 rises after armed
 .options method=trap reltol=1e-4
-.tran 1p {stop} 0 1p uic
 .control
 set wr_vecnames
 set wr_singlescale
-run
-wrdata spacing.txt v(ck000) v(xline.ck045) v(xline.ck090) v(xline.ck135) v(xline.ck180) v(xline.ck225) v(xline.ck270) v(xline.ck315) v(ck360) v(p045) v(p090) v(p135) v(p180) v(p225) v(p270) v(p315) v(p360) i(vup) i(vdown)
+if settle > 0
+  tran 1p $&stop $&keep $&step uic
+  wrdata state.txt all
+else
+  stop when time > $&armed when v(p360) > $&half
+  tran 1p $&stop 0 $&step
+  wrdata spacing.txt v(ck000) v(xline.ck045) v(xline.ck090) v(xline.ck135) v(xline.ck180) v(xline.ck225) v(xline.ck270) v(xline.ck315) v(ck360) v(p045) v(p090) v(p135) v(p180) v(p225) v(p270) v(p315) v(p360) i(vup) i(vdown) v(vbp) v(vbn) v(pump_p) v(pump_n) v(xbias.ref) v(xbias.ns) v(mref)
+end
+echo "wire_used = $&wire_used"
 echo DONE
 .endc
 .end

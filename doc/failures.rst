@@ -202,3 +202,61 @@ at a 2 ps and at a 1 ps step. 20 fF on that node did not help. abstol=1e-10 ran 
 but the bench's own run of the same seed, whose ramp centres differ by 2e-17 s, still stopped at the same
 instant; gear integration or chgtol=1e-16 ran it through by hand. In the sign-off run seed 1 stopped the same way at
 3.6 ns. With chgtol=1e-16 added to the deck, the stored seed-1 decks of that run pass at 2 ps and at 1 ps.
+
+Runs at 0.3 fF and at the crossings
+-----------------------------------
+
+With 0.3 fF on every net, the edge-monitor bench stopped at ff_cold with "timestep too small" on the supply
+branch near 18 ns, with trtol=1 and abstol=1e-10 already in its deck; chgtol=1e-16 carries it, as in the arbiter
+bench. The model's sampling deck at ff_cold met a singular matrix on a half-cell node inside gmin stepping, and
+the same happened at ss_hot with 0.15 fF once rshunt was in the deck. ngspice recovers from it, so vibra.spice
+now leaves out a singular matrix that lies inside a dynamic gmin stepping which completes, and still fails on any
+other. rshunt=1e9 in the sampling, detector and arbiter decks of the model finds their operating points at
+ff_cold with 0.3 fF and at the crossings (ss at -40 C, ff_cold with slow passives), with edges within 0.03 ps.
+The model's arbiter deck still finds no operating point at ss and -40 C (trouble on the bias reference node),
+with rshunt from 1e7 to 1e9, more iterations and steps, gmin 1e-10, or abstol and chgtol.
+
+At ss and -40 C band 7 below vpre passed a clock at one of the model's five cell points only. Its history edge
+had not settled within half of the 500 ps period, and the settle check took the lower of the input's and the
+output's minimum where both must be low. The cell runs now use an 800 ps period and check both nets.
+
+At ff, 125 C and 0.665 V the delay line still passes a clock at 0.10 V, the foot of the bottom search. The
+window's bottom is fixed at 0.15 V there, so the bench now takes the foot as the bottom when it lies below that.
+
+The self-test bench's one correction step left the line 9 to 14 ps early at ff_cold with slow passives, and the
+step went the wrong way, since the mean line error included the first cycle after release, a cell off. The bench
+now steps up to three times on the median error.
+
+Arbiter offset across the reference period
+------------------------------------------
+
+The offset was 2.44 ps at ss_hot, set by band 7 at 0.95 GHz, and every band-7 seed sat 1.0 ps above the same
+seed's band-0 figure. It followed the reference period, not the band: band 0 at 0.95 GHz read 1.85 ps and band 7
+at 2.2 GHz 0.85 ps. For a data edge a few ps after the clock the sampler starts to decide late, the data edge
+then turns off its reset input and leaves the low latch node near 0.2 V, and the midrail side turns the decision
+over 45 to 750 ps later. The threshold sat where that time equals the clock's high phase, half a period. The
+restoring inverter on the reference side is now a NOR gate whose second input ends the sampler clock after a
+timer (one fin discharging 6 fF, a 61 to 145 ps pulse), with the same gate, its end input held and a dummy timer
+on the feedback side, and step capacitors 8% larger. The worst of 20 seeds is 0.82, 1.15 and 0.83 ps (tt,
+ss_hot, ff_cold). An AND gate after the old inverter grew the steps by 4 to 11% and moved the tt window edge
+out, and a one-inverter timer from the starved node began to end the pulse before the clock edge on slow ramps.
+The offset sigma is now 0.44 ps at tt and 0.64 ps at ss_hot against the plan's 0.4 ps (0.33 and 0.68 before);
+the sampler with the midrail and the input buffers give 0.25 and 0.26 ps of it at tt.
+
+The same change is the fifth attempt at the window row: the window edges moved from 4.74 to 7.79, 6.21 to 12.62
+and 3.33 to 6.72 ps to 4.81 to 7.72, 5.31 to 12.51 and 3.33 to 6.32 ps. Feedback step capacitors 5% and 8%
+smaller mend either the largest edge at ss_hot or the least at ff_cold, never both.
+
+Arbiter bench time
+------------------
+
+The arbiter bench took 17.5 to 20 core-minutes a corner with the chgtol deck. The window-select sources put two
+breakpoints 1 ps apart into every cycle, each restarting ngspice at 0.1 ps steps, and the 2 ps maximum step with
+trtol=1 made the quiet part of each cycle as costly as the edges. The sources now change only where the setting
+does, the deck keeps the default trtol with a 20 ps maximum step, guard cycles come only before a ramp from the
+other side, and band-7 ramps start from the seed's band-0 shift with 4 points. That gives 7.9, 8.1 and 9.8
+core-minutes (tt, ss_hot, ff_cold), with 56 of 60 band-0 thresholds identical to the old deck's at ss_hot and
+the rest one 0.5 ps step apart. Default chgtol and trtol 15 stop at power-up on the bias reference node, and
+vntol=1e-5 or KLU saved under 2%. The bench does about 1250 Newton iterations per reference cycle over 94
+transistors and 680 cycles a corner, and the pulse circuit costs about a third more per cycle. At ff_cold a step
+cut to 2e-17 s wrote two equal times at the default 9 digits, so both arbiter decks set numdgt=15.

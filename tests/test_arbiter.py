@@ -86,8 +86,9 @@ def test_truth_errors_counts_wrong_entries():
     assert arbiter.truth_errors(table) == 1
 
 
-def test_truth_table_tie_reads_early():
-    assert arbiter.truth_errors([(0.0, 0.0, True)]) == 1
+def test_truth_table_tie_has_no_known_answer():
+    assert arbiter.truth_errors([(0.0, 0.0, True), (0.0, 0.0, False)]) == 0
+    assert arbiter.truth_errors([(0.0, 0.0, True), (0.0, 3 * PS, False)]) == 1
 
 
 def test_empty_truth_table_fails():
@@ -95,10 +96,68 @@ def test_empty_truth_table_fails():
         arbiter.truth_errors([])
 
 
-def test_plan_matches_the_deck_count():
+CENTRES = [0.3 * PS, 5.8 * PS, -5.1 * PS]
+
+
+@pytest.mark.parametrize("ramps, guards", [
+    ((True, True, True), 1),
+    ((True, True, False), 2),
+    ((False, True, True), 1),
+    ((True, False, True), 1),
+    ((False, False, True), 1),
+])
+def test_plan_guards_only_a_ramp_that_starts_on_the_other_side(ramps, guards):
     for points, table in ((5, False), (9, True)):
-        cycles = arbiter.plan([0.3 * PS, 5.8 * PS, -5.1 * PS], points, table)
-        assert len(cycles) == arbiter.SETTLE + 3 * (points + 1) + 18 * table
+        cycles = arbiter.plan(CENTRES, points, table, ramps)
+        roles = [role for _, _, role in cycles]
+        assert roles.count("settle") == arbiter.SETTLE and roles.count("guard") == guards
+        assert len(cycles) == arbiter.SETTLE + guards + sum(ramps) * points + 15 * table
+
+
+@pytest.mark.parametrize("ramps", [(True, True, True), (True, True, False), (False, True, True), (True, False, False)])
+def test_plan_approaches_each_threshold_from_its_side(ramps):
+    """An ideal arbiter with its thresholds at the centres: wsel1 is met from late, the others from early."""
+    cycles = arbiter.plan(CENTRES, 5, False, ramps)
+    lates = [skew > CENTRES[setting] for skew, setting, _ in cycles]
+    for setting in range(3):
+        steps = [index for index, (_, _, role) in enumerate(cycles) if role == setting]
+        assert bool(steps) == ramps[setting]
+        if steps:
+            assert lates[steps[0] - 1] == (setting == 2)
+
+
+def test_plan_without_a_ramp_fails():
+    with pytest.raises(measure.MeasureError):
+        arbiter.plan(CENTRES, 5, False, (False, False, False))
+
+
+def ideal(truth, calls):
+    """A stand-in for one bench run: an arbiter that is late exactly above the true thresholds."""
+    def run(env, folder, vctrl, band, frequency, centres, points, table, seed=None, ramps=(True, True, True)):
+        calls.append((list(centres), ramps, table))
+        cycles = arbiter.plan(centres, points, table, ramps)
+        skews = np.array([skew for skew, _, _ in cycles])
+        limits = [truth[setting] for _, setting, _ in cycles]
+        return skews, skews > np.array(limits), cycles, 1.0
+    return run
+
+
+def test_find_runs_again_only_the_ramp_that_missed(monkeypatch):
+    truth = [0.6 * PS, 9.4 * PS, -5.9 * PS]
+    calls = []
+    monkeypatch.setattr(arbiter, "ramp", ideal(truth, calls))
+    found, entries, cpu = arbiter.find(None, "unused", 0.4, 0, 2e9, [0.5 * PS, 6.1 * PS, -6.0 * PS], 5, table=True)
+    assert [ramps for _, ramps, _ in calls] == [(True, True, True), (False, True, False), (False, True, False)]
+    assert [table for _, _, table in calls] == [True, False, False]
+    for value, expected in zip(found, truth):
+        assert abs(value - expected) <= arbiter.STEP / 2 + 1e-16
+    assert len(entries) == 15 and cpu == 3.0
+
+
+def test_find_gives_up_after_its_moves(monkeypatch):
+    monkeypatch.setattr(arbiter, "ramp", ideal([0.0, 30 * PS, -6 * PS], []))
+    with pytest.raises(measure.MeasureError, match="outside"):
+        arbiter.find(None, "unused", 0.4, 0, 2e9, [0.0, 6 * PS, -6 * PS], 5)
 
 
 def waveform(path, cycles, period, lead, threshold_of, path_offset=0.4 * PS, vdd=0.7):

@@ -56,6 +56,13 @@ def test_bottom_is_the_last_passing_point_above_the_first_failure():
         delay_line.bottom(grid, [math.inf] * 4)
 
 
+def test_bottom_of_a_line_that_passes_below_the_window_is_the_foot_of_the_grid():
+    grid = np.array([0.20, 0.16, 0.12, 0.10])
+    assert delay_line.bottom(grid, [1e-9] * 4) == pytest.approx(0.10, rel=1e-6, abs=1e-18)
+    with pytest.raises(measure.MeasureError, match="below the search"):
+        delay_line.bottom(grid, [1e-9] * 4, window_bottom=0.08)
+
+
 def bands(step=1.12, stretch=1.5):
     top = 300e-12 * step ** np.arange(8)
     return top, top * stretch
@@ -219,3 +226,59 @@ def test_loop_agreement_sees_a_slower_loop():
     slower = -20e-12 + (track + 20e-12) / 2
     share, _, _ = loop.agreement(fit, 2e9, 3, 6, slower)
     assert share > 0.2
+
+
+def test_run_fails_a_deck_that_ignores_the_wire_setting(monkeypatch):
+    from vibra import spice
+    monkeypatch.setenv("SIGNOFF_WIRE", "3e-16")
+    spice.check_wire("x\nwire_used = 3E-16\nDONE\n", "deck")
+    for log in ("wire_used = 1.5E-16\n", "DONE\n", "wire_used = 3E-16\nwire_used = 1.5e-16\n", "wire_used = 3e-1x\n"):
+        with pytest.raises(spice.SimulationError):
+            spice.check_wire(log, "deck")
+    monkeypatch.setenv("SIGNOFF_WIRE", "1.5e-16")
+    with pytest.raises(spice.SimulationError, match="simulated wire = 3e-16"):
+        spice.check_wire("wire_used = 3E-16\n", "deck")
+
+
+def test_every_deck_reports_the_wire_it_simulates():
+    from vibra import spice
+    for deck in sorted((spice.ROOT / "benches").glob("*.sp")):
+        text = deck.read_text()
+        assert ".csparam wire_used={wire}" in text, deck.name
+        assert text.index('echo "wire_used = $&wire_used"') < text.index("echo DONE"), deck.name
+
+
+def test_study_reads_the_one_run_of_a_case(tmp_path):
+    from vibra import study
+    folder = tmp_path / "spec" / "pump" / "ff_cold_temp_125.0_vdd_0.665"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("pump: note\noffset_ps = 1.5\nwidth_skew_ps = -0.25\ncpu_s = 300\n")
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npump_offset,ff_cold,1.5,ps,schematic\n")
+    figures, rows = study.read_run(tmp_path, "ff_cold", "pump")
+    assert figures == {"offset_ps": 1.5, "width_skew_ps": -0.25, "cpu_s": 300.0}
+    assert rows == [("pump_offset", 1.5)]
+    with pytest.raises(study.StudyError, match="0 command logs"):
+        study.read_run(tmp_path, "tt", "pump")
+    (folder / "command.log").write_text("offset_ps = 1.5x\n")
+    with pytest.raises(study.StudyError, match="unparsed"):
+        study.read_run(tmp_path, "ff_cold", "pump")
+
+
+def test_a_singular_matrix_that_gmin_stepping_recovers_from_is_no_failure():
+    from vibra import spice
+    recovered = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x.xhalf.nn_o#t\n\n"
+                 "Note: Dynamic gmin stepping completed\nDONE\n")
+    assert spice.failures(recovered) == []
+    failed = recovered.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed")
+    assert spice.failures(failed) == ["Warning: singular matrix:  check node n.x.xhalf.nn_o#t"]
+    unfinished = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+    assert spice.failures(unfinished) == ["Warning: singular matrix:  check node a"]
+    in_transient = "Warning: singular matrix:  check node a\nDONE\n"
+    assert len(spice.failures(in_transient)) == 1
+    after = recovered + "Error: Transient op failed, timestep too small\n"
+    assert spice.failures(after) == ["Error: Transient op failed, timestep too small"]
+    cause = ("Warning: singular matrix:  check nodes n.x1.a#t and x2.b\n\nNote: Starting dynamic gmin stepping\n"
+             "Note: Dynamic gmin stepping completed\nDONE\n")
+    assert spice.failures(cause) == []
+    alone = "Warning: singular matrix:  check nodes n.x1.a#t and x2.b\nNote: Transient op started\nDONE\n"
+    assert spice.failures(alone) == ["Warning: singular matrix:  check nodes n.x1.a#t and x2.b"]

@@ -230,14 +230,15 @@ def test_initial_conditions_fail_on_a_missing_point_or_midrail():
 
 
 def edge_table(delay, top=0.7, vdd=0.7):
-    """Every band's input falls at 150 ps and rises at 400 ps; its output follows delay later, up to top."""
+    """Every band's input falls at the edge and rises half a period later; its output follows delay later, up to top."""
     time = np.arange(0, model.CELL_STOP, 1e-12)
+    rise = model.CELL_EDGE + model.CELL_PERIOD / 2
 
     def ramp(start, low, high):
         return low + (high - low) * np.clip((time - start) / 15e-12, 0, 1)
 
-    signal_in = vdd - ramp(150e-12, 0, vdd) + ramp(400e-12, 0, vdd)
-    signal_out = vdd - ramp(150e-12 + delay, 0, vdd) + ramp(400e-12 + delay, 0, top)
+    signal_in = vdd - ramp(model.CELL_EDGE, 0, vdd) + ramp(rise, 0, vdd)
+    signal_out = vdd - ramp(model.CELL_EDGE + delay, 0, vdd) + ramp(rise + delay, 0, top)
     table = {"time": time}
     for band in range(8):
         table[f"v(i{band})"], table[f"v(o{band})"] = signal_in, signal_out

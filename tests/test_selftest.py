@@ -103,6 +103,13 @@ def test_a_line_out_of_lock_gives_no_sample():
         run_case([0.47] * 4, 0.0, late=40e-12)
 
 
+def test_a_line_out_of_lock_reports_its_error_with_its_sign():
+    for late in (40e-12, -25e-12):
+        with pytest.raises(selftest.OutOfLock) as miss:
+            run_case([0.47] * 4, 0.0, late=late)
+        assert miss.value.error == pytest.approx(late, rel=0.05)
+
+
 def test_swapped_tap_order_is_caught():
     order = [0, 1, 3, 2, 4, 5, 6, 7, 8]
     with pytest.raises(measure.MeasureError, match="does not follow"):
@@ -196,3 +203,10 @@ def test_half_cell_copies_the_first_stage_of_a_delay_cell():
         return int(entry.split("=")[1])
     assert fins(half["Np_l"]) + fins(half["Np_o"]) == fins(cell["Np_w2"])
     assert fins(half["Nn_l"]) + fins(half["Nn_o"]) == fins(cell["Nn_w2"])
+
+
+def test_duties_read_low_then_high():
+    assert selftest.parse_duties("0.45,0.55") == (0.45, 0.55)
+    for text in ("0.55,0.45", "0.45", "45,55", "0.45;0.55", ""):
+        with pytest.raises(measure.MeasureError):
+            selftest.parse_duties(text)

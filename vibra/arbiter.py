@@ -15,11 +15,14 @@ ANSWERS = (-10e-12, -3e-12, 0.0, 3e-12, 10e-12)
 STEP = 0.5e-12
 NOMINAL_POINTS = 9
 SEED_POINTS = 5
-SETTLE = 1
+FOLLOW_POINTS = 4
+SETTLE = 0
 ORDER = (0, 2, 1)
 RETRIES = 2
-POWER_UP = 0.8e-9
+# the midrail reference settles from the power-up within the lead, so the first cycle can be a guard
+POWER_UP = 1.25e-9
 TIME_STEP = 2e-12
+MAX_STEP = 20e-12
 STAIRCASE = 8
 HOLD = 3
 VSTEP = 0.07
@@ -80,30 +83,42 @@ def window_edges(edges):
 
 
 def truth_errors(table):
-    """Wrong entries of the known-answer table, late = [e > s] for each (s, e, late)."""
+    """Wrong entries of the known-answer table, late = [e > s] for each (s, e, late).
+
+    A tie e = s has no known answer, since the offset may put its threshold on either side.
+    """
     if not table:
         raise measure.MeasureError("empty known-answer table")
-    return sum(1 for skew, error, late in table if late != (error > skew))
+    return sum(1 for skew, error, late in table if error != skew and late != (error > skew))
 
 
 # cycle plan, the same one the deck's control block builds
 
-def plan(centres, points, table):
+def plan(centres, points, table, ramps=(True, True, True)):
     """Source skew and setting of each reference cycle, and its role, as the deck's control block builds them.
 
-    Ramps run in the order none, wsel1, wsel0, each after a guard cycle on the side it starts from, rising
-    except the wsel1 ramp. role is 'settle', 'guard', the setting index for a ramp step, or ('answer', setting).
+    Ramps run in the order none, wsel1, wsel0 for the settings flagged in ramps, rising except the wsel1 ramp.
+    A ramp that starts on the side where the one before it ended follows it directly; any other comes after
+    a guard cycle on its starting side. role is 'settle', 'guard', the setting index for a ramp step, or
+    ('answer', setting).
     """
-    first = [centres[0] - (points - 1) / 2 * STEP - GUARD]
-    cycles = [(first[0], 0, "settle")] * SETTLE
-    for setting in ORDER:
-        sense = -1 if setting == 2 else 1
+    chosen = [setting for setting in ORDER if ramps[setting]]
+    if not chosen:
+        raise measure.MeasureError("no setting to ramp")
+    senses = {setting: -1 if setting == 2 else 1 for setting in chosen}
+    first = chosen[0]
+    settle = centres[first] - senses[first] * ((points - 1) / 2 * STEP + GUARD)
+    cycles = [(settle, first, "settle")] * SETTLE
+    side = 0
+    for setting in chosen:
+        sense = senses[setting]
         start = centres[setting] - sense * (points - 1) / 2 * STEP
-        cycles.append((start - sense * GUARD, setting, "guard"))
+        if side != sense:
+            cycles.append((start - sense * GUARD, setting, "guard"))
         cycles += [(start + sense * step * STEP, setting, setting) for step in range(points)]
+        side = -sense
     if table:
         for setting in range(3):
-            cycles.append((ANSWERS[0], setting, "guard"))
             cycles += [(answer, setting, ("answer", setting)) for answer in ANSWERS]
     return cycles
 
@@ -213,7 +228,8 @@ def operating_point(env, band, frequency, folder, slowest=False):
     period = 1 / frequency
     hold = HOLD * period
     high = env["vdd"]
-    params = {"period": period, "hold": hold, "vhigh": high, "vstep": VSTEP, "tstep": TIME_STEP, **bits(band)}
+    params = {"period": period, "hold": hold, "vhigh": high, "vstep": VSTEP, "tstep": TIME_STEP,
+              "tmax": MAX_STEP, **bits(band)}
     _, cpu = spice.bench(env, "arbiter_bias.sp", folder, params=params)
     delays = cell_delays(Path(folder) / "arbiter_bias.txt", hold, STAIRCASE, env["vdd"])
     steps = high - VSTEP * np.arange(STAIRCASE)
@@ -226,23 +242,24 @@ def operating_point(env, band, frequency, folder, slowest=False):
     return lock_vctrl(steps, delays, period / 8), frequency, cpu
 
 
-def ramp(env, folder, vctrl, band, frequency, centres, points, table, seed=None):
+def ramp(env, folder, vctrl, band, frequency, centres, points, table, seed=None, ramps=(True, True, True)):
     period = 1 / frequency
     lead = POWER_UP
-    cycles = plan(centres, points, table)
+    cycles = plan(centres, points, table, ramps)
     params = {"vctrl": vctrl, "period": period, "lead": lead, "settle": SETTLE, "points": points, "dstep": STEP,
-              "centre0": centres[0], "centre1": centres[1], "centre2": centres[2], "table": int(table),
-              "tstep": TIME_STEP, "mismatch": 0 if seed is None else 1, **bits(band)}
+              "centre0": centres[0], "centre1": centres[1], "centre2": centres[2],
+              **{f"ramp{setting}": int(ramps[setting]) for setting in range(3)}, "table": int(table),
+              "tstep": TIME_STEP, "tmax": MAX_STEP, "mismatch": 0 if seed is None else 1, **bits(band)}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed)
     except spice.SimulationError as error:
-        # the bias block's reference node can stall a 2 ps step at ff_cold; the run is repeated at 1 ps
+        # the bias block's reference node can stall the step; the run is repeated with steps of at most 1 ps
         if "timestep too small" not in str(error).lower():
             raise
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         lost = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        params["tstep"] = TIME_STEP / 2
+        params["tstep"] = params["tmax"] = TIME_STEP / 2
         folder = Path(folder) / "fine"
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed)
         cpu += lost
@@ -251,24 +268,28 @@ def ramp(env, folder, vctrl, band, frequency, centres, points, table, seed=None)
 
 
 def find(env, folder, vctrl, band, frequency, centres, points, table=False, seed=None):
-    """Thresholds of one run, with the ramp of a setting moved and the run repeated where its flip falls outside.
+    """Thresholds of the three settings; a ramp whose flip falls outside is moved and run again on its own.
 
-    Returns the thresholds, the known-answer entries of the last run and the CPU time of all attempts.
+    Returns the thresholds, the known-answer entries of the first run and the CPU time of all runs.
     """
     centres, cpu = list(centres), 0.0
+    found, entries, pending = [None] * 3, None, [True] * 3
     for attempt in range(RETRIES + 1):
-        skews, lates, cycles, seconds = ramp(env, Path(folder) / f"try{attempt}", vctrl, band, frequency,
-                                             centres, points, table, seed)
+        skews, lates, cycles, seconds = ramp(env, Path(folder) / f"try{attempt}", vctrl, band, frequency, centres,
+                                             points, table and entries is None, seed, tuple(pending))
         cpu += seconds
-        found, moved = [], False
+        if entries is None:
+            entries = answers(skews, lates, cycles)
         for setting in range(3):
+            if not pending[setting]:
+                continue
             try:
-                found.append(threshold(*ramp_of(skews, lates, cycles, setting)))
+                found[setting] = threshold(*ramp_of(skews, lates, cycles, setting))
+                pending[setting] = False
             except OutOfRange as error:
                 centres[setting] += error.direction * (points - 1) * STEP
-                moved = True
-        if not moved:
-            return found, answers(skews, lates, cycles), cpu
+        if not any(pending):
+            return found, entries, cpu
     raise measure.MeasureError(f"{folder}: a threshold stays outside the ramp after {RETRIES} moves")
 
 
@@ -290,12 +311,13 @@ def main():
     folder = Path(env["dir"])
     cpu = 0.0
     try:
-        nominal, offsets, edges, table, sigmas = {}, [], [], [], []
+        nominal, offsets, edges, table, sigmas, shifts = {}, [], [], [], [], {}
         for band, frequency in BANDS:
             where = folder / f"band{band}"
             vctrl, frequency, seconds = operating_point(env, band, frequency, where / "bias",
                                                         slowest=band == BANDS[-1][0])
             cpu += seconds
+            spent = [seconds]
             if band == BANDS[0][0]:
                 transistors(where / "bias" / "arbiter_bias.sp")
             cell = 1 / frequency / 8
@@ -303,17 +325,28 @@ def main():
             found, entries, seconds = find(env, where / "nominal", vctrl, band, frequency, guess, NOMINAL_POINTS,
                                            table=True)
             cpu += seconds
+            spent.append(seconds)
             transistors(where / "nominal" / "try0" / "arbiter.sp")
             table += [(band, *entry) for entry in entries]
             nominal[band] = (vctrl, frequency, found)
             seeds = []
             for seed in SEEDS:
-                values, _, seconds = find(env, where / f"seed{seed}", vctrl, band, frequency, found, SEED_POINTS,
+                # a seed moves its thresholds by nearly the same amount in every band, so after the first band
+                # its ramps start from that shift and are shorter
+                if seed in shifts:
+                    centres, points = [value + shift for value, shift in zip(found, shifts[seed])], FOLLOW_POINTS
+                else:
+                    centres, points = found, SEED_POINTS
+                values, _, seconds = find(env, where / f"seed{seed}", vctrl, band, frequency, centres, points,
                                           seed=seed)
                 cpu += seconds
+                spent.append(seconds)
+                shifts.setdefault(seed, [value - centre for value, centre in zip(values, found)])
                 seeds.append(values)
                 print(f"band {band} seed {seed}: " + " ".join(f"{value * 1e12:+.3f}" for value in values),
                       file=sys.stderr)
+            print(f"band {band} cpu: bias {spent[0]:.1f} s, nominal {spent[1]:.1f} s, seeds {sum(spent[2:]):.1f} s",
+                  file=sys.stderr)
             seeds = np.array(seeds)
             offsets += list(seeds[:, 0])
             edges += list(seeds[:, 1]) + list(seeds[:, 2])
@@ -326,8 +359,9 @@ def main():
 
     print("known answers, late at each skew e (ps) for each setting s", file=sys.stderr)
     for band, skew, error, late in table:
-        print(f"  band {band} s={skew * 1e12:+.0f} e={error * 1e12:+.0f}: {'late' if late else 'early'}"
-              f"{'' if late == (error > skew) else '  wrong'}", file=sys.stderr)
+        verdict = "  tie" if error == skew else "" if late == (error > skew) else "  wrong"
+        print(f"  band {band} s={skew * 1e12:+.0f} e={error * 1e12:+.0f}: {'late' if late else 'early'}{verdict}",
+              file=sys.stderr)
     print(f"offset_ps = {worst_offset(offsets) * 1e12:.3f}")
     print(f"window_ps = {least * 1e12:.3f}")
     print(f"window_ps = {largest * 1e12:.3f}")

@@ -115,13 +115,19 @@ def staircase(env, steps, name, folder, period=PERIOD, hold=HOLD):
     return cells * CELLS, bias, nodes, cpu
 
 
-def bottom(vctrl, delays):
-    """Lowest vctrl of a descending grid down to which every step passes a clock."""
+def bottom(vctrl, delays, window_bottom=WINDOW_BOTTOM):
+    """Lowest vctrl of a descending grid down to which every step passes a clock.
+
+    A line that still passes at the foot of the grid returns the foot when it lies below the window's fixed bottom,
+    since the window then starts at that bottom whatever the line does lower down (ff at 125 C and 0.665 V).
+    """
     passing = np.isfinite(np.asarray(delays, dtype=float))
     if not passing[0]:
         raise measure.MeasureError(f"no clock passes at the top of the bottom search, {vctrl[0]:.3f} V")
     last = len(passing) if passing.all() else int(np.argmin(passing))
     if last == len(passing):
+        if vctrl[-1] < window_bottom:
+            return float(vctrl[-1])
         raise measure.MeasureError(f"the line still passes a clock at {vctrl[-1]:.3f} V, below the search")
     return float(vctrl[last - 1])
 

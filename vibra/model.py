@@ -430,9 +430,11 @@ PUMP_START = 0.10
 PUMP_STEP = 0.025
 CELL_LOW = 0.25
 CELL_POINTS = 5
-CELL_PERIOD = 500e-12
+# the history edge must settle before the measured one: band 7 below vpre at ss and -40 C needs the 800 ps
+CELL_PERIOD = 800e-12
 CELL_EDGE = 150e-12
-CELL_STOP = 0.85e-9
+CELL_STOP = 1.15e-9
+SAMPLING_PERIOD = 500e-12
 SAMPLING_EDGE = 300e-12
 SAMPLING_STOP = 1.0e-9
 DETECTOR_PERIOD = 500e-12
@@ -549,7 +551,7 @@ def point_delays(table, stop=CELL_STOP):
             continue
         before = (time > CELL_EDGE) & (time < rises[0])
         after = time > outs[0]
-        if min(signal_in[before].min(), signal_out[before].min()) > 0.1 * vdd or signal_out[after].max() < 0.9 * vdd:
+        if max(signal_in[before].min(), signal_out[before].min()) > 0.1 * vdd or signal_out[after].max() < 0.9 * vdd:
             continue
         delays[band] = outs[0] - rises[0]
     return delays
@@ -573,7 +575,7 @@ def cell_run(env, folder, pump):
 def sampling_run(env, folder, vlock, band):
     """Sampling edge after ck000 minus half a cell, from the front end and twin path at vlock in band."""
     folder = Path(folder) / "sampling"
-    params = {"vlock": round(vlock, 4), "period": CELL_PERIOD, "edge": SAMPLING_EDGE, "stop": SAMPLING_STOP}
+    params = {"vlock": round(vlock, 4), "period": SAMPLING_PERIOD, "edge": SAMPLING_EDGE, "stop": SAMPLING_STOP}
     params |= {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
     # held at the operating point, the midrail fails the first time step at ss_hot
     state, cpu = bias_state(env, folder / "bias", [params["vlock"]], prefix="x.", midrail=False)
@@ -581,7 +583,7 @@ def sampling_run(env, folder, vlock, band):
     cpu += seconds
     table = measure.read_table(folder / "model_sampling.txt")
     level = float(np.max(table["v(ck000)"])) / 2
-    after = SAMPLING_EDGE + CELL_PERIOD / 2
+    after = SAMPLING_EDGE + SAMPLING_PERIOD / 2
     edges = {}
     for name in ("ck000", "ck045", "sclk"):
         found = measure.crossings(table["time"], table[f"v({name})"], level)
@@ -877,6 +879,7 @@ def main(argv=None):
     band = search(fit, 2e9)
     a = loop_gain(fit, 2e9, band, trim[band])
     result = noise.jitter(env, folder / "noise", fit, 2e9, a, band)
+    noise.write_spectra(folder / "noise" / "jitter_spectra.csv", result["spectra"])
     cpu += result["cpu_s"]
     print(f"jitter_ps = {result['total_s'] * 1e12:.3f}")
     print(f"cpu_s = {cpu:.1f}")

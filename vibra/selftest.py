@@ -1,4 +1,6 @@
+import argparse
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -25,6 +27,7 @@ BAND_SWITCH = 40e-12
 CASE_CYCLES = 7
 CASE_FLUSH = 1
 LOCK_TOLERANCE = 3e-12
+LOCK_STEPS = 3
 LOCK_WINDOW = 5e-12
 
 APERTURE_PERIOD = 320e-12
@@ -210,6 +213,15 @@ def truth(t, table, sample, apertures, vdd):
     return measure.decode_word([measure.value_at(t, table[column], moment) for column in COLUMNS[1:-1]], vdd)
 
 
+class OutOfLock(measure.MeasureError):
+    """No cycle of a case came within LOCK_WINDOW; error is the median line error after the flush."""
+
+    def __init__(self, message, error):
+        super().__init__(message)
+        self.error = error
+        self.cpu = 0.0
+
+
 def case(t, table, rising, duties, period, apertures, vdd, flush=CASE_FLUSH):
     """Samples of one case in lock: (duty, word read, word the taps hold, margin, tap, offset, line error).
 
@@ -250,7 +262,10 @@ def case(t, table, rising, duties, period, apertures, vdd, flush=CASE_FLUSH):
         rows.append((duties[index - 1], word, held, gap, tap, offset, error))
     for duty in sorted(set(duties)):
         if not any(row[0] == duty for row in rows):
-            raise measure.MeasureError(f"no sample in lock at {duty:.0%} duty")
+            settled = [error for error in errors[max(flush, 1) - 1:] if not math.isnan(error)]
+            # the median leaves out the start, whose first cycle can miss by a cell
+            error = float(np.median(settled)) if settled else math.nan
+            raise OutOfLock(f"no sample in lock at {duty:.0%} duty, line error {error * 1e12:+.1f} ps", error)
     return rows
 
 
@@ -408,20 +423,38 @@ def sampler_aperture(env, folder, band, vctrl, cell):
     return flips, cpu + seconds
 
 
-def line_case(env, folder, band, frequency, vctrl, apertures):
+def line_case(env, folder, band, frequency, vctrl, apertures, limits=DUTIES):
     period = 1 / frequency
-    duties = [DUTIES[0]] * (CASE_CYCLES // 2 + 1) + [DUTIES[1]] * (CASE_CYCLES - CASE_CYCLES // 2 - 1)
+    duties = [limits[0]] * (CASE_CYCLES // 2 + 1) + [limits[1]] * (CASE_CYCLES - CASE_CYCLES // 2 - 1)
     source, rising, stop = reference([(period, duty) for duty in duties])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.sp").write_text(f"vsrc src 0 {source}\n")
     params = {"vctrl": float(vctrl), "stop": float(stop + period / 2), **bits(band)}
     _, cpu = spice.bench(env, "selftest.sp", folder, parents=("delay_line",), params=params)
     table = measure.read_table(folder / "selftest.txt", ["time"] + COLUMNS + WORD)
-    rows = case(table["time"], table, rising, duties, period, apertures, env["vdd"])
+    try:
+        rows = case(table["time"], table, rising, duties, period, apertures, env["vdd"])
+    except OutOfLock as miss:
+        miss.cpu = cpu
+        raise
     return rows, cpu
 
 
+def parse_duties(text):
+    try:
+        low, high = (float(value) for value in text.split(","))
+    except ValueError:
+        raise measure.MeasureError(f"duties '{text}' is not two numbers") from None
+    if not 0.3 < low < high < 0.7:
+        raise measure.MeasureError(f"duties '{text}' must rise from one to the other inside 30 to 70%")
+    return low, high
+
+
 def main():
+    parser = argparse.ArgumentParser(prog="python3 -m vibra.selftest")
+    parser.add_argument("--duties", default=",".join(str(duty) for duty in DUTIES),
+                        help="the reference's two duty cycles, low first")
+    duties = parse_duties(parser.parse_args().duties)
     env = spice.corner()
     folder = Path(env["dir"])
     # every block in the decks must be transistors
@@ -452,15 +485,21 @@ def main():
 
     rows = []
     for band, frequency, vctrl, slope in locks:
+        # the one-cell fit misses the whole line by a little, so steps along its slope close the lock
         name = f"case_b{band}_{frequency / 1e9:.1f}"
-        found, seconds = line_case(env, folder / name, band, frequency, vctrl, apertures[frequency])
-        cpu += seconds
-        error = float(np.mean([row[6] for row in found]))
-        if abs(error) > LOCK_TOLERANCE:
-            # the one-cell fit misses the whole line by a little, so one step along its slope closes the lock
-            vctrl -= error / slope
-            found, seconds = line_case(env, folder / f"{name}_again", band, frequency, vctrl, apertures[frequency])
+        for attempt in range(LOCK_STEPS):
+            run = folder / (name + "_again" * min(attempt, 1) + (str(attempt) if attempt > 1 else ""))
+            try:
+                found, seconds = line_case(env, run, band, frequency, vctrl, apertures[frequency], duties)
+                error = float(np.mean([row[6] for row in found]))
+            except OutOfLock as miss:
+                if attempt == LOCK_STEPS - 1 or math.isnan(miss.error):
+                    raise
+                found, seconds, error = None, miss.cpu, miss.error
             cpu += seconds
+            if found is not None and (abs(error) <= LOCK_TOLERANCE or attempt == LOCK_STEPS - 1):
+                break
+            vctrl -= error / slope
         result = summary(found)
         print(f"selftest: band {band} at {frequency / 1e9:.1f} GHz, vctrl {vctrl:.4f} V: line error "
               f"{result['line_error'] * 1e12:.2f} ps, margin {result['margin'] * 1e12:.2f} ps at {result['where']}, "
@@ -471,7 +510,9 @@ def main():
     result = summary(rows)
     words = [row[1] for row in rows]
     common = max(set(words), key=words.count)
-    print(f"cases = {len(locks) * len(DUTIES)}")
+    print(f"cases = {len(locks) * len(duties)}")
+    print(f"duty_low_pct = {duties[0] * 100:.1f}")
+    print(f"duty_high_pct = {duties[1] * 100:.1f}")
     print(f"word_errors = {result['word_errors']}")
     print(f"sample_margin_ps = {result['margin'] * 1e12:.3f}")
     print(f"sampling_offset_ps = {result['offset'] * 1e12:.3f}")
@@ -486,4 +527,7 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"selftest: {error}", file=sys.stderr)
+        # the ngspice time spent before the failure, for the CPU table
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
         sys.exit(1)

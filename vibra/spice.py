@@ -50,11 +50,56 @@ def run(deck, name, folder):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    found = [m.group(0) for m in FAILURES.finditer(text)]
+    found = failures(text)
     if result.returncode != 0 or found or "DONE" not in text:
         detail = "; ".join(found[:3]) or f"exit {result.returncode}"
         raise SimulationError(f"{folder / name}.sp failed: {detail}")
+    check_wire(text, f"{folder / name}.sp")
     return text, cpu
+
+
+def failures(log):
+    """Error lines of an ngspice log.
+
+    A singular matrix met in the operating point and cured by a dynamic gmin stepping that ngspice reports completed
+    (the warning comes just before the stepping starts, or inside it) is left out; one anywhere else, or before a
+    stepping that fails or never ends, is an error.
+    """
+    found, held, stepping = [], [], False
+    for line in log.splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        if re.fullmatch(r"(?i)warning: singular matrix:\s+check nodes? .+", text):
+            held.append(text)
+        elif "Starting dynamic gmin stepping" in text:
+            stepping = True
+        elif stepping and "Dynamic gmin stepping completed" in text:
+            stepping, held = False, []
+        elif stepping and "Dynamic gmin stepping failed" in text:
+            stepping, found, held = False, found + held, []
+        else:
+            if not stepping:
+                found, held = found + held, []
+            found += [match.group(0) for match in FAILURES.finditer(line)]
+    return found + held
+
+
+def check_wire(log, name):
+    """Fail a run whose deck did not simulate the wire load that signoff set (wire_used, from .csparam)."""
+    setting = os.environ.get("SIGNOFF_WIRE")
+    if setting is None:
+        return
+    found = re.findall(r"(?m)^wire_used = (\S+)\s*$", log)
+    if not found:
+        raise SimulationError(f"{name} printed no wire_used")
+    for text in found:
+        try:
+            used = float(text)
+        except ValueError:
+            raise SimulationError(f"{name} printed wire_used = {text}") from None
+        if abs(used - float(setting)) > 1e-6 * abs(float(setting)):
+            raise SimulationError(f"{name} simulated wire = {used:g} where signoff set {setting}")
 
 
 def prepare(env, deck, folder, parents=(), params=None, seed=None, extra=()):
