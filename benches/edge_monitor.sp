@@ -55,8 +55,7 @@ xr9 0 vdd late_r r9 INVx2_ASAP7_75t_R
 * the supply starts at zero, so the run starts from zero on every node.
 * trtol=1 and abstol=1e-10 because at the defaults the step collapses on the kit inverter's drain, whose
 * extracted resistors of a few tens of milliohm leave nodes with no capacitance (ss_hot, ff_cold)
-* chgtol carries the supply branch through a step collapse near 18 ns at ff_cold with 0.3 fF wires
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10 chgtol=1e-16
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
 .control
 set wr_vecnames
 set wr_singlescale

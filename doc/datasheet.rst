@@ -21,7 +21,7 @@ Temperature   -40 to 125 C
 Reference     1.8 to 2.2 GHz, duty 47 to 53%, driven by the kit's INVx2 from a 15 ps edge
 Load          10 fF on each phase buffer output
 Passives      ideal, 20% spread with the corner (cscale, rscale)
-Wire          0.15 fF on every internal net
+Wire          0.15 fF on every internal net, 0.3 fF in the doubled-load study
 ============  ==================================================
 
 ======== ======= ====== ===== ===============
@@ -31,6 +31,9 @@ tt       tt      0.70   25    1.0
 ss_hot   ss      0.665  125   1.2
 ff_cold  ff      0.735  -40   0.8
 ======== ======= ====== ===== ===============
+
+The crossings (ss at -40 C, ff at 125 C and 0.665 V, each extreme corner with the other passive spread, and the
+reference at 45 and 55% duty) are run outside the sign-off and reported under Crossings.
 
 Ports
 -----
@@ -111,7 +114,8 @@ saff          StrongARM latch behind a one-fin input inverter, NAND latch
 midrail       shorted copy of the saff input inverter
 half_cell     one delay-cell stage with its bank and the next stage's load, then a 16/44-fin driver
 arbiter       starved stages biased from vbp and vbn with a switched copy of the band bank for the
-              +6 and -6 ps steps, one saff
+              +6 and -6 ps steps, a NOR restoring gate whose timer ends the sampler clock after 61 to
+              145 ps, one saff
 divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine retiming flops on the falling
               edge of clk4
 phase_buffer  two 24/24-fin lvt inverters
@@ -121,65 +125,42 @@ edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge
 Results
 -------
 
-Every figure in this section is from the sign-off run of a clean clone (``.ci/run``), by the bench named
-beside it. Margin is the distance to the limit, positive when the row is met. The full list of figures is in
-Bench figures and the CPU time of each bench in CPU time.
+Every binding row at each corner, with its figure and margin at the nominal 0.15 fF wire load from the sign-off run of a clean clone
+and at 0.3 fF from ``make wire2``, by the bench named in the last column. Every figure is from the schematic
+(transistors, no layout) except the model bench's, which come from the per-cycle loop model fitted at that
+corner from its own block runs, and the logic bench's (controller RTL in Icarus with the model). The full list of
+bench figures is in Bench figures, and the CPU time of each bench in CPU time.
 
-=========================================  ========  ========  ========  ==========  ==========================
-Row (limit)                                tt        ss_hot    ff_cold   least       bench
-                                                                         margin
-=========================================  ========  ========  ========  ==========  ==========================
-range_low, GHz (at most 1.8)               0.54      0.45      0.54      1.26 GHz    delay_line, schematic
-range_high, GHz (at least 2.2)             3.44      2.52      4.75      0.32 GHz    delay_line, schematic
-band_overlap, % (at least 20)              81.1      71.2      91.2      51 points   delay_line, schematic
-static_phase_error, ps (at most 5)         1.03      2.15      0.23      2.85 ps     loop, schematic
-spacing_mismatch, ps (at most 3)           1.65      1.62      1.93      1.07 ps     spacing, schematic
-arbiter_offset, ps (at most 2)             1.02      2.44      0.98 *    unmet       arbiter, schematic
-arbiter_window, ps (5 to 7)                4.63-7.77 6.21-12.4 3.33-6.72 unmet       arbiter, schematic
-selftest_word (0)                          0         0         0         met         selftest, schematic
-selftest_margin, ps (at least 10)          13.6      12.5      12.9      2.5 ps      selftest, schematic
-pump_offset, ps (at most 4)                1.82      3.38      1.56      0.62 ps     pump, schematic
-static_error_mismatch, ps (at most 5)      1.69      3.20      1.34      1.80 ps     pump, schematic
-bandwidth, MHz (30 to 60)                  39.5-41.9 36.6-44.7 37.2-43.3 6.6 MHz     model
-lock_time, ns (at most 1000)               187       138       227       773 ns      model with the RTL
-harmonic_lock (0)                          0         0         0         met         model with the RTL
-lock_in_window, mV (at least 50)           71        69        81        19 mV       model with the RTL
-jitter, ps rms (at most 4), estimate       0.68      0.66      0.63      3.3 ps      model and noise budget
-lock_typical and lock_corners (1)          1         1         1         met         loop, schematic
-power, mW (at most 20 at tt)               3.90      3.11      5.10      16.1 mW     loop, schematic
-agreement, % (at most 20)                  17.4      15.5      5.9       2.6 points  loop, schematic and model
-logic_failures, logic_cases, unknowns      0, 25, 0                      met         logic, RTL in Icarus
-=========================================  ========  ========  ========  ==========  ==========================
+.. include:: margins.rst
+   :start-after: takes its worse end.
 
-The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps missed at
-ss_hot (2.15 ps); the project's goals of 0.5 ps jitter, 1.5 ps spacing, 200 ns lock and 2 mW power are
-missed. In the sign-off run the arbiter bench stopped at ff_cold on a time-step collapse on the bias reference
-node; its ff_cold figures (0.98 and 3.33-6.72, marked *) come from the same bench run afterwards with chgtol in
-its deck. The flow rows (setup_slack, hold_slack, route_violations) are not built yet.
+Every binding row built is met at both wire loads except the arbiter window, which stays on
+``signoff/pending`` after five recorded attempts (Design failures), and the controller's flow rows, which are not
+built yet. The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps
+missed at ss_hot (2.16 ps); the goals of 0.5 ps jitter, 1.5 ps spacing, 200 ns lock and 2 mW power missed
+(0.68 ps, 1.94 ps, 227 ns and 5.12 mW at their worst corners).
 
 Loop gain
 ---------
 
 a = I_cp K_d / C_loop at the lock point and the -3 dB bandwidth of the exact per-cycle response, with the band
-the controller's search keeps and the icode of the trim table (model bench, sign-off run).
+the controller's search keeps and the icode of the trim table (model bench, the sign-off run of a clean clone).
 
 =========  ============================  ============================  ============================
 Reference  tt                            ss_hot                        ff_cold
 =========  ============================  ============================  ============================
-1.8 GHz    band 4, icode 7, a 0.136,     band 1, icode 15, a 0.144,    band 7, icode 1, a 0.139,
-           41.9 MHz                      44.7 MHz                      42.8 MHz
-2.0 GHz    band 3, icode 6, a 0.117,     band 1, icode 15, a 0.108,    band 7, icode 1, a 0.110,
-           39.5 MHz                      36.6 MHz                      37.2 MHz
-2.2 GHz    band 2, icode 6, a 0.113,     band 0, icode 15, a 0.115,    band 6, icode 2, a 0.116,
-           41.8 MHz                      42.8 MHz                      43.3 MHz
+1.8 GHz    band 4, icode 7, a 0.136,     band 1, icode 15, a 0.151,    band 7, icode 1, a 0.138,
+           42.0 MHz                      47.0 MHz                      42.7 MHz
+2.0 GHz    band 3, icode 6, a 0.119,     band 1, icode 15, a 0.110,    band 7, icode 1, a 0.110,
+           40.3 MHz                      37.3 MHz                      37.1 MHz
+2.2 GHz    band 2, icode 6, a 0.117,     band 0, icode 15, a 0.121,    band 6, icode 2, a 0.116,
+           43.7 MHz                      45.3 MHz                      43.2 MHz
 =========  ============================  ============================  ============================
 
 The trim table (``rtl/trim.svh``, generated by ``python3 -m vibra.model --trim`` from the three corners' fits in
-``tests/cases``) is 15, 15, 6, 6, 7, 7, 2, 1 for bands 0 to 7. Over the 10 MHz sweep every band holds 30 to
-60 MHz at every corner it serves; band 1 at ss_hot reaches down to 30.4 MHz with the largest code, so ss_hot has
-no trim left above it. Band 5 serves no reference of 1.8 to 2.2 GHz at any corner and takes its neighbour's code.
-K_d times the bias current at the lock points spreads 2.90:1 over the corners and 1.8 to 2.2 GHz (delay-line
-bench).
+``tests/cases``) is 15, 15, 6, 6, 7, 7, 2, 1 for bands 0 to 7. Band 1 at ss_hot takes the largest code, so ss_hot
+has no trim left above it. Band 5 serves no reference of 1.8 to 2.2 GHz at any corner and takes its neighbour's
+code. The table holds 30 to 60 MHz at the three corners but not at every crossing (Crossings).
 
 Block budgets
 -------------
@@ -193,6 +174,7 @@ sigma of (I_up - I_dn)/I, % (at most 2.5)      0.94                 1.02        
 pump unit at icode 7, uA                       9.0                  7.8                  11.5                 pump
 sigma of a cell, ps (at most 0.6)              0.40                 0.29                 0.54                 spacing
 sigma of a phase buffer, ps (at most 0.3)      0.25                 0.27                 0.22                 spacing
+arbiter offset sigma, ps (at most 0.4)         0.44                 0.64                 0.28                 arbiter
 vpre below the window top, mV (at least 50)    66.9                 56.1                 77.7                 delay_line
 band 0 at vpre, ps (under 448 at ss_hot)       285                  391                  205                  delay_line
 sampling edge after half a cell, ps (+-3)      -1.01                -0.94                -0.87                selftest
@@ -201,19 +183,84 @@ sampling edge after half a cell, ps (+-3)      -1.01                -0.94       
 The edge monitor trips 4.4, 6.5 and 2.8 ns after the last edge (tt, ss_hot, ff_cold) and never in a running
 1.6 GHz reference at 45 to 55% duty; the divider divides by 4 from power-up at 1.6 to 2.4 GHz, and the
 retiming flops have over 100 ps of setup and hold (edge_monitor bench, the project's own rows monitor_trip,
-monitor_false_trips and clk4_division). The width skew is over its budget; the
-pump offset row, which it feeds, is met.
+monitor_false_trips and clk4_division). The width skew and the arbiter's offset sigma are over their budgets;
+the pump offset and arbiter offset rows, which they feed, are met.
 
-Not yet run: the crossings outside the three corners, the doubled wire load, the area estimate and the flow of
-the controller.
+Doubled wire load
+-----------------
+
+No analog layout exists on this kit, so the layout step of the design is a study of every bench at every corner
+with the estimated wire load on every internal net doubled from 0.15 to 0.3 fF (``make wire2``, schematic). Every
+ngspice run prints the wire load that its deck simulated and the bench fails when it differs from the setting, so
+no figure at 0.3 fF can come from a deck that ignored it. The logic bench is the controller's RTL around fits from
+the three corners and has no wire load; the model bench refits the loop at 0.3 fF, so bandwidth, lock time and
+jitter move with it. Every figure of the study is in Doubled wire load; the margins of every binding row are in
+Results.
+
+Doubling the wire load moves most figures by a few percent of their margin. The largest moves are the arbiter
+offset, up by 0.5 to 0.66 ps to 1.31, 1.81 and 1.33 ps (0.19 ps left at ss_hot, against 0.85 ps at 0.15 fF), the
+pump offset at ss_hot, from 3.38 to 3.82 ps (0.18 ps left), and the self-test margin at tt, down 1.55 ps to
+12.0 ps. The loop's static error, power and agreement, the range and the spacing move by under 0.3 ps, 0.05 mW,
+1 point, 1% and 0.03 ps; the refitted model's bandwidth moves by under 0.7 MHz, and its lock time and jitter do
+not move.
+
+Two benches first failed at ff_cold with 0.3 fF, on solver traps rather than in the circuit (Design failures, "Runs
+at 0.3 fF and at the crossings"). The model's deck was mended and rerun. The edge-monitor bench stops with a time
+step collapse on the supply branch near 18 ns; chgtol=1e-16 carries it, but costs the bench half as much CPU
+again at every corner, so its deck keeps its options and the monitor rows have no 0.3 fF figure at ff_cold.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at each crossing (schematic): the delay-line, self-test,
+pump, arbiter and edge-monitor benches, and the model bench for the loop figures, at ss and -40 C, at ff, 125 C
+and 0.665 V, at ss_hot with passives x0.8 and at ff_cold with passives x1.2, and the self-test bench with the
+reference at 45 and 55% duty at the three corners. Each cell gives the figure and, in brackets, its margin.
+
+.. include:: crossings_rows.rst
+   :start-after: negative when missed.
+
+The benches themselves first failed at three crossings and were mended (Design failures, "Runs at 0.3 fF and at
+the crossings"): the delay line still passes a clock at 0.10 V at ff, 125 C and 0.665 V, below the bench's search;
+the model's block decks found no operating point at ss and -40 C and at ff_cold with slow passives; and the
+self-test bench's lock step went the wrong way at the two passive crossings. The circuit misses stay on
+``signoff/pending``:
+
+* the self-test margin is 7.6 ps at ss and -40 C and 3.1 to 4.1 ps with the reference at 45 and 55% duty, against
+  10 ps, although every word read is right. Level sampling at half a cell leaves 0.5 - 8 abs(duty - 0.5) of a
+  cell to the nearest falling tap edge, 0.26 cell at 47% and 0.10 cell at 45%, less the sampler's aperture spread
+  between rising and falling data, whose falling side moves 4.5 ps between ss at 125 C and at -40 C.
+* the loop bandwidth after trim is 25.4 MHz at ss_hot with fast passives (band 3 at 2.2 GHz, near the window top),
+  26.2 and 29.2 MHz at ff, 125 C and 0.665 V (bands 7 and 6) and 80.4 MHz at ff_cold with slow passives (band 1 at
+  2.2 GHz with icode 15). Band 1 spans 2.6:1 at one code between ss_hot and that crossing, against the 2:1 of the
+  30 to 60 MHz window, so no table of one code a band holds every crossing; a table chosen over the corners and
+  the crossings still leaves bands 6 and 7 at 28.9 MHz. The trim registers can be rewritten after a measurement of
+  the loop gain in place, which the controller does not do.
+* the model's arbiter deck finds no operating point at ss and -40 C, so the loop figures are missing there; the
+  block benches ran.
+* the arbiter window, already unmet at the corners.
+
+Area
+----
+
+.. include:: area.rst
+   :end-before: transistors =
+
+The estimate is 5730 um2, 97% of it the capacitors (the 4 pF matching capacitor of the pump, C_loop, the vtop
+hold and the dump capacitors take 7 of the 11 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
+keeper and the edge monitor's two 260 kohm ramps) are outside it, since the kit has no resistor device. The
+controller's area comes from its flow, which is not run yet.
 
 Plots
 -----
 
+.. image:: tuning.png
+
 .. image:: lock_tt.png
 
-.. image:: tuning_tt.png
+.. image:: phase_noise_tt.png
 
-Both are generated by ``make report`` from the sign-off run: the lock transient from the loop bench at tt
-(schematic, with the model's track from the same start), the tuning curves from the delay-line bench at tt
-(schematic).
+All three are generated by ``make report`` from the sign-off run of a clean clone: the tuning curves of every band at the three corners
+from the delay-line bench (schematic), the lock transient at tt from the loop bench (schematic, with the model's
+track from the same start), and the phase noise at ck360 by source at tt from the model bench's noise budget, an
+estimate from kick sensitivities and .noise, since ngspice has no periodic noise analysis.

@@ -207,8 +207,9 @@ Runs at 0.3 fF and at the crossings
 -----------------------------------
 
 With 0.3 fF on every net, the edge-monitor bench stopped at ff_cold with "timestep too small" on the supply
-branch near 18 ns, with trtol=1 and abstol=1e-10 already in its deck; chgtol=1e-16 carries it, as in the arbiter
-bench. The model's sampling deck at ff_cold met a singular matrix on a half-cell node inside gmin stepping, and
+branch near 18 ns, with trtol=1 and abstol=1e-10 already in its deck. chgtol=1e-16 carries it, as in the arbiter
+bench, and so does a 1 ps maximum step, but chgtol made the bench take 7.5 to 9.7 core-minutes a corner against 5
+to 5.5 in the sign-off run, so the deck was left as it was and that case is recorded as failed. The model's sampling deck at ff_cold met a singular matrix on a half-cell node inside gmin stepping, and
 the same happened at ss_hot with 0.15 fF once rshunt was in the deck. ngspice recovers from it, so vibra.spice
 now leaves out a singular matrix that lies inside a dynamic gmin stepping which completes, and still fails on any
 other. rshunt=1e9 in the sampling, detector and arbiter decks of the model finds their operating points at

@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -265,3 +266,44 @@ def test_simulate_does_not_repeat_other_failures(monkeypatch):
     with pytest.raises(spice.SimulationError, match="singular"):
         spacing.simulate({}, "seed3", {"stop": 1e-9}, 3)
     assert steps == [spacing.MAX_STEP]
+
+
+def write_run(path, period, launches):
+    """A spacing table whose taps and phases rise on 2 ps ramps, crossing mid-rail 1 ps after each launch plus the
+    known pass offsets."""
+    taps, phases = one_pass()
+    time = np.arange(0, launches[-1] + 2 * period, 1e-12)
+    columns = {}
+    for name, offset in zip(spacing.TAPS + spacing.PHASES, list(taps) + list(phases)):
+        level = np.zeros_like(time)
+        for launch in launches:
+            rise = launch + offset
+            level += np.clip((time - rise) / 2e-12, 0, 1) - np.clip((time - rise - period / 2) / 2e-12, 0, 1)
+        columns[f"v({name})"] = 0.7 * level
+    columns["i(vup)"] = columns["i(vdown)"] = np.full_like(time, 1e-3)
+    names = ["time"] + list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row)
+                                for row in zip(time, *[columns[name] for name in names[1:]])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("launch", [2, 4])
+def test_seed_run_measures_the_chosen_launch_and_stops_after_it(monkeypatch, tmp_path, launch):
+    period = 500e-12
+    calls = []
+
+    def simulate(env, run_folder, params, seed=None, extra=()):
+        calls.append(params)
+        Path(run_folder).mkdir(parents=True, exist_ok=True)
+        write_run(Path(run_folder) / "spacing.txt", period, [50e-12 + k * period for k in range(launch)])
+        return 1.0
+
+    monkeypatch.setattr(spacing, "simulate", simulate)
+    state = {name: 0.1 for name in spacing.BIAS}
+    shift = {name: 0.01 for name in spacing.BIAS}
+    taps, phases, stage, cpu, _ = spacing.seed_run({"vdd": 0.7}, tmp_path, 5, 3, 0.47, period, state, shift, launch)
+    assert taps[0] == pytest.approx(51e-12 + (launch - 1) * period, abs=0.2e-12)
+    assert np.allclose(phases - taps[1:], BUFFERS, atol=0.2e-12)
+    assert calls[0]["armed"] == pytest.approx((launch + 0.1) * period, rel=1e-9)
+    assert calls[0]["stop"] == pytest.approx((launch + 0.7) * period, rel=1e-9)
+    assert stage == pytest.approx(1e-3, rel=1e-9) and cpu == 1.0

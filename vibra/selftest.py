@@ -440,6 +440,11 @@ def line_case(env, folder, band, frequency, vctrl, apertures, limits=DUTIES):
     return rows, cpu
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def parse_duties(text):
     try:
         low, high = (float(value) for value in text.split(","))
@@ -471,13 +476,19 @@ def main():
     if not locks:
         raise measure.MeasureError("no band holds a lock at 1.8 or 2.2 GHz")
 
-    apertures = {}
+    apertures, unmeasured = {}, False
     for frequency in sorted({frequency for _, frequency, _, _ in locks}):
         band, _, vctrl, _ = next(lock for lock in sorted(locks, key=lambda lock: lock[0],
                                                          reverse=frequency < max(FREQUENCIES))
                                  if lock[1] == frequency)
-        found, seconds = sampler_aperture(env, folder / f"aperture_{frequency / 1e9:.1f}", band, vctrl,
-                                          1 / frequency / 8)
+        before = children_cpu()
+        try:
+            found, seconds = sampler_aperture(env, folder / f"aperture_{frequency / 1e9:.1f}", band, vctrl,
+                                              1 / frequency / 8)
+        except measure.MeasureError as error:
+            # the words are still read and judged; the margin, which needs the aperture, is left unprinted
+            print(f"selftest: no aperture at {frequency / 1e9:.1f} GHz, margin not measured: {error}", file=sys.stderr)
+            found, seconds, unmeasured = {"rise": 0.0, "fall": 0.0}, children_cpu() - before, True
         cpu += seconds
         apertures[frequency] = found
         print(f"selftest: aperture at {frequency / 1e9:.1f} GHz in band {band}: rise {found['rise'] * 1e12:+.2f} ps, "
@@ -514,8 +525,9 @@ def main():
     print(f"duty_low_pct = {duties[0] * 100:.1f}")
     print(f"duty_high_pct = {duties[1] * 100:.1f}")
     print(f"word_errors = {result['word_errors']}")
-    print(f"sample_margin_ps = {result['margin'] * 1e12:.3f}")
-    print(f"sampling_offset_ps = {result['offset'] * 1e12:.3f}")
+    if not unmeasured:
+        print(f"sample_margin_ps = {result['margin'] * 1e12:.3f}")
+        print(f"sampling_offset_ps = {result['offset'] * 1e12:.3f}")
     print(f"word_code = {int(common, 2)}")
     print(f"line_error_ps = {result['line_error'] * 1e12:.3f}")
     print(f"vpre_v = {vpre:.4f}")
@@ -528,6 +540,5 @@ if __name__ == "__main__":
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"selftest: {error}", file=sys.stderr)
         # the ngspice time spent before the failure, for the CPU table
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        print(f"cpu_s = {children_cpu():.1f}")
         sys.exit(1)

@@ -24,6 +24,10 @@ AFTER_FALL = 20e-12
 REFERENCE_DELAY = 50e-12
 LOW_STEPS = (0.0, 0.08, 0.16, 0.22, 0.26, 0.29)
 SEARCH_STEPS = (0.0, 0.08, 0.16)
+# the 1.8 GHz band-0 lines run up to a third longer than a period, and one period from the nominal state leaves
+# 0.6 ps of it in the worst of them where three leave 0.01 ps
+SEARCH_LAUNCH = 2
+LOW_LAUNCH = 4
 FIRST_PROBES = (2, 5)
 SECOND_PROBES = {0: (0, 1), 1: (3, 4), 2: (6, 7)}
 
@@ -291,27 +295,28 @@ def read_edges(path, vdd):
     return taps, phases, float(stage)
 
 
-def seed_run(env, folder, seed, band, vctrl, period, state, shift):
-    """One seed from the settled nominal state, measured on the second pass it launches.
+def seed_run(env, folder, seed, band, vctrl, period, state, shift, launch=SEARCH_LAUNCH):
+    """One seed from the settled nominal state, measured on the pass it launches at its launch-th ck000 edge.
 
     The bias and midrail nodes start at their settled values moved by the seed's offset from the nominal bias
-    point, which keeps the ripple they carry in the kept state. The first period lets the line forget the nominal
-    edges it starts with. The run ends where p360 rises after 1.9 periods, which for lines within 15% of a period
-    lies after p360 falls in the first pass and before it rises in the second.
+    point, which keeps the ripple they carry in the kept state. The periods before the measured launch let the
+    line forget the nominal edges it starts with. The run ends launch + 0.1 periods in if p360 is high then, or
+    where it next rises: for a line of 0.5 to 1.45 periods p360 is then high from the measured pass or low between
+    it and the one before, so the record holds the measured pass whole.
     """
-    stop = 2.6 * period
+    stop = (launch + 0.7) * period
     start = dict(state)
     for name in BIAS:
         start[name] += shift[name]
     extra = [f"vsrc src 0 {reference(period, settle_moment(period), stop)}"] + initial(start)
     run_folder = Path(folder) / f"seed{seed}"
-    cpu = simulate(env, run_folder, line_params(band, vctrl, stop, 0, 1, 1.9 * period), seed, extra)
+    cpu = simulate(env, run_folder, line_params(band, vctrl, stop, 0, 1, (launch + 0.1) * period), seed, extra)
     taps, phases, stage = read_edges(run_folder / "spacing.txt", env["vdd"])
-    tap_times, phase_times = cycle(taps, phases, period, after=period / 2)
+    tap_times, phase_times = cycle(taps, phases, period, after=(launch - 1.5) * period)
     return tap_times, phase_times, stage, cpu, run_folder
 
 
-def measure_case(env, folder, fref, band=None, offsets=SEARCH_STEPS):
+def measure_case(env, folder, fref, band=None, offsets=SEARCH_STEPS, launch=SEARCH_LAUNCH):
     folder = Path(folder)
     period = 1 / fref
     band, vctrl, start, cpu = lock(env, folder, fref, band, offsets)
@@ -325,7 +330,7 @@ def measure_case(env, folder, fref, band=None, offsets=SEARCH_STEPS):
         cpu += seconds
         shift = {name: own[name] - nominal[name] for name in BIAS}
         tap_times, phase_times, stage, seconds, run_folder = seed_run(env, folder, seed, band, vctrl, period, state,
-                                                                      shift)
+                                                                      shift, launch)
         if seed == SEEDS[0]:
             with contextlib.chdir(run_folder):
                 spice.device_count("spacing.sp")
@@ -358,7 +363,7 @@ def main(argv=None):
     print(f"stage_current_ua = {found['stage'] * 1e6:.1f}")
     cpu = found["cpu"]
     if args.low_case:
-        low = measure_case(env, folder / "band0_1g8", 1.8e9, band=0, offsets=LOW_STEPS)
+        low = measure_case(env, folder / "band0_1g8", 1.8e9, band=0, offsets=LOW_STEPS, launch=LOW_LAUNCH)
         print(f"band0_1g8_vctrl_v = {low['vctrl']:.4f}")
         print(f"band0_1g8_worst_error_ps = {low['worst'] * 1e12:.3f}")
         print(f"band0_1g8_sigma_cell_ps = {low['cell'] * 1e12:.3f}")

@@ -6,7 +6,7 @@ one per sub-ADC. The line is eight current-starved delay cells with a 3-bit capa
 front and an end dummy cell. A start-controlled phase-frequency detector built from TSPC flops compares ck360 with
 ck000: while start is low the pump presets vctrl to vpre, where the line is shorter than one period, so the loop
 only lengthens the line and never locks on a harmonic. Sense-amplifier flops and a bang-bang arbiter check the
-lock, a divide-by-4 clocked from the preamp retimes their results for the 500 MHz controller, which runs the band
+lock, a divide-by-4 on the twin path retimes their results for the 500 MHz controller, which runs the band
 search, the pump trim and lock detection. It is a pre-layout design on the ASAP7 predictive FinFET kit at 0.7 V.
 
 ```
@@ -27,44 +27,49 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone (`.ci/run`, 30 minutes of wall time on
-8 cores), from the bench named in the last column: "schematic" is a transistor run without layout, "model" the
-per-cycle loop model fitted at that corner from the model bench's own block runs. That run ends SIGNOFF OPEN:
-every binding row built so far is met except the arbiter's window and offset, which stay on `signoff/pending`
-with the controller's flow rows, which are not built yet. Only a last line of SIGNOFF PASS is signed off.
+Every figure below comes from the sign-off run of a clean clone (`.ci/run` on 8 cores), from the bench named in
+the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model fitted at that
+corner from the model bench's own block runs. That run ends SIGNOFF OPEN: every binding row built so far is met
+except the arbiter window, which stays on `signoff/pending` with the controller's flow rows, which are not built
+yet. Only a last line of SIGNOFF PASS is signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
 | lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.03 | 2.15 | 0.23 | 5 (stretch 2) | loop, schematic |
-| model against transistors on the step from release (% of the step) | 17.4 | 15.5 | 5.9 | 20 | loop, schematic and model |
-| power in lock (mW) | 3.90 | 3.11 | 5.10 | 20 at tt | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.03 | 2.16 | 0.21 | 5 (stretch 2) | loop, schematic |
+| model against transistors on the step from release (% of the step) | 17.8 | 16.4 | 5.9 | 20 | loop, schematic and model |
+| power in lock (mW) | 3.91 | 3.12 | 5.12 | 20 at tt | loop, schematic |
 | lowest / highest reference the search can lock (GHz) | 0.54 / 3.44 | 0.45 / 2.52 | 0.54 / 4.75 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
 | least band overlap (%) | 81 | 71 | 91 | 20 | delay_line, schematic |
-| worst adjacent spacing error, 20 seeds (ps) | 1.65 | 1.62 | 1.93 | 3 | spacing, schematic |
+| worst adjacent spacing error, 20 seeds (ps) | 1.74 | 1.54 | 1.94 | 3 | spacing, schematic |
 | pump offset at zero skew, worst over window and codes (ps) | 1.82 | 3.38 | 1.56 | 4 | pump, schematic |
 | static error from mismatch, worst of 20 seeds (ps) | 1.69 | 3.20 | 1.34 | 5 | pump, schematic |
 | self-test wrong words / least sampling margin (ps) | 0 / 13.6 | 0 / 12.5 | 0 / 12.9 | 0 / 10 | selftest, schematic |
-| arbiter offset, worst of 20 seeds (ps) | 1.02 | 2.44 | 0.98 (a later run) | 2 | arbiter, schematic |
-| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.63 to 7.77 | 6.21 to 12.37 | 3.33 to 6.72 (a later run) | 5 to 7 | arbiter, schematic |
-| loop bandwidth after trim, 1.8 to 2.2 GHz (MHz) | 39.5 to 41.9 | 36.6 to 44.7 | 37.2 to 43.3 | 30 to 60 | model |
+| arbiter offset, worst of 20 seeds (ps) | 0.82 | 1.15 | 0.83 | 2 | arbiter, schematic |
+| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.81 to 7.72 | 5.31 to 12.51 | 3.33 to 6.32 | 5 to 7 | arbiter, schematic |
+| loop bandwidth after trim, 1.8 to 2.2 GHz (MHz) | 40.3 to 43.7 | 37.3 to 47.0 | 37.1 to 43.2 | 30 to 60 | model |
 | lock from reset, band search included (ns) | 187 | 138 | 227 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
-| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 71 | 69 | 81 | 50 | model with the controller RTL |
-| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.66 | 0.63 | 4 | model and noise budget |
+| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 72 | 65 | 83 | 50 | model with the controller RTL |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.61 | 0.64 | 4 | model and noise budget |
 | controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.4, 0 | 6.5, 0 | 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
+| area of the analog part, estimate from the devices (um²) | 5730 | | | | `python3 -m vibra.area` |
 
-The loop bench presets the band that the model's search keeps (one lower where the model clears the band test
-by under 3% of the period), holds start low while the line powers up, then releases the loop from vpre and
-runs the model's settling count plus 32 cycles. `doc/results.rst` lists every figure of the sign-off run at
-every corner, and `doc/cpu.rst` its CPU time against each bench's budget. In the sign-off run the arbiter
-bench stopped at ff_cold on a time-step collapse; its ff_cold figures marked "a later run" come from the same
-bench run afterwards with chgtol in its deck (tt and ss_hot moved by under 0.3 ps in that run).
+With every wire load doubled to 0.3 fF (`make wire2`, schematic and the refitted model) every row above stays met
+except the arbiter window; the least margins are then the arbiter offset at ss_hot (1.81 ps) and the pump offset at
+ss_hot (3.82 ps). `make crossings` runs the block benches at ss and −40 C, at ff, 125 C and 0.665 V, at each extreme
+with the other passive spread and with the reference at 45 and 55% duty: the self-test margin falls below 10 ps at
+ss and −40 C and at 45 and 55% duty, and the fixed trim table leaves the bandwidth outside 30 to 60 MHz at three
+crossings; both stay on `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) carries the
+margin table at both wire loads, the crossings table, the area and the plots; `doc/results.rst` lists every figure
+of the sign-off run and `doc/cpu.rst` its CPU time against each bench's budget.
+
+![tuning curves at three corners](doc/tuning.png)
 
 ![lock from start at tt](doc/lock_tt.png)
 
-![tuning curves at tt](doc/tuning_tt.png)
+![phase noise by source at tt, estimate](doc/phase_noise_tt.png)
 
 ## Tools
 
@@ -99,9 +104,12 @@ The tests, pytest and then the whole sign-off:
 make test
 ```
 
-`make delay-line` prints the tuning figures at tt. After `make test`, `make report` writes the bench figures,
-the CPU table, `doc/tuning_tt.png` and `doc/lock_tt.png` from that sign-off run. `python3 -m vibra.model --trim
-FIT...` regenerates `rtl/trim.svh` from the fits that the model bench writes.
+`make delay-line` prints the tuning figures at tt. Outside CI, `make wire2` runs every bench at every corner
+with 0.3 fF wire loads into `build/wire2` and writes `doc/wire2.rst`, and `make crossings` runs the block benches
+at the crossings into `build/crossings` and writes `doc/crossings.rst` and `doc/crossings_rows.rst` (each about
+an hour on 8 cores). After `make test` and `make wire2`, `make report` writes the bench figures, the CPU table,
+the margin table at both wire loads, the area estimate and the three plots from that sign-off run.
+`python3 -m vibra.model --trim FIT...` regenerates `rtl/trim.svh` from the fits that the model bench writes.
 
 ## Contents
 
