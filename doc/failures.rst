@@ -261,3 +261,18 @@ the rest one 0.5 ps step apart. Default chgtol and trtol 15 stop at power-up on 
 vntol=1e-5 or KLU saved under 2%. The bench does about 1250 Newton iterations per reference cycle over 94
 transistors and 680 cycles a corner, and the pulse circuit costs about a third more per cycle. At ff_cold a step
 cut to 2e-17 s wrote two equal times at the default 9 digits, so both arbiter decks set numdgt=15.
+
+Spacing bench time and settling
+-------------------------------
+
+Each seed of the spacing bench powered the line up from zero and ran four periods at a 1 ps step, 9.3 to 11.0
+core-minutes a corner. One nominal power-up now runs 4.5 periods; every seed starts from its state, held through
+the operating point with .ic and no uic, with the bias and midrail moved by the seed's own offset from the
+nominal bias point, runs at a 1.5 ps step, stops at p360 of its second pass, and the band search takes two
+staircases of two bands. A 2 ps step collapsed on the bias reference node at ff_cold and moved edges by 0.07 ps
+at tt, and measuring each seed on its first pass left 0.04 to 0.2 ps of the nominal history in it. The old third
+pass after power-up had not settled either, since the power-up kicks vbp by 0.2 V and the bias takes about 1.5 ns
+to recover: checked against runs continued to five passes, the old figures erred by up to 0.18 ps at ss_hot and
+the new by up to 0.045 ps. So the worst spacing error moved from 1.65, 1.62 and 1.93 ps to 1.73, 1.54 and
+1.94 ps (tt, ss_hot, ff_cold), and the low-current case (ff_cold, 1.8 GHz, band 0) from 9.26 to 7.64 ps, which
+needs four launches because its seeds' lines run up to 1.33 periods.

@@ -27,7 +27,7 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone (`.ci/run` on 8 cores), from the bench named in
+Every figure below comes from the sign-off run of a clean clone of commit 898fa42 (`.ci/run`, 31 minutes on 8 cores), from the bench named in
 the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model fitted at that
 corner from the model bench's own block runs. That run ends SIGNOFF OPEN: every binding row built so far is met
 except the arbiter window, which stays on `signoff/pending` with the controller's flow rows, which are not built
@@ -41,7 +41,7 @@ yet. Only a last line of SIGNOFF PASS is signed off.
 | power in lock (mW) | 3.91 | 3.12 | 5.12 | 20 at tt | loop, schematic |
 | lowest / highest reference the search can lock (GHz) | 0.54 / 3.44 | 0.45 / 2.52 | 0.54 / 4.75 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
 | least band overlap (%) | 81 | 71 | 91 | 20 | delay_line, schematic |
-| worst adjacent spacing error, 20 seeds (ps) | 1.74 | 1.54 | 1.94 | 3 | spacing, schematic |
+| worst adjacent spacing error, 20 seeds (ps) | 1.73 | 1.54 | 1.94 | 3 | spacing, schematic |
 | pump offset at zero skew, worst over window and codes (ps) | 1.82 | 3.38 | 1.56 | 4 | pump, schematic |
 | static error from mismatch, worst of 20 seeds (ps) | 1.69 | 3.20 | 1.34 | 5 | pump, schematic |
 | self-test wrong words / least sampling margin (ps) | 0 / 13.6 | 0 / 12.5 | 0 / 12.9 | 0 / 10 | selftest, schematic |
