@@ -253,10 +253,8 @@ def test_study_reads_the_one_run_of_a_case(tmp_path):
     folder = tmp_path / "spec" / "pump" / "ff_cold_temp_125.0_vdd_0.665"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("pump: note\noffset_ps = 1.5\nwidth_skew_ps = -0.25\ncpu_s = 300\n")
-    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npump_offset,ff_cold,1.5,ps,schematic\n")
-    figures, rows = study.read_run(tmp_path, "ff_cold", "pump")
+    figures = study.read_run(tmp_path, "ff_cold", "pump")
     assert figures == {"offset_ps": 1.5, "width_skew_ps": -0.25, "cpu_s": 300.0}
-    assert rows == [("pump_offset", 1.5)]
     with pytest.raises(study.StudyError, match="0 command logs"):
         study.read_run(tmp_path, "tt", "pump")
     (folder / "command.log").write_text("offset_ps = 1.5x\n")

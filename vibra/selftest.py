@@ -499,7 +499,7 @@ def main():
         # the one-cell fit misses the whole line by a little, so steps along its slope close the lock
         name = f"case_b{band}_{frequency / 1e9:.1f}"
         for attempt in range(LOCK_STEPS):
-            run = folder / (name + "_again" * min(attempt, 1) + (str(attempt) if attempt > 1 else ""))
+            run = folder / (name if attempt == 0 else f"{name}_again{attempt}")
             try:
                 found, seconds = line_case(env, run, band, frequency, vctrl, apertures[frequency], duties)
                 error = float(np.mean([row[6] for row in found]))

@@ -70,7 +70,7 @@ def run_one(study, case, bench, build):
 
 
 def read_run(folder, corner, bench):
-    """Figures a bench printed in one study run and the rows signoff judged there.
+    """Figures a bench printed in one study run; vibra.margins reads the rows signoff judged from values.csv.
 
     signoff names the run's folder after the corner and any --at settings (ff_cold_temp_125.0_vdd_0.665).
     """
@@ -86,16 +86,11 @@ def read_run(folder, corner, bench):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise StudyError(f"{log}: unparsed figure line '{line}'") from None
-    values = folder / "spec" / "values.csv"
-    rows = []
-    if values.is_file():
-        with open(values) as handle:
-            rows = [(row["row"], float(row["value"])) for row in csv.DictReader(handle)]
-    return figures, rows
+    return figures
 
 
 def collect(study, build):
-    """Every run of a study: its figures, rows and error, by case and bench; a missing run is an error entry."""
+    """Every run of a study: its figures and error, by case and bench; a missing run is an error entry."""
     results = {}
     for case in STUDIES[study]:
         for bench in case.benches:
@@ -109,7 +104,7 @@ def collect(study, build):
                 text = out.read_text(errors="replace")
                 entry["command"] = text.splitlines()[0]
                 try:
-                    entry["figures"], entry["rows"] = read_run(folder, case.corner, bench)
+                    entry["figures"] = read_run(folder, case.corner, bench)
                 except StudyError as error:
                     entry["error"] = str(error)
                 failed = [line for line in text.splitlines()
