@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop delay-line wire2 crossings test pytest signoff report clean
+.PHONY: all setup netlists loop delay-line flow wire2 crossings test pytest signoff report clean
 
 all: setup netlists
 
@@ -25,6 +25,9 @@ loop: setup netlists
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
+
+flow: setup
+	bash flow/run.sh build/flow/run
 
 # outside ci: every bench at wire = 0.3 fF, and the block benches at the crossings
 wire2: setup netlists
@@ -47,6 +50,9 @@ report:
 	python3 -m vibra.report $(RUN) doc "$(SIGNOFF_RUN_NAME)"
 	python3 -m vibra.margins $(RUN) build/wire2 --base-name "$(SIGNOFF_RUN_NAME)" --study-name "make wire2" > doc/margins.rst
 	python3 -m vibra.area circuits/dll.sp > doc/area.rst
+	python3 -m vibra.flow --datasheet $(RUN)/spec/flow/tt/orfs "$(SIGNOFF_RUN_NAME)" > doc/controller.rst
+	python3 -m vibra.plots layout $(RUN)/spec/flow/tt/orfs/results/asap7/controller/base/6_final.gds \
+		doc/controller.png "routed controller at 550 MHz, $(SIGNOFF_RUN_NAME), layout"
 	python3 -m vibra.plots tuning doc/tuning.png "delay-line tuning per band, $(SIGNOFF_RUN_NAME), schematic" \
 		tt=$(RUN)/spec/delay_line/tt/tuning.csv ss_hot=$(RUN)/spec/delay_line/ss_hot/tuning.csv \
 		ff_cold=$(RUN)/spec/delay_line/ff_cold/tuning.csv

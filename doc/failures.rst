@@ -276,3 +276,25 @@ to recover: checked against runs continued to five passes, the old figures erred
 the new by up to 0.045 ps. So the worst spacing error moved from 1.65, 1.62 and 1.93 ps to 1.73, 1.54 and
 1.94 ps (tt, ss_hot, ff_cold), and the low-current case (ff_cold, 1.8 GHz, band 0) from 9.26 to 7.64 ps, which
 needs four launches because its seeds' lines run up to 1.33 periods.
+
+Controller setup at the slow corner
+-----------------------------------
+
+The first pass of the controller through the flow routed clean but missed setup at the slow corner by 39 ps at
+550 MHz (flow bench, layout, 5% derate). The path ran from late, which arrives half a cycle after the capturing
+edge, through a 16-bit sum of the window pairs (a chain of half adders) to the lock confirmation and the
+wrong-word counter. A running count of the ones in the pair history, kept beside it and updated by the bit that
+enters and the bit that leaves, gives the same confirmation with a 5-bit add, and the slow corner then kept 48 ps
+with the register port's read path (addr to rdata, 40% and 30% of the cycle given to the host) as the worst path.
+The controller's bench gives the same 25 cases and the same lock times.
+
+Flow bench time
+---------------
+
+The flow bench takes about 7 core-minutes (one core), against the plan's 6 for a bench, and its fault as much
+again. Four fifths of it is routing: the detailed router's pin access takes 40 s, its first pass 75 s and each of
+the two or three passes that clear the violations 40 to 70 s, and the first pass leaves 170 to 300 violations at
+every floorplan tried. A lower placement density (0.60 to 0.50) left 172 violations against 189 and the same
+7.0 core-minutes; the global router's layer adjustment from 0.25 to 0.45 left 182 and 6.3 core-minutes; a core
+utilisation of 55% in place of 40% left 305 and 6.9 core-minutes and cut the setup slack at the slow corner from
+48 to 26 ps. The product keeps 40% and 0.50 with the stock global-routing settings.

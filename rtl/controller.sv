@@ -72,6 +72,7 @@ module controller (
   logic        relock;
   logic        late_plus;
   logic [15:0] pairs;
+  logic [4:0]  inside_count;
   logic [4:0]  pair_count;
   logic [4:0]  word_run;
   logic [5:0]  outside_run;
@@ -139,17 +140,13 @@ module controller (
   // window pairs and word runs
   // late retimed at the falling edge is the first result of the wsel driven at the rising edge before it, so
   // wsel must reach the arbiter within one reference period; each result is judged one cycle after its wsel
-  function automatic logic [4:0] ones(input logic [15:0] bits);
-    ones = '0;
-    for (int i = 0; i < 16; i++) ones += 5'(bits[i]);
-  endfunction
-
   wire word_ok = word == LOCKED_WORD;
   wire pair_done = wsel_q == WSEL_MINUS;
   wire pair_inside = !late_plus && late;
   wire band_late = late && word != SHORT_WORD;
 
   logic [15:0] pairs_next;
+  logic [4:0]  inside_count_next;
   logic [4:0]  pair_count_next;
   logic [4:0]  word_run_next;
   logic [5:0]  outside_run_next;
@@ -160,9 +157,11 @@ module controller (
 
   always_comb begin
     pairs_next = pair_done ? {pairs[14:0], pair_inside} : pairs;
+    // a running count of the ones in pairs keeps the late input off a 16-bit sum
+    inside_count_next = pair_done ? inside_count + 5'(pair_inside) - 5'(pairs[15]) : inside_count;
     pair_count_next = pair_done && pair_count != 5'(CONFIRM_PAIRS) ? pair_count + 5'd1 : pair_count;
     word_run_next = !word_ok ? 5'd0 : word_run == 5'(CONFIRM_WORDS) ? word_run : word_run + 5'd1;
-    confirmed = pair_count_next == 5'(CONFIRM_PAIRS) && ones(pairs_next) >= 5'(INSIDE_PAIRS)
+    confirmed = pair_count_next == 5'(CONFIRM_PAIRS) && inside_count_next >= 5'(INSIDE_PAIRS)
         && word_run_next == 5'(CONFIRM_WORDS);
 
     outside_run_next = !pair_done ? outside_run : pair_inside ? 6'd0 : outside_run + 6'd1;
@@ -189,6 +188,7 @@ module controller (
       relock <= 1'b0;
       late_plus <= 1'b0;
       pairs <= '0;
+      inside_count <= '0;
       pair_count <= '0;
       word_run <= '0;
       outside_run <= '0;
@@ -274,6 +274,7 @@ module controller (
             wsel_q <= WSEL_PLUS;
             timer <= '0;
             pairs <= '0;
+            inside_count <= '0;
             pair_count <= '0;
             word_run <= '0;
             state <= RELEASE;
@@ -282,6 +283,7 @@ module controller (
           RELEASE: begin
             wsel_q <= pair_done ? WSEL_PLUS : WSEL_MINUS;
             pairs <= pairs_next;
+            inside_count <= inside_count_next;
             pair_count <= pair_count_next;
             word_run <= word_run_next;
             timer <= timer + 9'd1;

@@ -123,3 +123,38 @@ def test_lock_plot(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.lock(tmp_path / "none.txt", tmp_path / "bad.png")
     assert not (tmp_path / "bad.png").exists()
+
+
+def small_gds(path, layers):
+    import klayout.db as db
+
+    chip = db.Layout()
+    chip.dbu = 0.001
+    top = chip.create_cell("controller")
+    for number in layers:
+        index = chip.layer(number, 0)
+        top.shapes(index).insert(db.Box(0, number * 10, 5000, number * 10 + 100))
+    chip.write(str(path))
+    return path
+
+
+def test_layout_plot(tmp_path):
+    gds = small_gds(tmp_path / "block.gds", (20, 30))
+    target = tmp_path / "block.png"
+    plots.layout(gds, target, "routed block, a run, layout")
+    written(target)
+
+
+@pytest.mark.parametrize("layers, title, message", [
+    ((20,), "routed block, a run", "must say layout"),
+    ((19, 1), "routed block, a run, layout", "no routing shapes"),
+])
+def test_layout_plot_refuses(tmp_path, layers, title, message):
+    gds = small_gds(tmp_path / "block.gds", layers)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.layout(gds, tmp_path / "block.png", title)
+
+
+def test_layout_plot_missing_gds(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.layout(tmp_path / "none.gds", tmp_path / "block.png", "routed block, a run, layout")

@@ -7,6 +7,7 @@ import textwrap
 from pathlib import Path
 
 import matplotlib
+import matplotlib.collections
 import numpy as np
 from PIL import Image
 
@@ -172,6 +173,47 @@ def lock(source, target, title=LOCK_TITLE):
     save(figure, target)
 
 
+ROUTING = {"M2": (20, "tab:blue"), "M3": (30, "tab:green"), "M4": (40, "tab:red"), "M5": (50, "tab:purple"),
+           "M6": (60, "tab:orange"), "M7": (70, "tab:brown")}
+
+
+def layout(gds, target, title):
+    """The routed block's metal from its GDS, one colour a layer, with the die outline."""
+    need(title, "layout")
+    import klayout.db as db
+
+    if not Path(gds).is_file():
+        raise PlotError(f"{gds} is missing")
+    chip = db.Layout()
+    chip.read(str(gds))
+    top = chip.top_cell()
+    scale = chip.dbu
+    figure, axes = plt.subplots(figsize=(6.0, 6.0), dpi=100)
+    drawn = 0
+    for name, (number, colour) in ROUTING.items():
+        index = chip.find_layer(number, 0)
+        if index is None:
+            continue
+        boxes = [polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(index)).merged().each()]
+        cells = [[(box.left * scale, box.bottom * scale), (box.right * scale, box.bottom * scale),
+                  (box.right * scale, box.top * scale), (box.left * scale, box.top * scale)] for box in boxes]
+        axes.add_collection(matplotlib.collections.PolyCollection(cells, facecolors=colour, edgecolors="none",
+                                                                  alpha=0.55, label=name))
+        drawn += len(cells)
+    if not drawn:
+        raise PlotError(f"{gds}: no routing shapes on M2 to M7")
+    outline = top.bbox()
+    axes.set_xlim(outline.left * scale, outline.right * scale)
+    axes.set_ylim(outline.bottom * scale, outline.top * scale)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.legend(loc="upper right", fontsize=7, ncol=3, framealpha=0.9)
+    axes.set_title("\n".join(textwrap.wrap(title, 70)), fontsize=9)
+    figure.tight_layout()
+    save(figure, target)
+
+
 def corner_paths(words):
     sources = {}
     for word in words:
@@ -199,12 +241,18 @@ def main(argv=None):
     command.add_argument("source")
     command.add_argument("target")
     command.add_argument("title", nargs="?", default=LOCK_TITLE)
+    command = commands.add_parser("layout", help="the routed controller from its GDS")
+    command.add_argument("gds")
+    command.add_argument("target")
+    command.add_argument("title")
     args = parser.parse_args(argv)
     try:
         if args.plot == "tuning":
             tuning(args.target, args.title, corner_paths(args.corners))
         elif args.plot == "phase":
             phase(args.target, args.title, args.source)
+        elif args.plot == "layout":
+            layout(args.gds, args.target, args.title)
         else:
             lock(args.source, args.target, args.title)
     except PlotError as error:
