@@ -39,8 +39,13 @@ Cs360 p360 0 {10f*cscale}
 
 * no operating point for the whole line at ff_cold, so the run powers up from the initial conditions in include.sp.
 * trtol and abstol keep the kit inverter's extracted nodes from collapsing the step near 16 ns at ff_cold
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-10 klu
 .tran 0.5p {stop} 0 1p uic
+
+* written vectors only
+.save v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8)
++ v(late_r) v(missing) i(vsupply)
+
 .control
 set wr_vecnames
 set wr_singlescale

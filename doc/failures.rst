@@ -298,3 +298,50 @@ every floorplan tried. A lower placement density (0.60 to 0.50) left 172 violati
 7.0 core-minutes; the global router's layer adjustment from 0.25 to 0.45 left 182 and 6.3 core-minutes; a core
 utilisation of 55% in place of 40% left 305 and 6.9 core-minutes and cut the setup slack at the slow corner from
 48 to 26 ps. The product keeps 40% and 0.50 with the stock global-routing settings.
+
+Bandwidth at the crossings
+--------------------------
+
+The trim table holds 30 to 60 MHz at the three corners but not at three crossings (25.4, 26.2 and 80.4 MHz; see
+Crossings). Writing a = N (I_unit / I_cell) eta (T g / C_loop), with N the pump units, I_cell and g the current
+and transconductance of one starving device at the lock vctrl, and eta = K_d I_cell / (T g) the share of the cell
+delay that the starving current sets, the pump already tracks the cell current (I_unit / I_cell 6.2 to 7.4e-3
+everywhere) and the band the search picks already carries R C and device speed; eta separates the points, 0.76
+to 0.92 at -40 C and 0.41 to 0.63 at 125 C, lowest near the window top (model bench fits and DC runs, schematic).
+At one code band 1 spans 2.42:1, band 6 2.02:1 and band 7 2.06:1, against the window's 2:1, so no table of one
+code a band holds them. Four attempts, none kept:
+
+* vpre lowered from 0.69 to 0.59 vdd with a trim chosen over corners and crossings (model only): at best 28.4 to
+  62.5 MHz at 0.63 vdd, where the lock margin to the window bottom at ss_hot falls to 55 mV (48 mV at 0.61 vdd,
+  against 50). eta follows temperature more than the lock's place in the window.
+* a pump unit from its own high-threshold V-to-I (nmos_sram, 256 fins on 10 kohm), rising when hot (schematic fits
+  at the three corners and three crossings): 34.3 to 53.4 MHz after a trim over all six, but at 125 C near the
+  window top the up side cannot source the 13 to 16 uA unit, the matching amplifier rails, the detector offset at
+  the 2 GHz lock becomes +8.7 ps at ss_hot and +9.6 ps at ff, 0.665 V, 125 C, and the controller's sweep locks
+  nowhere there.
+* the loop gain made free of the passives, C_loop held fixed and then the pump scaled against rscale (model only):
+  0.90 and 0.87 of the window at the worst band, worse than today, since the band found already carries R C.
+* an rvt pump reference (1024 fins on 20 kohm) with the fixed group raised from 5 to 8 units: 32.2 to 52.5 MHz at
+  all six cases in the model, but the pump bench at ss_hot gives a pump offset of 4.75 ps against 4 (3.38 today)
+  and a mismatch error of 4.63 ps, since the lower unit current moves the matching amplifier's output and its
+  systematic offset grows with a gain of only about 8.
+
+Holding the crossings needs a pump whose matching holds over about 2:1 of unit current at 125 C up to the window
+top, a cell whose delay the starving current alone sets, or a trim the controller sets from a loop-gain
+measurement in place.
+
+Loop bench time
+---------------
+
+The loop bench took 17.8 to 20.4 core-minutes a corner in the sign-off runs against its 20, for 79 to 85 cycles
+at a 1 ps step, about 13.4 CPU seconds a cycle with every core busy and 15 on a machine loaded further. A 2 ps
+maximum step stops at power-up at ff_cold ("timestep too small" at 0.62 ns on the kit inverter's extracted drain
+node) with trtol=1 and abstol=1e-10 in the deck. vntol=1e-5 saved 1.6% of the Newton iterations on a 2.5 ns
+piece. KLU, and saving only the written vectors (800 to 33 MB), were kept; waveforms move by under 0.4 uV. A
+shorter run cuts the time in proportion to the cycles but reads the tail of the settling: the static error is
+the mean over the 32 cycles after the model's settling and an 8-cycle margin for the transistor loop's lag, and
+at ss_hot and ff_cold the error still drifts by 0.005 to 0.01 ps a cycle there. Averaging 8 cycles in place of
+32 (55 to 61 cycles, 14.9 to 16.8 core-minutes) moved the static error by +0.06 ps at ss_hot and ff_cold, and
+dropping the margin alone (71 cycles at ff_cold, 21.4 core-minutes on a loaded machine) by +0.08 ps, with a
+ripple of 0.24 ps against 0.17 in the averaged cycles. Neither was kept. The power is now averaged over the 32 cycles, eight
+whole clk4 periods, where it took 31 before.

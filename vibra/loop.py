@@ -85,6 +85,44 @@ def preset_state(env, fit, icode, folder):
     return state, cpu
 
 
+def lock_figures(table, vdd, period, release, plus, minus):
+    """Error track after release, and the figures of the last LAST comparisons and of the window pair."""
+    t = table["time"]
+    level = vdd / 2
+    ref_edges = measure.crossings(t, table["v(xdll.ck000)"], level)
+    fb_edges = measure.crossings(t, table["v(xdll.ck360)"], level)
+    times, errors = measure.error_track(ref_edges, fb_edges, period)
+    running = times > release + period / 2
+    times, errors = times[running], errors[running]
+    if len(errors) < LAST + 2:
+        raise measure.MeasureError(f"{len(errors)} comparisons after release, need {LAST + 2}")
+
+    clocks = measure.crossings(t, table["v(clk4)"], level)
+    clocks = clocks[clocks > times[-LAST]]
+    words = [measure.decode_word([measure.value_at(t, table[f"v({w})"], edge) for w in WORD], vdd) for edge in clocks]
+    if len(words) < 2:
+        raise measure.MeasureError("clk4 has too few edges in the last cycles")
+    settled = RETIMED_CYCLES * period
+    late_plus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if plus + settled < edge < minus]
+    late_minus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if edge > minus + settled]
+    if not late_plus or not late_minus:
+        raise measure.MeasureError("no retimed arbiter result at one of the window settings")
+    word = words[-1]
+    missing = bool(np.any(table["v(missing)"][t > release] > level))
+
+    # LAST whole cycles, a whole number of clk4 periods, so the divider's current averages out
+    start = times[-LAST]
+    current = -measure.average(t, table["i(vsupply)"], start, start + LAST * period)
+    return times, errors, {
+        "locked": measure.is_locked(errors, word, LAST) and all(w == word for w in words) and not missing,
+        "word": word,
+        "word_changes": sum(w != word for w in words),
+        "inside": not any(late_plus) and all(late_minus),
+        "missing": missing,
+        "power": current * vdd,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vibra.loop")
     parser.add_argument("--fref", type=float, default=2e9)
@@ -116,47 +154,24 @@ def main(argv=None):
     text, cpu = spice.bench(env, "loop.sp", run_folder, **options)
 
     table = measure.read_table(run_folder / "loop.txt", COLUMNS)
-    t, vdd = table["time"], env["vdd"]
-    level = vdd / 2
-    ref_edges = measure.crossings(t, table["v(xdll.ck000)"], level)
-    fb_edges = measure.crossings(t, table["v(xdll.ck360)"], level)
-    times, errors = measure.error_track(ref_edges, fb_edges, period)
-    running = times > release + period / 2
-    times, errors = times[running], errors[running]
-    if len(errors) < LAST + 2:
-        raise measure.MeasureError(f"{len(errors)} comparisons after release, need {LAST + 2}")
-
-    clocks = measure.crossings(t, table["v(clk4)"], level)
-    clocks = clocks[clocks > times[-LAST]]
-    words = [measure.decode_word([measure.value_at(t, table[f"v({w})"], edge) for w in WORD], vdd) for edge in clocks]
-    if len(words) < 2:
-        raise measure.MeasureError("clk4 has too few edges in the last cycles")
-    settled = RETIMED_CYCLES * period
-    late_plus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if plus + settled < edge < minus]
-    late_minus = [measure.value_at(t, table["v(late_r)"], edge) > level for edge in clocks if edge > minus + settled]
-    if not late_plus or not late_minus:
-        raise measure.MeasureError("no retimed arbiter result at one of the window settings")
-    word = words[-1]
-    inside = not any(late_plus) and all(late_minus)
-    missing = bool(np.any(table["v(missing)"][t > release] > level))
-    locked = measure.is_locked(errors, word, LAST) and all(w == word for w in words) and not missing
-    start, end = times[-LAST], times[-1]
-    current = -measure.average(t, table["i(vsupply)"], start, end)
+    vdd = env["vdd"]
+    times, errors, held = lock_figures(table, vdd, period, release, plus, minus)
+    word = held["word"]
 
     share, first, track = agreement(fit, args.fref, band, icode, errors)
 
-    print(f"locked = {int(locked)}")
+    print(f"locked = {int(held['locked'])}")
     print(f"static_error_ps = {measure.static_error(errors, LAST) * 1e12:.3f}")
     print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
     print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"agreement_pct = {share * 100:.2f}")
     print(f"agreement_start_cycle = {first}")
-    print(f"power_mw = {current * vdd * 1e3:.4f}")
+    print(f"power_mw = {held['power'] * 1e3:.4f}")
     print(f"word_code = {int(word, 2)}")
-    print(f"word_changes = {sum(w != word for w in words)}")
-    print(f"window_inside = {int(inside)}")
-    print(f"missing = {int(missing)}")
+    print(f"word_changes = {held['word_changes']}")
+    print(f"window_inside = {int(held['inside'])}")
+    print(f"missing = {int(held['missing'])}")
     print(f"band = {band}")
     print(f"icode = {icode}")
     print(f"cycles = {cycles}")
