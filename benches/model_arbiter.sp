@@ -28,25 +28,15 @@ Cw_late0 late0 0 {wire*cscale}
 Cw_late1 late1 0 {wire*cscale}
 Cw_late2 late2 0 {wire*cscale}
 
-* the operating point fails at ff_cold unless it holds the bias (initial conditions in include.sp) and each
-* arbiter's path where low inputs leave it, down to its own buffers and starved stages
-.ic v(x0.a)={vdd} v(x0.b)={vdd} v(x0.ck_ref)={vdd} v(x0.ck_fb)={vdd}
-+ v(x0.xarb.in_ref)=0 v(x0.xarb.drive_ref)={vdd} v(x0.xarb.slow_ref)=0 v(x0.xarb.sharp_ref)={vdd}
-+ v(x0.xarb.in_fb)=0 v(x0.xarb.drive_fb)={vdd} v(x0.xarb.slow_fb)=0 v(x0.xarb.sharp_fb)={vdd}
-.ic v(x1.a)={vdd} v(x1.b)={vdd} v(x1.ck_ref)={vdd} v(x1.ck_fb)={vdd}
-+ v(x1.xarb.in_ref)=0 v(x1.xarb.drive_ref)={vdd} v(x1.xarb.slow_ref)=0 v(x1.xarb.sharp_ref)={vdd}
-+ v(x1.xarb.in_fb)=0 v(x1.xarb.drive_fb)={vdd} v(x1.xarb.slow_fb)=0 v(x1.xarb.sharp_fb)={vdd}
-.ic v(x2.a)={vdd} v(x2.b)={vdd} v(x2.ck_ref)={vdd} v(x2.ck_fb)={vdd}
-+ v(x2.xarb.in_ref)=0 v(x2.xarb.drive_ref)={vdd} v(x2.xarb.slow_ref)=0 v(x2.xarb.sharp_ref)={vdd}
-+ v(x2.xarb.in_fb)=0 v(x2.xarb.drive_fb)={vdd} v(x2.xarb.slow_fb)=0 v(x2.xarb.sharp_fb)={vdd}
-
 * the sources vref and vfb0 to vfb2 are written into include.sp
-* rshunt finds the operating point at ss and -40 C and at ff_cold with slow passives
-.options method=trap reltol=1e-4 rshunt=1e9
+.options method=trap reltol=1e-4
 .tran 1p {stop} 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
+* take the operating point from the end of a 100 ns transient started from the bias state in include.sp: newton
+* iteration on the three arbiters ends with every node nan at ss and -40 C, and the transient from all zeros fails
+optran 0 0 0 100p 100n 0
 run
 rusage all
 wrdata model_arbiter.txt v(late0) v(late1) v(late2)

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before circuit design by reviewers who had no part in it. A second reading of the plan
 and the specification added five cases (rows 11 to 15). Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it, with the state of that test now.
+or the reason for none, and the test or run that covers it, with its state in the sign-off run of a clean clone
+of 898fa42 (Bench figures; schematic, except the model and logic benches) and in the flow bench run (layout).
 
 .. list-table::
    :header-rows: 1
@@ -18,105 +19,144 @@ or the reason for none, and the test or run that covers it, with the state of th
      - The sampling clock fired before ck000, so a correct lock read 00011110 and never confirmed.
      - blocker
      - Built. The twin path repeats the front end: the preamp's twin buffer, a twin dummy delay cell on the
-       line's bias and band with the front dummy's loads, then half_cell with the bank.
-     - Loop bench prints the retimed word in lock (word_code, 15 for 00001111). The selftest bench (rows
-       selftest_word, selftest_margin) is not built yet and is pending.
+       line's bias and band with the front dummy's loads, then half_cell with the bank, whose 16/44-fin driver
+       clocks the samplers (row L4).
+     - Selftest bench at every corner, 47 and 53% duty, 1.8 and 2.2 GHz: row selftest_word 0 wrong words and
+       row selftest_margin 13.56, 12.48 and 12.94 ps (tt, ss_hot, ff_cold), met. Loop bench: word_code 15
+       (00001111) in lock at every corner, with no word change.
    * - 2
      - The arbiter polarity at -6 ps was stated backwards, and alternating settings could never count 64
        outside in a row.
      - blocker
-     - Built in the arbiter: late = [e > s], wsel0 gives s = +6 ps and wsel1 gives s = -6 ps. Pairs are judged
-       by the controller, which is not built yet.
-     - Arbiter check deck prints late at e = -10, -3, 0, +3, +10 ps for each setting. The arbiter bench and
-       the logic bench are pending.
+     - Built in the arbiter: late = [e > s], wsel0 gives s = +6 ps and wsel1 gives s = -6 ps; its sampler clock
+       is a pulse ended by a timer in a NOR restoring gate (row 6). The controller judges pairs: 14 of the last
+       16 inside confirm lock, 32 outside pairs in a row set lost.
+     - Arbiter bench, late at e = -10, -3, 0, +3, +10 ps for each setting in bands 0 and 7: truth_errors 0, 1
+       and 0 (tt, ss_hot, ff_cold). The wrong entry is band 7 at ss_hot, s = -6 ps and e = -10 ps, which lies
+       inside that band's -11.28 ps edge (row 6). Logic bench (25 cases, 0 failures): an error of 10 ps
+       either way never locks, +10 ps after lock sets lost, and e = 0 locks at every corner.
    * - 3
      - A band test at vctrl = vdd put the lock above the pump's window.
      - blocker
-     - Built. The preset PMOS in charge_pump connects vctrl to vtop, a divider at 11/14 of vdd (0.55 V at
-       0.70 V), and the loop bench takes its band test at vtop.
-     - Row lock_in_window needs the model, which is not built yet, and is pending. The pump bench is pending.
+     - Built. The 16-fin preset PMOS in charge_pump connects vctrl to vtop, a 2.2 and 4.9 kohm divider with
+       1 pF that gives vpre = 0.69 vdd (0.483 V at tt), and the band test is taken at vpre (rows 13 and P2).
+     - Model bench, sweep of 1.8 to 2.2 GHz in 10 MHz steps with the controller RTL: row lock_in_window 71.8,
+       65.0 and 82.6 mV (tt, ss_hot, ff_cold), met. Pump bench over the window up to vpre: row pump_offset
+       1.82, 3.38 and 1.56 ps, met.
    * - 4
      - A band test on the ck225 bit depends on duty cycle and aliases.
      - blocker
-     - Built in the arbiter: ck405 (end dummy) through the same mux and buffers as ck360 while band_test is
-       high. The upward search belongs to the controller, not built yet.
-     - Logic and model cases at 1.8 and 2.2 GHz per corner are pending.
+     - Built, then replaced by row P2: the band test compares ck360 with ck000 at s = -6 ps at vpre, and the
+       arbiter has no ck405 input. The controller searches upward from band 0, 8 cycles a band.
+     - Logic bench: lock from reset at 1.8, 2.0 and 2.2 GHz at every corner in the band the fit expects, and
+       at 47 and 53% duty at tt and 2.2 GHz, pass (25 cases, 0 failures). Model bench sweep in 10 MHz steps:
+       row harmonic_lock 0 at every corner, met.
    * - 5
      - The mismatch budget counted fins, not current.
      - blocker
-     - Built. Starving devices carry the stage current, 64 fins each, and every line node has a fixed
-       capacitor with the bank on top. The capacitor is 20 fF, below the 30 to 50 fF of the plan, because
-       30 fF could not reach 2.2 GHz at ss_hot (see Design failures).
-     - Row spacing_mismatch needs the spacing bench, which is pending.
+     - Built. The starving devices are 120-fin slvt and carry 850 to 1389 uA a stage at lock, and every line
+       node has a fixed 34 fF capacitor, inside the plan's 30 to 50 fF, with the 16, 32 and 64 fF bank on top.
+       The first cell's 20 fF rose to 34 fF when the switches doubled to 128 fins (Design failures,
+       "Switch-limited starved stage").
+     - Spacing bench, 20 seeds at every corner: row spacing_mismatch 1.73, 1.54 and 1.94 ps (tt, ss_hot,
+       ff_cold), met. At ff_cold, 1.8 GHz, band 0 (486 uA a stage, a case the search never keeps; the bench run
+       by hand) the worst error is 7.64 ps, unmet and pending (spacing_low_current).
    * - 6
      - The arbiter window was narrower than a lock that meets the rows, and depended on the corner.
      - major
-     - Built. The skew is a capacitor step on a starved stage biased from vbp and vbn.
-     - Row arbiter_window needs the arbiter bench, which is pending.
+     - Built. The skew is a capacitor step on 256-fin starved stages biased from vbp and vbn, with the line's
+       switch ratio and a switched copy of the band bank (row L3). The sampler clock is a pulse ended by a
+       timer in a NOR restoring gate (61 to 145 ps), with step capacitors 8% larger (Design failures, "Arbiter
+       offset across the reference period").
+     - Arbiter bench, 20 seeds, bands 0 and 7: row arbiter_window 4.81 to 7.72 ps (tt), 5.31 to 12.51 ps
+       (ss_hot) and 3.33 to 6.32 ps (ff_cold) against 5 to 7 ps, unmet and pending after five recorded
+       attempts. Logic bench: an error of 4.5 ps with the thresholds moved 1.8 ps the same way locks in either
+       sign, passes.
    * - 7
      - Loop gain numbers were inconsistent.
      - major
-     - The pump unit is one eighth of the bias reference, so it tracks the line current. K_d is printed by the
+     - The pump unit is one eighth of the bias reference, so it tracks the line current; the pump carries
+       5 + icode units on a 4-bit code with a trim table from the model (row L1). K_d is printed by the
        delay-line bench at every corner.
-     - Row bandwidth needs the model, which is pending.
+     - Model bench, row bandwidth: 40.3 to 43.7 MHz (tt), 37.3 to 47.0 MHz (ss_hot) and 37.1 to 43.2 MHz
+       (ff_cold), met, with K_d at lock 0.77 to 1.45 ns/V (delay-line bench). Unmet at three crossings (25.4 to
+       80.4 MHz, make crossings) and pending (crossing_bandwidth).
    * - 8
      - The detector overlap could not be 15 to 30 ps.
      - major
-     - Built. NAND, three inverters and the NAND-reset flop give an overlap of 43 ps at tt, 62 ps at ss_hot
-       and 31 ps at ff_cold (detector and pump deck, schematic). up, upb, dn and dnb come from four equal
-       drivers behind a matched split, and a dummy start flop loads ck_fb as the start flop loads ck_ref.
-     - Row pump_offset needs the pump bench, which is pending.
+     - Built. NAND, three inverters and NAND-reset TSPC flops, with a 16-fin PMOS that pulls each output off
+       from the reset chain's second inverter (row L2). up, upb, dn and dnb come from four equal 14/12-fin
+       drivers behind a matched split (a 4-fin pass gate and an 8-fin inverter), and a dummy start flop loads
+       ck_fb as the start flop loads ck_ref.
+     - Pump bench at zero skew over the window: overlap 21.8 to 22.1 ps (tt), 29.2 to 29.5 ps (ss_hot) and
+       17.0 to 17.3 ps (ff_cold), inside 15 to 30 ps; row pump_offset 1.82, 3.38 and 1.56 ps, met. The width
+       skew of 1.18, 1.33 and 1.14 ps is over the plan's 0.5 ps, unmet and pending (pump_width_skew).
    * - 9
      - A reference that stops left lock asserted.
      - major
-     - edge_monitor is not built yet.
-     - Pending.
+     - Built. In edge_monitor two 260 kohm, 25 fF ramps, reset by the rising and the falling edge, set a NOR
+       latch; missing gates lock at the pin at once, and the controller sets lost.
+     - Edge-monitor bench at every corner: row monitor_trip 4.42 to 4.43, 6.48 to 6.51 and 2.80 to 2.81 ns
+       (tt, ss_hot, ff_cold) against 2 to 10 ns, and row monitor_false_trips 0 in a running 1.6 GHz reference
+       at 45 to 55% duty, met. Logic bench with the reference stopped for 100 ns after lock: lock falls at once,
+       lost is set and the loop locks again, passes.
    * - 10
      - The CI budget left out faults and per-seed searches.
      - major
-     - The loop bench prints its own CPU time and the cost of one device evaluation.
-     - CPU table in CPU time per bench.
+     - Budgets per bench (loop 20 core-minutes a corner, delay_line 10, every other bench 6, the faults 25 in
+       all). Every bench prints its ngspice CPU time, and the loop bench its device count (864).
+     - CPU time: every bench and corner inside its budget except the arbiter bench (7.7 to 10.0 core-minutes
+       against 6), the loop at ff_cold (20.4 against 20) and the flow bench (7.0 against 6, flow bench run), so
+       the faults take about 27 core-minutes against 25; unmet and pending (bench_cpu).
    * - 11
      - The arbiter samples the level of ck405, so in a short line the band test reads late. At ff_cold and
        1.8 GHz band 0 at vtop is shorter than 4T/9, ck405 has already fallen at the next ck000 edge, and
        the search would stop at band 0 with calib_fail set.
      - blocker
-     - Not built yet. The rule goes to the controller: during the band test, late with the word 00000000
-       reads as early, because every tap has then fallen. The model must treat the arbiter as a level
-       sampler.
-     - Delay-line bench prints band0_top_delay_ps at every corner. A development run at ff_cold gave
-       184 ps against 4T/9 = 247 ps at 1.8 GHz, so the case holds for this line. The logic bench case at ff_cold and 1.8 GHz is
-       pending.
+     - Built in the controller: during the band search, late with the word 00000000 reads as early, because
+       every tap has then fallen, and the model treats the arbiter as a level sampler. The band test is now on
+       ck360 (row P2); the arbiter's pulsed sampler clock still samples the level of ck360 at the ck000 edge.
+     - Delay-line bench: band 0 at vpre is 204.6 ps at ff_cold, under T/2 = 278 ps at 1.8 GHz, so the case
+       holds for this line. Logic bench: the short line at ff_cold and 1.8 GHz locks without calib_fail, and
+       short bands that read late with the word 00000000 read as early, pass.
    * - 12
      - A static error held only to a maximum lets a large early (negative) error pass.
      - major
-     - Built. The loop bench reports static_error_ps as the absolute value of the mean, and the signed mean
-       apart. The pump bench must take the largest absolute offset over the window.
-     - pytest cases with an early and a late ck360 of equal size give the same static error and opposite
-       signed means. The pump bench is pending.
+     - Built. The loop bench reports static_error_ps as the absolute value of the mean and mean_error_ps, the
+       signed mean, apart. The pump bench takes the largest absolute offset over the window and prints the
+       signed value beside it.
+     - Loop bench: row static_phase_error 1.03, 2.16 and 0.21 ps (tt, ss_hot, ff_cold), met, with signed
+       means -1.03, -2.16 and -0.21 ps (ck360 early). Pump bench: row pump_offset 1.82, 3.38 and 1.56 ps, all
+       negative, met. pytest cases with an early and a late ck360 of equal size give the same static error and
+       opposite signed means, and the pump's worst keeps the largest magnitude in any order.
    * - 13
      - The band test at vtop keeps a band whose delay at vtop is nearly 8T/9, and the lock then lies
        T/(8 K_d) below vtop, which can be under 50 mV.
      - major
-     - Not built yet. It belongs to the band search and the model; the fix is to preset and test at least
-       50 mV below the window top.
-     - Row lock_in_window is pending with the model.
+     - Built. The preset is vpre = 0.69 vdd, 56 to 78 mV below the window top, and the band test is taken
+       there on ck360 at s = -6 ps (rows L5 and P2).
+     - Model bench, sweep of 1.8 to 2.2 GHz in 10 MHz steps: row lock_in_window 71.8, 65.0 and 82.6 mV (tt,
+       ss_hot, ff_cold) against 50 mV, met. Delay-line bench: vpre 66.9, 56.1 and 77.7 mV below the window top.
    * - 14
      - The missing-reference flag clears at the first returning edge, before clk4 can record it, so lock
        returns with wrong phases.
      - major
-     - Not built yet. edge_monitor and the controller are still to come; the trip must set a flop
-       asynchronously that holds lock low until lost has been recorded.
-     - Pending (edge_monitor, controller), with a stopped and restarted reference in the logic bench.
+     - Built. The edge monitor's NOR latch is set-dominant and holds missing until clear, which the controller
+       raises only after lost has been recorded; missing passes two synchronising flops and gates lock at the
+       pin at once, and reset also clears the latch.
+     - Edge-monitor bench at every corner: missing holds from the trip through the returning reference until
+       clear (holds 1), met. Logic bench with a stopped and restarted reference: clear follows lost, the loop
+       locks again and lost stays set until written, passes.
    * - 15
      - The self-test samples one inverter after half a cell, so at a reference duty cycle of 47% ck225 falls
        close to the sampling edge.
      - major
-     - Still open. Centring the sampling instant at half a cell gives about 16 ps either side at 47 and 53%.
-       The sampling edge comes 12.4 ps after half a cell at tt and 13.9 ps at ss_hot (loop bench,
-       development runs), so at 47% duty ck225 falls about 4 ps after it. Delaying the saff data inputs by
-       a matched inverter, or taking the clock one inverter earlier, is the fix still to be made.
-     - Selftest bench at 47 and 53% duty is pending.
+     - Built (row L4). The data and clock paths have equal inverter counts, and half_cell's 16/44-fin driver,
+       whose high trip point takes back the sampler's decision time, puts the sampling edge 0.87 to 1.01 ps
+       before half a cell.
+     - Selftest bench at 47 and 53% duty at every corner: row selftest_margin 13.56, 12.48 and 12.94 ps (tt,
+       ss_hot, ff_cold) and row selftest_word 0, met. At the crossings (45 and 55% duty, and ss at -40 C) the
+       margin is 3.05 to 7.63 ps with every word right, unmet and pending (crossing_selftest_margin).
 
 Review of the first loop
 ------------------------
@@ -124,7 +164,7 @@ Review of the first loop
 The first loop (every analog leaf on transistors, locked at tt and ff_cold, not settled at ss_hot in 100
 cycles) was reviewed by reading its netlists and the sign-off run's waveforms, and by short decks of single
 blocks. Rows L1 to L7 are its findings and rows P1 to P5 those of a further reading of the revised plan. The
-state column names the bench or run that shows each fix now, with the clean-clone sign-off run in doc/results.rst.
+state column names the bench or run that shows each fix now, from the same runs as above.
 
 .. list-table::
    :header-rows: 1
@@ -139,79 +179,102 @@ state column names the bench or run that shows each fix now, with the clean-clon
      - Bandwidth at icode 7 was 32.5, 14.4 and 85.9 MHz (tt, ss_hot, ff_cold), a 6:1 spread against a trim of
        4 to 11 units, so ss_hot needed about 127 cycles to settle.
      - blocker
-     - Built. The bias is degenerated so that K_d times the bias current spreads 2.9:1 over the corners and
-       1.8 to 2.2 GHz; the pump carries 5 + icode units on a 4-bit code (4:1 in steps of 1.2:1 or less), and the
-       trim table per band comes from the three corners' fits.
-     - Model bench, row bandwidth, at every corner, frequency and band: met. Loop bench, row lock_corners.
+     - Built. The 64-fin bias reference is degenerated by 2.7 kohm, so that K_d times the bias current spreads
+       2.9:1 over the corners and 1.8 to 2.2 GHz; the pump carries 5 + icode units on a 4-bit code (4:1 in
+       steps of 1.2:1 or less), and the trim table per band (15, 15, 6, 6, 7, 7, 2, 1) comes from the three
+       corners' fits.
+     - Model bench over 1.8 to 2.2 GHz in the bands the search keeps: row bandwidth 37.1 to 47.0 MHz over the
+       corners, met; unmet at three crossings and pending (crossing_bandwidth). Loop bench: row lock_corners,
+       locked at tt, ss_hot and ff_cold, met.
    * - L2
      - Up and down currents differed by 13 to 14% sigma with one-fin replica and units, 18 to 23 ps of static
        error at 3 sigma, and the overlap was 43 to 62 ps.
      - blocker
      - Built. The replica is gone: the pump's own up and down currents meet at the dump node, where a matching
-       amplifier holds it at vctrl; degenerated 96-fin units. Overlap 17 to 30 ps by an early pull-off of the
-       detector outputs.
-     - Pump bench over 20 seeds at every corner: sigma 0.3 to 1.0%, rows pump_offset and
-       static_error_mismatch met. The width-skew budget (0.5 ps) is unmet at 1.1 to 1.3 ps and listed.
+       amplifier holds it at vctrl; degenerated 96-fin rvt units (8 kohm a unit up, 16 kohm down). Overlap 17
+       to 30 ps by an early pull-off of the detector outputs.
+     - Pump bench over 20 seeds at every corner: sigma of (I_up - I_dn)/I 0.29 to 1.02%, overlap 17.0 to
+       29.5 ps, rows pump_offset (1.82, 3.38, 1.56 ps) and static_error_mismatch (1.69, 3.20, 1.34 ps) met.
+       The width skew of 1.14 to 1.33 ps is over the 0.5 ps budget, unmet and pending (pump_width_skew).
    * - L3
      - The arbiter step was 5 ps in every band, so scaled to a 62.5 ps cell the window was 8.9 ps in band 0 and
        4.5 ps in band 7.
      - major
-     - Built. The arbiter's starved stages carry a switched copy of the band bank.
-     - Arbiter bench, 20 seeds, bands 0 and 7: row arbiter_window still unmet (4.6 to 7.6 ps at tt, 6.3 to
-       12.3 ps at ss_hot), listed with four attempts.
+     - Built. The arbiter's starved stages carry a switched copy of the band bank. Its sampler clock is a
+       pulse ended by a timer in a NOR restoring gate (61 to 145 ps), with step capacitors 8% larger (Design
+       failures, "Arbiter offset across the reference period").
+     - Arbiter bench, 20 seeds, bands 0 and 7: row arbiter_offset 0.82, 1.15 and 0.83 ps (tt, ss_hot,
+       ff_cold), met, with an offset sigma of 0.44, 0.64 and 0.28 ps against the plan's 0.4 ps. Row
+       arbiter_window 4.81 to 7.72, 5.31 to 12.51 and 3.33 to 6.32 ps, unmet and pending after five recorded
+       attempts.
    * - L4
      - The sampling edge lagged half a cell by 10 to 14 ps, leaving 0.8 to 3.8 ps to a tap edge at 47% duty.
      - major
      - Built. Equal inverter counts in the data and clock paths and a 16/44-fin sampling driver; the bench
        measures the sampler's apertures under the real clock.
-     - Selftest bench at every corner, 47 and 53% duty, 1.8 and 2.2 GHz, the bands the search keeps: rows
-       selftest_word and selftest_margin met (12.5 to 13.6 ps).
+     - Selftest bench at every corner, 47 and 53% duty, 1.8 and 2.2 GHz, the bands the search keeps: sampling
+       edge -1.01, -0.94 and -0.87 ps from half a cell (tt, ss_hot, ff_cold) against 3 ps either way; rows
+       selftest_word (0) and selftest_margin (13.56, 12.48, 12.94 ps) met.
    * - L5
      - The range row counted 1/D at the window top, while the band test at vtop stopped at 2.03 GHz at ss_hot.
      - blocker
      - Built. vpre is 56 to 78 mV below the window top, the band test is on ck360 at -6 ps at vpre, band 0 at
        vpre is 391 ps at ss_hot, and the range rows count what the search can lock.
-     - Delay-line bench, rows range_low, range_high and band_overlap: met. Model bench, row lock_in_window.
+     - Delay-line bench at tt, ss_hot and ff_cold: rows range_low (0.54, 0.45, 0.54 GHz), range_high (3.44,
+       2.52, 4.75 GHz) and band_overlap (81, 71, 91%) met. Model bench: row lock_in_window 71.8, 65.0 and
+       82.6 mV, met.
    * - L6
      - clk4 came from the ck180 loop buffer, so a stopped reference stopped the controller too.
      - major
      - Built. The divider runs from the preamp's twin output through a phase buffer, on the falling edge of
-       dclk for retiming hold; edge_monitor latches missing.
-     - Edge-monitor bench at every corner (trip, false trips, clk4 ratio at 2.4 GHz, retiming margins); logic
-       bench case with the reference stopped for 100 ns.
+       dclk for retiming hold, and its nine flops retime word and late on the falling edge of clk4;
+       edge_monitor latches missing.
+     - Edge-monitor bench at every corner: row clk4_division 4 from power-up at 1.6 to 2.4 GHz and the trip
+       rows met, retiming setup 110 to 131 ps and hold 162 to 177 ps. Logic bench with the reference stopped
+       for 100 ns: passes. Flow bench (layout, 550 MHz, word and late arriving half a cycle after the capturing
+       edge): setup slack 48.35 ps at the slow corner, hold slack 18.85 ps at the fast corner, 0 route
+       violations, met.
    * - L7
      - The two benches of the first loop took 149 core-minutes before any other bench.
      - major
      - Budgets per bench (loop 20 core-minutes a corner, delay_line 10, others 6); the loop bench fits one
        loaded cell and the pump and starts from the real preset.
-     - CPU time (doc/cpu.rst) from the sign-off run, with the benches over budget marked.
+     - CPU time: loop 18.3 to 20.4 core-minutes a corner against 20 and delay_line 7.9 to 8.0 against 10; the
+       arbiter bench (7.7 to 10.0 against 6), the loop at ff_cold and the flow bench (7.0 against 6, flow bench
+       run) are over, unmet and pending (bench_cpu).
    * - P1
      - A line made faster for 2.2 GHz at ss_hot might lose 1.8 GHz at ff_cold.
      - minor
      - None needed: the bank grew with the faster stage.
-     - Range rows at ff_cold: met.
+     - Delay-line bench, range rows at ff_cold: range_low 0.54 GHz and range_high 4.75 GHz, met, as at the
+       other corners.
    * - P2
      - An 8/9 band test on ck405 needs 1.30 times of tuning wherever the next band just fails.
      - blocker
      - Built. The band test compares ck360 with ck000 at s = -6 ps; the arbiter lost its ck405 input; the
-       controller reads late with the word 00000000 as early.
-     - Logic bench cases at 1.8, 2.0 and 2.2 GHz at every corner and the short line at ff_cold; model sweep
-       in 10 MHz steps (row lock_in_window).
+       controller reads late with the word 00000000 as early. The arbiter's sampler clock is now a pulse ended
+       by a timer in a NOR restoring gate (row 6).
+     - Logic bench: lock from reset at 1.8, 2.0 and 2.2 GHz at every corner and the short line at ff_cold,
+       pass (25 cases, 0 failures). Model bench sweep in 10 MHz steps: rows lock_in_window (71.8, 65.0,
+       82.6 mV) and harmonic_lock (0) met.
    * - P3
      - A target in a cannot hold 30 to 60 MHz at every frequency.
      - major
      - Built. The model computes the -3 dB point of the exact per-cycle response and the trim picks a code per
        band over every corner and frequency that band serves.
-     - Model bench, row bandwidth: met at every corner.
+     - Model bench, row bandwidth: 40.3 to 43.7, 37.3 to 47.0 and 37.1 to 43.2 MHz (tt, ss_hot, ff_cold), met.
+       At three crossings 25.4 to 80.4 MHz, unmet and pending (crossing_bandwidth).
    * - P4
      - CPU budgets were below the measured cost.
      - major
-     - Budgets from the measured cost; the loop bench runs the model's settling count plus 32 cycles.
-     - CPU time (doc/cpu.rst).
+     - Budgets from the measured cost; the loop bench runs 6 preset cycles, the model's settling count, an
+       8-cycle margin and the 32 cycles it averages (79 to 85 cycles).
+     - CPU time: loop 18.4, 18.3 and 20.4 core-minutes (tt, ss_hot, ff_cold) against 20, over at ff_cold;
+       the arbiter bench 7.7 to 10.0 against 6; every other bench inside its budget; pending (bench_cpu).
    * - P5
      - The spacing budget gave nothing to the phase buffers.
      - major
-     - Built. 24/24-fin phase buffers, stage current above 800 uA at lock.
+     - Built. 24/24-fin lvt phase buffers, stage current 850 to 1389 uA at lock.
      - Spacing bench, 20 seeds at every corner: cell sigma 0.29 to 0.54 ps, buffer sigma 0.22 to 0.27 ps,
-       row spacing_mismatch met. At ff_cold, 1.8 GHz, band 0 (a case the search never keeps) the row is
-       missed at 9.3 ps and listed.
+       row spacing_mismatch met (1.73, 1.54, 1.94 ps). At ff_cold, 1.8 GHz, band 0 (a case the search never
+       keeps) the worst error is 7.64 ps, unmet and pending (spacing_low_current).

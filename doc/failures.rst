@@ -214,8 +214,16 @@ the same happened at ss_hot with 0.15 fF once rshunt was in the deck. ngspice re
 now leaves out a singular matrix that lies inside a dynamic gmin stepping which completes, and still fails on any
 other. rshunt=1e9 in the sampling, detector and arbiter decks of the model finds their operating points at
 ff_cold with 0.3 fF and at the crossings (ss at -40 C, ff_cold with slow passives), with edges within 0.03 ps.
-The model's arbiter deck still finds no operating point at ss and -40 C (trouble on the bias reference node),
-with rshunt from 1e7 to 1e9, more iterations and steps, gmin 1e-10, or abstol and chgtol.
+The model's arbiter deck still found no operating point at ss and -40 C, with rshunt from 1e7 to 1e9, more
+iterations and steps, gmin 1e-10, or abstol and chgtol. ngspice names the bias reference node, but every node goes
+nan in the same Newton iteration and that node is only the first free one listed: with the bias replaced by ideal
+sources (a diagnostic only) the same failure names an inverter's drain, the bias alone converges, and so do one
+arbiter or the first two, while the +6 ps arbiter alone fails; plain op fails on ss at -20 and 0 C too. A
+.nodeset in place of the .ic, KLU and noopiter fail the same way; uic with the .ic runs, but the first step kicks
+vbp by 0.12 V for 600 ps; a transient operating point from all nodes at zero fails at its first step. The deck
+now takes its operating point from the end of a 100 ns transient started from the bias state that the bench
+writes into include.sp, without the .ic lines and rshunt: the thresholds at tt, ss_hot and ff_cold are unchanged
+and the sampler edges move by under 0.04 ps, and the model runs at ss and -40 C.
 
 At ss and -40 C band 7 below vpre passed a clock at one of the model's five cell points only. Its history edge
 had not settled within half of the 500 ps period, and the settle check took the lower of the input's and the

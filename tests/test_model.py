@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -249,3 +250,17 @@ def test_point_delays_known_answer_and_rail_to_rail():
     assert model.point_delays(edge_table(60e-12)) == pytest.approx(np.full(8, 60e-12), abs=0.5e-12)
     assert np.all(np.isinf(model.point_delays(edge_table(60e-12, top=0.6))))
     assert np.all(np.isinf(model.point_delays(edge_table(500e-12))))
+
+
+def test_arbiter_deck_takes_its_operating_point_from_a_transient_at_every_corner():
+    deck = (model.spice.ROOT / "benches" / "model_arbiter.sp").read_text()
+    control = deck[deck.index("\n.control"):]
+    assert re.findall(r"(?m)^optran (.+)$", control) == ["0 0 0 100p 100n 0"]
+    assert control.index("\noptran ") < control.index("\nrun\n")
+    assert not re.search(r"(?im)^\.tran .*\buic\b", deck)
+
+
+def test_a_failed_transient_operating_point_fails_the_run():
+    start = "Note: Transient op started\n"
+    assert model.spice.failures(start + "Note: Transient op finished successfully\nDONE\n") == []
+    assert model.spice.failures(start + "Error: Transient op failed, timestep too small\nDONE\n")
