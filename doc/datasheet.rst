@@ -65,20 +65,26 @@ its capturing edge, since the divider retimes them on the falling edge. missing 
 synchronising flops, and gates lock at the pin at once. Reset also clears the monitor's latch, which can power
 up set.
 
-=================  =========================================================================================
-Step               Action
-=================  =========================================================================================
-preset             start low for 4 cycles, vctrl at vpre
-band search        from band 0 upward at wsel -6 ps, 8 cycles a band (4 to settle, 4 samples, 2 late samples
-                   end the search); late with the word 00000000 reads as early, because the arbiter samples
-                   the level of ck360; band 0 late sets calib_fail
-trim               icode from the trim entry of the band found
-release            start high; no confirm within 256 cycles sets calib_fail
-confirm            16 words of 00001111 in a row and 14 of the last 16 window pairs inside set lock; wsel
-                   alternates +6 and -6 ps each cycle, and a pair is inside with late low at +6 and high at -6
-monitor            4 wrong words in a row, 32 outside pairs in a row or missing set lost; with auto_relock the
-                   sequence restarts from preset
-=================  =========================================================================================
+=================  ======  =================================================================================
+Step               Cycles  Action
+=================  ======  =================================================================================
+preset             4       start low, vctrl at vpre
+band search        8 a     from band 0 upward at wsel -6 ps (4 cycles to settle, 4 samples, 2 late samples end
+                   band    the search); late with the word 00000000 reads as early, because the arbiter
+                           samples the level of ck360; band 0 late sets calib_fail
+trim               1       icode from the trim entry of the band found
+release            up to   start high; no confirm within 256 cycles sets calib_fail
+                   256
+confirm            32      16 words of 00001111 in a row and 14 of the last 16 window pairs inside set lock;
+                           wsel alternates +6 and -6 ps each cycle, and a pair is inside with late low at +6
+                           and high at -6
+monitor                    4 wrong words in a row, 32 outside pairs in a row or missing set lost; with
+                           auto_relock the sequence restarts from preset
+=================  ======  =================================================================================
+
+A cycle is four reference periods, 2 ns at 2 GHz. From reset the sequence takes 4 + 8 (b + 1) + 1 cycles to
+release at band b, then the loop's pull-in and the 32 cycles of confirm; lock from reset is 138 to 227 ns over
+the corners (model with the controller RTL, under the 1 us limit).
 
 =========  =======  ======================================================================================
 Register   Address  Fields
@@ -134,9 +140,9 @@ bench figures is in Bench figures, and the CPU time of each bench in CPU time.
 .. include:: margins.rst
    :start-after: takes its worse end.
 
-Every binding row built is met at both wire loads except the arbiter window, which stays on
-``signoff/pending`` after five recorded attempts (Design failures), and the controller's flow rows, which are not
-built yet. The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps
+Every binding row is met at both wire loads except the arbiter window, which stays on ``signoff/pending``
+after five recorded attempts (Design failures). The controller's flow rows (setup_slack, hold_slack,
+route_violations) are judged once, on the routed layout, and have no wire-load column. The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps
 missed at ss_hot (2.16 ps); the goals of 0.5 ps jitter, 1.5 ps spacing, 200 ns lock and 2 mW power missed
 (0.68 ps, 1.94 ps, 227 ns and 5.12 mW at their worst corners).
 
@@ -232,13 +238,42 @@ self-test bench's lock step went the wrong way at the two passive crossings. The
   between rising and falling data, whose falling side moves 4.5 ps between ss at 125 C and at -40 C.
 * the loop bandwidth after trim is 25.4 MHz at ss_hot with fast passives (band 3 at 2.2 GHz, near the window top),
   26.2 and 29.2 MHz at ff, 125 C and 0.665 V (bands 7 and 6) and 80.4 MHz at ff_cold with slow passives (band 1 at
-  2.2 GHz with icode 15). Band 1 spans 2.6:1 at one code between ss_hot and that crossing, against the 2:1 of the
+  2.2 GHz with icode 15). At one code band 1 spans 2.42:1 over the corners and crossings, against the 2:1 of the
   30 to 60 MHz window, so no table of one code a band holds every crossing; a table chosen over the corners and
   the crossings still leaves bands 6 and 7 at 28.9 MHz. The trim registers can be rewritten after a measurement of
   the loop gain in place, which the controller does not do.
-* the model's arbiter deck finds no operating point at ss and -40 C, so the loop figures are missing there; the
-  block benches ran.
-* the arbiter window, already unmet at the corners.
+* the arbiter window, already unmet at the corners. Its known-answer table has one wrong entry at ss_hot (band 7,
+  s = -6 ps, e = -10 ps, inside that band's -11.28 ps edge), which no row judges.
+
+At ss and -40 C the model's loop gives 52.1 to 56.3 MHz after trim, lock from reset in 133 ns, a lock vctrl 63 mV
+inside the window and 1.04 ps of random jitter (estimate), the largest of any case and inside the 4 ps limit.
+
+Controller layout
+-----------------
+
+The controller goes through the kit's stock OpenROAD flow (``flow/run.sh``, ``make flow``; the flow bench in the
+sign-off): synthesis at the slow libraries, placement and routing repaired at the slow and fast corners, and a
+timing report of the routed, extracted layout at both corners by ``flow/report.tcl``. The constraints
+(``flow/constraint.sdc``, in ps and fF) are:
+
+==========================  ==============================================================================
+Constraint                  Value
+==========================  ==============================================================================
+clk4                        1818 ps (550 MHz, the 2.2 GHz reference over 4), 10 ps uncertainty; the same layout
+                            is timed at 1667 ps (600 MHz, the 2.4 GHz stretch) as a figure
+derate                      early 0.95, late 1.05 on every cell and net
+word[7:0], late             from the falling edge of clk4, 20 to 120 ps (the divider's retiming flops), so
+                            they arrive half a cycle after the capturing edge
+missing                     asynchronous, false path into the two synchronising flops
+addr, wdata, write, rst_n   from the rising edge, 0 to 40% of the cycle (the host side)
+outputs                     0 to 30% of the cycle for the analog side and the host, 2 fF each
+inputs driven by            BUFx2
+hold margin of the repair   20 ps at both corners
+==========================  ==============================================================================
+
+.. include:: controller.rst
+
+.. image:: controller.png
 
 Area
 ----
@@ -246,10 +281,25 @@ Area
 .. include:: area.rst
    :end-before: transistors =
 
-The estimate is 5730 um2, 97% of it the capacitors (the 4 pF matching capacitor of the pump, C_loop, the vtop
+The estimate is 5738 um2, 97% of it the capacitors (the 4 pF matching capacitor of the pump, C_loop, the vtop
 hold and the dump capacitors take 7 of the 11 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
-keeper and the edge monitor's two 260 kohm ramps) are outside it, since the kit has no resistor device. The
-controller's area comes from its flow, which is not run yet.
+keeper and the edge monitor's two 260 kohm ramps) are outside it, since the kit has no resistor device.
+
+===================  ======================================  ==========================================
+Part                 Area (um2)                              Source
+===================  ======================================  ==========================================
+analog part          5738                                    estimate from the devices (above),
+                                                             schematic
+controller           die area in Controller layout           flow bench, layout
+===================  ======================================  ==========================================
+
+Power
+-----
+
+The loop bench measures the analog part's supply power in lock at 2 GHz (Results): 3.91 mW at tt, 3.12 mW at
+ss_hot and 5.12 mW at ff_cold (schematic, the sign-off run of a clean clone of 898fa42). The controller's power is
+the flow bench's vectorless estimate at the typical libraries and 550 MHz (Controller layout), so the IP's power
+at tt is their sum, within the 20 mW limit by a wide margin.
 
 Plots
 -----
@@ -260,7 +310,10 @@ Plots
 
 .. image:: phase_noise_tt.png
 
-All three are generated by ``make report`` from the sign-off run of a clean clone of 898fa42: the tuning curves of every band at the three corners
+.. image:: controller.png
+
+All four are generated by ``make report`` from the sign-off run of a clean clone of 898fa42: the tuning curves of every band at the three corners
 from the delay-line bench (schematic), the lock transient at tt from the loop bench (schematic, with the model's
 track from the same start), and the phase noise at ck360 by source at tt from the model bench's noise budget, an
-estimate from kick sensitivities and .noise, since ngspice has no periodic noise analysis.
+estimate from kick sensitivities and .noise, since ngspice has no periodic noise analysis, and the routed
+controller's metal (M2 to M7) from the flow bench's GDS (layout).

@@ -79,7 +79,7 @@ of the sign-off run and `doc/cpu.rst` its CPU time against each bench's budget.
 | ngspice 45 with OSDI | every bench |
 | ASAP7 kit under `PDK_ROOT` | BSIM-CMG models and the INVx2 cell that drives the reference |
 | Icarus Verilog 13 and cocotb | the controller's bench around the loop model, and its reset test |
-| Yosys with read_slang | synthesis check of the controller |
+| OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD, Yosys (read_slang) and KLayout | the controller from RTL to a routed layout on the kit's asap7 platform (`flow/run.sh`) and its timing at the slow and fast corners |
 | Python 3.11 with numpy, scipy, pytest, cocotb, matplotlib | measurement code, the loop model, benches, tests, plots |
 
 ## Use
@@ -104,7 +104,8 @@ The tests, pytest and then the whole sign-off:
 make test
 ```
 
-`make delay-line` prints the tuning figures at tt. Outside CI, `make wire2` runs every bench at every corner
+`make delay-line` prints the tuning figures at tt, and `make flow` takes the controller through the stock
+OpenROAD flow into `build/flow/run` and prints its slack at both corners, its cells, area and power. Outside CI, `make wire2` runs every bench at every corner
 with 0.3 fF wire loads into `build/wire2` and writes `doc/wire2.rst`, and `make crossings` runs the block benches
 at the crossings into `build/crossings` and writes `doc/crossings.rst` and `doc/crossings_rows.rst` (each about
 an hour on 8 cores). After `make test` and `make wire2`, `make report` writes the bench figures, the CPU table,
@@ -119,6 +120,7 @@ the margin table at both wire loads, the area estimate and the three plots from 
 | `benches/` | the plain ngspice decks of every bench; each command writes an `include.sp` beside its copy |
 | `vibra/` | measurement code, the loop model (`model.py`), the noise budget (`noise.py`) and the command benches |
 | `rtl/` | the controller and its generated trim table |
+| `flow/` | the flow's configuration, constraints in ps and fF, the script that runs the stock flow and the timing report of the routed block |
 | `tests/` | pytest cases, the controller's cocotb cases in `tests/logic/`, planted faults in `tests/faults/`, inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, CPU table, plots |
