@@ -353,3 +353,57 @@ at ss_hot and ff_cold the error still drifts by 0.005 to 0.01 ps a cycle there. 
 dropping the margin alone (71 cycles at ff_cold, 21.4 core-minutes on a loaded machine) by +0.08 ps, with a
 ripple of 0.24 ps against 0.17 in the averaged cycles. Neither was kept. The power is now averaged over the 32 cycles, eight
 whole clk4 periods, where it took 31 before.
+
+Self-test margin at the crossings
+---------------------------------
+
+At ss, 0.665 V, -40 C the self-test margin was 7.63 ps against 10 (words right). The single-ended input pair
+(tap_b against the midrail) works near threshold there and its current is strongly convex: a falling tap was
+decided 3.8 ps after it crossed the reference, where at ss_hot the same decision came 2.6 ps before, so the fall
+aperture moved from -5.79 to -1.26 ps and the falling-edge sampling point sat 5.8 ps late (hand copies of the
+sampler check deck at band 0's lock at 2.2 GHz). Three attempts:
+
+* a differential pair on the tap's inverse and double inverse with 1-fin inverters (aperture deck only): the
+  fall aperture moved 7.4 to 10.5 ps ahead of the rise and the falling sampling point still spread 3.4 ps over
+  the corners and the crossing, against 4.3; 2-fin first inverters made the deck's operating point fail at
+  ss and -40 C.
+* the same pair with 3/3/1/1 fins and the half cell's driver at 16/44: 12.97, 13.45 and 10.92 ps at tt, ss_hot
+  and ff_cold (the fall side early at ff_cold, binding at ck180) and 12.82 ps at ss and -40 C.
+* the same with the driver at 16/38, the sampling clock about 1.4 ps later: 13.13, 11.89 and 12.40 ps at the
+  corners and 12.87 ps at ss and -40 C, the crossings with passives at 11.8 to 13.3 ps, every word right (self-
+  test bench, schematic). What is left is the line's own duty distortion, falling tap edges 3 to 5 ps early at
+  ss_hot and about 1 ps at ff_cold, which the sampler cannot see.
+
+The third meets the row at the crossing in the self-test bench, but it changes the sampler that the arbiter and
+every bench loading the taps share (the arbiter's thresholds at ss_hot move by one 0.5 ps step), leaves the
+midrail reference and its static current with nothing to serve, and needs every bench, both studies and the
+sampler fault redone; it is not in the product yet. No sampling point reaches 10 ps at 45 and 55% duty: in lock
+tap k rises at k c and falls at k c + D T, so falling edges sit a fraction frac(8 D) of a cell c past the rising
+ones; at 47 and 53% the free span (0.24 c, 0.76 c) leaves 0.26 c (14.8 ps at 2.2 GHz) at its centre, at 45 and 55%
+the span (0.4 c, 0.6 c) leaves 0.1 c (5.7 ps), and a point serving both pairs is at best 0.12 c from an edge.
+Meeting 10 ps there needs a word that does not depend on the reference's falling edge, such as a duty-cycle
+corrector ahead of the line.
+
+Spacing at low current
+----------------------
+
+At ff_cold, 1.8 GHz and band 0, a state the band search never keeps but a host can force, the worst spacing
+error is 7.64 ps over 20 seeds, cell sigma 1.88 ps. vctrl 0.26 V puts the bias reference in weak inversion, so
+the starving devices run at about 5.7 uA a fin with gm/Id of 16.8 (nmos) and 14.5 /V (pmos), and a one-cell
+sensitivity deck gives 1.01 ps of static cell sigma (the stage-1 nmos 0.60 ps/mV, the stage-2 pmos 0.43 ps/mV).
+The rest is a pattern: with no mismatch at all the line already spaces its taps -3.3 to +1.9 ps apart, from
+6.5 mV of kickback ripple on the 100 fF that decouples vbn and vbp, and each seed's bias offset moves its line
+to 0.82 to 1.32 periods at the bench's fixed vctrl, so the pattern changes from seed to seed. At a fixed current
+in moderate inversion more fins at the same length gain nothing (sigma of I/I 23.0e-3 at 120 fins, 23.2e-3 at
+240); a longer device does, and degeneration would need about 90 ohm, 125 mV at the ff_cold stage current. Three
+attempts (spacing bench's low case, schematic):
+
+* 1 pF on vbn and vbp with four times the diode fins: 3.47 ps, cell sigma 1.25 ps; the pattern falls to +-0.8 ps
+  but the 120-fin devices' own mismatch is left.
+* that with each starving device a stack of two 240-fin devices: 3.05 ps, cell sigma 0.80 ps; four times the gate
+  area doubles the kickback.
+* the stacks with 2 pF on vbn and vbp and eight times the diode fins: 2.43 ps, cell sigma 0.72 ps, and 1.14 to
+  1.18 ps at the normal case of the three corners, range and overlap rows met. It adds about 2.0 mW of bias
+  current at tt to the loop's 3.9 mW, slows vbp's settling at ss_hot from 0.98 to 1.39 ns, takes the spacing
+  bench to 6.6 to 6.8 core-minutes and moves the lock bands and K_d, so the pump, arbiter, model and loop would
+  all change; it is not in the product, which keeps the case listed since the search never holds it.
