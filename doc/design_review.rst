@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before circuit design by reviewers who had no part in it. A second reading of the plan
 and the specification added five cases (rows 11 to 15). Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it, with its state in the sign-off run of a clean clone
-of 898fa42 (Bench figures; schematic, except the model and logic benches) and in the flow bench run (layout).
+of 46a779d (Bench figures; schematic, except the model and logic benches, and the flow bench on the routed
+layout).
 
 .. list-table::
    :header-rows: 1

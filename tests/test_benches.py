@@ -169,6 +169,22 @@ def test_report_marks_a_bench_over_its_budget(tmp_path):
     assert rows["arbiter"][2:] == ["6.7", "6", "over"]
 
 
+@pytest.mark.parametrize("first, second, over", [("600", "960", True), ("960", "300", False)])
+def test_report_adds_up_the_faults(tmp_path, first, second, over):
+    from vibra import report
+    log = tmp_path / "run" / "spec" / "pump" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cpu_s = 300\n")
+    for fault, seconds in (("one", first), ("two", second)):
+        log = tmp_path / "run" / "faults" / fault / "run" / "spec" / "pump" / "tt" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"cpu_s = {seconds}\n")
+    report.write(tmp_path / "run", tmp_path, "a test run")
+    line = [line.split() for line in (tmp_path / "cpu.rst").read_text().splitlines() if line.startswith("faults in all")]
+    total = (float(first) + float(second)) / 60
+    assert line == [["faults", "in", "all", f"{total:.1f}", "25"] + (["over"] if over else [])]
+
+
 def test_report_fails_without_logs(tmp_path):
     from vibra import report
     with pytest.raises(SystemExit):

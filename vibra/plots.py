@@ -166,7 +166,7 @@ def lock(source, target, title=LOCK_TITLE):
     axes.axhspan(-6, 6, color="0.9", zorder=0)
     axes.set_xlabel("reference cycle after release")
     axes.set_ylabel("t(ck360) - t(ck000) - T (ps)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(textwrap.fill(title, 80), fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -27,11 +27,12 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit 898fa42 (`.ci/run`, 31 minutes on 8 cores), from the bench named in
-the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model fitted at that
-corner from the model bench's own block runs. That run ends SIGNOFF OPEN: every binding row built so far is met
-except the arbiter window, which stays on `signoff/pending` with the controller's flow rows, which are not built
-yet. Only a last line of SIGNOFF PASS is signed off.
+Every figure below comes from the sign-off run of a clean clone of commit 46a779d (`.ci/run`, 38 minutes on 8
+cores), from the bench named in the last column: "schematic" is a transistor run without layout, "model" the
+per-cycle loop model fitted at that corner from the model bench's own block runs, "layout" the routed
+controller. That run ends SIGNOFF OPEN: every binding row is met except the arbiter window, which stays on
+`signoff/pending` after five recorded attempts, and all four planted faults are caught. Only a last line of
+SIGNOFF PASS is signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
@@ -54,22 +55,31 @@ yet. Only a last line of SIGNOFF PASS is signed off.
 | added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.61 | 0.64 | 4 | model and noise budget |
 | controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.4, 0 | 6.5, 0 | 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
-| area of the analog part, estimate from the devices (um²) | 5730 | | | | `python3 -m vibra.area` |
+| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 48.4 / 18.9 | | | ≥ 0 / ≥ 0 | flow, layout |
+| controller route violations, cells, die area (um²) | 0, 969, 438 | | | 0 | flow, layout |
+| controller setup slack at 600 MHz, the 2.4 GHz stretch (ps) | 3.0 | | | | flow, layout |
+| controller power at 550 MHz, typical libraries, inputs toggling on 10% of cycles (mW) | 0.41 | | | | flow, vectorless estimate |
+| area of the analog part, estimate from the devices (um²) | 5738 | | | | `python3 -m vibra.area` |
 
 With every wire load doubled to 0.3 fF (`make wire2`, schematic and the refitted model) every row above stays met
 except the arbiter window; the least margins are then the arbiter offset at ss_hot (1.81 ps) and the pump offset at
 ss_hot (3.82 ps). `make crossings` runs the block benches at ss and −40 C, at ff, 125 C and 0.665 V, at each extreme
 with the other passive spread and with the reference at 45 and 55% duty: the self-test margin falls below 10 ps at
 ss and −40 C and at 45 and 55% duty, and the fixed trim table leaves the bandwidth outside 30 to 60 MHz at three
-crossings; both stay on `signoff/pending` with their figures. The datasheet (`doc/datasheet.rst`) carries the
-margin table at both wire loads, the crossings table, the area and the plots; `doc/results.rst` lists every figure
-of the sign-off run and `doc/cpu.rst` its CPU time against each bench's budget.
+crossings; both stay on `signoff/pending` with their figures and three or more recorded attempts each, as do the
+project's own rows for the pump's width skew, the spacing with band 0 forced at ff_cold and 1.8 GHz, and the CPU
+budgets. The datasheet (`doc/datasheet.rst`) is the reference manual: ports, registers, sequences, the margin
+table at both wire loads, the crossings, the controller's layout, area, power and the plots; `doc/results.rst`
+lists every figure of the sign-off run, `doc/cpu.rst` its CPU time against each bench's budget, and
+`doc/failures.rst` every design failure with its cause and fix or its attempts.
 
 ![tuning curves at three corners](doc/tuning.png)
 
 ![lock from start at tt](doc/lock_tt.png)
 
 ![phase noise by source at tt, estimate](doc/phase_noise_tt.png)
+
+![routed controller, layout](doc/controller.png)
 
 ## Tools
 
@@ -109,7 +119,8 @@ OpenROAD flow into `build/flow/run` and prints its slack at both corners, its ce
 with 0.3 fF wire loads into `build/wire2` and writes `doc/wire2.rst`, and `make crossings` runs the block benches
 at the crossings into `build/crossings` and writes `doc/crossings.rst` and `doc/crossings_rows.rst` (each about
 an hour on 8 cores). After `make test` and `make wire2`, `make report` writes the bench figures, the CPU table,
-the margin table at both wire loads, the area estimate and the three plots from that sign-off run.
+the margin table at both wire loads, the area estimate, the controller's layout table and the four plots from that
+sign-off run.
 `python3 -m vibra.model --trim FIT...` regenerates `rtl/trim.svh` from the fits that the model bench writes.
 
 ## Contents
