@@ -63,6 +63,8 @@ def replace(name, old, new):
     (replace("report_1818.log", "fast 18.60", "fast -"), "not a number"),
     (replace("report_1818.log", "vibra cells 1014\n", "vibra cells 1014\nvibra cells 1015\n"), "twice"),
     (replace("report_1667.log", "1667.000000", "1818.000000"), "timed a clock"),
+    (replace("report_1818.log", "fast 18.60", "fast 1000000000000000019884624838656.00"), "nothing was timed"),
+    (replace("report_1667.log", "slow -12.50", "slow -1700.00"), "nothing was timed"),
 ])
 def test_bad_input_fails(tmp_path, edit, message):
     with pytest.raises(flow.FlowError, match=message):

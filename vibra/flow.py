@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+from vibra.report import table
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/controller/base"
@@ -80,6 +82,11 @@ def figures(work):
         if report[("period_ps", None)] != period:
             raise FlowError(f"report_{period}.log timed a clock of {report[('period_ps', None)]} ps")
         for name in ("setup_slack_ps", "hold_slack_ps"):
+            # OpenSTA gives an untimed check a slack of about 1e30 s, so a slack past the period means no path
+            untimed = [each for each in CORNERS if abs(report[(name, each)]) > period]
+            if untimed:
+                raise FlowError(f"report_{period}.log: {name} at {', '.join(untimed)} is past the period, so "
+                                "nothing was timed there")
             value, corner = worst(report, name)
             suffix = "" if mhz == "550" else f"_{mhz}"
             result[f"{name}{suffix}"] = (value, corner)
@@ -96,8 +103,6 @@ def figures(work):
 
 def datasheet(work, name):
     """The routed controller's table for the datasheet, from a finished flow folder."""
-    from vibra.report import table
-
     result = figures(work)
     rows = []
     for label, key in (("setup slack, slow corner (ps)", "setup_slack_ps{}_slow"),
