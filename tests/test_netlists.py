@@ -24,6 +24,9 @@ def test_good_netlist_passes(tmp_path):
 @pytest.mark.parametrize("old, new, complaint", [
     ("sqrt(4), 1)} $ drives", "sqrt(2), 1)} $ drives", "mismatch must follow"),
     (" $ light load\nNp1", "\nNp1", "no reason"),
+    ("pdej={4*fin_perimeter}", "pdej={2*fin_perimeter}", "diffusion must follow"),
+    (" asej={2*fin_area}", "", "diffusion must follow"),
+    ("adej={4*fin_area}", "adej={4*fin_perimeter}", "diffusion must follow"),
     ("Cw_mid mid vss {wire*cscale}\n", "", "mid has no wire load"),
     ("Cw_mid mid vss {wire*cscale}\n", "Cw_mid mid vss {wire*cscale}\nCbig mid vss 10f\n", "not scaled"),
     (".subckt netlist_good", ".subckt other", "first subcircuit"),

@@ -4,6 +4,8 @@ from pathlib import Path
 
 DEVICE = re.compile(r"^N\w*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+(.*)$", re.I)
 PARENTS = {"delay_line", "dll"}
+DIFFUSION = re.compile(r"\b([ap][sd]ej)=\{(\d+)\*fin_(area|perimeter)\}")
+DIFFUSION_PARTS = (("asej", "area"), ("adej", "area"), ("psej", "perimeter"), ("pdej", "perimeter"))
 
 
 class NetlistError(ValueError):
@@ -36,6 +38,9 @@ def check(path):
             spread = re.search(r"delvtrand=\{mismatch\*agauss\(0, 0\.015/sqrt\((\d+)\), 1\)\}", match.group(6))
             if not fins or not spread or fins.group(1) != spread.group(1):
                 problems.append(f"{words[0]}: mismatch must follow its fin count")
+            elif sorted(DIFFUSION.findall(match.group(6))) != sorted((name, fins.group(1), kind)
+                                                                    for name, kind in DIFFUSION_PARTS):
+                problems.append(f"{words[0]}: diffusion must follow its fin count")
             if " $ " not in line:
                 problems.append(f"{words[0]}: no reason for its size")
             nets.update(match.group(index) for index in range(1, 5))
