@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop delay-line flow wire2 crossings test pytest signoff report clean
+.PHONY: all setup netlists loop delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -36,6 +36,10 @@ wire2: setup netlists
 crossings: setup netlists
 	python3 -m vibra.study crossings --jobs $(JOBS) --write doc/crossings.rst --title "Crossings"
 	python3 -m vibra.margins crossings build/crossings > doc/crossings_rows.rst
+
+# outside ci: the per-fin diffusion against the kit's extracted INVx2 and INVx8 at tt
+diffusion: setup
+	python3 -m vibra.diffusion build/diffusion
 
 test: setup netlists pytest signoff
 
