@@ -3,8 +3,11 @@ edge monitor and divider from a reference that runs, stops and restarts
 .include include.sp
 .csparam wire_used={wire}
 
-* supply rises with the reference already running, so the divider powers up without a reset
-vsupply vdd 0 pwl(0 0 200p {vdd})
+* supply rises with the reference already running, so the divider powers up without a reset.
+* it comes through half an ohm of grid, because a stiff source collapsed the step where the nine data
+* inverters switch together (tt, ff_cold, with the diffusion loads)
+vsupply supply 0 pwl(0 0 200p {vdd})
+Rsupply supply vdd 0.5
 
 * reference, clear and data sources are written into include.sp, since ngspice's periodic pulse loses its time
 * step after a few dozen periods
@@ -53,9 +56,9 @@ xr9 0 vdd late_r r9 INVx2_ASAP7_75t_R
 .csparam finish={finish}
 
 * the supply starts at zero, so the run starts from zero on every node.
-* trtol=1 and abstol=1e-10 because at the defaults the step collapses on the kit inverter's drain, whose
+* trtol=1 and abstol=1e-9 because at the defaults the step collapses on the kit inverter's drain, whose
 * extracted resistors of a few tens of milliohm leave nodes with no capacitance (ss_hot, ff_cold)
-.options method=trap reltol=1e-4 trtol=1 abstol=1e-10
+.options method=trap reltol=1e-4 trtol=1 abstol=1e-9
 .control
 set wr_vecnames
 set wr_singlescale

@@ -71,7 +71,7 @@ Nn_timer_fb timer_fb sharp_fb vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*
 
 * sampler aperture
 * the latch still takes a data edge that comes a few ps after the clock, so the feedback side is held back
-Caperture drive_fb vss {3f*cscale}
+Caperture drive_fb vss {4.5f*cscale}
 
 * sampler, clock from the reference side
 xmid mid vdd vss midrail

@@ -5,7 +5,7 @@ Np_s1 p1 vbp vdd vdd pmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} 
 Np_w1 mid in p1 vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ switch, twice 64 fins took 10% off band 0 at ss_hot
 Nn_w1 mid in n1 vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ switch, twice 64 fins took 10% off band 0 at ss_hot
 Nn_s1 n1 vbn vss vss nmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(120), 1)} $ starving, near 1 ma at lock for a cell sigma under 0.6 ps
-Cf1 mid vss {34f*cscale} $ fixed node load, sets the stage current at lock
+Cf1 mid vss {28f*cscale} $ fixed node load, sets the stage current at lock; the switches' diffusion adds about 9 ff
 Cu1a mid k1a {16f*cscale}
 Nb1a k1a band0 vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ one unit, r*c well under a stage
 Cu1b mid k1b {32f*cscale}
@@ -18,7 +18,7 @@ Np_s2 p2 vbp vdd vdd pmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} 
 Np_w2 out mid p2 vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as first stage
 Nn_w2 out mid n2 vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as first stage
 Nn_s2 n2 vbn vss vss nmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(120), 1)} $ as first stage
-Cf2 out vss {34f*cscale} $ fixed node load
+Cf2 out vss {28f*cscale} $ fixed node load
 Cu2a out k2a {16f*cscale}
 Nb2a k2a band0 vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ one unit
 Cu2b out k2b {32f*cscale}
