@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from vibra import delay_line, measure
+from vibra import delay_line, measure, spice
 
 HOLD = delay_line.HOLD
 PERIOD = delay_line.PERIOD
@@ -278,8 +278,17 @@ def test_study_reads_the_one_run_of_a_case(tmp_path):
         study.read_run(tmp_path, "ff_cold", "pump")
 
 
+def test_a_singular_matrix_that_source_stepping_recovers_from_is_no_failure():
+    warning = "Warning: singular matrix:  check nodes xbias.ref and vsupply#branch"
+    recovered = f"{warning}\n\nNote: Starting source stepping\nNote: Source stepping completed\nDONE\n"
+    assert spice.failures(recovered) == []
+    failed = recovered.replace("Source stepping completed", "Source stepping failed")
+    assert spice.failures(failed) == [warning]
+    unfinished = f"{warning}\nNote: Starting source stepping\n"
+    assert spice.failures(unfinished) == [warning]
+
+
 def test_a_singular_matrix_that_gmin_stepping_recovers_from_is_no_failure():
-    from vibra import spice
     recovered = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x.xhalf.nn_o#t\n\n"
                  "Note: Dynamic gmin stepping completed\nDONE\n")
     assert spice.failures(recovered) == []

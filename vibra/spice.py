@@ -61,9 +61,9 @@ def run(deck, name, folder):
 def failures(log):
     """Error lines of an ngspice log.
 
-    A singular matrix met in the operating point and cured by a dynamic gmin stepping that ngspice reports completed
-    (the warning comes just before the stepping starts, or inside it) is left out; one anywhere else, or before a
-    stepping that fails or never ends, is an error.
+    A singular matrix met in the operating point and cured by a dynamic gmin or source stepping that ngspice
+    reports completed (the warning comes just before the stepping starts, or inside it) is left out; one anywhere
+    else, or before a stepping that fails or never ends, is an error.
     """
     found, held, stepping = [], [], False
     for line in log.splitlines():
@@ -72,11 +72,11 @@ def failures(log):
             continue
         if re.fullmatch(r"(?i)warning: singular matrix:\s+check nodes? .+", text):
             held.append(text)
-        elif "Starting dynamic gmin stepping" in text:
+        elif re.search(r"Starting (dynamic gmin|source) stepping", text):
             stepping = True
-        elif stepping and "Dynamic gmin stepping completed" in text:
+        elif stepping and re.search(r"(Dynamic gmin|Source) stepping completed", text):
             stepping, held = False, []
-        elif stepping and "Dynamic gmin stepping failed" in text:
+        elif stepping and re.search(r"(Dynamic gmin|Source) stepping failed", text):
             stepping, found, held = False, found + held, []
         else:
             if not stepping:
