@@ -69,13 +69,15 @@ Nn_steer_down vctrl dn down_sum vss nmos_slvt nfin=32 asej={32*fin_area} adej={3
 Nn_dump_down dump dnb down_sum vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ same as its partner
 
 * matching amplifier, holds the dump node at vctrl so that up equals dn while both dump
-Nn_match_tail match_tail pump_n vss vss nmos_slvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ twice the bias diode
+Nn_match_tail match_tail pump_n vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ eight bias diodes, gm for a loop that settles in a few ns
 Nn_match_vctrl match_mirror vctrl match_tail vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ low density, works down to 0.3 v, small offset
 Nn_match_dump match_out dump match_tail vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ low density, works down to 0.3 v, small offset
-Np_match_mirror match_mirror match_mirror vdd vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ mirror load, its diode sits near the converter gate
-Np_match_load match_out match_mirror vdd vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ mirror load
-Rmatch_zero match_out match_zero {5k*rscale} $ zero below crossover, since the dump capacitor is a second integrator
-Cmatch match_zero vss {4p*cscale} $ amplifier pole
+Np_match_mirror match_mirror match_mirror vdd vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ mirror load, sixteen fins a tail fin, so its diode sits near the converter gate
+Np_match_load match_out match_mirror vdd vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ mirror load
+* the zero is kept near half a nanosecond, because a 4 pf capacitor here stored the correction of
+* each lock and gave it back over some 30 ns, a slow mode of the whole loop
+Rmatch_zero match_out match_zero {10k*rscale} $ lead at the crossover, since the dump capacitor is a second integrator
+Cmatch match_zero vss {50f*cscale} $ zero near 0.6 ns, settled within a few ns at every corner and code
 Rdump_keep dump vctrl {10meg*rscale} $ defines the dump node while both switches feed vctrl, under a nanoampere
 Cdump dump vss {1p*cscale} $ integrates the up and dn difference while both dump
 
