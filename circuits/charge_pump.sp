@@ -74,12 +74,21 @@ Nn_match_vctrl match_mirror vctrl match_tail vss nmos_slvt nfin=128 asej={128*fi
 Nn_match_dump match_out dump match_tail vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ low density, works down to 0.3 v, small offset
 Np_match_mirror match_mirror match_mirror vdd vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ mirror load, sixteen fins a tail fin, so its diode sits near the converter gate
 Np_match_load match_out match_mirror vdd vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ mirror load
-* the zero is kept near half a nanosecond, because a 4 pf capacitor here stored the correction of
-* each lock and gave it back over some 30 ns, a slow mode of the whole loop
-Rmatch_zero match_out match_zero {10k*rscale} $ lead at the crossover, since the dump capacitor is a second integrator
-Cmatch match_zero vss {50f*cscale} $ zero near 0.6 ns, settled within a few ns at every corner and code
+* a 4 pf capacitor here once stored the correction of each lock and gave it back over some 40 ns, a slow
+* mode of the whole loop; with a high crossover and a small capacitor the amplifier keeps no such state
+Rmatch_zero match_out match_zero {40k*rscale} $ crossover gain, since the dump capacitor is a second integrator
+Cmatch match_zero vss {0.1p*cscale} $ phase margin at the lowest gain, ff_cold code 0 at 0.3 v
 Rdump_keep dump vctrl {10meg*rscale} $ defines the dump node while both switches feed vctrl, under a nanoampere
-Cdump dump vss {1p*cscale} $ integrates the up and dn difference while both dump
+* the dump capacitor follows the code as the units do, so the matching loop keeps one gain at every code
+Cdump dump vss {1p*cscale} $ integrates the up and dn difference while both dump, 5 units
+Cdump_bit0 dump dump_bit0 {0.2p*cscale} $ 1 unit
+Nn_dump_bit0 dump_bit0 icode0 vss vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ 1 unit, grounds its capacitor
+Cdump_bit1 dump dump_bit1 {0.4p*cscale} $ 2 units
+Nn_dump_bit1 dump_bit1 icode1 vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ 2 units, grounds its capacitor
+Cdump_bit2 dump dump_bit2 {0.8p*cscale} $ 4 units
+Nn_dump_bit2 dump_bit2 icode2 vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ 4 units, grounds its capacitor
+Cdump_bit3 dump dump_bit3 {1.6p*cscale} $ 8 units
+Nn_dump_bit3 dump_bit3 icode3 vss vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 units, grounds its capacitor
 
 * preset
 Np_preset vctrl ready vtop vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ well below the divider resistance, lvt for low leakage
@@ -115,6 +124,10 @@ Cw_down_drain_bit3 down_drain_bit3 vss {wire*cscale}
 Cw_up_sum up_sum vss {wire*cscale}
 Cw_down_sum down_sum vss {wire*cscale}
 Cw_dump dump vss {wire*cscale}
+Cw_dump_bit0 dump_bit0 vss {wire*cscale}
+Cw_dump_bit1 dump_bit1 vss {wire*cscale}
+Cw_dump_bit2 dump_bit2 vss {wire*cscale}
+Cw_dump_bit3 dump_bit3 vss {wire*cscale}
 Cw_match_tail match_tail vss {wire*cscale}
 Cw_match_mirror match_mirror vss {wire*cscale}
 Cw_match_out match_out vss {wire*cscale}
