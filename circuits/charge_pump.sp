@@ -77,7 +77,7 @@ Np_match_load match_out match_mirror vdd vdd pmos_slvt nfin=128 asej={128*fin_ar
 * a 4 pf capacitor here once stored the correction of each lock and gave it back over some 40 ns, a slow
 * mode of the whole loop; with a high crossover and a small capacitor the amplifier keeps no such state
 Rmatch_zero match_out match_zero {40k*rscale} $ crossover gain, since the dump capacitor is a second integrator
-Cmatch match_zero vss {0.1p*cscale} $ a vctrl step overshoots under 60% and settles within 6 ns at every corner, code and vctrl
+Cmatch match_zero vss {0.1p*cscale} $ a vctrl step overshoots under 60% at every corner, code and vctrl
 Rdump_keep dump vctrl {10meg*rscale} $ defines the dump node while both switches feed vctrl, under a nanoampere
 * the dump capacitor follows the code as the units do, so the matching loop keeps one gain at every code
 Cdump dump vss {1p*cscale} $ integrates the up and dn difference while both dump, 5 units
