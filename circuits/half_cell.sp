@@ -5,7 +5,7 @@ Np_s p1 vbp vdd vdd pmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} p
 Np_w mid in p1 vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as delay cell
 Nn_w mid in n1 vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as delay cell
 Nn_s n1 vbn vss vss nmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(120), 1)} $ as delay cell
-Cf mid vss {28f*cscale} $ as delay cell
+Cf mid vss {22f*cscale} $ less than a cell's 28 ff, which takes back the driver's and sampler's own delay, so sampling lands at half a cell
 Cua mid ka {16f*cscale}
 Nba ka band0 vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as delay cell
 Cub mid kb {32f*cscale}
