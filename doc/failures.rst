@@ -407,3 +407,38 @@ attempts (spacing bench's low case, schematic):
   current at tt to the loop's 3.9 mW, slows vbp's settling at ss_hot from 0.98 to 1.39 ns, takes the spacing
   bench to 6.6 to 6.8 core-minutes and moves the lock bands and K_d, so the pump, arbiter, model and loop would
   all change; it is not in the product, which keeps the case listed since the search never holds it.
+
+Diffusion loads slowed band 0 past the band test
+-------------------------------------------------
+
+With source and drain diffusion on every device (81 nm of junction perimeter a fin, see the datasheet's
+conditions) band 0 at vpre grew from 391 to 465.6 ps at ss_hot (delay-line bench, schematic), past the 448.5 ps
+that the band test at 2.2 GHz allows, so range_high fell to 2.12 GHz. Each cell node carries the drains of 256
+switch fins, about 9 fF, on top of its 34 fF capacitor. The fixed node capacitor became 28 fF in the delay cell
+and the half cell, which gives 422.1 ps and 2.34 GHz at ss_hot with the other range rows met.
+
+Sampling edge late after the diffusion loads
+--------------------------------------------
+
+With the line's capacitor at 28 fF the half cell (a copy of the cell's first stage) kept its ratio to the cell,
+but the driver and the samplers' own decision slowed with their diffusion, so sampling came 2.5 to 3.4 ps after
+half a cell at 2.2 GHz in band 0, and the least margin was 9.22 ps at tt and 8.94 ps at ss_hot (self-test bench,
+schematic) against 10 ps. The half cell's capacitor became 22 fF: margins 11.26, 10.50 and 13.69 ps.
+
+Edge-monitor step collapse with the diffusion loads
+---------------------------------------------------
+
+The edge-monitor deck stopped with a time step of 2.5e-24 s at tt and ff_cold at an instant where the nine kit
+inverters that drive word and late switch together, whatever the solver (gear, rshunt, itl4 and abstol 1e-9 were
+tried at tt, abstol 1e-9 at ff_cold). The kit cells' extracted supply and drain resistors of a few tens of
+milliohm leave nodes with no capacitance behind a stiff source. The supply now reaches vdd through half an ohm,
+with abstol 1e-9, and the bench runs at every corner with its rows met (abstol 1e-8 alone also ran, at ff_cold).
+
+Operating point found by source stepping read as a failure
+----------------------------------------------------------
+
+The self-test decks find their operating point by source stepping (rshunt and no gmin steps). With the diffusion
+loads the first attempt met a singular matrix at tt and ff_cold before the stepping completed, and the log check
+refused the run as it refused any singular matrix not cured by gmin stepping. A singular matrix that a completed
+source stepping cures is now treated as gmin stepping is, with tests for a completed, a failed and an unfinished
+stepping.
