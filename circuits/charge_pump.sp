@@ -12,7 +12,7 @@ Nn_icode3 icode3b icode3 vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_a
 
 * down reference, a degenerated diode fed from the bias share on pump_p
 Np_feed down_gate pump_p vdd vdd pmos_slvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ twice the bias diode, two units into the diode below
-Nn_down_diode down_gate down_gate down_diode_source vss nmos_rvt nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ two units, same density and degeneration as the units
+Nn_down_diode down_gate down_gate down_diode_source vss nmos_rvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(48), 1)} $ two units, same density and degeneration as the units
 Rdown_diode down_diode_source vss {8k*rscale} $ two units
 Cdown_gate down_gate vss {100f*cscale} $ quiet gate under switching
 
@@ -27,39 +27,41 @@ Rup_fixed vdd up_source_fixed {1.6k*rscale} $ 5 units
 Np_up_fixed up_sum up_gate up_source_fixed vdd pmos_rvt nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(480), 1)} $ 5 units
 Rup_bit0 vdd up_source_bit0 {8k*rscale} $ 1 unit
 Np_up_bit0 up_drain_bit0 up_gate up_source_bit0 vdd pmos_rvt nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ 1 unit
-Np_up_enable_bit0 up_sum icode0b up_drain_bit0 vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, a few mv at the top of the window
+Np_up_enable_bit0 up_sum icode0b up_drain_bit0 vdd pmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Np_up_park_bit0 up_drain_bit0 icode0 vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 Rup_bit1 vdd up_source_bit1 {4k*rscale} $ 2 units
 Np_up_bit1 up_drain_bit1 up_gate up_source_bit1 vdd pmos_rvt nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ 2 units
-Np_up_enable_bit1 up_sum icode1b up_drain_bit1 vdd pmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, a few mv at the top of the window
+Np_up_enable_bit1 up_sum icode1b up_drain_bit1 vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Np_up_park_bit1 up_drain_bit1 icode1 vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 Rup_bit2 vdd up_source_bit2 {2k*rscale} $ 4 units
 Np_up_bit2 up_drain_bit2 up_gate up_source_bit2 vdd pmos_rvt nfin=384 asej={384*fin_area} adej={384*fin_area} psej={384*fin_perimeter} pdej={384*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ 4 units
-Np_up_enable_bit2 up_sum icode2b up_drain_bit2 vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, a few mv at the top of the window
+Np_up_enable_bit2 up_sum icode2b up_drain_bit2 vdd pmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Np_up_park_bit2 up_drain_bit2 icode2 vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 Rup_bit3 vdd up_source_bit3 {1k*rscale} $ 8 units
 Np_up_bit3 up_drain_bit3 up_gate up_source_bit3 vdd pmos_rvt nfin=768 asej={768*fin_area} adej={768*fin_area} psej={768*fin_perimeter} pdej={768*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(768), 1)} $ 8 units
-Np_up_enable_bit3 up_sum icode3b up_drain_bit3 vdd pmos_slvt nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ static switch, a few mv at the top of the window
+Np_up_enable_bit3 up_sum icode3b up_drain_bit3 vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Np_up_park_bit3 up_drain_bit3 icode3 vdd vdd pmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 
-* down units, 96 fins and 16 kohm a unit, enabled at the drain
-Nn_down_fixed down_sum down_gate down_source_fixed vss nmos_rvt nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(480), 1)} $ 5 units
+* down units, 24 fins and 16 kohm a unit, enabled at the drain
+* every enabled unit's drain diffusion sits on down_sum, and charge on that node left vctrl unevenly at each
+* switch edge, so the down units are four times denser than the up units, which follow the up diode
+Nn_down_fixed down_sum down_gate down_source_fixed vss nmos_rvt nfin=120 asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(120), 1)} $ 5 units
 Rdown_fixed down_source_fixed vss {3.2k*rscale} $ 5 units
-Nn_down_bit0 down_drain_bit0 down_gate down_source_bit0 vss nmos_rvt nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ 1 unit
+Nn_down_bit0 down_drain_bit0 down_gate down_source_bit0 vss nmos_rvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(24), 1)} $ 1 unit
 Rdown_bit0 down_source_bit0 vss {16k*rscale} $ 1 unit
-Nn_down_enable_bit0 down_sum icode0 down_drain_bit0 vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, a few mv
+Nn_down_enable_bit0 down_sum icode0 down_drain_bit0 vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Nn_down_park_bit0 down_drain_bit0 icode0b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
-Nn_down_bit1 down_drain_bit1 down_gate down_source_bit1 vss nmos_rvt nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ 2 units
+Nn_down_bit1 down_drain_bit1 down_gate down_source_bit1 vss nmos_rvt nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(48), 1)} $ 2 units
 Rdown_bit1 down_source_bit1 vss {8k*rscale} $ 2 units
-Nn_down_enable_bit1 down_sum icode1 down_drain_bit1 vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, a few mv
+Nn_down_enable_bit1 down_sum icode1 down_drain_bit1 vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Nn_down_park_bit1 down_drain_bit1 icode1b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
-Nn_down_bit2 down_drain_bit2 down_gate down_source_bit2 vss nmos_rvt nfin=384 asej={384*fin_area} adej={384*fin_area} psej={384*fin_perimeter} pdej={384*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ 4 units
+Nn_down_bit2 down_drain_bit2 down_gate down_source_bit2 vss nmos_rvt nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(96), 1)} $ 4 units
 Rdown_bit2 down_source_bit2 vss {4k*rscale} $ 4 units
-Nn_down_enable_bit2 down_sum icode2 down_drain_bit2 vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, a few mv
+Nn_down_enable_bit2 down_sum icode2 down_drain_bit2 vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Nn_down_park_bit2 down_drain_bit2 icode2b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
-Nn_down_bit3 down_drain_bit3 down_gate down_source_bit3 vss nmos_rvt nfin=768 asej={768*fin_area} adej={768*fin_area} psej={768*fin_perimeter} pdej={768*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(768), 1)} $ 8 units
+Nn_down_bit3 down_drain_bit3 down_gate down_source_bit3 vss nmos_rvt nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perimeter} pdej={192*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(192), 1)} $ 8 units
 Rdown_bit3 down_source_bit3 vss {2k*rscale} $ 8 units
-Nn_down_enable_bit3 down_sum icode3 down_drain_bit3 vss nmos_slvt nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(64), 1)} $ static switch, a few mv
+Nn_down_enable_bit3 down_sum icode3 down_drain_bit3 vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ static switch, 15 to 40 mv; small, since its diffusion sits on the summing node
 Nn_down_park_bit3 down_drain_bit3 icode3b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 
 * steering

@@ -48,19 +48,21 @@ Nn_up_ready up_y readyb vss vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_a
 Np_up_qb up_qb up_y vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ fast output fall on reset
 Nn_up_qb_clock up_qb ck_ref up_qb_eval vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
 Nn_up_qb_y up_qb_eval up_y vss vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
-Np_up_qb_reset up_qb reset_2 vdd vdd pmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ pulls the output off from the second inverter, ahead of the y node
+Np_up_qb_reset up_qb reset_2 vdd vdd pmos_slvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(24), 1)} $ pulls the output off from the second inverter, ahead of the y node; sets overlap
 
 * up switch drive
-* the true and complement pump drivers are equal inverters behind a matched split.
-* a pass gate driving the switch gates directly gives slow complement edges and a net down charge near 3.5 ps at zero skew.
+* each switch pair is driven make before break, so a bank's summing node never floats. up and dnb move the dump
+* switches with equal sharp edges, and upb and dn turn the steering switches on before them and off after them.
+* with both switches of a pair off at the crossing, the summing node's drain diffusion gave a net up charge of
+* 0.65 fC (6 ps) at zero skew at tt.
 Nn_up_pass up_qb_delayed vdd up_qb vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, delay matches the split inverter
 Np_up_pass up_qb_delayed vss up_qb vdd pmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, delay matches the split inverter
-Nn_up_split up_split up_qb vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so both pump drivers switch together
-Np_up_split up_split up_qb vdd vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so both pump drivers switch together
-Nn_up up up_qb_delayed vss vss nmos_slvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(14), 1)} $ drives pump switch, same as the complement driver
-Np_up up up_qb_delayed vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives pump switch, same as the complement driver
-Nn_up_complement upb up_split vss vss nmos_slvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(14), 1)} $ drives pump switch, same as the true driver
-Np_up_complement upb up_split vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives pump switch, same as the true driver
+Nn_up_split up_split up_qb vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so all four pump drivers start together
+Np_up_split up_split up_qb vdd vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so all four pump drivers start together
+Nn_up up up_qb_delayed vss vss nmos_slvt nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(20), 1)} $ closes the dump switch, sharp so its timing does not follow vctrl
+Np_up up up_qb_delayed vdd vdd pmos_slvt nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_perimeter} pdej={17*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(17), 1)} $ opens the dump switch, sharp so its timing does not follow vctrl
+Nn_up_complement upb up_split vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ fast fall, the steering switch is on before the dump switch opens
+Np_up_complement upb up_split vdd vdd pmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ slow rise, the steering switch stays on until the dump switch has closed
 
 * dn flop
 Np_dn_data dn_x_pull ready vdd vdd pmos_slvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ minimum, data is a slow level
@@ -76,29 +78,29 @@ Nn_dn_ready dn_y readyb vss vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_a
 Np_dn_qb dn_qb dn_y vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ fast output fall on reset
 Nn_dn_qb_clock dn_qb ck_fb dn_qb_eval vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
 Nn_dn_qb_y dn_qb_eval dn_y vss vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ stacked, fast clock to output
-Np_dn_qb_reset dn_qb reset_2 vdd vdd pmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ pulls the output off from the second inverter, ahead of the y node
+Np_dn_qb_reset dn_qb reset_2 vdd vdd pmos_slvt nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(24), 1)} $ pulls the output off from the second inverter, ahead of the y node; sets overlap
 
 * dn switch drive
 Nn_dn_pass dn_qb_delayed vdd dn_qb vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, delay matches the split inverter
 Np_dn_pass dn_qb_delayed vss dn_qb vdd pmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ always on, delay matches the split inverter
-Nn_dn_split dn_split dn_qb vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so both pump drivers switch together
-Np_dn_split dn_split dn_qb vdd vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so both pump drivers switch together
-Nn_dn dn dn_qb_delayed vss vss nmos_slvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(14), 1)} $ drives pump switch, same as the complement driver
-Np_dn dn dn_qb_delayed vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives pump switch, same as the complement driver
-Nn_dn_complement dnb dn_split vss vss nmos_slvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(14), 1)} $ drives pump switch, same as the true driver
-Np_dn_complement dnb dn_split vdd vdd pmos_slvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives pump switch, same as the true driver
+Nn_dn_split dn_split dn_qb vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so all four pump drivers start together
+Np_dn_split dn_split dn_qb vdd vdd pmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ twice the pass gate, so all four pump drivers start together
+Nn_dn dn dn_qb_delayed vss vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ slow fall, the steering switch stays on until the dump switch has closed
+Np_dn dn dn_qb_delayed vdd vdd pmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ fast rise, the steering switch is on before the dump switch opens
+Nn_dn_complement dnb dn_split vss vss nmos_slvt nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(20), 1)} $ opens the dump switch, same as the up driver
+Np_dn_complement dnb dn_split vdd vdd pmos_slvt nfin=17 asej={17*fin_area} adej={17*fin_area} psej={17*fin_perimeter} pdej={17*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(17), 1)} $ closes the dump switch, same as the up driver
 
 * reset path
-Nn_nand_up reset_0 up reset_nand vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ stacked pair
-Nn_nand_dn reset_nand dn vss vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ stacked pair
+Nn_nand_up reset_0 up reset_nand vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ stacked pair, its fall sets overlap
+Nn_nand_dn reset_nand dn vss vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ stacked pair, its fall sets overlap
 Np_nand_up reset_0 up vdd vdd pmos_slvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ minimum, light load on up
 Np_nand_dn reset_0 dn vdd vdd pmos_slvt nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(2), 1)} $ minimum, light load on dn
 Nn_delay_1 reset_1 reset_0 vss vss nmos_slvt nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(3), 1)} $ minimum
-Np_delay_1 reset_1 reset_0 vdd vdd pmos_slvt nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(3), 1)} $ minimum
-Nn_delay_2 reset_2 reset_1 vss vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ minimum
+Np_delay_1 reset_1 reset_0 vdd vdd pmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ its rise sets overlap
+Nn_delay_2 reset_2 reset_1 vss vss nmos_slvt nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(14), 1)} $ its fall into the two output pull-ups sets overlap
 Np_delay_2 reset_2 reset_1 vdd vdd pmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ minimum
-Nn_delay_3 reset reset_2 vss vss nmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives four reset gates
-Np_delay_3 reset reset_2 vdd vdd pmos_slvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ drives four reset gates
+Nn_delay_3 reset reset_2 vss vss nmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives four reset gates
+Np_delay_3 reset reset_2 vdd vdd pmos_slvt nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(6), 1)} $ drives four reset gates
 
 * wire load
 Cw_startb startb vss {wire*cscale}
