@@ -65,8 +65,8 @@ Nn_down_enable_bit3 down_sum icode3 down_drain_bit3 vss nmos_slvt nfin=32 asej={
 Nn_down_park_bit3 down_drain_bit3 icode3b vss vss nmos_lvt nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(1), 1)} $ parks an unused group's drain at the rail
 
 * steering
-Np_steer_up vctrl upb up_sum vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ small drop at 20 units
-Np_dump_up dump up up_sum vdd pmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ same as its partner
+Np_steer_up vctrl upb up_sum vdd pmos_slvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(28), 1)} $ under 140 mv at 20 units; smaller than the down pair, since up_sum already carries the wider up units
+Np_dump_up dump up up_sum vdd pmos_slvt nfin=28 asej={28*fin_area} adej={28*fin_area} psej={28*fin_perimeter} pdej={28*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(28), 1)} $ same as its partner
 Nn_steer_down vctrl dn down_sum vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ small drop at 20 units
 Nn_dump_down dump dnb down_sum vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ same as its partner
 
