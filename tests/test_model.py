@@ -252,6 +252,15 @@ def test_point_delays_known_answer_and_rail_to_rail():
     assert np.all(np.isinf(model.point_delays(edge_table(500e-12))))
 
 
+def test_point_delays_take_the_rise_after_the_given_fall():
+    table = edge_table(60e-12)
+    assert np.all(np.isinf(model.point_delays(table, model.CELL_EDGE + model.CELL_PERIOD / 2 + 100e-12)))
+    shifted = {name: np.interp(table["time"] - 300e-12, table["time"], values) if name != "time" else values
+               for name, values in table.items()}
+    assert model.point_delays(shifted, model.CELL_EDGE + 300e-12, model.CELL_STOP) == pytest.approx(
+        np.full(8, 60e-12), abs=0.5e-12)
+
+
 def test_arbiter_deck_takes_its_operating_point_from_a_transient_at_every_corner():
     deck = (model.spice.ROOT / "benches" / "model_arbiter.sp").read_text()
     control = deck[deck.index("\n.control"):]
@@ -264,3 +273,185 @@ def test_a_failed_transient_operating_point_fails_the_run():
     start = "Note: Transient op started\n"
     assert model.spice.failures(start + "Note: Transient op finished successfully\nDONE\n") == []
     assert model.spice.failures(start + "Error: Transient op failed, timestep too small\nDONE\n")
+
+
+def with_fields(fit, **fields):
+    return model.Fit(**({name: getattr(fit, name) for name in fit.__dataclass_fields__} | fields))
+
+
+def test_first_comparisons_deliver_their_share_then_the_settled_gain():
+    # a = 0.1: a factor of 0.5 on the first comparison takes 5% off the error, then a gain of 1.5 takes 15%
+    fit = with_fields(linear_fit(), charge_factor=(0.5,), charge_gain=1.5)
+    errors = model.track(fit, 2e9, 0, 0, [20e-12], 6)
+    assert errors[1] / errors[0] == pytest.approx(0.95, rel=1e-6)
+    assert errors[2:] / errors[1:-1] == pytest.approx(np.full(4, 0.85), rel=1e-6)
+    assert model.loop_gain(fit, 2e9, 0, 0) == pytest.approx(0.15, rel=1e-6)
+    assert fit.charge_scale(1) == 0.5 and fit.charge_scale(2) == 1.5
+    with pytest.raises(model.ModelError):
+        fit.charge_scale(0)
+
+
+def test_release_counts_comparisons_again():
+    fit = with_fields(linear_fit(), charge_factor=(0.25, 0.5))
+    loop = model.Loop(fit, 2e9)
+    for start in (False, True, True, True, False, True, True):
+        loop.cycle(start, 1, 5, 0)
+    assert loop.comparisons == 1 and loop._scale == 0.25
+
+
+def test_bias_lag_follows_vctrl_per_cycle():
+    # r = 1/2 a cycle; the line sees the mean over the eight cells' instants of 2^-(k + 1/2)/8
+    lag = PERIOD / math.log(2)
+    fit = with_fields(linear_fit(), bias_lag=lag)
+    loop = model.Loop(fit, 2e9, vctrl=0.40)
+    loop.vctrl = 0.50
+    cells = sum(2 ** (-(k + 0.5) / 8) for k in range(8)) / 8
+    assert cells == pytest.approx(0.7211, abs=1e-4)
+    assert loop._follow() == pytest.approx(0.50 - 0.10 * cells)
+    assert loop.bias == pytest.approx(0.45)
+    assert loop._follow() == pytest.approx(0.50 - 0.05 * cells)
+    assert model.lag_filter(2e9, lag) == pytest.approx((cells, 0.5))
+    assert model.lag_filter(2e9, 0.0) == (0.0, 0.0)
+
+
+def test_lagged_loop_settles_at_the_pole_that_the_bandwidth_uses():
+    lag, a = 0.4e-9, 0.1
+    fit = with_fields(linear_fit(), bias_lag=lag)
+    errors = model.track(fit, 2e9, 0, 0, [2e-12], 80)
+    m, r = model.lag_filter(2e9, lag)
+    pole = max(abs(np.roots([1, a * (1 - m) - (1 + r), r - a * (1 - m) * r + a * m * (1 - r)])))
+    assert abs(errors[-1] / errors[-2]) == pytest.approx(pole, rel=1e-3)
+    assert abs(pole - 0.9) > 0.005
+
+
+def test_bandwidth_with_lag_is_the_3db_point(monkeypatch):
+    assert model.bandwidth(0.1, 2e9, 1e-15) == pytest.approx(model.bandwidth(0.1, 2e9), rel=1e-6)
+    found = model.bandwidth(0.1, 2e9, 0.4e-9)
+    assert model.response(0.1, 2e9, 0.4e-9, found) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    assert np.all(model.response(0.1, 2e9, 0.4e-9, np.linspace(1e6, found * 0.999, 50)) > 1 / math.sqrt(2))
+    assert model.response(0.1, 2e9, 0.0, model.bandwidth(0.1, 2e9)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    # a lag that leaves the line almost wholly on the bias, as no corner does, makes a = 1.9 ring up
+    monkeypatch.setattr(model, "lag_filter", lambda fref, lag: (1.0, 0.99))
+    with pytest.raises(model.ModelError, match="not stable"):
+        model.bandwidth(1.9, 2e9, 1e-9)
+
+
+def pulses(edges, offsets, widths, amplitude=50e-6, step=0.5e-12):
+    time = np.arange(0, edges[-1] + 500e-12, step)
+    current = np.zeros_like(time)
+    for edge, offset, width in zip(edges, offsets, widths):
+        current[(time >= edge + offset) & (time < edge + offset + width)] += amplitude
+    return time, current
+
+
+def test_comparison_charges_known_answer():
+    # the last pulse starts 300 ps after its edge, inside its own window, which ends 375 ps after the edge
+    edges = 100e-12 + 500e-12 * np.arange(1, 5)
+    time, current = pulses(edges, [-20e-12, 0, 10e-12, 300e-12], [10e-12, 20e-12, 30e-12, 40e-12])
+    charges = model.comparison_charges(time, current, edges, 500e-12)
+    assert charges == pytest.approx(50e-6 * np.array([10, 20, 30, 40]) * 1e-12, rel=0.03)
+    time, current = pulses(edges, [-20e-12, 0, 10e-12, 400e-12], [10e-12, 20e-12, 30e-12, 40e-12])
+    assert model.comparison_charges(time, current, edges, 500e-12)[3] == pytest.approx(0.0, abs=1e-18)
+
+
+def charges_of(factors, offset, current=50e-6, skews=model.CHARGE_SKEWS):
+    factors = np.asarray(factors)
+    return [current * factors * (skew - offset) for skew in skews]
+
+
+def test_charge_fit_known_answer_in_either_order():
+    factors = [0.2, 0.5, 0.7, 0.9, 1.1, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2]
+    charges = charges_of(factors, -1.5e-12)
+    for order in ((0, 1, 2), (2, 0, 1)):
+        skews = [model.CHARGE_SKEWS[k] for k in order]
+        found, gain, offset = model.charge_fit(skews, [charges[k] for k in order], 50e-6)
+        assert found == pytest.approx(factors, rel=1e-6)
+        assert gain == pytest.approx(1.2, rel=1e-6)
+        assert offset == pytest.approx(-1.5e-12, rel=1e-6)
+
+
+def test_charge_fit_takes_each_comparison_at_its_own_current():
+    # the pump gives 60 uA at the -20 ps skew's comparisons and 40 uA elsewhere, each delivering I * e
+    currents = np.where(np.array(model.CHARGE_SKEWS)[:, None] < -15e-12, 60e-6, 40e-6) * np.ones((1, 10))
+    charges = currents * np.array(model.CHARGE_SKEWS)[:, None]
+    found, gain, offset = model.charge_fit(model.CHARGE_SKEWS, charges, currents)
+    assert found == pytest.approx(np.ones(10), rel=1e-6) and gain == pytest.approx(1.0, rel=1e-6)
+    assert offset == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(model.measure.MeasureError, match="positive"):
+        model.charge_fit(model.CHARGE_SKEWS, charges, -currents)
+
+
+def test_charge_fit_fails_on_a_swapped_sign_or_a_garbled_run():
+    charges = charges_of([1.0] * 10, 0.0)
+    with pytest.raises(model.measure.MeasureError, match="skew's sign"):
+        model.charge_fit(model.CHARGE_SKEWS, [-row for row in charges], 50e-6)
+    charges[1][3] = math.nan
+    with pytest.raises(model.measure.MeasureError):
+        model.charge_fit(model.CHARGE_SKEWS, charges, 50e-6)
+    with pytest.raises(model.measure.MeasureError):
+        model.charge_fit(model.CHARGE_SKEWS, [row[:4] for row in charges_of([1.0] * 10, 0.0)], 50e-6)
+    with pytest.raises(model.measure.MeasureError):
+        model.charge_fit([0.0, 0.0, 0.0], charges_of([1.0] * 10, 0.0), 50e-6)
+
+
+def lag_samples(lag, first=60e-12, last=62e-12, step=1.0e-9, spacing=250e-12, stop=3.6e-9):
+    times = np.arange(0.3e-9, stop, spacing)
+    delays = np.where(times < step, first, last + (first - last) * np.exp(-(times - step) / lag))
+    return times, delays
+
+
+@pytest.mark.parametrize("lag", [0.2e-9, 0.4e-9])
+@pytest.mark.parametrize("levels", [(60e-12, 62e-12), (62e-12, 60e-12)])
+def test_lag_fit_known_answer(lag, levels):
+    times, delays = lag_samples(lag, *levels)
+    found, first, last = model.lag_fit(times, delays, 1.0e-9)
+    assert found == pytest.approx(lag, rel=0.01)
+    assert (first, last) == pytest.approx(levels, rel=1e-3)
+
+
+def test_lag_fit_fails_on_no_step_or_no_settling():
+    times, delays = lag_samples(0.4e-9, 60e-12, 60e-12)
+    with pytest.raises(model.measure.MeasureError, match="inside its spread"):
+        model.lag_fit(times, delays, 1.0e-9)
+    times, delays = lag_samples(5e-9)
+    with pytest.raises(model.measure.MeasureError):
+        model.lag_fit(times, delays, 1.0e-9)
+    with pytest.raises(model.measure.MeasureError):
+        model.lag_fit(times[:3], delays[:3], 1.0e-9)
+
+
+def test_cell_samples_known_answer():
+    time = np.arange(0, 1.5e-9, 1e-12)
+    inputs = (((time - 100e-12) % 500e-12) < 250e-12) & (time >= 100e-12)
+    outputs = (((time - 160e-12) % 500e-12) < 250e-12) & (time >= 160e-12)
+    samples = model.cell_samples(time, inputs * 0.7, outputs * 0.7, 0.35)
+    assert [delay for _, delay in samples] == pytest.approx([60e-12] * 3, abs=0.01e-12)
+    assert [at for at, _ in samples] == pytest.approx([129.5e-12, 629.5e-12, 1129.5e-12], abs=1.5e-12)
+
+
+def test_line_error_and_band_disagreements():
+    fit = linear_fit()
+    line = np.array([fit.line_delay(0.55, band) for band in range(8)])
+    assert model.line_errors(fit, line * 1.01) == pytest.approx(np.full(8, 100 * (1 / 1.01 - 1)), rel=1e-6)
+    assert model.disagreements(fit, line, [2e9, 1 / 560e-12]) == []
+    # the bench's band 2 is 3 ps longer, past 500 - 6 ps, so at 2 GHz the band test keeps band 1 and so does the
+    # model; with the bench's band 1 longer than 494 ps the band test keeps band 0
+    line[2] += 3e-12
+    assert model.disagreements(fit, line, [2e9]) == []
+    line[1] = 495e-12
+    line[2] = 500e-12
+    assert model.disagreements(fit, line, [2e9]) == [(2e9, 1, 0)]
+    line[0] = 500e-12
+    assert model.disagreements(fit, line, [2e9]) == [(2e9, 1, None)]
+    with pytest.raises(model.ModelError):
+        model.line_errors(fit, np.full(8, math.inf))
+    with pytest.raises(model.ModelError):
+        model.line_errors(fit, line[:7])
+
+
+def test_chain_state_holds_every_band_at_its_own_bias():
+    line = model.chain_state(BIAS_LOG, 0.7, 0.48, 2)
+    nodes = dict(item.split("=") for item in line.split()[1:])
+    assert nodes["v(x0.vbp)"] == "0.297359" and nodes["v(x7.xbias.ref)"] == "0.45"
+    assert nodes["v(mref)"] == "0.337136" and nodes["v(vctrl)"] == "0.48"
+    assert len(nodes) == 3 + 8 * 6

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import delay_line, measure, spice
 
 BANDS = 8
 CODES = 16
@@ -17,8 +17,8 @@ SKEW_SETTINGS = 3
 BAND_TEST_WSEL = 2
 BANDWIDTH_LOW = 30e6
 BANDWIDTH_HIGH = 60e6
-TRIM_FREQUENCIES = (1.8e9, 2.0e9, 2.2e9)
 SWEEP = np.round(np.arange(1.8e9, 2.2e9 + 1e6, 10e6))
+WIDE = np.round(np.arange(1.4e9, 2.8e9 + 1e6, 10e6))
 TRIM_PATH = spice.ROOT / "rtl" / "trim.svh"
 
 
@@ -98,8 +98,9 @@ class Fit:
     vbottom: float
     window_top: float
     run: str = ""
-    offset_vctrl: float = math.nan
-    offset_icode: int = 7
+    charge_factor: tuple = ()
+    charge_gain: float = 1.0
+    bias_lag: float = 0.0
 
     def __post_init__(self):
         try:
@@ -109,10 +110,10 @@ class Fit:
             self.pump_up = np.asarray(self.pump_up, dtype=float)
             self.pump_dn = np.asarray(self.pump_dn, dtype=float)
             self.skew = tuple(float(s) for s in self.skew)
+            self.charge_factor = tuple(float(f) for f in self.charge_factor)
             for name in ("vdd", "c_loop", "leak", "overlap", "offset", "sampling", "vpre", "vbottom", "window_top",
-                         "offset_vctrl"):
+                         "charge_gain", "bias_lag"):
                 setattr(self, name, float(getattr(self, name)))
-            self.offset_icode = int(self.offset_icode)
         except (TypeError, ValueError) as error:
             raise ModelError(f"fit {self.corner!r}: unreadable field ({error})") from None
         self._check()
@@ -134,9 +135,11 @@ class Fit:
         if len(self.skew) != SKEW_SETTINGS:
             raise ModelError(f"skew needs {SKEW_SETTINGS} thresholds, got {len(self.skew)}")
         finite = [self.vdd, self.c_loop, self.leak, self.overlap, self.offset, self.sampling, self.vpre,
-                  self.vbottom, self.window_top, *self.skew]
+                  self.vbottom, self.window_top, *self.skew, *self.charge_factor, self.charge_gain, self.bias_lag]
         if not all(math.isfinite(value) for value in finite):
             raise ModelError("scalar fields must be finite")
+        if not all(factor > 0 for factor in (*self.charge_factor, self.charge_gain)) or self.bias_lag < 0:
+            raise ModelError("charge factors and gain must be positive, the bias lag not negative")
         if self.vdd <= 0 or self.c_loop <= 0 or self.overlap < 0:
             raise ModelError("vdd and c_loop must be positive, overlap not negative")
         if not self.vbottom < self.window_top <= self.vdd:
@@ -171,16 +174,13 @@ class Fit:
         return (float(np.interp(vctrl, self.vctrl, self.pump_up[icode])),
                 float(np.interp(vctrl, self.vctrl, self.pump_dn[icode])))
 
-    def width_skew(self):
-        """Extra up width that, with the fitted currents, reproduces the measured offset at its own point.
-
-        The measured offset holds the current mismatch over the overlap as well, so only the rest goes in as
-        a width.
-        """
-        if not math.isfinite(self.offset_vctrl):
-            return -self.offset
-        up, dn = self.pump(self.offset_vctrl, self.offset_icode)
-        return (dn - up) * self.overlap / up - self.offset
+    def charge_scale(self, comparison):
+        """Charge that the pump delivers at the comparison'th comparison after release, as a share of I*e."""
+        if comparison < 1:
+            raise ModelError(f"comparison {comparison} before release")
+        if comparison <= len(self.charge_factor):
+            return self.charge_factor[comparison - 1]
+        return self.charge_gain
 
     def lock_vctrl(self, period, band):
         """vctrl at which the line delay equals period, or None if the band cannot reach it."""
@@ -203,7 +203,7 @@ class Fit:
         data["pump_up"] = self.pump_up.tolist()
         data["pump_dn"] = self.pump_dn.tolist()
         data["skew"] = list(self.skew)
-        data["offset_vctrl"] = None if math.isnan(self.offset_vctrl) else self.offset_vctrl
+        data["charge_factor"] = list(self.charge_factor)
         return data
 
     def save(self, path):
@@ -225,8 +225,6 @@ class Fit:
         missing, unknown = sorted(required - set(data)), sorted(set(data) - names)
         if missing or unknown:
             raise ModelError(f"{path}: missing fields {missing}, unknown fields {unknown}")
-        if data.get("offset_vctrl") is None:
-            data["offset_vctrl"] = math.nan
         try:
             return cls(**data)
         except ModelError as error:
@@ -244,8 +242,9 @@ class Loop:
     """Per-reference-cycle model of the loop, the detector taken edge by edge.
 
     ck000 rises at n*T and the ck360 edge it launches arrives D later, with D from the vctrl left by the
-    comparison at that same ck000 edge. The detector pairs edges as the flops do, so a line longer than a period
-    slips cycles as the circuit would.
+    comparison at that same ck000 edge, seen through the bias's lag. The detector pairs edges as the flops do, so
+    a line longer than a period slips cycles as the circuit would. Each comparison delivers the pump's fitted
+    share of I*(e - offset), which is small just after release and settles to charge_gain.
     """
 
     def __init__(self, fit, fref, duty=0.5, vctrl=None):
@@ -253,8 +252,10 @@ class Loop:
             raise ModelError(f"reference {fref} Hz at duty {duty} is not a clock")
         self.fit, self.period, self.duty = fit, 1 / fref, duty
         self.vctrl = fit.vpre if vctrl is None else float(vctrl)
+        self.bias = self.vctrl
         self.ready = False
         self.cycles = 0
+        self.comparisons = 0
         self.flags = []
         self.band = 0
         self.delay = fit.line_delay(self.vctrl, self.band)
@@ -265,7 +266,7 @@ class Loop:
         self._up = self._dn = None
         self._blank = -math.inf
         self._charge = 0.0
-        self._width = fit.width_skew()
+        self._scale = fit.charge_gain
 
     @property
     def start_above_period(self):
@@ -291,7 +292,8 @@ class Loop:
         if self._up is not None and self._dn is not None:
             reset = max(self._up, self._dn) + self.fit.overlap
             up, dn = currents
-            self._charge += up * (reset - self._up + self._width) - dn * (reset - self._dn)
+            self._charge += self._scale * (up * (reset - self._up) - dn * (reset - self._dn)
+                                           - (up + dn) / 2 * self.fit.offset)
             # the flops stay in reset about one more overlap, and an edge in that time is lost
             self._blank = reset + self.fit.overlap
             self._up = self._dn = None
@@ -302,11 +304,26 @@ class Loop:
                 self._edge(time, which, currents)
         up, dn = currents
         if self._up is not None and self._up < horizon:
-            self._charge += up * (horizon - self._up)
+            self._charge += self._scale * up * (horizon - self._up)
             self._up = horizon
         if self._dn is not None and self._dn < horizon:
-            self._charge -= dn * (horizon - self._dn)
+            self._charge -= self._scale * dn * (horizon - self._dn)
             self._dn = horizon
+
+    def _follow(self):
+        """vctrl that the line's edge launched now sees, and the bias one period on, through a first-order lag.
+
+        Cell k of the line passes the edge about (k + 1/2) T/8 after launch, so the line sees the mean of the
+        bias over those instants.
+        """
+        lag = self.fit.bias_lag
+        if lag == 0:
+            self.bias = self.vctrl
+            return self.vctrl
+        cells = np.exp(-(np.arange(8) + 0.5) * self.period / 8 / lag).mean()
+        seen = self.vctrl + (self.bias - self.vctrl) * cells
+        self.bias = self.vctrl + (self.bias - self.vctrl) * math.exp(-self.period / lag)
+        return float(seen)
 
     def cycle(self, start, band, icode, wsel):
         if wsel not in range(SKEW_SETTINGS) or band not in range(BANDS) or icode not in range(CODES):
@@ -320,8 +337,10 @@ class Loop:
         hidden = False
         if not start:
             self.ready = False
+            self.comparisons = 0
         elif not self.ready:
             self.ready = hidden = True
+            self._scale = fit.charge_scale(1)
             if not fit.line_delay(fit.vpre, band) < period:
                 self.flags.append(f"cycle {self.cycles}: start in band {band} with the line at vpre "
                                   f"{fit.line_delay(fit.vpre, band) * 1e12:.1f} ps, not below the period "
@@ -334,6 +353,8 @@ class Loop:
             events = [(time, "fb") for time in due]
             if not hidden:
                 events.append((now, "ref"))
+                self.comparisons += 1
+                self._scale = fit.charge_scale(self.comparisons)
             self._run_until(horizon, events, currents)
             self.vctrl += (self._charge + fit.leak * period) / fit.c_loop
             self.vctrl = min(max(self.vctrl, 0.0), fit.vdd)
@@ -344,7 +365,7 @@ class Loop:
         self._charge = 0.0
 
         self.band = band
-        self.delay = fit.line_delay(self.vctrl, band)
+        self.delay = fit.line_delay(self._follow(), band)
         if math.isfinite(self.delay):
             arrival = now + self.delay
             if arrival <= horizon:
@@ -357,26 +378,63 @@ class Loop:
 # loop figures
 
 def loop_gain(fit, fref, band, icode):
-    """a = I_cp K_d / C_loop at the lock point, with I_cp the mean of up and down."""
+    """a = g I_cp K_d / C_loop at the lock point, with I_cp the mean of up and down and g the pump's settled gain."""
     period = 1 / fref
     vctrl = fit.lock_vctrl(period, band)
     if vctrl is None:
         raise ModelError(f"band {band} cannot reach {period * 1e12:.1f} ps at {fit.corner}")
     up, dn = fit.pump(vctrl, icode)
-    return (up + dn) / 2 * fit.gain(vctrl, band) / fit.c_loop
+    return fit.charge_gain * (up + dn) / 2 * fit.gain(vctrl, band) / fit.c_loop
 
 
-def bandwidth(a, fref):
-    """-3 dB frequency of H(z) = a z^-1 / (1 - (1 - a) z^-1) on the unit circle; inf if it never falls 3 dB."""
+def lag_filter(fref, lag):
+    """(m, r) of the bias lag per cycle: the line sees vctrl + (bias - vctrl) m, and the bias keeps r of its gap."""
+    if lag == 0:
+        return 0.0, 0.0
+    period = 1 / fref
+    return float(np.exp(-(np.arange(8) + 0.5) * period / 8 / lag).mean()), math.exp(-period / lag)
+
+
+def response(a, fref, lag, frequency):
+    """|H| of the loop at frequency: H = a L z^-1 / (1 - z^-1 + a L z^-1), L = (1 - m) + m (1 - r) z^-1 / (1 - r z^-1)."""
+    m, r = lag_filter(fref, lag)
+    z = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / fref)
+    follow = (1 - m) + m * (1 - r) * z / (1 - r * z)
+    return np.abs(a * follow * z / (1 - z + a * follow * z))
+
+
+def bandwidth(a, fref, lag=0.0):
+    """-3 dB frequency of the loop's phase response, inf if it never falls 3 dB below Nyquist.
+
+    With no lag H(z) = a z^-1 / (1 - (1 - a) z^-1) and the frequency has a closed form; with the bias's lag it is
+    found on the unit circle.
+    """
     if not 0 < a < 2:
         raise ModelError(f"loop gain a = {a:.4f} is not stable")
-    if a >= 1:
-        cosine = -2.0
-    else:
-        cosine = (1 + (1 - a) ** 2 - 2 * a ** 2) / (2 * (1 - a))
-    if cosine < -1:
+    if lag == 0:
+        if a >= 1:
+            cosine = -2.0
+        else:
+            cosine = (1 + (1 - a) ** 2 - 2 * a ** 2) / (2 * (1 - a))
+        if cosine < -1:
+            return math.inf
+        return math.acos(min(cosine, 1.0)) / (2 * math.pi) * fref
+    m, r = lag_filter(fref, lag)
+    poles = np.roots([1, a * (1 - m) - (1 + r), r - a * (1 - m) * r + a * m * (1 - r)])
+    if np.any(np.abs(poles) >= 1):
+        raise ModelError(f"loop gain a = {a:.4f} with a bias lag of {lag * 1e9:.2f} ns is not stable")
+    grid = np.linspace(0, fref / 2, 4001)
+    below = np.nonzero(response(a, fref, lag, grid) < 1 / math.sqrt(2))[0]
+    if not len(below):
         return math.inf
-    return math.acos(min(cosine, 1.0)) / (2 * math.pi) * fref
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(50):
+        middle = (low + high) / 2
+        if response(a, fref, lag, middle) < 1 / math.sqrt(2):
+            high = middle
+        else:
+            low = middle
+    return float((low + high) / 2)
 
 
 def band_test(fit, fref, band, duty=0.5, cycles=4):
@@ -434,12 +492,24 @@ CELL_POINTS = 5
 CELL_PERIOD = 800e-12
 CELL_EDGE = 150e-12
 CELL_STOP = 1.15e-9
+# vpre is taken in a running 2 GHz clock, as the delay-line bench takes it, from the last of CELL_RUNNING edges;
+# the third edge is within 0.05% of the settled delay
+CELL_RUNNING = 3
+LINE_PERIOD = 500e-12
+LINE_TAIL = 600e-12
 SAMPLING_PERIOD = 500e-12
 SAMPLING_EDGE = 300e-12
 SAMPLING_STOP = 1.0e-9
-DETECTOR_PERIOD = 500e-12
-DETECTOR_CYCLES = 8
-DETECTOR_LAST = 5
+CHARGE_PERIOD = 500e-12
+CHARGE_SKEWS = (-20e-12, -10e-12, 0.0)
+CHARGE_IDLE = 3
+CHARGE_COMPARISONS = 20
+CHARGE_SETTLED = 6
+LAG_PERIOD = 500e-12
+LAG_STEP = 0.02
+LAG_CYCLES = 3
+LAG_HOLD = 2.4e-9
+LAG_SETTLED = 1.6e-9
 ARBITER_PERIOD = 500e-12
 ARBITER_SWEEP = np.arange(-4, 4.5, 1.0) * 1e-12
 ARBITER_NOMINAL = (0.0, 6e-12, -6e-12)
@@ -491,10 +561,11 @@ def cell_points(vdd, vpre):
     return [round(float(value), 4) for value in points]
 
 
-def initial_conditions(text, vdd, points, prefix="", midrail=True):
+def initial_conditions(text, vdd, points, prefix="", midrail=True, index=1):
     """.ic lines holding the supply, the midrail and the bias at each of points, from the log of the bias run.
 
-    prefix names the instance that holds the bias in the deck that takes the lines, as in "x." for x.xbias.
+    prefix names the instance that holds the bias in the deck that takes the lines, as in "x." for x.xbias; the
+    first point is the bias run's point index.
     """
     values = {}
     for line in text.splitlines():
@@ -507,7 +578,7 @@ def initial_conditions(text, vdd, points, prefix="", midrail=True):
     if "mref" not in values:
         raise spice.SimulationError("the bias run printed no midrail voltage")
     lines = []
-    for index, value in enumerate(points, 1):
+    for index, value in enumerate(points, index):
         ports = {port: values.get(f"{port}{index}") for port in ("vbp", "vbn", "pump_p", "pump_n")}
         if None in ports.values():
             raise spice.SimulationError(f"the bias run printed no bias state at point {index}")
@@ -530,10 +601,10 @@ def bias_state(env, folder, points, prefix="", midrail=True):
         raise spice.SimulationError(f"{folder}/model_bias.log: {error}") from None
 
 
-def point_delays(table, stop=CELL_STOP):
-    """Delay of the measured cell in each band from its rising edges.
+def point_delays(table, fall=CELL_EDGE, stop=CELL_STOP):
+    """Delay of the measured cell in each band from its first input rise after fall.
 
-    A band passes the clock when the warm-up fall brought its input and output near ground before the measured
+    A band passes the clock when the fall before brought its input and output near ground before the measured
     rise and the output then reaches near vdd; otherwise its delay is inf.
     """
     time = table["time"]
@@ -542,14 +613,14 @@ def point_delays(table, stop=CELL_STOP):
     for band in range(BANDS):
         signal_in, signal_out = table[f"v(i{band})"], table[f"v(o{band})"]
         rises = measure.crossings(time, signal_in, vdd / 2)
-        rises = rises[rises > CELL_EDGE + CELL_PERIOD / 2]
+        rises = rises[rises > fall]
         if not len(rises):
             continue
         outs = measure.crossings(time, signal_out, vdd / 2)
         outs = outs[outs > rises[0]]
         if not len(outs) or outs[0] >= stop:
             continue
-        before = (time > CELL_EDGE) & (time < rises[0])
+        before = (time > fall) & (time < rises[0])
         after = time > outs[0]
         if max(signal_in[before].min(), signal_out[before].min()) > 0.1 * vdd or signal_out[after].max() < 0.9 * vdd:
             continue
@@ -557,18 +628,34 @@ def point_delays(table, stop=CELL_STOP):
     return delays
 
 
+def chain_state(text, vdd, value, index):
+    """One .ic line holding every band's chain at its own bias, from point index of the bias run's log."""
+    nodes = {}
+    for band in range(BANDS):
+        line = initial_conditions(text, vdd, [value], prefix=f"x{band}.", midrail=band == 0, index=index)[0]
+        nodes |= dict(item.split("=", 1) for item in line.split()[1:])
+    return ".ic " + " ".join(f"{node}={voltage}" for node, voltage in nodes.items())
+
+
 def cell_run(env, folder, pump):
-    """Cell delay in every band at each vctrl point, one run a point."""
+    """Cell delay in every band at each vctrl point, one run a point, each band's chain on its own bias."""
     folder = Path(folder) / "cell"
     points = cell_points(env["vdd"], pump["vtop"])
-    state, cpu = bias_state(env, folder / "bias", points)
+    text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index + 1}": value
+                                                                  for index, value in enumerate(points)})
     delays = np.full((BANDS, len(points)), math.inf)
     for index, value in enumerate(points):
         run = folder / f"point{index + 1}"
-        params = {"vctrl": value, "period": CELL_PERIOD, "edge": CELL_EDGE, "stop": CELL_STOP}
-        _, seconds = _checked(env, "model_cell.sp", run, params, [state[index]])
+        if index == len(points) - 1:
+            edges = CELL_EDGE + LINE_PERIOD * np.arange(CELL_RUNNING)
+            period, stop = LINE_PERIOD, edges[-1] + LINE_PERIOD / 2 + LINE_TAIL
+        else:
+            edges, period, stop = np.array([CELL_EDGE]), CELL_PERIOD, CELL_STOP
+        source = _source("vsrc", "src", edges, period, stop)
+        state = chain_state(text, env["vdd"], value, index + 1)
+        _, seconds = _checked(env, "model_cell.sp", run, {"vctrl": value, "stop": stop}, [source, state])
         cpu += seconds
-        delays[:, index] = point_delays(measure.read_table(run / "model_cell.txt"))
+        delays[:, index] = point_delays(measure.read_table(run / "model_cell.txt"), edges[-1], stop)
     return np.array(points), delays, cpu
 
 
@@ -596,33 +683,174 @@ def sampling_run(env, folder, vlock, band):
     return sampling, cpu
 
 
-def detector_run(env, folder, vlock, icode):
-    """Overlap of up and dn and the offset charge at zero skew, vctrl held at vlock."""
-    folder = Path(folder) / "detector"
-    period = DETECTOR_PERIOD
-    stop = START + (DETECTOR_CYCLES + 0.5) * period
-    edges = START + period * np.arange(DETECTOR_CYCLES + 1)
-    params = {"vlock": round(vlock, 4), "stop": stop} | {f"icode{k}": bit for k, bit in enumerate(_bits(icode, 4))}
-    state, cpu = bias_state(env, folder / "bias", [params["vlock"]], midrail=False)
-    _, seconds = _checked(env, "model_detector.sp", folder, params, [_source("vsrc", "src", edges, period, stop)] + state)
+def comparison_charges(time, current, edges, period):
+    """Charge into vctrl in each comparison window, from a quarter period before each reference edge."""
+    return np.array([measure.average(time, current, edge - period / 4, edge + 3 * period / 4) * period
+                     for edge in edges])
+
+
+def charge_fit(skews, charges, currents, settled=CHARGE_SETTLED):
+    """Per-comparison factor, settled gain and offset from the charge of each comparison at each skew.
+
+    charges[s][k] is the charge of comparison k at skew s (fb after ref positive) and currents[s][k] the pump
+    current there. A straight line through the skews gives each comparison's charge per second of skew as a share
+    of the current; the gain is the mean share over the last settled comparisons and the offset is the skew that
+    nulls their mean charge.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    currents = np.broadcast_to(np.asarray(currents, dtype=float), charges.shape) if charges.ndim == 2 else currents
+    if skews.ndim != 1 or len(skews) < 2 or len(set(skews.tolist())) != len(skews):
+        raise measure.MeasureError("the charge fit needs at least 2 distinct skews")
+    if charges.ndim != 2 or charges.shape[0] != len(skews) or charges.shape[1] <= settled:
+        raise measure.MeasureError(f"charges must be {len(skews)} rows of more than {settled} comparisons")
+    if not np.all(np.isfinite(charges)) or not np.all(currents > 0):
+        raise measure.MeasureError("charges must be finite and the currents positive")
+    slopes, intercepts = np.polyfit(skews, charges / currents, 1)
+    if np.any(slopes <= 0):
+        first = int(np.argmax(slopes <= 0)) + 1
+        raise measure.MeasureError(f"comparison {first} delivers no charge of the skew's sign")
+    gain = float(np.mean(slopes[-settled:]))
+    offset = float(-np.mean(intercepts[-settled:]) / gain)
+    return slopes, gain, offset
+
+
+def charge_run(env, folder, fit, vlock, icode):
+    """Pump charge per comparison from release at CHARGE_SKEWS, and the overlap of up and dn at zero skew.
+
+    Detector and pump run with the matching loop closed and vctrl held at vlock, where the current is the pump's
+    fitted current; start rises between reference edges after CHARGE_IDLE cycles, the next edge is hidden and sets
+    ready, and the edges after it compare. The drivers invert, so the sources fall at the edges.
+    """
+    folder = Path(folder) / "charge"
+    period = CHARGE_PERIOD
+    cycles = CHARGE_IDLE + 1 + CHARGE_COMPARISONS
+    edges = START + period / 2 + period * np.arange(cycles)
+    stop = edges[-1] + period
+    release = edges[CHARGE_IDLE] - period / 2
+    vlock = round(vlock, 4)
+    params = {"vlock": vlock, "release": release, "stop": stop}
+    params |= {f"icode{k}": bit for k, bit in enumerate(_bits(icode, 4))}
+    sources = [_source("vsrc", "src", edges - period / 2, period, stop)]
+    sources += [_source(f"vfb{index}", f"fb{index}", edges + skew - period / 2, period, stop)
+                for index, skew in enumerate(CHARGE_SKEWS)]
+    text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index}": vlock for index in range(1, 6)})
+    state = [initial_conditions(text, env["vdd"], [vlock], prefix=f"x{index}.", midrail=False)[0]
+             .replace(f"v(vctrl)={vlock:.6g}", f"v(c{index})={vlock:.6g}")
+             for index in range(len(CHARGE_SKEWS))]
+    _, seconds = _checked(env, "model_charge.sp", folder, params, sources + state)
     cpu += seconds
-    table = measure.read_table(folder / "model_detector.txt")
-    time = table["time"]
-    level = env["vdd"] / 2
-    begin = START + (DETECTOR_CYCLES - DETECTOR_LAST) * period - period / 4
-    end = begin + DETECTOR_LAST * period
+    table = measure.read_table(folder / "model_charge.txt")
+    time, level = table["time"], env["vdd"] / 2
+    readies = measure.crossings(time, table["v(ready0)"], level)
+    if len(readies) != 1 or not edges[CHARGE_IDLE] < readies[0] < edges[CHARGE_IDLE] + period / 2:
+        raise measure.MeasureError(f"{folder}: ready rises at {readies * 1e12} ps, not once after the edge at "
+                                   f"{edges[CHARGE_IDLE] * 1e12:.0f} ps")
+    compared = edges[CHARGE_IDLE + 1:]
+    current = sum(fit.pump(vlock, icode)) / 2
+    charges = [comparison_charges(time, table[f"i(vc{index})"], compared, period)
+               for index in range(len(CHARGE_SKEWS))]
+    factors, gain, offset = charge_fit(CHARGE_SKEWS, charges, current)
+
+    zero = CHARGE_SKEWS.index(0.0)
+    begin, end = compared[-CHARGE_SETTLED] - period / 4, compared[-1] + 3 * period / 4
     widths = []
-    for name in ("v(up)", "v(dn)"):
+    for name in (f"v(up{zero})", f"v(dn{zero})"):
         rises = measure.crossings(time, table[name], level)
         falls = measure.crossings(time, table[name], level, "fall")
         for rise in rises[(rises > begin) & (rises < end)]:
             later = falls[falls > rise]
             if len(later):
                 widths.append(later[0] - rise)
-    if len(widths) < DETECTOR_LAST:
-        raise measure.MeasureError(f"{folder}: {len(widths)} up and dn pulses in the last {DETECTOR_LAST} cycles")
-    charge = measure.average(time, table["i(vc)"], begin, end) * period
-    return float(np.mean(widths)), charge, cpu
+    if len(widths) < CHARGE_SETTLED:
+        raise measure.MeasureError(f"{folder}: {len(widths)} up and dn pulses in the last {CHARGE_SETTLED} "
+                                   f"comparisons")
+    return {"factors": factors, "gain": gain, "offset": offset, "overlap": float(np.mean(widths)),
+            "charges": np.array(charges), "current": current}, cpu
+
+
+def cell_samples(time, inputs, outputs, level):
+    """(time, delay) of each rising edge through a cell: the delay to the next output rise, at its midpoint."""
+    rises = measure.crossings(time, inputs, level)
+    outs = measure.crossings(time, outputs, level)
+    samples = []
+    for rise in rises:
+        later = outs[outs > rise]
+        if len(later):
+            samples.append(((rise + later[0]) / 2, later[0] - rise))
+    return samples
+
+
+def lag_fit(times, delays, step, settled=LAG_SETTLED):
+    """Time constant of a first-order lag from cell delays sampled around a vctrl step at time step.
+
+    The samples before the step set the first level; the lag and the final level are those whose exponential best
+    fits every sample after it, the level by least squares for each lag and the lag by golden section. Samples
+    must reach settled past the step.
+    """
+    times, delays = np.asarray(times, dtype=float), np.asarray(delays, dtype=float)
+    before = delays[times < step]
+    after = times > step
+    late = int(np.sum(times > step + settled))
+    if len(before) < 2 or late < 2 or after.sum() - late < 2:
+        raise measure.MeasureError(f"the lag fit needs 2 samples before the step, 2 settled and 2 between, "
+                                   f"got {len(before)}, {late} and {after.sum() - late}")
+    first = float(np.mean(before))
+    elapsed, moved = times[after] - step, delays[after] - first
+    spread = max(float(np.std(before)), float(np.std(delays[times > step + settled])), 1e-15)
+    if abs(np.mean(moved[elapsed > settled])) < 10 * spread:
+        raise measure.MeasureError(f"the step moves the delay by {np.mean(moved[elapsed > settled]) * 1e12:.3f} ps, "
+                                   f"inside its spread")
+
+    def level(lag):
+        rise = 1 - np.exp(-elapsed / lag)
+        return float(np.sum(moved * rise) / np.sum(rise ** 2)), rise
+
+    def error(lag):
+        change, rise = level(lag)
+        return float(np.sum((moved - change * rise) ** 2))
+
+    low, high = 1e-12, settled
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+        if error(inner_low) < error(inner_high):
+            high = inner_high
+        else:
+            low = inner_low
+    lag = (low + high) / 2
+    if lag > 0.9 * settled:
+        raise measure.MeasureError(f"the delay has not settled {settled * 1e9:.1f} ns after the step")
+    return lag, first, first + level(lag)[0]
+
+
+def lag_run(env, folder, vlock, band):
+    """Lag of the cell delay behind a vctrl step of LAG_STEP down through vlock, two chains half a period apart."""
+    folder = Path(folder) / "lag"
+    period = LAG_PERIOD
+    step = START + (LAG_CYCLES + 0.2) * period
+    stop = step + LAG_HOLD
+    high, low = round(vlock + LAG_STEP / 2, 4), round(vlock - LAG_STEP / 2, 4)
+    edges = START + period * np.arange(int((stop - START) / period) + 1)
+    sources = [f"vc vctrl 0 pwl(0 {high} {step - EDGE / 2:.6g} {high} {step + EDGE / 2:.6g} {low})"]
+    sources += [_source(f"vsrc{index}", f"src{index}", edges + index * period / 2, period, stop) for index in range(2)]
+    text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index}": high for index in range(1, 6)})
+    nodes = {}
+    for index in range(2):
+        line = initial_conditions(text, env["vdd"], [high], prefix=f"x{index}.", midrail=index == 0)[0]
+        nodes |= dict(item.split("=", 1) for item in line.split()[1:])
+    sources.append(".ic " + " ".join(f"{node}={voltage}" for node, voltage in nodes.items()))
+    params = {"stop": stop} | {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
+    _, seconds = _checked(env, "model_lag.sp", folder, params, sources)
+    cpu += seconds
+    table = measure.read_table(folder / "model_lag.txt")
+    samples = []
+    for index in range(2):
+        samples += cell_samples(table["time"], table[f"v(i{index})"], table[f"v(o{index})"], env["vdd"] / 2)
+    samples = sorted(sample for sample in samples if sample[0] > START + period)
+    times, delays = zip(*samples)
+    lag, first, last = lag_fit(times, delays, step)
+    return {"lag": lag, "before": first, "after": last}, cpu
 
 
 def arbiter_run(env, folder, vlock, band):
@@ -706,19 +934,21 @@ def fit_corner(env, folder):
         raise measure.MeasureError(f"band {band} cannot delay 500 ps at {env['corner']}")
 
     icode = 7
-    overlap, charge, seconds = detector_run(env, folder, vlock, icode)
+    charge, seconds = charge_run(env, folder, fit, vlock, icode)
     cpu += seconds
     skew, seconds = arbiter_run(env, folder, vlock, band)
     cpu += seconds
     sampling, seconds = sampling_run(env, folder, vlock, band)
     cpu += seconds
-    up, dn = fit.pump(vlock, icode)
+    lag, seconds = lag_run(env, folder, vlock, band)
+    cpu += seconds
     inside = (vctrl >= vbottom) & (vctrl <= fit.window_top)
     leak = pump["idle"][inside][np.argmax(np.abs(pump["idle"][inside]))]
 
-    fit = dataclasses.replace(fit, leak=float(leak), overlap=overlap, offset=-charge / ((up + dn) / 2),
-                              skew=skew, sampling=sampling, offset_vctrl=vlock, offset_icode=icode,
-                              run=f"model bench at {env['corner']} in {_relative(folder)}")
+    fit = dataclasses.replace(fit, leak=float(leak), overlap=charge["overlap"], offset=charge["offset"],
+                              skew=skew, sampling=sampling,
+                              charge_factor=tuple(charge["factors"][:-CHARGE_SETTLED]), charge_gain=charge["gain"],
+                              bias_lag=lag["lag"], run=f"model bench at {env['corner']} in {_relative(folder)}")
     return fit, cpu
 
 
@@ -745,7 +975,7 @@ def bandwidths(fits, band, icode, frequencies=SWEEP):
     for fit in fits:
         for frequency in served(fit, frequencies)[band]:
             try:
-                found.append(bandwidth(loop_gain(fit, frequency, band, icode), frequency))
+                found.append(bandwidth(loop_gain(fit, frequency, band, icode), frequency, fit.bias_lag))
             except ModelError:
                 found.append(math.inf)
     return found
@@ -761,11 +991,21 @@ def score(values):
     return min(low / BANDWIDTH_LOW, BANDWIDTH_HIGH / high)
 
 
-def choose_trim(fits, frequencies=SWEEP):
-    """icode for each band and its score; a band that serves nothing takes the code of the nearest band that does."""
+def trim_frequencies(fits, band, frequencies=SWEEP, wide=WIDE):
+    """Frequencies that judge band's code: the sweep, or the wide sweep when the band serves none of the sweep at any
+    corner, since the controller can still keep it off the specified range."""
+    if any(served(fit, frequencies)[band] for fit in fits):
+        return frequencies
+    return wide
+
+
+def choose_trim(fits, frequencies=SWEEP, wide=WIDE):
+    """icode for each band and its score; a band that serves nothing, even over the wide sweep, takes the code of
+    the nearest band that does."""
     codes, scores = [None] * BANDS, [math.nan] * BANDS
     for band in range(BANDS):
-        results = [(score(bandwidths(fits, band, icode, frequencies)), icode) for icode in range(CODES)]
+        judged = trim_frequencies(fits, band, frequencies, wide)
+        results = [(score(bandwidths(fits, band, icode, judged)), icode) for icode in range(CODES)]
         best, icode = max(results, key=lambda item: (item[0], -abs(item[1] - 7)))
         if not math.isnan(best):
             codes[band], scores[band] = icode, best
@@ -806,18 +1046,46 @@ def trim_main(paths):
         print(f"no fit for {', '.join(missing)}: the table holds only at {', '.join(corners)}", file=sys.stderr)
     codes, scores = choose_trim(fits)
     for band, (code, value) in enumerate(zip(codes, scores)):
-        found = bandwidths(fits, band, code)
+        judged = trim_frequencies(fits, band)
+        found = bandwidths(fits, band, code, judged)
         if not found:
-            print(f"band {band}: serves no frequency, icode {code} from its neighbour", file=sys.stderr)
+            print(f"band {band}: serves no frequency from {WIDE[0] / 1e9:.1f} to {WIDE[-1] / 1e9:.1f} GHz at any "
+                  f"corner, icode {code} from its neighbour", file=sys.stderr)
             continue
+        where = "" if judged is SWEEP else (f" (serves nothing from 1.8 to 2.2 GHz, judged from "
+                                            f"{WIDE[0] / 1e9:.1f} to {WIDE[-1] / 1e9:.1f} GHz)")
         verdict = "inside" if value >= 1 else "CONFLICT: no single code holds every corner"
         print(f"band {band}: icode {code}, {min(found) / 1e6:.1f} to {max(found) / 1e6:.1f} MHz over "
-              f"{len(found)} corner frequencies, {verdict}", file=sys.stderr)
+              f"{len(found)} corner frequencies{where}, {verdict}", file=sys.stderr)
     write_trim(codes, "; ".join(fit.run or fit.corner for fit in fits))
     print(f"wrote {TRIM_PATH}", file=sys.stderr)
 
 
 # bench
+
+def line_errors(fit, line):
+    """Model line against the delay-line bench's line at vpre in each band, in percent of the bench's."""
+    line = np.asarray(line, dtype=float)
+    if line.shape != (BANDS,) or not np.all(np.isfinite(line)) or np.any(line <= 0):
+        raise ModelError(f"the delay-line bench gave no line at vpre in every band: {line}")
+    vpre = round(fit.vpre, 4)
+    return np.array([(fit.line_delay(vpre, band) - delay) / delay * 100 for band, delay in enumerate(line)])
+
+
+def disagreements(fit, line, frequencies=SWEEP):
+    """(frequency, model band, bench band) wherever the model's search keeps another band than the band test on
+    the delay-line bench's line at vpre; None where band 0 already fails."""
+    found = []
+    for frequency in frequencies:
+        try:
+            tested = delay_line.search(line, 1 / frequency)
+        except measure.MeasureError:
+            tested = None
+        kept = search(fit, frequency)
+        if kept != tested:
+            found.append((float(frequency), kept, tested))
+    return found
+
 
 def window_margin(fit, band, vctrl):
     """Distance of a lock at vctrl from the window, whose bottom is the lowest vctrl at which band passes a clock."""
@@ -844,18 +1112,44 @@ def main(argv=None):
     if args.save_fit:
         fit.save(args.save_fit)
     trim = read_trim()
+    shares = ", ".join(f"{factor:.2f}" for factor in fit.charge_factor[:6])
+    print(f"pump: first comparisons after release deliver {shares} of I*e, settled {fit.charge_gain:.3f}, "
+          f"offset {fit.offset * 1e12:+.2f} ps, overlap {fit.overlap * 1e12:.1f} ps", file=sys.stderr)
+    print(f"bias: lag {fit.bias_lag * 1e9:.3f} ns", file=sys.stderr)
+    print(f"pump_gain = {fit.charge_gain:.4f}")
+    print(f"bias_lag_ns = {fit.bias_lag * 1e9:.4f}")
 
+    # the delay-line bench's own measurement at vpre in every band
+    line, _, _, seconds = delay_line.staircase(env, [(round(fit.vpre, 4), band) for band in range(BANDS)], "line",
+                                               folder)
+    cpu += seconds
+    errors = line_errors(fit, line)
+    for band, (delay, error) in enumerate(zip(line, errors)):
+        print(f"band {band} at vpre: model {fit.line_delay(round(fit.vpre, 4), band) * 1e12:.2f} ps, "
+              f"delay-line bench {delay * 1e12:.2f} ps, {error:+.2f}%", file=sys.stderr)
+    print(f"line_error_pct = {np.max(np.abs(errors)):.3f}")
+    differ = disagreements(fit, line)
+    nominal = disagreements(dataclasses.replace(fit, skew=(*fit.skew[:2], -delay_line.SKEW)), line)
+    for frequency, kept, tested in differ:
+        print(f"{frequency / 1e9:.2f} GHz: the model keeps band {kept}, the band test {tested}", file=sys.stderr)
+    print(f"band test threshold: model {fit.skew[2] * 1e12:+.2f} ps, delay-line bench "
+          f"{-delay_line.SKEW * 1e12:+.2f} ps; with the bench's threshold the model differs at {len(nominal)} points",
+          file=sys.stderr)
+    print(f"band_disagreements = {len(differ)}")
+
+    # bandwidth in the band that the search keeps, every 10 MHz
     found = []
-    for frequency in TRIM_FREQUENCIES:
+    for frequency in SWEEP:
         band = search(fit, frequency)
         if band is None:
             raise ModelError(f"band 0 is late at vpre for {frequency / 1e9:.2f} GHz")
         a = loop_gain(fit, frequency, band, trim[band])
-        found.append(bandwidth(a, frequency))
-        print(f"{frequency / 1e9:.2f} GHz: band {band}, icode {trim[band]}, a {a:.4f}, "
-              f"bandwidth {found[-1] / 1e6:.2f} MHz", file=sys.stderr)
-    print(f"bandwidth_mhz = {min(found) / 1e6:.3f}")
-    print(f"bandwidth_mhz = {max(found) / 1e6:.3f}")
+        found.append((bandwidth(a, frequency, fit.bias_lag), frequency, band, trim[band], a))
+    for name, (value, frequency, band, icode, a) in (("lowest", min(found)), ("highest", max(found))):
+        print(f"bandwidth {name}: {value / 1e6:.2f} MHz at {frequency / 1e9:.2f} GHz, band {band}, icode {icode}, "
+              f"a {a:.4f}", file=sys.stderr)
+    print(f"bandwidth_mhz = {min(found)[0] / 1e6:.3f}")
+    print(f"bandwidth_mhz = {max(found)[0] / 1e6:.3f}")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     records = logic.sweep(fit_path, SWEEP, folder=folder / "logic")
