@@ -396,7 +396,10 @@ def lag_filter(fref, lag):
 
 
 def response(a, fref, lag, frequency):
-    """|H| of the loop at frequency: H = a L z^-1 / (1 - z^-1 + a L z^-1), L = (1 - m) + m (1 - r) z^-1 / (1 - r z^-1)."""
+    """|H| of the loop at frequency.
+
+    H = a L z^-1 / (1 - z^-1 + a L z^-1), with the lag's L = (1 - m) + m (1 - r) z^-1 / (1 - r z^-1).
+    """
     m, r = lag_filter(fref, lag)
     z = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / fref)
     follow = (1 - m) + m * (1 - r) * z / (1 - r * z)
@@ -844,10 +847,11 @@ def lag_run(env, folder, vlock, band):
     _, seconds = _checked(env, "model_lag.sp", folder, params, sources)
     cpu += seconds
     table = measure.read_table(folder / "model_lag.txt")
+    # each chain's first edge comes out of the operating point a few tenths of a ps early, so it is left out
     samples = []
     for index in range(2):
-        samples += cell_samples(table["time"], table[f"v(i{index})"], table[f"v(o{index})"], env["vdd"] / 2)
-    samples = sorted(sample for sample in samples if sample[0] > START + period)
+        samples += cell_samples(table["time"], table[f"v(i{index})"], table[f"v(o{index})"], env["vdd"] / 2)[1:]
+    samples = sorted(samples)
     times, delays = zip(*samples)
     lag, first, last = lag_fit(times, delays, step)
     return {"lag": lag, "before": first, "after": last}, cpu
@@ -1115,7 +1119,8 @@ def main(argv=None):
     shares = ", ".join(f"{factor:.2f}" for factor in fit.charge_factor[:6])
     print(f"pump: first comparisons after release deliver {shares} of I*e, settled {fit.charge_gain:.3f}, "
           f"offset {fit.offset * 1e12:+.2f} ps, overlap {fit.overlap * 1e12:.1f} ps", file=sys.stderr)
-    print(f"bias: lag {fit.bias_lag * 1e9:.3f} ns", file=sys.stderr)
+    print(f"bias: lag {fit.bias_lag * 1e9:.3f} ns, 10 to 90% in {fit.bias_lag * math.log(9) * 1e9:.3f} ns",
+          file=sys.stderr)
     print(f"pump_gain = {fit.charge_gain:.4f}")
     print(f"bias_lag_ns = {fit.bias_lag * 1e9:.4f}")
 
