@@ -1143,13 +1143,20 @@ def main(argv=None):
     print(f"band_disagreements = {len(differ)}")
 
     # bandwidth in the band that the search keeps, every 10 MHz
-    found = []
+    # a point that no band serves can't lock, and the lock rows fail there
+    found, unserved = [], []
     for frequency in SWEEP:
         band = search(fit, frequency)
         if band is None:
-            raise ModelError(f"band 0 is late at vpre for {frequency / 1e9:.2f} GHz")
+            unserved.append(frequency)
+            continue
         a = loop_gain(fit, frequency, band, trim[band])
         found.append((bandwidth(a, frequency, fit.bias_lag), frequency, band, trim[band], a))
+    if unserved:
+        print(f"band 0 is late at vpre from {min(unserved) / 1e9:.2f} to {max(unserved) / 1e9:.2f} GHz "
+              f"({len(unserved)} points): no bandwidth there", file=sys.stderr)
+    if not found:
+        raise ModelError("no band serves any point from 1.8 to 2.2 GHz")
     for name, (value, frequency, band, icode, a) in (("lowest", min(found)), ("highest", max(found))):
         print(f"bandwidth {name}: {value / 1e6:.2f} MHz at {frequency / 1e9:.2f} GHz, band {band}, icode {icode}, "
               f"a {a:.4f}", file=sys.stderr)
