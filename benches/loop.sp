@@ -2,6 +2,8 @@ closed loop on transistors
 * include.sp sets the corner, the circuits, the codes, the times and the reference source (vsrc src 0 ...)
 .include include.sp
 .csparam wire_used={wire}
+.csparam cycle_time={period} release_time={release} cap_time={cap} supply={vdd} half_supply={vdd/2}
+.csparam settle_count={settle_count} settle_spread={settle_spread} tail_count={tail_count} pair_count={pair}
 
 vsupply vdd 0 {vdd}
 vb0 b0 0 {band0*vdd}
@@ -18,7 +20,8 @@ vstart start 0 pwl(0 0 {release} 0 {release+20p} {vdd})
 * clear pulse in the preset, as the controller gives after reset, since the monitor's latch powers up at random
 vclear clear 0 pwl(0 0 {release/4} 0 {release/4+20p} {vdd} {release/2} {vdd} {release/2+20p} 0)
 
-* window pair over the last cycles: +6 ps, then -6 ps
+* window pair over the last cycles: +6 ps, then -6 ps, placed before the cap and moved by the control block
+.param plus={cap-2*pair*period} minus={cap-pair*period}
 vws0 ws0 0 pwl(0 0 {plus} 0 {plus+20p} {vdd} {minus} {vdd} {minus+20p} 0)
 vws1 ws1 0 pwl(0 0 {minus} 0 {minus+20p} {vdd})
 
@@ -40,18 +43,70 @@ Cs360 p360 0 {10f*cscale}
 * no operating point for the whole line at ff_cold, so the run powers up from the initial conditions in include.sp.
 * trtol and abstol keep the kit inverter's extracted nodes from collapsing the step near 16 ns at ff_cold
 .options method=trap reltol=1e-4 trtol=1 abstol=1e-10 klu
-.tran 0.5p {stop} 0 1p uic
+.tran 0.5p {cap} 0 1p uic
 
 * written vectors only
 .save v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8)
-+ v(late_r) v(missing) i(vsupply)
++ v(late_r) v(missing) v(ws0) v(ws1) i(vsupply)
 
 .control
 set wr_vecnames
 set wr_singlescale
+
+* the run ends tail_count cycles after the error has settled, or at the cap, so its length follows the transistors.
+* Once a cycle after release it pauses and measures the last settle_count errors, which have settled when they spread
+* by no more than settle_spread. A failed meas keeps its old value, so each edge found is checked against its search
+* start.
+let next = release_time + (settle_count + 2) * cycle_time
+let finish = cap_time
+stop when time > $&next
 run
+while next < finish
+  let high = -1
+  let low = 1
+  let k = 1
+  while k <= settle_count
+    let from = next - (k + 1.5) * cycle_time
+    let t_ref = 0
+    meas tran t_ref when v(xdll.ck000)=$&half_supply rise=1 td=$&from
+    let after = t_ref + cycle_time / 2
+    let t_fb = 0
+    meas tran t_fb when v(xdll.ck360)=$&half_supply rise=1 td=$&after
+    let lost = (t_ref < from) + (t_fb < after)
+    let skew = t_fb - t_ref - cycle_time
+    if lost > 0
+      let high = 1
+      let low = -1
+    end
+    if skew > high
+      let high = skew
+    end
+    if skew < low
+      let low = skew
+    end
+    let k = k + 1
+  end
+  delete all
+  if high - low <= settle_spread
+    let finish = next + tail_count * cycle_time
+    let plus = finish - 2 * pair_count * cycle_time
+    let plus_up = plus + 20e-12
+    let minus = finish - pair_count * cycle_time
+    let minus_up = minus + 20e-12
+    alter @vws0[pwl] = [ 0 0 $&plus 0 $&plus_up $&supply $&minus $&supply $&minus_up 0 ]
+    alter @vws1[pwl] = [ 0 0 $&minus 0 $&minus_up $&supply ]
+    echo "settled_time = $&next"
+    let next = finish
+  else
+    let next = next + cycle_time
+  end
+  if next < cap_time
+    stop when time > $&next
+  end
+  resume
+end
 rusage all
-wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) i(vsupply)
+wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) v(ws0) v(ws1) i(vsupply)
 echo "wire_used = $&wire_used"
 echo DONE
 .endc

@@ -1,10 +1,10 @@
 bias and pump at the preset
-* include.sp sets the corner, the circuits, vpre and the pump code
+* include.sp sets the corner, the circuits, vpre, the held vctrl (vhold) and the pump code
 .include include.sp
 .csparam wire_used={wire}
 
 vsupply vdd 0 {vdd}
-vc vctrl 0 {vpre}
+vc vctrl 0 {vhold}
 vt vt 0 {vpre}
 vready ready 0 0
 vup up 0 0

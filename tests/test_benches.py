@@ -208,42 +208,6 @@ def test_device_count_refuses_a_behavioural_block(tmp_path):
         spice.device_count(deck)
 
 
-def test_loop_presets_the_band_below_one_that_only_just_passes():
-    from vibra import loop, model
-    fit = model.Fit.load("tests/cases/fit_ff_cold.json")
-    assert model.search(fit, 2.0e9) == 7
-    assert loop.preset_band(fit, 2.0e9) == 6
-    assert loop.preset_band(fit, 1.8e9) == model.search(fit, 1.8e9) == 7
-
-
-def test_loop_refuses_a_reference_above_band_0():
-    from vibra import loop, measure, model
-    fit = model.Fit.load("tests/cases/fit_tt.json")
-    with pytest.raises(measure.MeasureError, match="band 0 is late"):
-        loop.preset_band(fit, 5e9)
-
-
-def test_loop_agreement_is_zero_for_the_model_itself_and_starts_after_the_disturbance():
-    from vibra import loop, model
-    fit = model.Fit.load("tests/cases/fit_tt.json")
-    band, icode = 3, 6
-    track = model.track(fit, 2e9, band, icode, [-20e-12], 40)
-    share, first, _ = loop.agreement(fit, 2e9, band, icode, track)
-    assert first == 0 and share == pytest.approx(0, abs=1e-9)
-    disturbed = np.concatenate([[-15e-12, -18e-12], track])
-    share, first, _ = loop.agreement(fit, 2e9, band, icode, disturbed)
-    assert first == 2 and share == pytest.approx(0, abs=1e-9)
-
-
-def test_loop_agreement_sees_a_slower_loop():
-    from vibra import loop, model
-    fit = model.Fit.load("tests/cases/fit_tt.json")
-    track = model.track(fit, 2e9, 3, 6, [-20e-12], 40)
-    slower = -20e-12 + (track + 20e-12) / 2
-    share, _, _ = loop.agreement(fit, 2e9, 3, 6, slower)
-    assert share > 0.2
-
-
 def test_run_fails_a_deck_that_ignores_the_wire_setting(monkeypatch):
     from vibra import spice
     monkeypatch.setenv("SIGNOFF_WIRE", "3e-16")

@@ -8,12 +8,17 @@ import numpy as np
 from . import delay_line, measure, model, spice
 
 LAST = 32
-PRESET_CYCLES = 6
-SETTLED = 0.5e-12
-MARGIN_CYCLES = 8
-MOST_CYCLES = 110
-DISTURBED = 8
-GUARD = 0.03
+# after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 20 at tt and 27 at
+# ss_hot (2 GHz), so the preset is held 28 cycles before release
+HOLD_CYCLES = 28
+SETTLE_COUNT = 12
+SETTLE_SPREAD = 0.5e-12
+TAIL_MARGIN = 2
+MOST_CYCLES = 96
+# the controller's first band vote: its 4-cycle preset and 4 cycles of band settling at clk4
+VOTE_CYCLES = 32
+DRAINED_CYCLES = VOTE_CYCLES + 2
+RATE_GRID = 2000
 
 # each window setting is held WINDOW_CYCLES; a new setting reaches late_r within RETIMED_CYCLES, one clk4
 # period for the retiming edge that may just miss the arbiter's decision and two more to the sampling edge
@@ -22,57 +27,26 @@ RETIMED_CYCLES = 6
 DELAY = 50e-12
 WORD = [f"w{k}" for k in range(1, 9)]
 COLUMNS = (["time", "v(xdll.ck000)", "v(xdll.ck360)", "v(vctrl)", "v(ready)", "v(clk4)"]
-           + [f"v({w})" for w in WORD] + ["v(late_r)", "v(missing)", "i(vsupply)"])
+           + [f"v({w})" for w in WORD] + ["v(late_r)", "v(missing)", "v(ws0)", "v(ws1)", "i(vsupply)"])
 
 
 def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
 
-def plan(fit, fref, band, icode):
-    """Cycles to run: the model's settling from release to within SETTLED of its final error, then LAST more and a
-    margin, at most MOST_CYCLES."""
-    loop = model.Loop(fit, fref)
-    errors = []
-    for cycle in range(MOST_CYCLES):
-        loop.cycle(cycle >= PRESET_CYCLES, band, icode, 0)
-        if cycle >= PRESET_CYCLES:
-            errors.append(loop.error)
-    errors = np.array(errors)
-    outside = np.nonzero(np.abs(errors - errors[-1]) > SETTLED)[0]
-    settle = int(outside[-1]) + 1 if len(outside) else 0
-    return min(PRESET_CYCLES + settle + LAST + MARGIN_CYCLES, MOST_CYCLES), settle
-
-
-def agreement(fit, fref, band, icode, errors):
-    """Largest per-cycle difference between the transistors and the model, as a share of the starting error.
-
-    The model starts from the largest error of the first DISTURBED comparisons, where the power-up has passed.
-    """
-    first = int(np.argmax(np.abs(errors[:DISTURBED])))
-    track = model.track(fit, fref, band, icode, errors[first:first + 1], len(errors) - first)
-    return float(np.max(np.abs(errors[first:] - track)) / abs(errors[first])), first, track
-
-
 def preset_band(fit, fref):
-    """Band the search keeps, or the one below it when the model clears the band test by less than GUARD.
-
-    The model's line is one loaded cell times eight, and the whole line on transistors started 2 to 3% longer at
-    vpre (tt and ff_cold at 2 GHz), so a band that only just passes in the model can start the transistor line
-    above the period, where the detector would first shorten it.
-    """
     band = model.search(fit, fref)
     if band is None:
         raise measure.MeasureError(f"band 0 is late at vpre for {fref / 1e9:.3f} GHz: the search fails")
-    clearance = 1 / fref + fit.skew[2] - fit.line_delay(fit.vpre, band)
-    if clearance < GUARD / fref and band > 0:
-        band -= 1
     return band
 
 
-def preset_state(env, fit, icode, folder):
-    """Bias and pump nodes at vpre, from an operating point of those blocks alone."""
-    params = {"vpre": float(fit.vpre)} | {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
+def preset_state(env, fit, icode, folder, vctrl=None):
+    """Bias and pump nodes with vctrl held (at vpre unless given) and vt at vpre, from an operating point of
+    those blocks alone."""
+    held = fit.vpre if vctrl is None else vctrl
+    params = {"vpre": float(fit.vpre), "vhold": float(held)}
+    params |= {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
     text, cpu = spice.bench(env, "loop_state.sp", folder, params=params)
     state = {}
     for line in text.splitlines():
@@ -85,17 +59,127 @@ def preset_state(env, fit, icode, folder):
     return state, cpu
 
 
-def lock_figures(table, vdd, period, release, plus, minus):
+# error track
+
+def edge_errors(table, vdd, period):
+    """Comparison times (ck000 edges) and errors t(ck360) - t(ck000) - T of a run."""
+    t = table["time"]
+    ref_edges = measure.crossings(t, table["v(xdll.ck000)"], vdd / 2)
+    fb_edges = measure.crossings(t, table["v(xdll.ck360)"], vdd / 2)
+    return measure.error_track(ref_edges, fb_edges, period)
+
+
+def settled_index(errors, count=SETTLE_COUNT, spread=SETTLE_SPREAD):
+    """Index of the error that closes the first run of count errors spreading by no more than spread, or None.
+
+    The deck's control block makes the same test once a cycle to end the run.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("errors must be a finite 1-D track")
+    for end in range(count - 1, len(errors)):
+        window = errors[end - count + 1:end + 1]
+        if window.max() - window.min() <= spread:
+            return end
+    return None
+
+
+def drift(errors, last=LAST):
+    """Change of the error over the last cycles, as the least-squares slope of those errors times last."""
+    tail = measure._tail(errors, last)
+    cycles = np.arange(last)
+    return float(np.polyfit(cycles, tail, 1)[0] * last)
+
+
+def settling_rate(errors):
+    """Per-cycle rate a of the least-squares fit e(n) = e_end + A (1 - a)^n over the whole track.
+
+    For each ratio 1 - a on a grid the fit is linear in e_end and A; the best ratio is then refined between its
+    neighbours. A track whose best ratio lies on the end of the grid shows no settling to fit.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("errors must be a finite 1-D track")
+    if len(errors) < LAST + 2:
+        raise measure.MeasureError(f"{len(errors)} errors, need {LAST + 2} to fit a settling rate")
+    if abs(errors[0] - np.mean(errors[-LAST:])) < 4 * SETTLE_SPREAD:
+        raise measure.MeasureError(f"the track moves by {abs(errors[0] - np.mean(errors[-LAST:])) * 1e12:.2f} ps, "
+                                   f"too little to fit a settling rate")
+    cycles = np.arange(len(errors))
+
+    def residual(ratios):
+        ratios = np.atleast_1d(ratios)
+        basis = ratios[:, None] ** cycles[None, :]
+        mean_b, mean_e = basis.mean(axis=1), errors.mean()
+        spread_b = basis - mean_b[:, None]
+        scale = np.sum(spread_b * (errors - mean_e)[None, :], axis=1) / np.maximum(np.sum(spread_b ** 2, axis=1), 1e-300)
+        fitted = mean_e + scale[:, None] * spread_b
+        return np.sum((errors[None, :] - fitted) ** 2, axis=1)
+
+    grid = np.linspace(0, 1, RATE_GRID + 1)[1:-1]
+    best = int(np.argmin(residual(grid)))
+    if best in (0, len(grid) - 1):
+        raise measure.MeasureError(f"no settling in the track: best ratio {grid[best]:.4f} is at the end of the grid")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if residual(first)[0] < residual(second)[0]:
+            high = second
+        else:
+            low = first
+    return float(1 - (low + high) / 2)
+
+
+def agreement(measured, modelled, last=LAST):
+    """Shares of the initial transistor error by which the model's track misses the transistors' track.
+
+    rate: the model's fitted settling rate against the transistors', as a share of the transistors' rate.
+    final: the difference of the mean errors of the last cycles, as a share of the initial error.
+    track: the largest per-cycle difference, as a share of the initial error.
+    worst: the largest of the three.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.ndim != 1:
+        raise measure.MeasureError(f"tracks of {measured.shape} and {modelled.shape} errors do not pair up")
+    if not np.all(np.isfinite(modelled)):
+        raise measure.MeasureError("the model's track holds nan or inf")
+    initial = abs(measured[0]) if len(measured) else 0.0
+    if not initial > 0:
+        raise measure.MeasureError("no initial error to share against")
+    rate_measured, rate_modelled = settling_rate(measured), settling_rate(modelled)
+    parts = {
+        "rate": abs(rate_modelled - rate_measured) / rate_measured,
+        "final": abs(measure.mean_error(modelled, last) - measure.mean_error(measured, last)) / initial,
+        "track": float(np.max(np.abs(modelled - measured))) / initial,
+        "rate_measured": rate_measured,
+        "rate_modelled": rate_modelled,
+    }
+    parts["worst"] = max(parts["rate"], parts["final"], parts["track"])
+    return parts
+
+
+def window_times(table, vdd):
+    """Times at which the +6 ps and then the -6 ps window setting start, from the ws0 and ws1 levels."""
+    t = table["time"]
+    plus = measure.crossings(t, table["v(ws0)"], vdd / 2)
+    minus = measure.crossings(t, table["v(ws1)"], vdd / 2)
+    if len(plus) != 1 or len(minus) != 1 or not plus[0] < minus[0]:
+        raise measure.MeasureError(f"window settings rise {len(plus)} and {len(minus)} times, expected once each, "
+                                   f"+6 ps first")
+    return float(plus[0]), float(minus[0])
+
+
+def lock_figures(table, vdd, period, release):
     """Error track after release, and the figures of the last LAST comparisons and of the window pair."""
     t = table["time"]
     level = vdd / 2
-    ref_edges = measure.crossings(t, table["v(xdll.ck000)"], level)
-    fb_edges = measure.crossings(t, table["v(xdll.ck360)"], level)
-    times, errors = measure.error_track(ref_edges, fb_edges, period)
+    times, errors = edge_errors(table, vdd, period)
     running = times > release + period / 2
     times, errors = times[running], errors[running]
     if len(errors) < LAST + 2:
         raise measure.MeasureError(f"{len(errors)} comparisons after release, need {LAST + 2}")
+    plus, minus = window_times(table, vdd)
 
     clocks = measure.crossings(t, table["v(clk4)"], level)
     clocks = clocks[clocks > times[-LAST]]
@@ -123,6 +207,42 @@ def lock_figures(table, vdd, period, release, plus, minus):
     }
 
 
+def settled_run(errors):
+    """Index of the settling point, and whether LAST comparisons follow it."""
+    found = settled_index(errors)
+    return found, found is not None and len(errors) - 1 - found >= LAST
+
+
+def hold_error(times, errors, release, period):
+    """Error of the last comparison of the preset hold, the line at vpre."""
+    held = times < release - period / 2
+    if held.sum() < 2:
+        raise measure.MeasureError(f"{held.sum()} comparisons in the preset hold")
+    return float(errors[held][-1])
+
+
+def vote_error(times, errors, vote):
+    """Error of the comparison at the first ck000 edge after the band vote's time."""
+    later = np.nonzero(times >= vote)[0]
+    if not len(later):
+        raise measure.MeasureError(f"no comparison after the band vote at {vote * 1e9:.2f} ns")
+    first = later[0]
+    return float(errors[first]), float(times[first])
+
+
+# runs
+
+def deck_options(fit, period, band, icode, release, cap, vctrl, state):
+    params = {"period": period, "release": release, "cap": cap, "settle_count": SETTLE_COUNT,
+              "settle_spread": SETTLE_SPREAD, "tail_count": LAST + TAIL_MARGIN, "pair": WINDOW_CYCLES}
+    params |= {f"band{k}": bit for k, bit in enumerate(bits(band, 3))}
+    params |= {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
+    initial = [f".ic v(vctrl)={vctrl:.4f} v(xdll.vt)={fit.vpre:.4f}"]
+    initial += [f".ic v(xdll.{node})={value:.6g}" for node, value in sorted(state.items())]
+    source = f"vsrc src 0 {delay_line.clock(period, cap, DELAY)}"
+    return {"parents": ("delay_line", "dll"), "params": params, "extra": [source] + initial}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vibra.loop")
     parser.add_argument("--fref", type=float, default=2e9)
@@ -130,65 +250,91 @@ def main(argv=None):
     env = spice.corner()
     folder = Path(env["dir"])
     period = 1 / args.fref
+    vdd = env["vdd"]
 
-    fit, fit_cpu = model.fit_corner(env, folder / "fit")
+    fit, preset_cpu = model.fit_corner(env, folder / "fit")
     fit.save(folder / "fit.json")
     band = preset_band(fit, args.fref)
     icode = model.read_trim()[band]
-    cycles, settle = plan(fit, args.fref, band, icode)
-    state, state_cpu = preset_state(env, fit, icode, folder / "state")
+    state, cpu = preset_state(env, fit, icode, folder / "state")
+    preset_cpu += cpu
 
-    release = DELAY + PRESET_CYCLES * period
-    stop = DELAY + cycles * period
-    plus = stop - 2 * WINDOW_CYCLES * period
-    minus = stop - WINDOW_CYCLES * period
-    params = {"stop": stop, "release": release, "plus": plus, "minus": minus}
-    params |= {f"band{k}": bit for k, bit in enumerate(bits(band, 3))}
-    params |= {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
-    initial = [f".ic v(vctrl)={fit.vpre:.4f} v(xdll.vt)={fit.vpre:.4f}"]
-    initial += [f".ic v(xdll.{node})={value:.6g}" for node, value in sorted(state.items())]
-    source = f"vsrc src 0 {delay_line.clock(period, stop, DELAY)}"
+    # main run: held at the preset until the pump's matching loop has settled, then closed until the error has
+    # settled and LAST more cycles, at most MOST_CYCLES after release
+    release = DELAY + HOLD_CYCLES * period
+    cap = release + MOST_CYCLES * period
+    options = deck_options(fit, period, band, icode, release, cap, fit.vpre, state)
     run_folder = folder / "loop"
-    options = {"parents": ("delay_line", "dll"), "params": params, "extra": [source] + initial}
     devices = spice.device_count(spice.prepare(env, "loop.sp", run_folder, **options))
-    text, cpu = spice.bench(env, "loop.sp", run_folder, **options)
-
+    _, loop_cpu = spice.bench(env, "loop.sp", run_folder, **options)
     table = measure.read_table(run_folder / "loop.txt", COLUMNS)
-    vdd = env["vdd"]
-    times, errors, held = lock_figures(table, vdd, period, release, plus, minus)
+    all_times, all_errors = edge_errors(table, vdd, period)
+    vpre_error = hold_error(all_times, all_errors, release, period)
+    times, errors, held = lock_figures(table, vdd, period, release)
+    settle, settled = settled_run(errors)
+
+    # drained run: vctrl at 0 V, ready low, to the first band vote after the controller's preset
+    drained_state, cpu = preset_state(env, fit, icode, folder / "drained_state", vctrl=0.0)
+    preset_cpu += cpu
+    stop = DELAY + DRAINED_CYCLES * period
+    options = deck_options(fit, period, band, icode, stop + period, stop, 0.0, drained_state)
+    _, drained_cpu = spice.bench(env, "loop.sp", folder / "drained", **options)
+    preset_cpu += drained_cpu
+    drained = measure.read_table(folder / "drained" / "loop.txt", COLUMNS)
+    drained_times, drained_errors = edge_errors(drained, vdd, period)
+    vote, vote_time = vote_error(drained_times, drained_errors, DELAY + VOTE_CYCLES * period)
+    vote_vctrl = measure.value_at(drained["time"], drained["v(vctrl)"], vote_time)
+
     word = held["word"]
-
-    share, first, track = agreement(fit, args.fref, band, icode, errors)
-
-    print(f"locked = {int(held['locked'])}")
-    print(f"static_error_ps = {measure.static_error(errors, LAST) * 1e12:.3f}")
-    print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
-    print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
+    print(f"locked = {int(held['locked'] and settled)}")
+    print(f"settled = {int(settled)}")
+    track = np.full(len(errors), math.nan)
+    if settled:
+        track = model.track(fit, args.fref, band, icode, errors[:1], len(errors))
+        parts = agreement(errors, track)
+        print(f"static_error_ps = {measure.static_error(errors, LAST) * 1e12:.3f}")
+        print(f"drift_ps = {drift(errors) * 1e12:.3f}")
+        print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
+        print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
+        print(f"agreement_pct = {parts['worst'] * 100:.2f}")
+        print(f"rate_agreement_pct = {parts['rate'] * 100:.2f}")
+        print(f"final_agreement_pct = {parts['final'] * 100:.2f}")
+        print(f"track_agreement_pct = {parts['track'] * 100:.2f}")
+        print(f"settling_rate = {parts['rate_measured']:.4f}")
+        print(f"model_settling_rate = {parts['rate_modelled']:.4f}")
+        print(f"settling_bandwidth_mhz = {model.bandwidth(parts['rate_measured'], args.fref) / 1e6:.2f}")
+        print(f"power_mw = {held['power'] * 1e3:.4f}")
+    else:
+        print(f"loop: not settled {LAST} cycles before the cap of {MOST_CYCLES} cycles after release "
+              f"(settled at comparison {settle}); static error, drift, agreement and power not given", file=sys.stderr)
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"agreement_pct = {share * 100:.2f}")
-    print(f"agreement_start_cycle = {first}")
-    print(f"power_mw = {held['power'] * 1e3:.4f}")
+    print(f"preset_error_ps = {abs(vote - vpre_error) * 1e12:.3f}")
+    print(f"preset_vctrl_v = {vote_vctrl:.4f}")
+    print(f"vpre_v = {fit.vpre:.4f}")
     print(f"word_code = {int(word, 2)}")
     print(f"word_changes = {held['word_changes']}")
     print(f"window_inside = {int(held['inside'])}")
     print(f"missing = {int(held['missing'])}")
     print(f"band = {band}")
     print(f"icode = {icode}")
-    print(f"cycles = {cycles}")
-    print(f"model_settle_cycles = {settle}")
+    print(f"hold_cycles = {HOLD_CYCLES}")
+    print(f"settle_cycles = {-1 if settle is None else settle + 1}")
+    print(f"cycles = {round((table['time'][-1] - DELAY) / period)}")
+    print(f"drained_cycles = {DRAINED_CYCLES}")
     print(f"lock_vctrl_v = {table['v(vctrl)'][-1]:.4f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"preset_cpu_s = {fit_cpu + state_cpu:.1f}")
+    print(f"loop_cpu_s = {loop_cpu:.1f}")
+    print(f"drained_cpu_s = {drained_cpu:.1f}")
+    print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"devices = {devices}")
-    modelled = np.concatenate([np.full(first, math.nan), track])
-    np.savetxt(folder / "errors.txt", np.column_stack([times, errors, modelled]), header="t_ref_s error_s model_error_s")
-    print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, "
+    np.savetxt(folder / "errors.txt", np.column_stack([times, errors, track]), header="t_ref_s error_s model_error_s")
+    print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, line at vpre "
+          f"{(vpre_error + period) * 1e12:.2f} ps, at the band vote from 0 V {(vote + period) * 1e12:.2f} ps, "
           f"errors in {folder / 'errors.txt'}", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError) as error:
+    except (measure.MeasureError, spice.SimulationError, model.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
