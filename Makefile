@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop delay-line flow wire2 crossings diffusion test pytest signoff report clean
+.PHONY: all setup netlists loop loops delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -22,6 +22,17 @@ build/netlists.ok: $(wildcard circuits/*.sp) vibra/netlists.py
 
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt -D fref=$(FREF)
+
+# outside ci: the loop bench at both ends of the range at every corner, six runs side by side
+LOOP_CORNERS := tt ss_hot ff_cold
+LOOP_FREQUENCIES := 1.8e9 2.2e9
+
+loops: setup netlists
+	@mkdir -p build/loops
+	$(foreach f,$(LOOP_FREQUENCIES),$(foreach c,$(LOOP_CORNERS),\
+		signoff sim $(CONFIG) loop -D fref=$(f) --corner $(c) -j 1 --out build/loops/$(c)_$(f) \
+		> build/loops/$(c)_$(f).log 2>&1 &)) wait
+	python3 -m vibra.loops build/loops doc/loops.rst
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
