@@ -305,8 +305,9 @@ def main(argv=None):
         print(f"settling_bandwidth_mhz = {model.bandwidth(parts['rate_measured'], args.fref) / 1e6:.2f}")
         print(f"power_mw = {held['power'] * 1e3:.4f}")
     else:
-        print(f"loop: not settled {LAST} cycles before the cap of {MOST_CYCLES} cycles after release "
-              f"(settled at comparison {settle}); static error, drift, agreement and power not given", file=sys.stderr)
+        where = "never settled" if settle is None else f"settled at comparison {settle + 1}"
+        print(f"loop: {where}, under {LAST} comparisons before the cap of {MOST_CYCLES} cycles after release; "
+              f"static error, drift, agreement and power not given", file=sys.stderr)
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"preset_error_ps = {abs(vote - vpre_error) * 1e12:.3f}")
     print(f"preset_vctrl_v = {vote_vctrl:.4f}")
