@@ -290,20 +290,24 @@ def main(argv=None):
     print(f"settled = {int(settled)}")
     track = np.full(len(errors), math.nan)
     if settled:
-        track = model.track(fit, args.fref, band, icode, errors[:1], len(errors))
-        parts = agreement(errors, track)
         print(f"static_error_ps = {measure.static_error(errors, LAST) * 1e12:.3f}")
         print(f"drift_ps = {drift(errors) * 1e12:.3f}")
         print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
         print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
-        print(f"agreement_pct = {parts['worst'] * 100:.2f}")
-        print(f"rate_agreement_pct = {parts['rate'] * 100:.2f}")
-        print(f"final_agreement_pct = {parts['final'] * 100:.2f}")
-        print(f"track_agreement_pct = {parts['track'] * 100:.2f}")
-        print(f"settling_rate = {parts['rate_measured']:.4f}")
-        print(f"model_settling_rate = {parts['rate_modelled']:.4f}")
-        print(f"settling_bandwidth_mhz = {model.bandwidth(parts['rate_measured'], args.fref) / 1e6:.2f}")
         print(f"power_mw = {held['power'] * 1e3:.4f}")
+        try:
+            track = model.track(fit, args.fref, band, icode, errors[:1], len(errors))
+            parts = agreement(errors, track)
+        except (measure.MeasureError, model.ModelError) as error:
+            print(f"loop: no agreement figure: {error}", file=sys.stderr)
+        else:
+            print(f"agreement_pct = {parts['worst'] * 100:.2f}")
+            print(f"rate_agreement_pct = {parts['rate'] * 100:.2f}")
+            print(f"final_agreement_pct = {parts['final'] * 100:.2f}")
+            print(f"track_agreement_pct = {parts['track'] * 100:.2f}")
+            print(f"settling_rate = {parts['rate_measured']:.4f}")
+            print(f"model_settling_rate = {parts['rate_modelled']:.4f}")
+            print(f"settling_bandwidth_mhz = {model.bandwidth(parts['rate_measured'], args.fref) / 1e6:.2f}")
     else:
         where = "never settled" if settle is None else f"settled at comparison {settle + 1}"
         print(f"loop: {where}, under {LAST} comparisons before the cap of {MOST_CYCLES} cycles after release; "
