@@ -58,10 +58,14 @@ set wr_singlescale
 * by no more than settle_spread. A failed meas keeps its old value, so each edge found is checked against its search
 * start.
 let next = release_time + (settle_count + 2) * cycle_time
-let finish = cap_time
+let limit = cap_time - cycle_time / 2
+let running = 0
+if next < limit
+  let running = 1
+end
 stop when time > $&next
 run
-while next < finish
+while running > 0
   let high = -1
   let low = 1
   let k = 1
@@ -88,20 +92,24 @@ while next < finish
   end
   delete all
   if high - low <= settle_spread
-    let finish = next + tail_count * cycle_time
-    let plus = finish - 2 * pair_count * cycle_time
+    echo "settled_time = $&next"
+    let next = next + tail_count * cycle_time
+    let plus = next - 2 * pair_count * cycle_time
     let plus_up = plus + 20e-12
-    let minus = finish - pair_count * cycle_time
+    let minus = next - pair_count * cycle_time
     let minus_up = minus + 20e-12
     alter @vws0[pwl] = [ 0 0 $&plus 0 $&plus_up $&supply $&minus $&supply $&minus_up 0 ]
     alter @vws1[pwl] = [ 0 0 $&minus 0 $&minus_up $&supply ]
-    echo "settled_time = $&next"
-    let next = finish
+    let running = 0
   else
     let next = next + cycle_time
   end
-  if next < cap_time
+
+  * a resume after the transient has reached its stop time would start it again, so the last one runs to the cap
+  if next < limit
     stop when time > $&next
+  else
+    let running = 0
   end
   resume
 end
