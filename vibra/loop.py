@@ -8,8 +8,8 @@ import numpy as np
 from . import delay_line, measure, model, spice
 
 LAST = 32
-# after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 20 at tt and 27 at
-# ss_hot (2 GHz), so the preset is held 28 cycles before release
+# after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 14 at tt (2 GHz), as
+# the down reference's gate and the matching amplifier recover; the hold is twice that for the slower corners
 HOLD_CYCLES = 28
 SETTLE_COUNT = 12
 SETTLE_SPREAD = 0.5e-12
