@@ -8,9 +8,9 @@ import numpy as np
 from . import delay_line, measure, model, spice
 
 LAST = 32
-# after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 14 at tt (2 GHz), as
-# the down reference's gate and the matching amplifier recover; the hold is twice that for the slower corners
-HOLD_CYCLES = 28
+# after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 14 at tt and 30 at
+# ss_hot (2 GHz), as the down reference's gate and the matching amplifier recover
+HOLD_CYCLES = 32
 SETTLE_COUNT = 12
 SETTLE_SPREAD = 0.5e-12
 TAIL_MARGIN = 2
