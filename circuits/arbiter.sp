@@ -12,7 +12,7 @@ Np_starve_ref up_ref vbp vdd vdd pmos_slvt nfin=256 asej={256*fin_area} adej={25
 Np_switch_ref slow_ref drive_ref up_ref vdd pmos_slvt nfin=136 asej={136*fin_area} adej={136*fin_area} psej={136*fin_perimeter} pdej={136*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ the line's ratio of switch to starving device
 Nn_switch_ref slow_ref drive_ref down_ref vss nmos_slvt nfin=136 asej={136*fin_area} adej={136*fin_area} psej={136*fin_perimeter} pdej={136*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ the line's ratio of switch to starving device
 Nn_starve_ref down_ref vbn vss vss nmos_slvt nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ twice the line's starving device, so step sigma near 1%
-Cstep_ref slow_ref step_ref {33.05f*cscale}
+Cstep_ref slow_ref step_ref {41.3f*cscale}
 Cunit0_ref slow_ref unit0_ref {9.87f*cscale}
 Nn_band0_ref unit0_ref band0 step_ref vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ in series with the select, twice the line's switch per ff
 Cunit1_ref slow_ref unit1_ref {19.74f*cscale}
@@ -50,7 +50,7 @@ Np_starve_fb up_fb vbp vdd vdd pmos_slvt nfin=256 asej={256*fin_area} adej={256*
 Np_switch_fb slow_fb drive_fb up_fb vdd pmos_slvt nfin=136 asej={136*fin_area} adej={136*fin_area} psej={136*fin_perimeter} pdej={136*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ as the reference side
 Nn_switch_fb slow_fb drive_fb down_fb vss nmos_slvt nfin=136 asej={136*fin_area} adej={136*fin_area} psej={136*fin_perimeter} pdej={136*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(136), 1)} $ as the reference side
 Nn_starve_fb down_fb vbn vss vss nmos_slvt nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(256), 1)} $ as the reference side
-Cstep_fb slow_fb step_fb {29.21f*cscale}
+Cstep_fb slow_fb step_fb {36.5f*cscale}
 Cunit0_fb slow_fb unit0_fb {8.29f*cscale}
 Nn_band0_fb unit0_fb band0 step_fb vss nmos_slvt nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(8), 1)} $ as the reference side
 Cunit1_fb slow_fb unit1_fb {16.59f*cscale}
