@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -443,6 +444,14 @@ def test_line_error_and_band_disagreements():
     assert model.disagreements(fit, line, [2e9]) == [(2e9, 1, 0)]
     line[0] = 500e-12
     assert model.disagreements(fit, line, [2e9]) == [(2e9, 1, None)]
+    # an arbiter threshold of -8 ps moves the band test for both lines alike, and only a test at another
+    # threshold than the model's tells them apart
+    fit = dataclasses.replace(linear_fit(), skew=(0.0, 6e-12, -8e-12))
+    line = np.array([fit.line_delay(0.55, band) for band in range(8)])
+    line[2] = 493e-12
+    assert model.search(fit, 2e9) == 1
+    assert model.disagreements(fit, line, [2e9]) == []
+    assert model.disagreements(fit, line, [2e9], skew=6e-12) == [(2e9, 1, 2)]
     with pytest.raises(model.ModelError):
         model.line_errors(fit, np.full(8, math.inf))
     with pytest.raises(model.ModelError):

@@ -1076,13 +1076,18 @@ def line_errors(fit, line):
     return np.array([(fit.line_delay(vpre, band) - delay) / delay * 100 for band, delay in enumerate(line)])
 
 
-def disagreements(fit, line, frequencies=SWEEP):
+def disagreements(fit, line, frequencies=SWEEP, skew=None):
     """(frequency, model band, bench band) wherever the model's search keeps another band than the band test on
-    the delay-line bench's line at vpre; None where band 0 already fails."""
+    the delay-line bench's line at vpre; None where band 0 already fails.
+
+    The band test takes the arbiter's own threshold for the -6 ps setting, as the model's search does, so a
+    difference is one of the lines; skew sets another threshold for the bench's test alone.
+    """
+    skew = -fit.skew[2] if skew is None else skew
     found = []
     for frequency in frequencies:
         try:
-            tested = delay_line.search(line, 1 / frequency)
+            tested = delay_line.search(line, 1 / frequency, skew)
         except measure.MeasureError:
             tested = None
         kept = search(fit, frequency)
@@ -1135,12 +1140,15 @@ def main(argv=None):
     print(f"line_error_pct = {np.max(np.abs(errors)):.3f}")
     differ = disagreements(fit, line)
     nominal = disagreements(dataclasses.replace(fit, skew=(*fit.skew[:2], -delay_line.SKEW)), line)
+    moved = disagreements(fit, line, skew=delay_line.SKEW)
     for frequency, kept, tested in differ:
         print(f"{frequency / 1e9:.2f} GHz: the model keeps band {kept}, the band test {tested}", file=sys.stderr)
-    print(f"band test threshold: model {fit.skew[2] * 1e12:+.2f} ps, delay-line bench "
-          f"{-delay_line.SKEW * 1e12:+.2f} ps; with the bench's threshold the model differs at {len(nominal)} points",
-          file=sys.stderr)
+    print(f"band test threshold: arbiter {fit.skew[2] * 1e12:+.2f} ps against the nominal "
+          f"{-delay_line.SKEW * 1e12:+.2f} ps; both lines at the nominal threshold differ at {len(nominal)} points, "
+          f"the model at the arbiter's against the bench at the nominal at {len(moved)}", file=sys.stderr)
     print(f"band_disagreements = {len(differ)}")
+    print(f"band_disagreements_nominal = {len(nominal)}")
+    print(f"band_threshold_moves = {len(moved)}")
 
     # bandwidth in the band that the search keeps, every 10 MHz
     # a point that no band serves can't lock, and the lock rows fail there
