@@ -286,7 +286,7 @@ def test_preset_band_is_the_band_the_search_keeps():
         for fref in (1.8e9, 2.0e9, 2.2e9):
             assert loop.preset_band(fit, fref) == model.search(fit, fref)
     with pytest.raises(measure.MeasureError, match="band 0 is late"):
-        loop.preset_band(model.Fit.load("tests/cases/fit_tt.json"), 5e9)
+        loop.preset_band(model.Fit.load("tests/cases/fit_tt.json"), 3.4e9)
 
 
 def test_loops_table_gives_each_run_its_figures_or_its_failure(tmp_path):
