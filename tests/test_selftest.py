@@ -190,14 +190,20 @@ def stage(path, names):
     return found
 
 
+def capacitance(entry):
+    return float(entry.split("{")[1].split("f*")[0])
+
+
 def test_half_cell_copies_the_first_stage_of_a_delay_cell():
     cell = stage(CIRCUITS / "delay_cell.sp", ["Np_s1", "Np_w1", "Nn_w1", "Nn_s1", "Cf1", "Cu1a", "Nb1a", "Cu1b",
                                               "Nb1b", "Cu1c", "Nb1c", "Np_w2", "Nn_w2"])
     half = stage(CIRCUITS / "half_cell.sp", ["Np_s", "Np_w", "Nn_w", "Nn_s", "Cf", "Cua", "Nba", "Cub", "Nbb",
                                              "Cuc", "Nbc", "Np_l", "Nn_l", "Np_o", "Nn_o"])
-    pairs = [("Np_s1", "Np_s"), ("Np_w1", "Np_w"), ("Nn_w1", "Nn_w"), ("Nn_s1", "Nn_s"), ("Cf1", "Cf"),
+    pairs = [("Np_s1", "Np_s"), ("Np_w1", "Np_w"), ("Nn_w1", "Nn_w"), ("Nn_s1", "Nn_s"),
              ("Cu1a", "Cua"), ("Nb1a", "Nba"), ("Cu1b", "Cub"), ("Nb1b", "Nbb"), ("Cu1c", "Cuc"), ("Nb1c", "Nbc")]
     assert [cell[a] for a, _ in pairs] == [half[b] for _, b in pairs]
+    # the fixed capacitor alone is smaller, so sampling lands at half a cell after the driver and sampler delay
+    assert 0.7 < capacitance(half["Cf"]) / capacitance(cell["Cf1"]) < 1
 
     def fins(entry):
         return int(entry.split("=")[1])
