@@ -20,7 +20,7 @@ Cdown_gate down_gate vss {100f*cscale} $ quiet gate under switching
 Rup_diode vdd up_diode_source {2k*rscale} $ four units
 Np_up_diode up_gate up_gate up_diode_source vdd pmos_rvt nfin=384 asej={384*fin_area} adej={384*fin_area} psej={384*fin_perimeter} pdej={384*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(384), 1)} $ four units, same density and degeneration as the units
 Nn_convert up_gate match_out convert_source vss nmos_rvt nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(4), 1)} $ gate near the amplifier output level
-Rconvert convert_source vss {2k*rscale} $ sets the matching loop gain
+Rconvert convert_source vss {2.2k*rscale} $ sets the matching loop gain, and with it the dump offset that balances the low end of the window
 
 * up units, 96 fins and 8 kohm a unit, enabled at the drain
 Rup_fixed vdd up_source_fixed {1.6k*rscale} $ 5 units

@@ -279,3 +279,77 @@ state column names the bench or run that shows each fix now, from the same runs 
      - Spacing bench, 20 seeds at every corner: cell sigma 0.29 to 0.54 ps, buffer sigma 0.22 to 0.27 ps,
        row spacing_mismatch met (1.73, 1.54, 1.94 ps). At ff_cold, 1.8 GHz, band 0 (a case the search never
        keeps) the worst error is 7.64 ps, unmet and pending (spacing_low_current).
+
+Review of the built IP
+----------------------
+
+The IP as built was reviewed by reading every leaf, bench and the controller, by the sign-off run of a clean clone
+of 46a779d and its waveforms, by two transistor loops off the bench's frequency and by short decks of single cells.
+Rows R1 to R4, R7 and R11 are the findings that the model, the diffusion loads and the loop bench answer, and row
+Q5 comes from a further reading of the revised plan. The state column names the run that shows each fix now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - R1
+     - The model's line was 2 to 3% short of the delay-line bench's, so at ff_cold from 2.16 to 2.2 GHz the
+       search on transistors kept band 5, whose trim entry was copied from band 4, and the bandwidth row was met
+       in the model and missed on transistors.
+     - blocker
+     - Built. The fit cell is loaded exactly as the delay-line bench loads it, with taps on its input, and vpre is
+       taken from the third edge of a running 2 GHz clock, each band's chain on its own bias. The shared bias was
+       not the cause: the measured cell lacked its input taps (1% short) and one isolated edge read up to 4.5%
+       long in band 7 at ss_hot. The trim table is regenerated for all eight bands from the three corners' fits.
+     - Model bench at every corner: project rows line_error (worst 0.08, 0.34 and 0.08% at tt, ss_hot and
+       ff_cold) and band_disagreements (0 at each), met; row bandwidth judged at every 10 MHz from 1.8 to
+       2.2 GHz in the band the search keeps there (STATE_BANDWIDTH).
+   * - R2
+     - No device carried a source or drain diffusion, so every bench ran with no junction capacitance.
+     - major
+     - Built. Every device carries asej, adej, psej and pdej from one per-fin figure (2.21e-16 m2 and 81 nm), which
+       puts the schematic INVx2 within 0.62% of the kit's extracted one (datasheet, Operating conditions). Band 0
+       at ss_hot then failed the band test, the sampling edge came late, the arbiter's aperture moved and the pump's
+       summing nodes took tens of fF; each was resized (Design failures).
+     - Every bench at every corner in the sign-off run (Bench figures); ``make diffusion`` for the figure's check.
+   * - R3
+     - The agreement measure started at cycle 4 and could not see a gain error, and the first comparisons at
+       ss_hot moved vctrl the wrong way because the pump's matching loop had not settled.
+     - major
+     - Built. The preset is held 32 cycles, and the agreement is taken from the first comparison after release as
+       the worst of the settling rates' difference, the final errors' difference as a share of the initial error,
+       and the largest per-cycle difference.
+     - Loop bench at every corner: row agreement (STATE_AGREEMENT).
+   * - R4
+     - The model left out the pump's charge per comparison and the bias lag.
+     - major
+     - Built. The pump enters as its charge per comparison from a detector and pump transient at three skews with
+       vctrl held at the lock point and the matching loop closed (first comparisons 1.10 to 1.18 of I e, settled
+       gain 1.05 to 1.11), and the bias as a first-order lag of 0.11 to 0.27 ns (10 to 90% in 0.25 to 0.58 ns).
+       The review's 21 to 92% of I e for the first comparisons was not reproduced with vctrl held.
+     - Model bench at every corner (pump_gain, bias_lag_ns printed); loop bench row agreement.
+   * - R7
+     - The preset from a drained vctrl was not simulated.
+     - minor
+     - Built as a second short transistor run from 0 V with ready low, to the first band vote.
+     - Loop bench: project row preset_error (STATE_PRESET), unmet and pending.
+   * - R11
+     - A transistor loop at ss_hot and 1.8 GHz was still drifting 0.05 ps a cycle after 76 comparisons.
+     - major
+     - Built. The slow mode was the pump's matching amplifier, whose 5 kohm and 4 pF zero held a correction for 29
+       to 37 ns while the dump node sat 10 to 30 mV off vctrl. The amplifier now has four times the tail, a
+       40 kohm and 0.1 pF zero and a dump capacitor that follows the code, and settles within 2% of a 2 mV step
+       in 0.9 to 13.6 ns. The run now ends when the transistor error has settled, and the drift over its last 32
+       cycles is printed.
+     - Loop at ss_hot and 1.8 GHz on transistors: drift over the last 40 cycles from +0.152 to -0.002 ps a cycle.
+       Loop bench at every corner: drift_ps (STATE_DRIFT).
+   * - Q5
+     - Judging the final errors against each other fails on fit noise when both are a few tenths of a ps.
+     - major
+     - Built. The final errors are compared as a share of the initial error.
+     - Loop bench, final_agreement_pct at every corner (STATE_FINAL).
