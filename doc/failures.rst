@@ -442,3 +442,74 @@ loads the first attempt met a singular matrix at tt and ff_cold before the stepp
 refused the run as it refused any singular matrix not cured by gmin stepping. A singular matrix that a completed
 source stepping cures is now treated as gmin stepping is, with tests for a completed, a failed and an unfinished
 stepping.
+
+Pump offset after the diffusion loads
+-------------------------------------
+
+With the diffusion loads the pump bench's zero-skew offset rose to 6.96, 14.67 and 5.36 ps (tt, ss_hot, ff_cold)
+and the worst of 20 seeds to 6.27, 10.14 and 4.70 ps. Short decks at tt, code 7 and 0.45 V split the 0.65 fC of
+net up charge a cycle: 0.47 fC without the detector's diffusion, 0.27 fC without the pump's. The up and dn gate
+signals crossed near mid-rail, so both switches of a pair were off for 3 to 5 ps at each edge, and down_sum,
+which carries the junctions of every enabled down unit, fell 17 to 18 mV and recovered with a 50 ps time constant,
+longer than the pulse. The switch pairs are now driven make before break (the steering switch turns on before
+and off after its dump partner), the down units are 24 fins at the same density, the enable switches are halved,
+the up switches are 28 fins, and the detector's reset path is shorter (overlap 21.5, 28.8 and 16.5 ps). Tried and
+dropped on the way (worst offset tt / ss_hot / ff_cold): 64-fin switches with the old drive, 5.36 ps at tt; dense
+down units with the old drive, 4.63 / 10.87 / 3.27 ps; a reset NAND fed from the split nodes, overlap varying
+1.4 ps with vctrl; rvt reset devices, worse overlap ratio; a stronger upb skew, -6.40 ps at ss_hot; a milder one,
++3.0 and +3.2 ps at tt and ff_cold.
+
+Pump matching loop slow mode
+----------------------------
+
+A transistor loop at ss_hot and 1.8 GHz drifted 0.05 ps a cycle after 76 comparisons. The pump's matching
+amplifier stored its correction on a 5 kohm and 4 pF zero, about 29 ns at ss_hot, and gave it back over tens of
+ns while the dump node sat 10 to 30 mV off vctrl (a fit to the loop gave 36 to 37 ns, 16% of the step). A closed
+deck with the real detector, pump and bias and a behavioural line showed the same creep. The amplifier now has
+four times the tail with 128-fin mirror loads, a 40 kohm and 0.1 pF zero, and a dump capacitor that adds
+0.2 to 1.6 pF with the code so its loop gain holds at every code. A 10 fF compensation with no zero oscillated at
+tt and ff_cold; an 8-fin tail with 32-fin mirrors doubled the dump offset; 10 kohm and 50 fF with a fixed dump
+capacitor rang at ff_cold; 40 kohm and 0.1 pF with a fixed dump capacitor oscillated at code 15. After the change
+the ss_hot 1.8 GHz loop drifted -0.002 ps a cycle over its last 40 cycles.
+
+Matching amplifier held on vctrl
+--------------------------------
+
+The matching amplifier's gain is only about 12 at 0.3 V, where its output sits near 96 mV below its mirror level,
+so the dump node sat 7.7 mV above vctrl at ss_hot, code 0 and 0.3 V. A PMOS converter at the mirror's density
+(128 fins) into a 15:16 NMOS mirror held the dump within 0.5 mV of vctrl at every corner, code and end of the
+window, settling within 2% in 11.1 ns or less, but the charge left by the switch path then showed alone: the
+zero-skew offset at code 0 and 0.3 V became +4.89 ps at tt and +5.58 ps at ff_cold (pump bench with the make
+before break drive), against 2.42 and 2.72 ps with the old converter, whose offset partly cancels it. Mirror
+ratios of 18 and 20 to 16 moved those to 4.47 and 5.28 ps. That converter is not in the product. The old
+converter's 2 kohm resistor left -4.04 ps at ss_hot, code 0, 0.3 V; 1.9 and 1.8 kohm gave -4.21 and -4.38 ps,
+so the resistor went the other way, to 2.2 kohm.
+
+Arbiter aperture after the diffusion loads
+------------------------------------------
+
+With the diffusion loads the arbiter's nominal threshold moved to +1.1 ps at tt with its 3 fF aperture capacitor.
+At 4.5 fF it was +0.1, -0.4 and +0.6 ps (tt, ss_hot, ff_cold), and the worst of 20 seeds at ss_hot was 2.15 ps
+against 2 ps: a capacitor's delay follows cscale and swings 1.78:1 and 0.53:1 of its tt value at the extremes,
+where the sampler's own aperture needs 1.6:1 and 0.72:1, and a gate load alone swings too little (1.3:1 and
+0.8:1). The correction is now 4 fF with an 80-fin pmos gate load, the input buffers are doubled (their mismatch
+0.42 ps down to 0.24 ps rss at ss_hot) and four midrail copies set the sampler's threshold. The nominal threshold
+is +0.1 ps at every corner, and the sampler itself leaves about 0.45 ps of sigma. The window's steps had shrunk
+about 1 ps in band 0, so the step capacitors grew by 25%, which brought the model's lock confirm back.
+
+Model's line and pump
+---------------------
+
+Eight band chains on one bias were not why the model's line read short: at tt one chain a bias gave the same
+delays to 0.1 ps. The fit cell lacked the taps on its input (1% short), measured one isolated edge (0.2% short
+at tt, 4.45% long in band 7 at ss_hot) and differed from the delay-line bench's loading after it (up to 0.9% in
+band 7). The fit cell is now loaded exactly as that bench loads it and timed on the third edge of a running
+clock. The pump's charge per comparison taken with vctrl on its capacitor drifted up to 40 mV apart between the
+three skews, so it is taken with vctrl held at the lock point. A 4 ps maximum step moved band 0 by 0.25%.
+
+Loop bench resume at the cap
+----------------------------
+
+The loop deck pauses every cycle with stop when and resume to test its own settling. A resume after the
+transient has reached its stop time starts the transient again from zero, which happened once at the cycle cap.
+The deck's checks now end half a cycle before the cap.
