@@ -146,16 +146,19 @@ bias          64-fin reference on 2.7 kohm into its own diode, mirrored to vbn a
               15 times the reference
 vtop          2.2 and 4.9 kohm divider, vpre = 0.69 vdd, with 1 pF
 pfd           resettable TSPC start flop, two NAND-reset TSPC flops, three-inverter reset chain with an
-              early pull-off of the outputs, a dummy start flop on ck_fb
-charge_pump   5 + icode degenerated rvt units each way (96 fins and 8 or 16 kohm a unit), switched at the
-              drain; a matching amplifier holds the dump node at vctrl; 16-fin preset pmos
+              early pull-off of the outputs, a dummy start flop on ck_fb; each switch pair driven make
+              before break, the steering switch on before and off after its dump partner
+charge_pump   5 + icode degenerated rvt units each way (96 fins and 8 kohm a unit up, 24 fins and 16 kohm
+              down), switched at the drain; a matching amplifier with a 40 kohm and 0.1 pF zero and a
+              dump capacitor that follows the code holds the dump node near vctrl; 16-fin preset pmos
 saff          StrongARM latch behind a one-fin input inverter, NAND latch
 midrail       shorted copy of the saff input inverter
 half_cell     one delay-cell stage with its bank and the next stage's load, 22 fF in place of the cell's
               28 fF, then a 16/44-fin driver
-arbiter       starved stages biased from vbp and vbn with a switched copy of the band bank for the
-              +6 and -6 ps steps, a NOR restoring gate whose timer ends the sampler clock after 61 to
-              145 ps, one saff
+arbiter       8/32-fin input buffers, starved stages biased from vbp and vbn with a switched copy of the
+              band bank for the +6 and -6 ps steps, a NOR restoring gate whose timer ends the sampler
+              clock after 61 to 145 ps, an aperture correction of 4 fF and an 80-fin gate load on the
+              feedback side, one saff on four midrail copies
 divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine retiming flops on the falling
               edge of clk4
 phase_buffer  two 24/24-fin lvt inverters
@@ -165,23 +168,12 @@ edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge
 Results
 -------
 
-Every binding row at each corner, with its figure and margin at the nominal 0.15 fF wire load from the sign-off
-run of a clean clone of 46a779d and at 0.3 fF from ``make wire2``, by the bench named in the last column. Every
-figure is from the schematic (transistors, no layout) except the model bench's, which come from the per-cycle
-loop model fitted at that corner from its own block runs, the logic bench's (controller RTL in Icarus with the
-model) and the flow bench's (the routed controller). The study at 0.3 fF was run on the benches before the loop
-bench's power window became eight whole clk4 periods and before the model's arbiter deck took its operating point
-from a transient; at 0.15 fF they moved the loop's power by 0.0001 to 0.0002 mW and no other printed figure. The full list of bench
-figures is in Bench figures, and the CPU time of each bench in CPU time.
-
-.. include:: margins.rst
-   :start-after: takes its worse end.
-
-Every binding row is met at both wire loads except the arbiter window, which stays on ``signoff/pending``
-after five recorded attempts (Design failures). The controller's flow rows (setup_slack, hold_slack,
-route_violations) are judged once, on the routed layout, and have no wire-load column. The stretch rows give: range 1.6 to 2.4 GHz met at every corner; static phase error at most 2 ps
-missed at ss_hot (2.16 ps); the goals of 0.5 ps jitter, 1.5 ps spacing, 200 ns lock and 2 mW power missed
-(0.68 ps, 1.94 ps, 227 ns and 5.12 mW at their worst corners).
+Every binding row at each corner is in the README's results table and every printed figure in Bench figures, both
+from the sign-off run of a clean clone of 039d9ba (``.ci/run``). Every figure is from the schematic (transistors,
+no layout) except the model bench's, which come from the per-cycle loop model fitted at that corner from its own
+block runs, the logic bench's (controller RTL in Icarus with the model) and the flow bench's (the routed
+controller). The CPU time of each bench is in CPU time. The margin table at 0.15 and 0.3 fF (``margins.rst``)
+belongs to the design before every device carried its diffusion and was not regenerated.
 
 Loop gain
 ---------
@@ -236,8 +228,9 @@ the pump offset and arbiter offset rows, which they feed, are met.
 Doubled wire load
 -----------------
 
-No analog layout exists on this kit, so the layout step of the design is a study of every bench at every corner
-with the estimated wire load on every internal net doubled from 0.15 to 0.3 fF (``make wire2``, schematic). Every
+This study was run on the design before every device carried its source and drain diffusion and has not been
+rerun since; its figures describe that design. No analog layout exists on this kit, so the layout step of the
+design is a study of every bench at every corner with the estimated wire load on every internal net doubled from 0.15 to 0.3 fF (``make wire2``, schematic). Every
 ngspice run prints the wire load that its deck simulated and the bench fails when it differs from the setting, so
 no figure at 0.3 fF can come from a deck that ignored it. The logic bench is the controller's RTL around fits from
 the three corners and has no wire load; the model bench refits the loop at 0.3 fF, so bandwidth, lock time and
@@ -259,8 +252,8 @@ again at every corner, so its deck keeps its options and the monitor rows have n
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at each crossing (schematic): the delay-line, self-test,
-pump, arbiter and edge-monitor benches, and the model bench for the loop figures, at ss and -40 C, at ff, 125 C
+This study too was run on the design before the diffusion loads and has not been rerun. ``make crossings`` runs
+each block's shortest bench once at each crossing (schematic): the delay-line, self-test, pump, arbiter and edge-monitor benches, and the model bench for the loop figures, at ss and -40 C, at ff, 125 C
 and 0.665 V, at ss_hot with passives x0.8 and at ff_cold with passives x1.2, and the self-test bench with the
 reference at 45 and 55% duty at the three corners. Each cell gives the figure and, in brackets, its margin.
 

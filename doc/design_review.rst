@@ -329,7 +329,7 @@ Q5 comes from a further reading of the revised plan. The state column names the 
      - The model left out the pump's charge per comparison and the bias lag.
      - major
      - Built. The pump enters as its charge per comparison from a detector and pump transient at three skews with
-       vctrl held at the lock point and the matching loop closed (first comparisons 1.10 to 1.18 of I e, settled
+       vctrl held at the lock point and the matching loop closed (first comparisons 1.03 to 1.11 of I e, settled
        gain 1.05 to 1.11), and the bias as a first-order lag of 0.11 to 0.27 ns (10 to 90% in 0.25 to 0.58 ns).
        The review's 21 to 92% of I e for the first comparisons was not reproduced with vctrl held.
      - Model bench at every corner (pump_gain, bias_lag_ns printed); loop bench row agreement.

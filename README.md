@@ -61,15 +61,11 @@ SIGNOFF PASS is signed off.
 | controller power at 550 MHz, typical libraries, inputs toggling on 10% of cycles (mW) | 0.41 | | | | flow, vectorless estimate |
 | area of the analog part, estimate from the devices (um²) | 5738 | | | | `python3 -m vibra.area` |
 
-With every wire load doubled to 0.3 fF (`make wire2`, schematic and the refitted model) every row above stays met
-except the arbiter window; the least margins are then the arbiter offset at ss_hot (1.81 ps) and the pump offset at
-ss_hot (3.82 ps). `make crossings` runs the block benches at ss and −40 C, at ff, 125 C and 0.665 V, at each extreme
-with the other passive spread and with the reference at 45 and 55% duty: the self-test margin falls below 10 ps at
-ss and −40 C and at 45 and 55% duty, and the fixed trim table leaves the bandwidth outside 30 to 60 MHz at three
-crossings; both stay on `signoff/pending` with their figures and three or more recorded attempts each, as do the
-project's own rows for the pump's width skew, the spacing with band 0 forced at ff_cold and 1.8 GHz, and the CPU
-budgets. The datasheet (`doc/datasheet.rst`) is the reference manual: ports, registers, sequences, the margin
-table at both wire loads, the crossings, the controller's layout, area, power and the plots; `doc/results.rst`
+Every device carries its source and drain diffusion from one per-fin figure, checked against the kit's extracted
+inverters (`make diffusion`, datasheet, Operating conditions). The doubled wire load (`make wire2`) and the crossings
+(`make crossings`) were run on the design before those loads and have not been rerun; their tables in the datasheet
+say so, and `signoff/pending` lists them with the rows still open. The datasheet (`doc/datasheet.rst`) is the
+reference manual: ports, registers, sequences, the controller's layout, area, power and the plots; `doc/results.rst`
 lists every figure of the sign-off run, `doc/cpu.rst` its CPU time against each bench's budget, and
 `doc/failures.rst` every design failure with its cause and fix or its attempts.
 
@@ -121,7 +117,9 @@ at the crossings into `build/crossings` and writes `doc/crossings.rst` and `doc/
 an hour on 8 cores). After `make test` and `make wire2`, `make report` writes the bench figures, the CPU table,
 the margin table at both wire loads, the area estimate, the controller's layout table and the four plots from that
 sign-off run.
-`python3 -m vibra.model --trim FIT...` regenerates `rtl/trim.svh` from the fits that the model bench writes.
+`python3 -m vibra.model --trim FIT...` regenerates `rtl/trim.svh` from the fits that the model bench writes. Outside
+CI, `make loops` runs the loop bench at 1.8 and 2.2 GHz at every corner into `build/loops` and writes
+`doc/loops.rst`, and `make diffusion` checks the per-fin diffusion figure against the kit's extracted INVx2 and INVx8.
 
 ## Contents
 
