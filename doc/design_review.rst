@@ -308,7 +308,7 @@ Q5 comes from a further reading of the revised plan. The state column names the 
        long in band 7 at ss_hot. The trim table is regenerated for all eight bands from the three corners' fits.
      - Model bench at every corner: project rows line_error (worst 0.08, 0.34 and 0.08% at tt, ss_hot and
        ff_cold) and band_disagreements (0 at each), met; row bandwidth judged at every 10 MHz from 1.8 to
-       2.2 GHz in the band the search keeps there (STATE_BANDWIDTH).
+       2.2 GHz in the band the search keeps there 35.4 to 46.0, 34.5 to 50.5 and 38.7 to 48.9 MHz in the sign-off run of 039d9ba, met.
    * - R2
      - No device carried a source or drain diffusion, so every bench ran with no junction capacitance.
      - major
@@ -324,7 +324,7 @@ Q5 comes from a further reading of the revised plan. The state column names the 
      - Built. The preset is held 32 cycles, and the agreement is taken from the first comparison after release as
        the worst of the settling rates' difference, the final errors' difference as a share of the initial error,
        and the largest per-cycle difference.
-     - Loop bench at every corner: row agreement (STATE_AGREEMENT).
+     - Loop bench at every corner: row agreement 20.41% at ss_hot (settling rate 0.1167 on transistors against 0.0929 in the model), unmet and pending.
    * - R4
      - The model left out the pump's charge per comparison and the bias lag.
      - major
@@ -337,7 +337,7 @@ Q5 comes from a further reading of the revised plan. The state column names the 
      - The preset from a drained vctrl was not simulated.
      - minor
      - Built as a second short transistor run from 0 V with ready low, to the first band vote.
-     - Loop bench: project row preset_error (STATE_PRESET), unmet and pending.
+     - Loop bench: project row preset_error 10.57 ps at ss_hot against 2 ps, unmet and pending.
    * - R11
      - A transistor loop at ss_hot and 1.8 GHz was still drifting 0.05 ps a cycle after 76 comparisons.
      - major
@@ -347,9 +347,9 @@ Q5 comes from a further reading of the revised plan. The state column names the 
        in 0.9 to 13.6 ns. The run now ends when the transistor error has settled, and the drift over its last 32
        cycles is printed.
      - Loop at ss_hot and 1.8 GHz on transistors: drift over the last 40 cycles from +0.152 to -0.002 ps a cycle.
-       Loop bench at every corner: drift_ps (STATE_DRIFT).
+       Loop bench at every corner: drift_ps -0.128 ps at ss_hot, static error 0.29 ps.
    * - Q5
      - Judging the final errors against each other fails on fit noise when both are a few tenths of a ps.
      - major
      - Built. The final errors are compared as a share of the initial error.
-     - Loop bench, final_agreement_pct at every corner (STATE_FINAL).
+     - Loop bench, final_agreement_pct at every corner 0.74% at ss_hot.
