@@ -323,14 +323,14 @@ Area
 .. include:: area.rst
    :end-before: transistors =
 
-The estimate is 5738 um2, 97% of it the capacitors (the 4 pF matching capacitor of the pump, C_loop, the vtop
-hold and the dump capacitors take 7 of the 11 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
+The estimate is 5244 um2, 96% of it the capacitors (the pump's dump capacitors that follow the code, C_loop and
+the vtop hold take most of the 10.1 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
 keeper and the edge monitor's two 260 kohm ramps) are outside it, since the kit has no resistor device.
 
 ===================  ======================================  ==========================================
 Part                 Area (um2)                              Source
 ===================  ======================================  ==========================================
-analog part          5738                                    estimate from the devices (above),
+analog part          5244                                    estimate from the devices (above),
                                                              schematic
 controller           die area in Controller layout           flow bench, layout
 ===================  ======================================  ==========================================

@@ -27,39 +27,41 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit 46a779d (`.ci/run`, 38 minutes on 8
-cores), from the bench named in the last column: "schematic" is a transistor run without layout, "model" the
-per-cycle loop model fitted at that corner from the model bench's own block runs, "layout" the routed
-controller. That run ends SIGNOFF OPEN: every binding row is met except the arbiter window, which stays on
-`signoff/pending` after five recorded attempts, and all four planted faults are caught. Only a last line of
-SIGNOFF PASS is signed off.
+Every figure below comes from the sign-off run of a clean clone of commit 039d9ba (`.ci/run`, 8 cores), from the
+bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
+fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
+its diffusion. Rows open on `signoff/pending`: the arbiter window, the agreement at ss_hot under the measure from
+release (20.41% against 20) and the preset from a drained vctrl (the project's own row). Figures marked "not
+printed" were not yet written when this table was made. Only a last line of SIGNOFF PASS is signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.03 | 2.16 | 0.21 | 5 (stretch 2) | loop, schematic |
-| model against transistors on the step from release (% of the step) | 17.8 | 16.4 | 5.9 | 20 | loop, schematic and model |
-| power in lock (mW) | 3.91 | 3.12 | 5.12 | 20 at tt | loop, schematic |
-| lowest / highest reference the search can lock (GHz) | 0.54 / 3.44 | 0.45 / 2.52 | 0.54 / 4.75 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
-| least band overlap (%) | 81 | 71 | 91 | 20 | delay_line, schematic |
-| worst adjacent spacing error, 20 seeds (ps) | 1.73 | 1.54 | 1.94 | 3 | spacing, schematic |
-| pump offset at zero skew, worst over window and codes (ps) | 1.82 | 3.38 | 1.56 | 4 | pump, schematic |
-| static error from mismatch, worst of 20 seeds (ps) | 1.69 | 3.20 | 1.34 | 5 | pump, schematic |
-| self-test wrong words / least sampling margin (ps) | 0 / 13.6 | 0 / 12.5 | 0 / 12.9 | 0 / 10 | selftest, schematic |
-| arbiter offset, worst of 20 seeds (ps) | 0.82 | 1.15 | 0.83 | 2 | arbiter, schematic |
-| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.81 to 7.72 | 5.31 to 12.51 | 3.33 to 6.32 | 5 to 7 | arbiter, schematic |
-| loop bandwidth after trim, 1.8 to 2.2 GHz (MHz) | 40.3 to 43.7 | 37.3 to 47.0 | 37.1 to 43.2 | 30 to 60 | model |
-| lock from reset, band search included (ns) | 187 | 138 | 227 | 1000 | model with the controller RTL |
+| lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | not printed | 1 | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.29 | not printed | 5 (stretch 2) | loop, schematic |
+| drift of the error over the last 32 cycles (ps) | 0.02 | -0.13 | not printed |  | loop, schematic |
+| model against transistors from release, worst of rate, final error and track (%) | 10.7 | 20.4 | not printed | 20 | loop, schematic and model |
+| power in lock (mW) | 3.85 | 2.93 | not printed | 20 at tt | loop, schematic |
+| line from a drained vctrl against its vpre delay at the first band vote (ps) | 3.17 | 10.57 | not printed | 2 (the project's own row) | loop, schematic |
+| lowest / highest reference the search can lock (GHz) | 0.53 / 3.15 | 0.45 / 2.34 | 0.65 / 4.30 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
+| least band overlap (%) | 82 | 73 | 89 | 20 | delay_line, schematic |
+| worst adjacent spacing error, 20 seeds (ps) | 1.89 | 1.72 | 1.88 | 3 | spacing, schematic |
+| pump offset at zero skew, worst over window and codes (ps) | 2.81 | 3.69 | 2.99 | 4 | pump, schematic |
+| static error from mismatch, worst of 20 seeds (ps) | 4.47 | 4.60 | 4.32 | 5 | pump, schematic |
+| self-test wrong words / least sampling margin (ps) | 0 / 11.259 | 0 / 10.503 | 0 / 13.685 | 0 / 10 | selftest, schematic |
+| arbiter offset, worst of 20 seeds (ps) | 1.05 | 1.52 | 0.59 | 2 | arbiter, schematic |
+| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.90 to 8.17 | 4.96 to 12.34 | 4.16 to 6.71 | 5 to 7 | arbiter, schematic |
+| model's line against the delay-line bench at vpre, worst band (%) | 0.082 | 0.337 | 0.084 | 0.5 (the project's own row) | model and delay_line deck |
+| 10 MHz points where the model's search keeps another band than the band test on the bench's line | 0 | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
+| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 35.4 to 46.0 | 34.5 to 50.5 | 38.7 to 48.9 | 30 to 60 | model |
+| lock from reset, band search included (ns) | 169 | 133 | 222 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
-| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 72 | 65 | 83 | 50 | model with the controller RTL |
-| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.68 | 0.61 | 0.64 | 4 | model and noise budget |
-| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 | | | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
-| edge monitor trip after the last edge (ns), false trips | 4.4, 0 | 6.5, 0 | 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
-| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 48.4 / 18.9 | | | ≥ 0 / ≥ 0 | flow, layout |
-| controller route violations, cells, die area (um²) | 0, 969, 438 | | | 0 | flow, layout |
-| controller setup slack at 600 MHz, the 2.4 GHz stretch (ps) | 3.0 | | | | flow, layout |
-| controller power at 550 MHz, typical libraries, inputs toggling on 10% of cycles (mW) | 0.41 | | | | flow, vectorless estimate |
-| area of the analog part, estimate from the devices (um²) | 5738 | | | | `python3 -m vibra.area` |
+| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 85 | 50 | model with the controller RTL |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.90 | 0.95 | 0.73 | 4 | model and noise budget |
+| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
+| edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
+| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 39.7 / 17.8 |  |  | ≥ 0 / ≥ 0 | flow, layout |
+| controller route violations | 0 |  |  | 0 | flow, layout |
+| area of the analog part, estimate from the devices (um²) | 5244 | | | | `python3 -m vibra.area` |
 
 Every device carries its source and drain diffusion from one per-fin figure, checked against the kit's extracted
 inverters (`make diffusion`, datasheet, Operating conditions). The doubled wire load (`make wire2`) and the crossings
