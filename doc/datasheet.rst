@@ -172,7 +172,7 @@ Every binding row at each corner is in the README's results table and every prin
 from the sign-off run of a clean clone of 039d9ba (``.ci/run``). Every figure is from the schematic (transistors,
 no layout) except the model bench's, which come from the per-cycle loop model fitted at that corner from its own
 block runs, the logic bench's (controller RTL in Icarus with the model) and the flow bench's (the routed
-controller). The CPU time of each bench is in CPU time. The margin table at 0.15 and 0.3 fF (``margins.rst``)
+controller). Bench figures and CPU time are still those of the earlier run of 46a779d. The margin table at 0.15 and 0.3 fF (``margins.rst``)
 belongs to the design before every device carried its diffusion and was not regenerated.
 
 Loop gain

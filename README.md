@@ -68,7 +68,8 @@ inverters (`make diffusion`, datasheet, Operating conditions). The doubled wire 
 (`make crossings`) were run on the design before those loads and have not been rerun; their tables in the datasheet
 say so, and `signoff/pending` lists them with the rows still open. The datasheet (`doc/datasheet.rst`) is the
 reference manual: ports, registers, sequences, the controller's layout, area, power and the plots; `doc/results.rst`
-lists every figure of the sign-off run, `doc/cpu.rst` its CPU time against each bench's budget, and
+lists every figure and `doc/cpu.rst` the CPU time of the earlier sign-off run of 46a779d (not yet regenerated from
+the run of 039d9ba, whose CPU times are on `signoff/pending`), and
 `doc/failures.rst` every design failure with its cause and fix or its attempts.
 
 ![tuning curves at three corners](doc/tuning.png)
