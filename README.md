@@ -31,17 +31,16 @@ Every figure below comes from the sign-off run of a clean clone of commit 039d9b
 bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
 fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
 its diffusion. Rows open on `signoff/pending`: the arbiter window, the agreement at ss_hot under the measure from
-release (20.41% against 20) and the preset from a drained vctrl (the project's own row). Figures marked "not
-printed" were not yet written when this table was made. Only a last line of SIGNOFF PASS is signed off.
+release (20.41% against 20) and the preset from a drained vctrl (the project's own row). Only a last line of SIGNOFF PASS is signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
-| lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | not printed | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.29 | not printed | 5 (stretch 2) | loop, schematic |
-| drift of the error over the last 32 cycles (ps) | 0.02 | -0.13 | not printed |  | loop, schematic |
-| model against transistors from release, worst of rate, final error and track (%) | 10.7 | 20.4 | not printed | 20 | loop, schematic and model |
-| power in lock (mW) | 3.85 | 2.93 | not printed | 20 at tt | loop, schematic |
-| line from a drained vctrl against its vpre delay at the first band vote (ps) | 3.17 | 10.57 | not printed | 2 (the project's own row) | loop, schematic |
+| lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.29 | 1.84 | 5 (stretch 2) | loop, schematic |
+| drift of the error over the last 32 cycles (ps) | 0.02 | -0.13 | 0.02 |  | loop, schematic |
+| model against transistors from release, worst of rate, final error and track (%) | 10.7 | 20.4 | 10.0 | 20 | loop, schematic and model |
+| power in lock (mW) | 3.85 | 2.93 | 5.54 | 20 at tt | loop, schematic |
+| line from a drained vctrl against its vpre delay at the first band vote (ps) | 3.17 | 10.57 | 0.23 | 2 (the project's own row) | loop, schematic |
 | lowest / highest reference the search can lock (GHz) | 0.53 / 3.15 | 0.45 / 2.34 | 0.65 / 4.30 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
 | least band overlap (%) | 82 | 73 | 89 | 20 | delay_line, schematic |
 | worst adjacent spacing error, 20 seeds (ps) | 1.89 | 1.72 | 1.88 | 3 | spacing, schematic |
