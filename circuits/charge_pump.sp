@@ -93,7 +93,7 @@ Cdump_bit3 dump dump_bit3 {1.6p*cscale} $ 8 units
 Nn_dump_bit3 dump_bit3 icode3 vss vss nmos_slvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ 8 units, grounds its capacitor
 
 * preset
-Np_preset vctrl ready vtop vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ well below the divider resistance, lvt for low leakage
+Np_preset vctrl ready vtop vdd pmos_lvt nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(32), 1)} $ below the divider resistance at ss_hot with vctrl near vpre, lvt for low leakage
 
 * wire load
 Cw_icode0b icode0b vss {wire*cscale}

@@ -513,3 +513,32 @@ Loop bench resume at the cap
 The loop deck pauses every cycle with stop when and resume to test its own settling. A resume after the
 transient has reached its stop time starts the transient again from zero, which happened once at the cycle cap.
 The deck's checks now end half a cycle before the cap.
+
+Model's settling rate against the transistors
+---------------------------------------------
+
+Measured from release, the model settled at 0.0929 of the error a cycle at ss_hot (band 0, icode 12, a -76.4 ps
+start) where the transistor loop settled at 0.1167, and at 0.1033 against 0.1157 at tt, so the agreement row read
+20.41% at ss_hot. The charge per cycle on transistors grew from 1.0 to 2.7 times the pump's fitted charge as the
+error fell, while the pump's up gate swung 110 mV and recovered over about 20 cycles. The matching loop holds the
+dump node at vctrl, so it must move the dump capacitor (3.4 pF at code 12) with every vctrl step by unbalancing the
+up current, and the up current reaches vctrl while up and dn overlap. A 10 mV vctrl step draws that charge at the
+three or four comparisons after it, 151 fF a volt in all at ss_hot and code 7 (109 fF at tt, 83 fF at ff_cold),
+which cuts the 1.2 pF loop capacitor by 13 to 19%. The pump was left as it is: its motion response is now measured
+in the model bench, as a fourth pump in the charge deck whose vctrl steps, scaled with the code's units, and taken
+into the model's loop. On the transistor tracks of the sign-off run of bacc1c9 the model then settles at 0.1158 at
+ss_hot and 0.1145 at tt (agreement 2.8% and 2.6%). The loop gain that the old model gave was 15 to 25% low, and
+the bandwidth at ss_hot reached 64 MHz on the old trim table, so the table was regenerated and moved down by up to
+three codes (12, 15, 5, 6, 4, 1, 2, 2 to 9, 12, 5, 5, 3, 1, 1, 1). With it the loop bench gives 2.79, 2.02 and
+4.61% at tt, ss_hot and ff_cold at 2 GHz, and 2.1 to 6.6% at 1.8 and 2.2 GHz (``make loops``).
+
+Preset from a drained vctrl
+---------------------------
+
+From a drained vctrl (0 V) the line stood 3.17 ps (tt) and 10.57 ps (ss_hot) from its vpre delay at the first
+band vote, against the 2 ps budget. The drained 1.2 pF loop capacitor shared the 1 pF reservoir on vpre, and
+both recovered through the divider's 1.5 kohm (1.8 kohm at ss_hot) and a 16-fin preset switch, about 5 ns a time
+constant, so 16 ns after the drain vctrl was still 19 mV low at ss_hot. In a deck of divider, switch and
+capacitor alone at ss_hot it was 36 mV low at 16 ns, and 1.5 mV low with half the divider resistance (200 uA),
+a 0.5 pF reservoir and a 32-fin switch, which is the change taken; vpre keeps its ratio. The loop bench then gives
+0.085, 0.214 and 0.029 ps at tt, ss_hot and ff_cold at 2 GHz, and at most 0.33 ps at 1.8 and 2.2 GHz.

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from vibra import model
+from vibra import measure, model
 
 PERIOD = 500e-12
 KD = 1e-9
@@ -464,3 +464,59 @@ def test_chain_state_holds_every_band_at_its_own_bias():
     assert nodes["v(x0.vbp)"] == "0.297359" and nodes["v(x7.xbias.ref)"] == "0.45"
     assert nodes["v(mref)"] == "0.337136" and nodes["v(vctrl)"] == "0.48"
     assert len(nodes) == 3 + 8 * 6
+
+
+def test_motion_response_known_answer_and_sign():
+    held = np.full(12, 2e-18)
+    stepped = held.copy()
+    stepped[6:9] += [-1e-16, -5e-16, -2e-16]
+    shares = model.motion_response(held, stepped, 6, 4, -0.01)
+    assert shares == pytest.approx((1e-14, 5e-14, 2e-14, 0.0))
+    assert model.motion_response(held, stepped, 6, 4, 0.01) == pytest.approx((-1e-14, -5e-14, -2e-14, 0.0))
+
+
+@pytest.mark.parametrize("held, stepped, first, count, step", [
+    (np.zeros(12), np.zeros(11), 6, 4, -0.01),
+    (np.zeros(12), np.r_[np.zeros(11), np.nan], 6, 4, -0.01),
+    (np.zeros(12), np.r_[np.zeros(6), -np.ones(6) * 1e-16], 6, 4, 0.0),
+    (np.zeros(12), np.r_[np.zeros(6), -np.ones(6) * 1e-16], 6, 8, -0.01),
+    (np.zeros(12), np.r_[1e-16, np.zeros(5), -np.ones(6) * 1e-16], 6, 4, -0.01),
+])
+def test_motion_response_fails_on_a_garbled_run(held, stepped, first, count, step):
+    with pytest.raises(measure.MeasureError):
+        model.motion_response(held, stepped, first, count, step)
+
+
+def test_motion_response_moves_the_error_with_the_last_step():
+    # a = 0.1; a share of 0.1 pF a comparison later adds a tenth of the last move: 0.9, then 0.8 of the start
+    fit = with_fields(linear_fit(), motion=(0.0, 0.1e-12), motion_code=0)
+    errors = model.track(fit, 2e9, 0, 0, [20e-12], 3)
+    assert errors[1] / errors[0] == pytest.approx(0.9, rel=1e-6)
+    assert errors[2] / errors[0] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_motion_response_on_the_step_adds_to_the_loop_capacitor():
+    fit = with_fields(linear_fit(), motion=(-0.25e-12,), motion_code=0)
+    errors = model.track(fit, 2e9, 0, 0, [20e-12], 4)
+    assert errors[1:] / errors[:-1] == pytest.approx(np.full(3, 0.92), rel=1e-6)
+    fit = with_fields(linear_fit(), motion=(-0.25e-12, 0.15e-12), motion_code=0)
+    assert fit.c_eff(0) == pytest.approx(1.1e-12)
+    assert model.loop_gain(fit, 2e9, 0, 0) == pytest.approx(0.1 / 1.1, rel=1e-6)
+
+
+def test_motion_response_follows_the_units_of_the_code():
+    # code 7 holds 12 units and code 12 holds 17; the node's own share stays
+    fit = with_fields(linear_fit(), motion=(-6e-15, 120e-15, 60e-15), motion_code=7)
+    assert fit.motion_at(7) == pytest.approx((-6e-15, 120e-15, 60e-15))
+    assert fit.motion_at(12) == pytest.approx((-6e-15, 170e-15, 85e-15))
+    assert fit.c_eff(12) == pytest.approx(1e-12 + 6e-15 - 255e-15)
+    with pytest.raises(model.ModelError):
+        fit.motion_at(16)
+
+
+def test_fit_keeps_its_motion_response_and_refuses_one_that_eats_the_capacitor(tmp_path):
+    path = tmp_path / "fit.json"
+    with_fields(linear_fit(), motion=(-5e-15, 60e-15, 20e-15)).save(path)
+    assert model.Fit.load(path).motion == pytest.approx((-5e-15, 60e-15, 20e-15))
+    with pytest.raises(model.ModelError):
+        with_fields(linear_fit(), motion=(0.0, 0.6e-12), motion_code=0)

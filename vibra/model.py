@@ -13,6 +13,8 @@ from . import delay_line, measure, spice
 
 BANDS = 8
 CODES = 16
+# units that the pump's fixed group and dump capacitor hold at every code; icode adds its own
+PUMP_FIXED_UNITS = 5
 SKEW_SETTINGS = 3
 BAND_TEST_WSEL = 2
 BANDWIDTH_LOW = 30e6
@@ -101,6 +103,8 @@ class Fit:
     charge_factor: tuple = ()
     charge_gain: float = 1.0
     bias_lag: float = 0.0
+    motion: tuple = ()
+    motion_code: int = 7
 
     def __post_init__(self):
         try:
@@ -111,6 +115,7 @@ class Fit:
             self.pump_dn = np.asarray(self.pump_dn, dtype=float)
             self.skew = tuple(float(s) for s in self.skew)
             self.charge_factor = tuple(float(f) for f in self.charge_factor)
+            self.motion = tuple(float(m) for m in self.motion)
             for name in ("vdd", "c_loop", "leak", "overlap", "offset", "sampling", "vpre", "vbottom", "window_top",
                          "charge_gain", "bias_lag"):
                 setattr(self, name, float(getattr(self, name)))
@@ -135,13 +140,19 @@ class Fit:
         if len(self.skew) != SKEW_SETTINGS:
             raise ModelError(f"skew needs {SKEW_SETTINGS} thresholds, got {len(self.skew)}")
         finite = [self.vdd, self.c_loop, self.leak, self.overlap, self.offset, self.sampling, self.vpre,
-                  self.vbottom, self.window_top, *self.skew, *self.charge_factor, self.charge_gain, self.bias_lag]
+                  self.vbottom, self.window_top, *self.skew, *self.charge_factor, self.charge_gain, self.bias_lag,
+                  *self.motion]
         if not all(math.isfinite(value) for value in finite):
             raise ModelError("scalar fields must be finite")
         if not all(factor > 0 for factor in (*self.charge_factor, self.charge_gain)) or self.bias_lag < 0:
             raise ModelError("charge factors and gain must be positive, the bias lag not negative")
         if self.vdd <= 0 or self.c_loop <= 0 or self.overlap < 0:
             raise ModelError("vdd and c_loop must be positive, overlap not negative")
+        if self.motion_code not in range(CODES):
+            raise ModelError(f"motion code {self.motion_code} outside 0 to {CODES - 1}")
+        if self.motion and not (self.c_loop - self.motion[0] > 0 and self.c_eff(CODES - 1) > 0):
+            raise ModelError(f"the pump's motion response {sum(self.motion_at(CODES - 1)) * 1e15:.1f} fF leaves no "
+                             f"loop capacitance")
         if not self.vbottom < self.window_top <= self.vdd:
             raise ModelError(f"window {self.vbottom:.3f} to {self.window_top:.3f} V is empty or above vdd")
         if not self.vctrl[0] <= self.vpre <= self.vctrl[-1]:
@@ -157,6 +168,20 @@ class Fit:
         if np.any(np.diff(row[first:]) >= 0):
             raise ModelError(f"band {band}: delay does not fall as vctrl rises")
         return Curve(self.vctrl[first:], 8 * row[first:])
+
+    def motion_at(self, icode):
+        """Motion response at icode: the step's own share is the node's capacitance, and the later shares, from
+        the dump capacitor that the matching loop moves, follow its units."""
+        if not 0 <= icode < CODES:
+            raise ModelError(f"icode {icode} outside 0 to {CODES - 1}")
+        if not self.motion:
+            return ()
+        scale = (PUMP_FIXED_UNITS + icode) / (PUMP_FIXED_UNITS + self.motion_code)
+        return (self.motion[0],) + tuple(share * scale for share in self.motion[1:])
+
+    def c_eff(self, icode):
+        """Loop capacitance at icode for a vctrl that moves slowly against the pump's motion response."""
+        return self.c_loop - sum(self.motion_at(icode))
 
     def line_delay(self, vctrl, band):
         return self._curves[band](vctrl)
@@ -204,6 +229,7 @@ class Fit:
         data["pump_dn"] = self.pump_dn.tolist()
         data["skew"] = list(self.skew)
         data["charge_factor"] = list(self.charge_factor)
+        data["motion"] = list(self.motion)
         return data
 
     def save(self, path):
@@ -244,7 +270,9 @@ class Loop:
     ck000 rises at n*T and the ck360 edge it launches arrives D later, with D from the vctrl left by the
     comparison at that same ck000 edge, seen through the bias's lag. The detector pairs edges as the flops do, so
     a line longer than a period slips cycles as the circuit would. Each comparison delivers the pump's fitted
-    share of I*(e - offset), which is small just after release and settles to charge_gain.
+    share of I*(e - offset), which is small just after release and settles to charge_gain. A vctrl step draws
+    charge from the pump at the comparisons that follow (motion[k] per volt, k comparisons on), as the matching
+    loop moves the dump node after vctrl.
     """
 
     def __init__(self, fit, fref, duty=0.5, vctrl=None):
@@ -267,6 +295,7 @@ class Loop:
         self._blank = -math.inf
         self._charge = 0.0
         self._scale = fit.charge_gain
+        self._moves = []
 
     @property
     def start_above_period(self):
@@ -356,10 +385,15 @@ class Loop:
                 self.comparisons += 1
                 self._scale = fit.charge_scale(self.comparisons)
             self._run_until(horizon, events, currents)
-            self.vctrl += (self._charge + fit.leak * period) / fit.c_loop
+            motion = fit.motion_at(icode) or (0.0,)
+            follow = sum(share * move for share, move in zip(motion[1:], reversed(self._moves)))
+            before = self.vctrl
+            self.vctrl += (self._charge + fit.leak * period + follow) / (fit.c_loop - motion[0])
             self.vctrl = min(max(self.vctrl, 0.0), fit.vdd)
+            self._moves = (self._moves + [self.vctrl - before])[-len(motion):]
         else:
             self.vctrl = fit.vpre
+            self._moves = []
             self._up = self._dn = None
             self._blank = -math.inf
         self._charge = 0.0
@@ -378,13 +412,14 @@ class Loop:
 # loop figures
 
 def loop_gain(fit, fref, band, icode):
-    """a = g I_cp K_d / C_loop at the lock point, with I_cp the mean of up and down and g the pump's settled gain."""
+    """a = g I_cp K_d / C at the lock point, with I_cp the mean of up and down, g the pump's settled gain and C the
+    loop capacitor less the pump's motion response."""
     period = 1 / fref
     vctrl = fit.lock_vctrl(period, band)
     if vctrl is None:
         raise ModelError(f"band {band} cannot reach {period * 1e12:.1f} ps at {fit.corner}")
     up, dn = fit.pump(vctrl, icode)
-    return fit.charge_gain * (up + dn) / 2 * fit.gain(vctrl, band) / fit.c_loop
+    return fit.charge_gain * (up + dn) / 2 * fit.gain(vctrl, band) / fit.c_eff(icode)
 
 
 def lag_filter(fref, lag):
@@ -508,6 +543,12 @@ CHARGE_SKEWS = (-20e-12, -10e-12, 0.0)
 CHARGE_IDLE = 3
 CHARGE_COMPARISONS = 20
 CHARGE_SETTLED = 6
+# a fourth pump at zero skew sees its vctrl step by MOTION_STEP inside comparison MOTION_AT, the way the loop moves
+# vctrl down from vpre; its matching loop has settled again within MOTION_CYCLES comparisons
+MOTION_STEP = -0.01
+MOTION_AT = 10
+MOTION_CYCLES = 8
+MOTION_EDGE = 0.4
 LAG_PERIOD = 500e-12
 LAG_STEP = 0.02
 LAG_CYCLES = 3
@@ -718,8 +759,25 @@ def charge_fit(skews, charges, currents, settled=CHARGE_SETTLED):
     return slopes, gain, offset
 
 
+def motion_response(held, stepped, first, count, step):
+    """Charge into vctrl per volt of a vctrl step at each of count comparisons from first, the one the step falls
+    in, as the difference of a stepped pump from a held one at the same skew."""
+    held, stepped = np.asarray(held, dtype=float), np.asarray(stepped, dtype=float)
+    if held.ndim != 1 or held.shape != stepped.shape or not np.all(np.isfinite(held)) or \
+            not np.all(np.isfinite(stepped)):
+        raise measure.MeasureError("the held and stepped charges must be finite tracks of one length")
+    if not step or first < 1 or first + count > len(held):
+        raise measure.MeasureError(f"a step of {step} V in comparison {first} leaves no {count} comparisons "
+                                   f"of {len(held)}")
+    before = np.max(np.abs(stepped[:first] - held[:first]))
+    if before > 0.05 * np.max(np.abs(stepped[first:first + count] - held[first:first + count])):
+        raise measure.MeasureError(f"the two pumps differ by {before * 1e18:.1f} aC before the step")
+    return tuple(float(value) for value in (stepped[first:first + count] - held[first:first + count]) / step)
+
+
 def charge_run(env, folder, fit, vlock, icode):
-    """Pump charge per comparison from release at CHARGE_SKEWS, and the overlap of up and dn at zero skew.
+    """Pump charge per comparison from release at CHARGE_SKEWS, the overlap of up and dn at zero skew, and the
+    charge that a vctrl step draws at the comparisons after it.
 
     Detector and pump run with the matching loop closed and vctrl held at vlock, where the current is the pump's
     fitted current; start rises between reference edges after CHARGE_IDLE cycles, the next edge is hidden and sets
@@ -735,12 +793,16 @@ def charge_run(env, folder, fit, vlock, icode):
     params = {"vlock": vlock, "release": release, "stop": stop}
     params |= {f"icode{k}": bit for k, bit in enumerate(_bits(icode, 4))}
     sources = [_source("vsrc", "src", edges - period / 2, period, stop)]
+    moved = len(CHARGE_SKEWS)
     sources += [_source(f"vfb{index}", f"fb{index}", edges + skew - period / 2, period, stop)
-                for index, skew in enumerate(CHARGE_SKEWS)]
+                for index, skew in enumerate(CHARGE_SKEWS + (0.0,))]
+    compared = edges[CHARGE_IDLE + 1:]
+    step = compared[MOTION_AT] + MOTION_EDGE * period
+    sources.append(f"vc{moved} c{moved} 0 pwl(0 {vlock} {step:.6g} {vlock} {step + EDGE:.6g} {vlock + MOTION_STEP:.4f})")
     text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index}": vlock for index in range(1, 6)})
     state = [initial_conditions(text, env["vdd"], [vlock], prefix=f"x{index}.", midrail=False)[0]
              .replace(f"v(vctrl)={vlock:.6g}", f"v(c{index})={vlock:.6g}")
-             for index in range(len(CHARGE_SKEWS))]
+             for index in range(moved + 1)]
     _, seconds = _checked(env, "model_charge.sp", folder, params, sources + state)
     cpu += seconds
     table = measure.read_table(folder / "model_charge.txt")
@@ -749,13 +811,13 @@ def charge_run(env, folder, fit, vlock, icode):
     if len(readies) != 1 or not edges[CHARGE_IDLE] < readies[0] < edges[CHARGE_IDLE] + period / 2:
         raise measure.MeasureError(f"{folder}: ready rises at {readies * 1e12} ps, not once after the edge at "
                                    f"{edges[CHARGE_IDLE] * 1e12:.0f} ps")
-    compared = edges[CHARGE_IDLE + 1:]
     current = sum(fit.pump(vlock, icode)) / 2
     charges = [comparison_charges(time, table[f"i(vc{index})"], compared, period)
-               for index in range(len(CHARGE_SKEWS))]
-    factors, gain, offset = charge_fit(CHARGE_SKEWS, charges, current)
-
+               for index in range(moved + 1)]
+    factors, gain, offset = charge_fit(CHARGE_SKEWS, charges[:moved], current)
     zero = CHARGE_SKEWS.index(0.0)
+    motion = motion_response(charges[zero], charges[moved], MOTION_AT, MOTION_CYCLES, MOTION_STEP)
+
     begin, end = compared[-CHARGE_SETTLED] - period / 4, compared[-1] + 3 * period / 4
     widths = []
     for name in (f"v(up{zero})", f"v(dn{zero})"):
@@ -769,7 +831,7 @@ def charge_run(env, folder, fit, vlock, icode):
         raise measure.MeasureError(f"{folder}: {len(widths)} up and dn pulses in the last {CHARGE_SETTLED} "
                                    f"comparisons")
     return {"factors": factors, "gain": gain, "offset": offset, "overlap": float(np.mean(widths)),
-            "charges": np.array(charges), "current": current}, cpu
+            "charges": np.array(charges[:moved]), "current": current, "motion": motion}, cpu
 
 
 def cell_samples(time, inputs, outputs, level):
@@ -952,7 +1014,7 @@ def fit_corner(env, folder):
     fit = dataclasses.replace(fit, leak=float(leak), overlap=charge["overlap"], offset=charge["offset"],
                               skew=skew, sampling=sampling,
                               charge_factor=tuple(charge["factors"][:-CHARGE_SETTLED]), charge_gain=charge["gain"],
-                              bias_lag=lag["lag"], run=f"model bench at {env['corner']} in {_relative(folder)}")
+                              bias_lag=lag["lag"], motion=charge["motion"], motion_code=icode, run=f"model bench at {env['corner']} in {_relative(folder)}")
     return fit, cpu
 
 
@@ -1126,6 +1188,10 @@ def main(argv=None):
           f"offset {fit.offset * 1e12:+.2f} ps, overlap {fit.overlap * 1e12:.1f} ps", file=sys.stderr)
     print(f"bias: lag {fit.bias_lag * 1e9:.3f} ns, 10 to 90% in {fit.bias_lag * math.log(9) * 1e9:.3f} ns",
           file=sys.stderr)
+    print(f"pump: a vctrl step draws {', '.join(f'{share * 1e15:.1f}' for share in fit.motion)} fF at code "
+          f"{fit.motion_code} at the comparisons from its own, {sum(fit.motion) * 1e15:.1f} fF in all against the "
+          f"loop's {fit.c_loop * 1e15:.0f} fF", file=sys.stderr)
+    print(f"motion_ff = {sum(fit.motion) * 1e15:.2f}")
     print(f"pump_gain = {fit.charge_gain:.4f}")
     print(f"bias_lag_ns = {fit.bias_lag * 1e9:.4f}")
 
@@ -1192,7 +1258,7 @@ def main(argv=None):
 
     band = search(fit, 2e9)
     a = loop_gain(fit, 2e9, band, trim[band])
-    result = noise.jitter(env, folder / "noise", fit, 2e9, a, band)
+    result = noise.jitter(env, folder / "noise", fit, 2e9, a, band, trim[band])
     noise.write_spectra(folder / "noise" / "jitter_spectra.csv", result["spectra"])
     cpu += result["cpu_s"]
     print(f"jitter_ps = {result['total_s'] * 1e12:.3f}")

@@ -517,7 +517,7 @@ def pump_noise(env, folder, vlock, icode):
 def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
     """Random jitter at ck360 from 10 kHz to 1 GHz, an estimate from simulated sensitivities and .noise.
 
-    kd is the line's K_d (s/V) at vlock, c_loop the loop capacitor, overlap the time up and down are both on
+    kd is the line's K_d (s/V) at vlock, c_loop the loop capacitance that a uses, overlap the time up and down are both on
     in lock, icode the pump code that gives a. A stage's white noise is taken at its held mid-rail point over
     the whole of its sensitivity, which bounds it from above. The kit's model cards set no noise parameters,
     so flicker comes from the BSIM-CMG defaults.
@@ -610,14 +610,19 @@ def pump_code(fit, vlock, current):
     return int(np.argmin(np.abs(np.asarray(means) - current)))
 
 
-def jitter(env, folder, fit, fref, a, band=None):
-    """Random jitter at ck360 for the corner of env, an estimate; see budget for the returned figures."""
+def jitter(env, folder, fit, fref, a, band=None, icode=None):
+    """Random jitter at ck360 for the corner of env, an estimate; see budget for the returned figures.
+
+    icode is the pump code that gives a; without it, the code whose current gives a on the loop capacitor alone.
+    """
     period = 1 / fref
     if band is None:
         band = search(fit, period)
     vlock, kd = lock_point(fit, period, band)
-    icode = pump_code(fit, vlock, a * fit.c_loop / kd)
-    result = budget(env, folder, fref, a, vlock, band, kd, fit.c_loop, fit.overlap, icode)
+    if icode is None:
+        icode = pump_code(fit, vlock, a * fit.c_loop / kd)
+    capacitance = fit.c_eff(icode)
+    result = budget(env, folder, fref, a, vlock, band, kd, capacitance, fit.overlap, icode)
     result |= {"band": band, "vlock": vlock, "kd": kd, "icode": icode}
     return result
 
