@@ -116,7 +116,7 @@ monitor                    4 wrong words in a row, 32 outside pairs in a row or 
 =================  ======  =================================================================================
 
 A cycle is four reference periods, 2 ns at 2 GHz. From reset the sequence takes 4 + 8 (b + 1) + 1 cycles to
-release at band b, then the loop's pull-in and the 32 cycles of confirm; lock from reset is 138 to 227 ns over
+release at band b, then the loop's pull-in and the 32 cycles of confirm; lock from reset is 133 to 222 ns over
 the corners (model with the controller RTL, under the 1 us limit).
 
 =========  =======  ======================================================================================
@@ -168,39 +168,62 @@ edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge
 Results
 -------
 
-Every binding row at each corner is in the README's results table and every printed figure in Bench figures, both
-from the sign-off run of a clean clone of 039d9ba (``.ci/run``). Every figure is from the schematic (transistors,
-no layout) except the model bench's, which come from the per-cycle loop model fitted at that corner from its own
-block runs, the logic bench's (controller RTL in Icarus with the model) and the flow bench's (the routed
-controller). Bench figures and CPU time are still those of the earlier run of 46a779d. The margin table at 0.15 and 0.3 fF (``margins.rst``)
-belongs to the design before every device carried its diffusion and was not regenerated.
+Every binding row at each corner is in the README's results table, and every printed figure in Bench figures
+(``results.rst``) and the CPU time of each bench in ``cpu.rst``, all from the sign-off run of a clean clone of
+168c5a5 (``.ci/run``). Every figure is from the schematic (transistors, no layout) except the model bench's, which
+come from the per-cycle loop model fitted at that corner from its own block runs, the logic bench's (controller RTL
+in Icarus with the model) and the flow bench's (the routed controller). The margin table at 0.15 and 0.3 fF
+(``margins.rst``) belongs to the design before every device carried its diffusion and was not regenerated.
 
 Loop gain
 ---------
 
-a = g I_cp K_d / C_loop at the lock point, with I_cp the mean of up and down and g the pump's settled gain per
-comparison, and the -3 dB bandwidth
-of the exact per-cycle response with the bias lag, with the band the controller's search keeps and the icode of
-the trim table (model bench fits of the sign-off run of a clean clone of 039d9ba). The bandwidth row itself is
-judged at every 10 MHz from 1.8 to 2.2 GHz: 35.4 to 46.0, 34.5 to 50.5 and 38.7 to 48.9 MHz at tt, ss_hot and
-ff_cold.
+a = g I_cp K_d / C at the lock point, with I_cp the mean of up and down, g the pump's settled gain per comparison
+and C the loop capacitor less the pump's motion response. The matching loop holds the dump node at vctrl, so a
+vctrl step makes it move the dump capacitor by unbalancing the up current, and that current reaches vctrl while
+up and dn overlap. A 10 mV step therefore draws charge at the three or four comparisons after it, 116, 159 and
+91 fF in all at code 7 (tt, ss_hot, ff_cold, charge per volt of the step), against the 8 fF that the vctrl node
+itself holds, and that share follows the code's units as the dump capacitor does. The model bench measures it with a fourth pump in its
+charge deck whose vctrl steps, and the model takes it cycle by cycle. C is 0.84 to 0.95 pF at tt, 0.98 to
+1.13 pF at ss_hot and 0.68 to 0.76 pF at ff_cold over the codes of the trim table, against the 1 pF capacitor
+(1.2 and 0.8 pF at the extremes).
+
+The bandwidth is the -3 dB point of the exact per-cycle response with the bias lag, in the band the controller's
+search keeps and with the icode of the trim table (model bench fits in ``tests/cases``, which the sign-off run of
+a clean clone of 168c5a5 reproduces). The bandwidth row itself is judged at every 10 MHz from 1.8 to 2.2 GHz:
+37.2 to 51.1, 33.9 to 48.6 and 36.2 to 43.7 MHz at tt, ss_hot and ff_cold. The least and greatest are 37.2 MHz
+at 1.95 GHz (band 3, icode 5) and 51.1 MHz at 1.96 GHz (band 2, icode 5) at tt, 33.9 MHz at 2.2 GHz and
+48.6 MHz at 1.92 GHz (both band 0, icode 9) at ss_hot, and 36.2 MHz at 2.11 GHz (band 6, icode 1) and 43.7 MHz
+at 2.12 GHz (band 5, icode 1) at ff_cold.
 
 =========  ============================  ============================  ============================
 Reference  tt                            ss_hot                        ff_cold
 =========  ============================  ============================  ============================
-1.8 GHz    band 3, icode 6, a 0.141,     band 1, icode 15, a 0.135,    band 7, icode 2, a 0.149,
-           45.9 MHz                      44.8 MHz                      48.0 MHz
-2.0 GHz    band 2, icode 5, a 0.124,     band 0, icode 12, a 0.125,    band 6, icode 2, a 0.130,
-           44.2 MHz                      46.1 MHz                      45.9 MHz
-2.2 GHz    band 2, icode 5, a 0.093,     band 0, icode 12, a 0.090,    band 5, icode 1, a 0.102,
-           35.4 MHz                      35.1 MHz                      38.7 MHz
+1.8 GHz    band 3, icode 5, a 0.141,     band 1, icode 12, a 0.140,    band 7, icode 1, a 0.134,
+           45.8 MHz                      46.8 MHz                      42.6 MHz
+2.0 GHz    band 2, icode 5, a 0.136,     band 0, icode 9, a 0.121,     band 6, icode 1, a 0.117,
+           49.1 MHz                      44.4 MHz                      40.8 MHz
+2.2 GHz    band 2, icode 5, a 0.102,     band 0, icode 9, a 0.087,     band 5, icode 1, a 0.107,
+           39.2 MHz                      33.9 MHz                      40.7 MHz
 =========  ============================  ============================  ============================
 
 The trim table (``rtl/trim.svh``, generated by ``python3 -m vibra.model --trim`` from the three corners' fits in
-``tests/cases``, model bench runs of the same circuits before the arbiter's last change) is 12, 15, 5, 6, 4, 1, 2, 2
-for bands 0 to 7. Every band's code is its own: band 4 serves no reference of 1.8 to 2.2 GHz at any corner, so its
-code is chosen over 1.4 to 2.8 GHz, where no single code holds every corner (29.6 to 65.5 MHz). The table was not
-checked at the crossings, which were not rerun with the diffusion loads.
+``tests/cases``, model bench runs of the present circuits) is 9, 12, 5, 5, 3, 1, 1, 1 for bands 0 to 7. Every
+band's code is its own: band 4 serves no reference of 1.8 to 2.2 GHz at any corner, so its code is chosen over
+1.4 to 2.8 GHz, where no single code holds every corner (28.1 to 61.9 MHz). The table was not checked at the
+crossings, which were not rerun with the diffusion loads.
+
+Loop at the ends of the range
+-----------------------------
+
+.. include:: loops.rst
+   :start-line: 3
+
+Every run locked and settled on its own track. The model's track agrees within 2.1 to 6.6%, and a drained
+vctrl is back within 0.33 ps of its vpre delay by the first band vote. The bandwidth column is taken from the
+large-signal settling rate from vpre to lock, over which K_d rises about twofold, so it reads below the
+small-signal bandwidth at the lock point that the bandwidth row judges (28.6 against 33.9 MHz at ss_hot and
+2.2 GHz, band 0, icode 9).
 
 With the band forced to 0 through the band register at ff_cold and 1.8 GHz, a state the search never keeps
 (it keeps band 7 there), the starving devices run in moderate inversion at vctrl 0.26 V and the worst spacing
@@ -209,26 +232,32 @@ error is 7.64 ps over 20 seeds (spacing bench, low case, schematic; Design failu
 Block budgets
 -------------
 
+Each block budget of the plan as its bench prints it in the sign-off run of a clean clone of 168c5a5 (schematic).
+
 =============================================  ===================  ===================  ===================  =========
 Budget (plan)                                  tt                   ss_hot               ff_cold              bench
 =============================================  ===================  ===================  ===================  =========
-detector overlap, ps (15 to 30)                21.8 to 22.1         29.2 to 29.5         17.0 to 17.3         pump
-up and dn width skew, ps (at most 0.5)         1.18                 1.33                 1.14                 pump
-sigma of (I_up - I_dn)/I, % (at most 2.5)      0.94                 1.02                 0.90                 pump
-pump unit at icode 7, uA                       9.0                  7.8                  11.5                 pump
-sigma of a cell, ps (at most 0.6)              0.40                 0.29                 0.54                 spacing
-sigma of a phase buffer, ps (at most 0.3)      0.25                 0.27                 0.22                 spacing
-arbiter offset sigma, ps (at most 0.4)         0.44                 0.64                 0.28                 arbiter
+detector overlap, ps (15 to 30)                21.5                 28.7 to 28.9         16.5                 pump
+up and dn width skew, ps (at most 0.5)         not measured         not measured         not measured         pump
+sigma of (I_up - I_dn)/I, % (at most 2.5)      0.79                 0.97                 0.71                 pump
+pump unit at icode 7, uA                       8.7                  7.3                  11.2                 pump
+sigma of a cell, ps (at most 0.6)              0.46                 0.36                 0.50                 spacing
+sigma of a phase buffer, ps (at most 0.3)      0.27                 0.30                 0.24                 spacing
+arbiter offset sigma, ps (at most 0.4)         0.44                 0.70                 0.29                 arbiter
 vpre below the window top, mV (at least 50)    66.9                 56.1                 77.7                 delay_line
-band 0 at vpre, ps (under 448 at ss_hot)       285                  391                  205                  delay_line
-sampling edge after half a cell, ps (+-3)      -1.01                -0.94                -0.87                selftest
+band 0 at vpre, ps (under 448 at ss_hot)       311                  422                  227                  delay_line
+sampling edge after half a cell, ps (+-3)      0.45                 0.70                 -0.45                selftest
 =============================================  ===================  ===================  ===================  =========
+
+The width skew has no measurement of its own since the pump's switches are driven make before break, so the
+mid-rail widths no longer mark when the current changes path (``signoff/pending``, pump_width_skew); the zero-skew
+charge that it feeds is the pump offset row, met.
 
 The edge monitor trips 4.4, 6.5 and 2.8 ns after the last edge (tt, ss_hot, ff_cold) and never in a running
 1.6 GHz reference at 45 to 55% duty; the divider divides by 4 from power-up at 1.6 to 2.4 GHz, and the
 retiming flops have over 100 ps of setup and hold (edge_monitor bench, the project's own rows monitor_trip,
-monitor_false_trips and clk4_division). The width skew and the arbiter's offset sigma are over their budgets;
-the pump offset and arbiter offset rows, which they feed, are met.
+monitor_false_trips and clk4_division). The arbiter's offset sigma is over its budget at tt and ss_hot; the
+arbiter offset row, which it feeds, is met.
 
 Doubled wire load
 -----------------
@@ -323,14 +352,14 @@ Area
 .. include:: area.rst
    :end-before: transistors =
 
-The estimate is 5244 um2, 96% of it the capacitors (the pump's dump capacitors that follow the code, C_loop and
-the vtop hold take most of the 10.1 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
+The estimate is 4994 um2, 96% of it the capacitors (the pump's dump capacitors that follow the code, C_loop and
+the vtop hold take most of the 9.6 pF). The 20 resistors (10.6 Mohm, mostly the pump's 10 Mohm dump
 keeper and the edge monitor's two 260 kohm ramps) are outside it, since the kit has no resistor device.
 
 ===================  ======================================  ==========================================
 Part                 Area (um2)                              Source
 ===================  ======================================  ==========================================
-analog part          5244                                    estimate from the devices (above),
+analog part          4994                                    estimate from the devices (above),
                                                              schematic
 controller           die area in Controller layout           flow bench, layout
 ===================  ======================================  ==========================================
@@ -338,8 +367,8 @@ controller           die area in Controller layout           flow bench, layout
 Power
 -----
 
-The loop bench measures the analog part's supply power in lock at 2 GHz (Results): 3.91 mW at tt, 3.12 mW at
-ss_hot and 5.12 mW at ff_cold (schematic, the sign-off run of a clean clone of 46a779d). The controller's power is
+The loop bench measures the analog part's supply power in lock at 2 GHz (Results): 3.92 mW at tt, 2.97 mW at
+ss_hot and 5.63 mW at ff_cold (schematic, the sign-off run of a clean clone of 168c5a5). The controller's power is
 the flow bench's vectorless estimate at the typical libraries and 550 MHz (Controller layout), so the IP's power
 at tt is their sum, within the 20 mW limit by a wide margin.
 
@@ -354,7 +383,7 @@ Plots
 
 .. image:: controller.png
 
-All four are generated by ``make report`` from the sign-off run of a clean clone of 46a779d: the tuning curves of every band at the three corners
+All four are generated by ``make report`` from the sign-off run of a clean clone of 168c5a5: the tuning curves of every band at the three corners
 from the delay-line bench (schematic), the lock transient at tt from the loop bench (schematic, with the model's
 track from the same start), and the phase noise at ck360 by source at tt from the model bench's noise budget, an
 estimate from kick sensitivities and .noise, since ngspice has no periodic noise analysis, and the routed

@@ -308,7 +308,8 @@ Q5 comes from a further reading of the revised plan. The state column names the 
        long in band 7 at ss_hot. The trim table is regenerated for all eight bands from the three corners' fits.
      - Model bench at every corner: project rows line_error (worst 0.08, 0.34 and 0.08% at tt, ss_hot and
        ff_cold) and band_disagreements (0 at each), met; row bandwidth judged at every 10 MHz from 1.8 to
-       2.2 GHz in the band the search keeps there 35.4 to 46.0, 34.5 to 50.5 and 38.7 to 48.9 MHz in the sign-off run of 039d9ba, met.
+       2.2 GHz in the band the search keeps there 37.2 to 51.1, 33.9 to 48.6 and 36.2 to 43.7 MHz in the sign-off run
+       of 168c5a5, met.
    * - R2
      - No device carried a source or drain diffusion, so every bench ran with no junction capacitance.
      - major
@@ -324,20 +325,28 @@ Q5 comes from a further reading of the revised plan. The state column names the 
      - Built. The preset is held 32 cycles, and the agreement is taken from the first comparison after release as
        the worst of the settling rates' difference, the final errors' difference as a share of the initial error,
        and the largest per-cycle difference.
-     - Loop bench at every corner: row agreement 20.41% at ss_hot (settling rate 0.1167 on transistors against 0.0929 in the model), unmet and pending.
+     - Loop bench at every corner: row agreement 2.79, 2.02 and 4.61% at tt, ss_hot and ff_cold at 2 GHz, met, and
+       2.1 to 6.6% at 1.8 and 2.2 GHz (``make loops``). Under this measure the model first read 20.41% at ss_hot
+       (0.0929 a cycle against 0.1167 on transistors), since it lacked the pump's motion response (row R4).
    * - R4
      - The model left out the pump's charge per comparison and the bias lag.
      - major
      - Built. The pump enters as its charge per comparison from a detector and pump transient at three skews with
        vctrl held at the lock point and the matching loop closed (first comparisons 1.03 to 1.11 of I e, settled
        gain 1.05 to 1.11), and the bias as a first-order lag of 0.11 to 0.27 ns (10 to 90% in 0.25 to 0.58 ns).
-       The review's 21 to 92% of I e for the first comparisons was not reproduced with vctrl held.
-     - Model bench at every corner (pump_gain, bias_lag_ns printed); loop bench row agreement.
+       The review's 21 to 92% of I e for the first comparisons was not reproduced with vctrl held. A vctrl step also
+       draws charge from the pump at the comparisons after it, as the matching loop moves the dump capacitor after
+       vctrl (91 to 159 fF at code 7, 8 to 19% of the loop capacitor); a fourth pump in the charge deck whose vctrl
+       steps measures it, and the model takes it cycle by cycle, scaled with the code's units. The trim table was
+       regenerated with it.
+     - Model bench at every corner (pump_gain, bias_lag_ns and motion_ff printed); loop bench row agreement.
    * - R7
      - The preset from a drained vctrl was not simulated.
      - minor
      - Built as a second short transistor run from 0 V with ready low, to the first band vote.
-     - Loop bench: project row preset_error 10.57 ps at ss_hot against 2 ps, unmet and pending.
+     - Loop bench: project row preset_error 0.085, 0.214 and 0.029 ps at tt, ss_hot and ff_cold against 2 ps, met,
+       after the vpre divider's current was doubled, its reservoir halved and the preset switch doubled (10.57 ps
+       at ss_hot before, Design failures, "Preset from a drained vctrl").
    * - R11
      - A transistor loop at ss_hot and 1.8 GHz was still drifting 0.05 ps a cycle after 76 comparisons.
      - major
@@ -347,9 +356,10 @@ Q5 comes from a further reading of the revised plan. The state column names the 
        in 0.9 to 13.6 ns. The run now ends when the transistor error has settled, and the drift over its last 32
        cycles is printed.
      - Loop at ss_hot and 1.8 GHz on transistors: drift over the last 40 cycles from +0.152 to -0.002 ps a cycle.
-       Loop bench at every corner: drift_ps -0.128 ps at ss_hot, static error 0.29 ps.
+       Loop bench at every corner: drift_ps 0.021, -0.138 and 0.037 ps at tt, ss_hot and ff_cold, static error
+       1.08, 0.28 and 2.14 ps; ``make loops``: drift -0.02 to 0.07 ps at 1.8 and 2.2 GHz.
    * - Q5
      - Judging the final errors against each other fails on fit noise when both are a few tenths of a ps.
      - major
      - Built. The final errors are compared as a share of the initial error.
-     - Loop bench, final_agreement_pct at every corner 0.74% at ss_hot.
+     - Loop bench, final_agreement_pct at every corner: 0, 0.57 and 2.54% at tt, ss_hot and ff_cold.

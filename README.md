@@ -27,20 +27,20 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit 039d9ba (`.ci/run`, 8 cores), from the
+Every figure below comes from the sign-off run of a clean clone of commit 168c5a5 (`.ci/run`, 8 cores), from the
 bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
 fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
-its diffusion. Rows open on `signoff/pending`: the arbiter window, the agreement at ss_hot under the measure from
-release (20.41% against 20) and the preset from a drained vctrl (the project's own row). Only a last line of SIGNOFF PASS is signed off.
+its diffusion. The one row open on `signoff/pending` is the arbiter window. Only a last line of SIGNOFF PASS is
+signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
 | lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.29 | 1.84 | 5 (stretch 2) | loop, schematic |
-| drift of the error over the last 32 cycles (ps) | 0.02 | -0.13 | 0.02 |  | loop, schematic |
-| model against transistors from release, worst of rate, final error and track (%) | 10.7 | 20.4 | 10.0 | 20 | loop, schematic and model |
-| power in lock (mW) | 3.85 | 2.93 | 5.54 | 20 at tt | loop, schematic |
-| line from a drained vctrl against its vpre delay at the first band vote (ps) | 3.17 | 10.57 | 0.23 | 2 (the project's own row) | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | | 1.08 | 0.28 | 2.14 | 5 (stretch 2) | loop, schematic |
+| drift of the error over the last 32 cycles (ps) | | 0.02 | -0.14 | 0.04 |  | loop, schematic |
+| model against transistors from release, worst of rate, final error and track (%) | | 2.8 | 2.0 | 4.6 | 20 | loop, schematic and model |
+| power in lock (mW) | | 3.92 | 2.97 | 5.63 | 20 at tt | loop, schematic |
+| line from a drained vctrl against its vpre delay at the first band vote (ps) | | 0.09 | 0.21 | 0.03 | 2 (the project's own row) | loop, schematic |
 | lowest / highest reference the search can lock (GHz) | 0.53 / 3.15 | 0.45 / 2.34 | 0.65 / 4.30 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
 | least band overlap (%) | 82 | 73 | 89 | 20 | delay_line, schematic |
 | worst adjacent spacing error, 20 seeds (ps) | 1.89 | 1.72 | 1.88 | 3 | spacing, schematic |
@@ -51,24 +51,24 @@ release (20.41% against 20) and the preset from a drained vctrl (the project's o
 | arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.90 to 8.17 | 4.96 to 12.34 | 4.16 to 6.71 | 5 to 7 | arbiter, schematic |
 | model's line against the delay-line bench at vpre, worst band (%) | 0.082 | 0.337 | 0.084 | 0.5 (the project's own row) | model and delay_line deck |
 | 10 MHz points where the model's search keeps another band than the band test on the bench's line | 0 | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
-| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 35.4 to 46.0 | 34.5 to 50.5 | 38.7 to 48.9 | 30 to 60 | model |
+| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | | 37.2 to 51.1 | 33.9 to 48.6 | 36.2 to 43.7 | 30 to 60 | model |
 | lock from reset, band search included (ns) | 169 | 133 | 222 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
 | lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 85 | 50 | model with the controller RTL |
-| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.90 | 0.95 | 0.73 | 4 | model and noise budget |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | | 0.89 | 0.92 | 0.73 | 4 | model and noise budget |
 | controller cases failed / run, unknown outputs after reset | 0 / 25, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
-| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 39.7 / 17.8 |  |  | ≥ 0 / ≥ 0 | flow, layout |
+| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | | 33.1 / 19.3 |  |  | ≥ 0 / ≥ 0 | flow, layout |
 | controller route violations | 0 |  |  | 0 | flow, layout |
-| area of the analog part, estimate from the devices (um²) | 5244 | | | | `python3 -m vibra.area` |
+| area of the analog part, estimate from the devices (um²) | 4994 | | | | `python3 -m vibra.area` |
 
 Every device carries its source and drain diffusion from one per-fin figure, checked against the kit's extracted
 inverters (`make diffusion`, datasheet, Operating conditions). The doubled wire load (`make wire2`) and the crossings
 (`make crossings`) were run on the design before those loads and have not been rerun; their tables in the datasheet
-say so, and `signoff/pending` lists them with the rows still open. The datasheet (`doc/datasheet.rst`) is the
+say so, and `signoff/pending` lists them with the rows still open. `make loops` ran the loop bench at 1.8 and
+2.2 GHz at every corner on the present design (`doc/loops.rst`): every run locked, with agreement 2.1 to 6.6%. The datasheet (`doc/datasheet.rst`) is the
 reference manual: ports, registers, sequences, the controller's layout, area, power and the plots; `doc/results.rst`
-lists every figure and `doc/cpu.rst` the CPU time of the earlier sign-off run of 46a779d (not yet regenerated from
-the run of 039d9ba, whose CPU times are on `signoff/pending`), and
+lists every figure and `doc/cpu.rst` the CPU time of each bench in the same run, and
 `doc/failures.rst` every design failure with its cause and fix or its attempts.
 
 ![tuning curves at three corners](doc/tuning.png)
