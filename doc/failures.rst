@@ -540,5 +540,5 @@ band vote, against the 2 ps budget. The drained 1.2 pF loop capacitor shared the
 both recovered through the divider's 1.5 kohm (1.8 kohm at ss_hot) and a 16-fin preset switch, about 5 ns a time
 constant, so 16 ns after the drain vctrl was still 19 mV low at ss_hot. In a deck of divider, switch and
 capacitor alone at ss_hot it was 36 mV low at 16 ns, and 1.5 mV low with half the divider resistance (200 uA),
-a 0.5 pF reservoir and a 32-fin switch, which is the change taken; vpre keeps its ratio. The loop bench then gives
+a 0.5 pF reservoir and a 32-fin switch, which is the change taken. vpre keeps its ratio. The loop bench then gives
 0.085, 0.214 and 0.029 ps at tt, ss_hot and ff_cold at 2 GHz, and at most 0.33 ps at 1.8 and 2.2 GHz.
