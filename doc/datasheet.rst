@@ -98,6 +98,11 @@ its capturing edge, since the divider retimes them on the falling edge. missing 
 synchronising flops, and gates lock at the pin at once. Reset also clears the monitor's latch, which can power
 up set.
 
+The rising edge of the synchronised missing sets a flag that is cleared only on the edge that sends
+clear_missing from the acknowledge step. A control write on the same edge therefore delays the acknowledge by a
+cycle for each write but cannot drop it, and a restart then proceeds from preset. lost is set when missing
+arrives in the monitor step, whatever is written on that edge.
+
 =================  ======  =================================================================================
 Step               Cycles  Action
 =================  ======  =================================================================================

@@ -542,3 +542,15 @@ constant, so 16 ns after the drain vctrl was still 19 mV low at ss_hot. In a dec
 capacitor alone at ss_hot it was 36 mV low at 16 ns, and 1.5 mV low with half the divider resistance (200 uA),
 a 0.5 pF reservoir and a 32-fin switch, which is the change taken; vpre keeps its ratio. The loop bench then gives
 0.085, 0.214 and 0.029 ps at tt, ss_hot and ff_cold at 2 GHz, and at most 0.33 ps at 1.8 and 2.2 GHz.
+
+Missing reference lost to a register write
+------------------------------------------
+
+The controller took the synchronised rising edge of missing as a one-cycle event, and a control write on the
+same clk4 edge (a restart, or the disable of a disable and enable) took priority over it. The event was dropped,
+so clear_missing never pulsed, missing stayed set, and the lock pin and the status register read 0 on a locked
+loop until reset (logic bench, model with the controller RTL, 600 cycles after the reference returned). The event
+now sets a flag that is cleared only on the edge that sends clear_missing, and the sequencer acknowledges the
+flag, so a write on that edge delays the acknowledge by a cycle. lost is taken from the state at the event. A
+case writes control on each of the first six edges after missing rises, with a restart and with a disable and
+enable, and lock returns in every one.

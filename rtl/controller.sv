@@ -90,6 +90,7 @@ module controller (
   logic        missing_meta;
   logic        missing_sync;
   logic        missing_seen;
+  logic        missing_held;
 
   // missing synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -105,6 +106,14 @@ module controller (
   end
 
   wire missing_event = missing_sync && !missing_seen;
+
+  // a register write on the edge of the event delays its acknowledge, so the event is held until clear is sent
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) missing_held <= 1'b0;
+    else missing_held <= missing_event || (missing_held && state != ACKNOWLEDGE);
+  end
+
+  wire missing_pending = (missing_event || missing_held) && state != ACKNOWLEDGE;
 
   // register writes
   wire control_write = write && addr == ADDR_CONTROL;
@@ -196,6 +205,8 @@ module controller (
     end else begin
       clear_q <= state == ACKNOWLEDGE;
       if (lost_write) lost_q <= 1'b0;
+      // lost follows the state at the event, so a write on that edge can't hide a lost lock
+      if (missing_event && state == MONITOR) lost_q <= 1'b1;
 
       if (!pair_done) late_plus <= late;
 
@@ -212,12 +223,11 @@ module controller (
         fail_q <= 1'b0;
         band_q <= 3'd0;
         wsel_q <= WSEL_MINUS;
-      end else if (missing_event) begin
-        // the reference stopped, so vctrl may have drifted: record lost, then clear the monitor
+      end else if (missing_pending) begin
+        // the reference stopped, so vctrl may have drifted: clear the monitor
         state <= ACKNOWLEDGE;
         start_q <= 1'b0;
         lock_q <= 1'b0;
-        if (state == MONITOR) lost_q <= 1'b1;
         relock <= state == MONITOR ? auto_relock_q : state != IDLE;
       end else begin
         case (state)

@@ -440,6 +440,80 @@ async def case_stopped_reference(dut):
     assert bench.outputs["lost"] == 0, "writing 1 did not clear lost"
 
 
+RESTART, DISABLE, ENABLE = 0b10011, 0b00010, 0b00011
+WRITES = {"restart": (RESTART,), "disable_enable": (DISABLE, ENABLE)}
+EVENT_EDGE = 3
+
+
+async def stop_reference(bench, fit, fref, writes, first_edge, limit=600):
+    """Stop the reference of a locked loop, then clock it again with CONTROL writes from edge first_edge after
+    missing rose on; missing falls with the first clear. Returns the edge of that clear and of the next lock, or
+    None and the lock pin and status after limit edges when clear never came."""
+    dut = bench.dut
+    dut.missing.value = 1
+    await Timer(95, "ns")
+    bench.analog = Loop(fit, fref, vctrl=fit.vbottom)
+    cleared = relocked = None
+    for edge in range(1, limit + 1):
+        data = writes[edge - first_edge] if 0 <= edge - first_edge < len(writes) else None
+        dut.addr.value = CONTROL
+        dut.wdata.value = data or 0
+        dut.write.value = int(data is not None)
+        await bench.step()
+        if bench.outputs["clear_missing"] and cleared is None:
+            cleared = edge
+            dut.missing.value = 0
+        if cleared is not None and locked(bench):
+            relocked = edge
+            break
+    dut.write.value = 0
+    if cleared is not None:
+        return cleared, relocked
+    stuck = int(dut.lock.value), await bench.read_register(STATUS)
+
+    # clear the monitor by hand so that the next edge can be tried
+    dut.missing.value = 0
+    await bench.run(SEQUENCE_CYCLES + 32, until=locked)
+    return None, stuck
+
+
+@cocotb.test
+@cocotb.parametrize(variant=tuple(WRITES))
+async def case_write_on_missing(dut, variant):
+    fit, fref = fit_of("tt"), 2e9
+    bench, loop, lock_ns = await lock_from_reset(dut, fit, fref)
+    assert lock_ns is not None
+    await bench.write(CONTROL, RESTART)
+    await bench.run(SEQUENCE_CYCLES + 32, until=locked)
+    assert locked(bench), "no lock after the restart"
+
+    misses, results = [], []
+    for first_edge in range(1, 7):
+        await bench.run(8)
+        await Timer(5, "ns")
+        cleared, after = await stop_reference(bench, fit, fref, WRITES[variant], first_edge)
+        await bench.run(8)
+        status = await bench.read_register(STATUS)
+        lock_pin = int(dut.lock.value)
+        lost_expected = int(first_edge >= EVENT_EDGE)
+        results.append(f"edge {first_edge}: clear {cleared}, lock {after if cleared else None}, status {status:04b}")
+        if cleared is None:
+            misses.append(f"edge {first_edge}: clear_missing never pulsed in 600 cycles, lock pin {after[0]} "
+                          f"and status {after[1]:04b} on a locked loop")
+        elif cleared > EVENT_EDGE + len(WRITES[variant]) + 1:
+            misses.append(f"edge {first_edge}: clear_missing at edge {cleared}")
+        elif after is None or not lock_pin or status & 0b1101 != 0b0001:
+            misses.append(f"edge {first_edge}: no lock after the reference returned (pin {lock_pin}, "
+                          f"status {status:04b})")
+        if status >> 1 & 1 != lost_expected:
+            misses.append(f"edge {first_edge}: lost {status >> 1 & 1}, expected {lost_expected}")
+        await bench.write(STATUS, 0b0010)
+        await bench.run(SEQUENCE_CYCLES + 32, until=locked)
+
+    record(f"missing with {variant} written", detail="; ".join(results))
+    assert not misses, "; ".join(misses)
+
+
 # registers
 
 @cocotb.test
