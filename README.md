@@ -36,11 +36,11 @@ signed off.
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
 | lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | | 1.08 | 0.28 | 2.14 | 5 (stretch 2) | loop, schematic |
-| drift of the error over the last 32 cycles (ps) | | 0.02 | -0.14 | 0.04 |  | loop, schematic |
-| model against transistors from release, worst of rate, final error and track (%) | | 2.8 | 2.0 | 4.6 | 20 | loop, schematic and model |
-| power in lock (mW) | | 3.92 | 2.97 | 5.63 | 20 at tt | loop, schematic |
-| line from a drained vctrl against its vpre delay at the first band vote (ps) | | 0.09 | 0.21 | 0.03 | 2 (the project's own row) | loop, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.28 | 2.14 | 5 (stretch 2) | loop, schematic |
+| drift of the error over the last 32 cycles (ps) | 0.02 | -0.14 | 0.04 |  | loop, schematic |
+| model against transistors from release, worst of rate, final error and track (%) | 2.8 | 2.0 | 4.6 | 20 | loop, schematic and model |
+| power in lock (mW) | 3.92 | 2.97 | 5.63 | 20 at tt | loop, schematic |
+| line from a drained vctrl against its vpre delay at the first band vote (ps) | 0.09 | 0.21 | 0.03 | 2 (the project's own row) | loop, schematic |
 | lowest / highest reference the search can lock (GHz) | 0.53 / 3.15 | 0.45 / 2.34 | 0.65 / 4.30 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
 | least band overlap (%) | 82 | 73 | 89 | 20 | delay_line, schematic |
 | worst adjacent spacing error, 20 seeds (ps) | 1.89 | 1.72 | 1.88 | 3 | spacing, schematic |
@@ -51,14 +51,14 @@ signed off.
 | arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.90 to 8.17 | 4.96 to 12.34 | 4.16 to 6.71 | 5 to 7 | arbiter, schematic |
 | model's line against the delay-line bench at vpre, worst band (%) | 0.082 | 0.337 | 0.084 | 0.5 (the project's own row) | model and delay_line deck |
 | 10 MHz points where the model's search keeps another band than the band test on the bench's line | 0 | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
-| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | | 37.2 to 51.1 | 33.9 to 48.6 | 36.2 to 43.7 | 30 to 60 | model |
+| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 37.2 to 51.1 | 33.9 to 48.6 | 36.2 to 43.7 | 30 to 60 | model |
 | lock from reset, band search included (ns) | 169 | 133 | 222 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
 | lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 85 | 50 | model with the controller RTL |
-| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | | 0.89 | 0.92 | 0.73 | 4 | model and noise budget |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.89 | 0.92 | 0.73 | 4 | model and noise budget |
 | controller cases failed / run, unknown outputs after reset | 0 / 25, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
-| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | | 33.1 / 19.3 |  |  | ≥ 0 / ≥ 0 | flow, layout |
+| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 33.1 / 19.3 |  |  | ≥ 0 / ≥ 0 | flow, layout |
 | controller route violations | 0 |  |  | 0 | flow, layout |
 | area of the analog part, estimate from the devices (um²) | 4994 | | | | `python3 -m vibra.area` |
 
