@@ -213,6 +213,70 @@ band's code is its own: band 4 serves no reference of 1.8 to 2.2 GHz at any corn
 1.4 to 2.8 GHz, where no single code holds every corner (28.1 to 61.9 MHz). The table was not checked at the
 crossings, which were not rerun with the diffusion loads.
 
+Jitter
+------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter at ck360
+is an estimate from simulated sensitivities and device noise, never a measured random jitter. The model bench
+(``vibra/noise.py``) makes it at 2 GHz, in the band that the search keeps and at the lock point of the model's
+fit, from three decks:
+
+================  ==============================================================================================
+Deck              What it gives
+================  ==============================================================================================
+``noise_kick``    four cells of a running line, two kicked by 0.5 fC on the first-stage node and two on the
+                  output node, 20 instants a node (the impulse sensitivity of the delay), then 5 mV steps on
+                  the cells' vbn and vbp (the delay's sensitivity to its starving gates)
+``noise_cell``    .noise of each stage held at mid-rail, referred to its starving gate, and .noise from the bias
+                  network (bias block and every cell on vbp and vbn) to the delay that vbn and vbp move
+``noise_pump``    .noise of the pump's current into vctrl held at the lock point, with up and dn both on
+================  ==============================================================================================
+
+A stage's white current noise is weighted by the integral of its squared sensitivity, which takes the mid-rail
+noise over the whole edge and so bounds that term from above. Flicker of the stages enters through the starving
+gates. The noise of each of the eight line cells is high-passed by the loop, the front cell's moves ck000 and
+every tap with it and reaches ck360 at every frequency, the bias moves all nine cells together, and the pump's
+noise over the up and dn overlap enters as an error that the loop low-passes. The densities are integrated from
+10 kHz to 1 GHz.
+
+The estimate leaves out every block that is not in those three decks:
+
+===================  ==================  ==================================================================
+Block                In the estimate     Note
+===================  ==================  ==================================================================
+delay cells          yes                 eight line cells and the front cell
+bias                 yes                 with the line's load on vbp and vbn
+charge pump          yes                 with its share of the bias (pump_p, pump_n) and vtop
+preamp               no                  its noise would reach ck360 as the front cell's does
+loop buffers, pfd    no                  their noise would enter the loop as the pump's does
+phase buffers        no                  the figure is at the tap ck360, not at p360
+reference            no                  the figure is added jitter
+===================  ==================  ==================================================================
+
+The pump's noise is taken with its matching amplifier open. In the pump deck up and dn both steer into vctrl,
+so neither dump switch conducts and the dump node rests on its 10 Mohm keeper. The amplifier's loop, which
+closes through the dump node while both dump, then has no feedback, and the amplifier's own noise reaches the up
+current through its converter without the loop around it. How the closed loop changes the pump term in lock is
+not estimated.
+
+The kit's model cards set no noise parameters, so flicker comes from the BSIM-CMG defaults. Because those
+defaults are not a characterisation of the kit's devices, the bench also prints the estimate with every flicker
+density (cell stages, bias and pump) multiplied by 10, 100 and 1000, from the same runs. At the defaults flicker
+alone is about 0.04 ps and adds about 0.001 ps to the total.
+
+=========  =============  ==============  ===============  ================
+Corner     Defaults (ps)  10 times (ps)   100 times (ps)   1000 times (ps)
+=========  =============  ==============  ===============  ================
+tt         0.894          0.904           0.994            1.644
+ss_hot     0.915          0.924           1.011            1.646
+ff_cold    0.730          0.739           0.829            1.448
+=========  =============  ==============  ===============  ================
+
+The figures are from the model bench at tt, ss_hot and ff_cold on branch noise (schematic-fitted model; figures
+``jitter_ps``, ``jitter_flicker10_ps``, ``jitter_flicker100_ps`` and ``jitter_flicker1000_ps``). Integrated
+from the spectra of those runs, the cells, bias and pump give 0.18, 0.68 and 0.55 ps at tt, 0.22, 0.63 and
+0.63 ps at ss_hot and 0.14, 0.63 and 0.34 ps at ff_cold.
+
 Loop at the ends of the range
 -----------------------------
 

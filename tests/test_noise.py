@@ -113,6 +113,51 @@ def test_phase_noise_of_a_known_density():
         10 * math.log10((2 * math.pi * FREF) ** 2 * 1e-34 / 2), abs=1e-9)
 
 
+# flicker scaling
+
+def flat_and_flicker(white=1e-34, flicker=3e-27):
+    f = noise.grid(noise.BOTTOM, FREF / 2)
+    quiet = np.zeros_like(f)
+    whites = {"cells": np.full_like(f, white), "bias": quiet, "pump": quiet}
+    slows = {"cells": quiet, "bias": quiet, "pump": flicker / f}
+    return f, whites, slows
+
+
+@pytest.mark.parametrize("scale", [1, 10, 100, 1000])
+def test_only_the_flicker_part_scales(scale):
+    # flicker a quarter of the variance at a scale of 1, so a factor of 2 on either part shows
+    white, flicker = 1e-34, 3e-27
+    f, whites, slows = flat_and_flicker(white, flicker)
+    result = noise.estimate(f, FREF, whites, slows)
+    expected = white * (f[-1] - f[0]) + scale * flicker * math.log(f[-1] / f[0])
+    assert result["flicker_s"][scale] == pytest.approx(math.sqrt(expected), rel=1e-3)
+
+
+def test_unit_flicker_scale_is_the_total():
+    f, whites, slows = flat_and_flicker()
+    slows["cells"] = 1e-27 / f
+    whites["bias"] = np.full_like(f, 2e-35)
+    result = noise.estimate(f, FREF, whites, slows)
+    assert result["flicker_s"][1] == result["total_s"]
+
+
+def test_flicker_scale_needs_every_source():
+    f, whites, slows = flat_and_flicker()
+    del slows["bias"]
+    with pytest.raises(measure.MeasureError, match="no flicker density for bias"):
+        noise.estimate(f, FREF, whites, slows)
+
+
+def test_flicker_scale_refuses_a_garbled_density():
+    f, whites, slows = flat_and_flicker()
+    slows["pump"] = slows["pump"][:-5]
+    with pytest.raises(measure.MeasureError, match="frequency grid"):
+        noise.estimate(f, FREF, whites, slows)
+    slows["pump"] = np.full_like(f, np.nan)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        noise.estimate(f, FREF, whites, slows)
+
+
 # kicks
 
 def synthetic_kicks(h, kicks, delay=63e-12, drift=2e-15):

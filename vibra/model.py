@@ -1262,6 +1262,8 @@ def main(argv=None):
     noise.write_spectra(folder / "noise" / "jitter_spectra.csv", result["spectra"])
     cpu += result["cpu_s"]
     print(f"jitter_ps = {result['total_s'] * 1e12:.3f}")
+    for scale in noise.FLICKER_SCALES[1:]:
+        print(f"jitter_flicker{scale}_ps = {result['flicker_s'][scale] * 1e12:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

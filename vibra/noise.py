@@ -33,6 +33,7 @@ EDGE_SHARE = 0.1
 SEED = 11
 POINTS_PER_DECADE = 200
 SOURCES = ("cells", "bias", "pump")
+FLICKER_SCALES = (1, 10, 100, 1000)
 C_LOOP = 1e-12
 KD_AGREEMENT = 1.5
 
@@ -337,6 +338,39 @@ def combine(frequency, fref, a, cell, bias, pump):
     }
 
 
+def estimate(frequency, fref, white, flicker, scales=FLICKER_SCALES):
+    """Jitter of each source and in all from their white and flicker error densities at ck360 (s^2/Hz).
+
+    flicker_s holds the total again with every flicker density multiplied by each of scales; at a scale of 1
+    it is total_s exactly.
+    """
+    frequency = np.asarray(frequency, float)
+    for label, parts in (("white", white), ("flicker", flicker)):
+        missing = [name for name in SOURCES if name not in parts]
+        if missing:
+            raise measure.MeasureError(f"no {label} density for {', '.join(missing)}")
+        for name in SOURCES:
+            if np.shape(parts[name]) != frequency.shape:
+                raise measure.MeasureError(f"the {label} density of {name} does not match the frequency grid")
+    if not scales or min(scales) <= 0:
+        raise measure.MeasureError("flicker scales must be positive")
+
+    densities = {name: np.asarray(white[name], float) + np.asarray(flicker[name], float) for name in SOURCES}
+    densities["total"] = sum(densities[name] for name in SOURCES)
+    top = frequency[-1]
+    result = {f"{name}_s": integrate(frequency, densities[name], BOTTOM, top) for name in SOURCES}
+    result["total_s"] = integrate(frequency, densities["total"], BOTTOM, top)
+    result["flicker_s"] = {}
+    for scale in scales:
+        scaled = sum(np.asarray(white[name], float) + scale * np.asarray(flicker[name], float) for name in SOURCES)
+        result["flicker_s"][scale] = integrate(frequency, scaled, BOTTOM, top)
+    result["spectra"] = {"frequency": frequency} | {name: phase_noise_dbc(value, fref)
+                                                    for name, value in densities.items()}
+    result["density"] = densities
+    result["parts"] = {"white": white, "flicker": flicker}
+    return result
+
+
 # runs
 
 def _bits(value, count):
@@ -499,7 +533,7 @@ def cell_noise(env, folder, vlock, band, vbn_sense, vbp_sense):
     table = read_noise(run_folder / "noise_bias.txt")
     white, flicker = device_groups(table, ("xfirst", "xsecond"))["other"]
     gain = float(table["onoise_spectrum"][0] / table["inoise_spectrum"][0])
-    return {"stages": stages, "bias": (table["frequency"], white + flicker), "gain": gain, "cpu": cpu,
+    return {"stages": stages, "bias": (table["frequency"], white, flicker), "gain": gain, "cpu": cpu,
             "devices": devices}
 
 
@@ -520,7 +554,8 @@ def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
     kd is the line's K_d (s/V) at vlock, c_loop the loop capacitance that a uses, overlap the time up and down are both on
     in lock, icode the pump code that gives a. A stage's white noise is taken at its held mid-rail point over
     the whole of its sensitivity, which bounds it from above. The kit's model cards set no noise parameters,
-    so flicker comes from the BSIM-CMG defaults.
+    so flicker comes from the BSIM-CMG defaults; flicker_s gives the total with every flicker density scaled
+    by 10, 100 and 1000 as well.
     """
     period = 1 / fref
     if not 0 < a < 2:
@@ -541,19 +576,20 @@ def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
         gate_flicker = interpolate(frequency, table_frequency, slow / gain ** 2)
         flicker = flicker + kicks[gate] ** 2 * gate_flicker
     sensitivity = {node: kicks[node][2:] for node in ("mid", "out")}
-    one_cell = cell_density(white_current["first"], white_current["second"], flicker, sensitivity, period)
-    bias = fold(frequency, *cell["bias"], fref)
-    pump_time = pump_density(float(np.median(pump["white"])),
-                             interpolate(frequency, pump["frequency"], pump["flicker"]), overlap, period, current)
-    densities = combine(frequency, fref, a, one_cell, bias, pump_time)
-    densities["total"] = sum(densities[name] for name in SOURCES)
+    quiet = np.zeros_like(frequency)
 
-    result = {f"{name}_s": integrate(frequency, densities[name], BOTTOM, frequency[-1]) for name in SOURCES}
-    result["total_s"] = integrate(frequency, densities["total"], BOTTOM, frequency[-1])
-    result["spectra"] = {"frequency": frequency} | {name: phase_noise_dbc(value, fref)
-                                                    for name, value in densities.items()}
-    result["density"] = densities
-    result["parts"] = {"cell": one_cell, "bias": bias, "pump": pump_time}
+    # white and flicker go through the loop apart, so the flicker can be scaled afterwards
+    bias_frequency, bias_white, bias_flicker = cell["bias"]
+    pump_flicker = interpolate(frequency, pump["frequency"], pump["flicker"])
+    white = combine(frequency, fref, a,
+                    cell_density(white_current["first"], white_current["second"], quiet, sensitivity, period),
+                    fold(frequency, bias_frequency, bias_white, fref),
+                    pump_density(float(np.median(pump["white"])), quiet, overlap, period, current))
+    slow = combine(frequency, fref, a, flicker,
+                   fold(frequency, bias_frequency, bias_flicker, fref),
+                   pump_density(0.0, pump_flicker, overlap, period, current))
+
+    result = estimate(frequency, fref, white, slow)
     result["cpu_s"] = kicks["cpu"] + cell["cpu"] + pump["cpu"]
     # the line's K_d through the bias and the measured vbn and vbp sensitivities must match the fitted one,
     # or the bias and cell terms rest on wrong sensitivities
@@ -661,6 +697,8 @@ def main(argv=None):
     print(f"jitter_estimate_ps = {result['total_s'] * 1e12:.4f}")
     for name in SOURCES:
         print(f"jitter_{name}_estimate_ps = {result[name + '_s'] * 1e12:.4f}")
+    for scale in FLICKER_SCALES[1:]:
+        print(f"jitter_flicker{scale}_estimate_ps = {result['flicker_s'][scale] * 1e12:.4f}")
     print(f"kd_ratio = {result['kd_ratio']:.4f}")
     print(f"devices = {result['devices']}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
