@@ -16,8 +16,9 @@ phase_buffer  24         96           2304   0.0               0          18.2  
 delay_line    1          0            0      30.0              0          15.0                  0.3      
 pfd           1          82           465    0.0               0          3.7                   0.1      
 saff          12         252          384    0.0               0          3.0                   0.1      
-divider       1          125          239    0.0               0          1.9                   0.0      
+retime_flop   9          99           171    0.0               0          1.3                   0.0      
 preamp        1          8            160    0.0               0          1.3                   0.0      
+divider       1          26           68     0.0               0          0.5                   0.0      
 total                    871          24098  9609.0            20         4994.5                100.0    
 ============  =========  ===========  =====  ================  =========  ====================  =========
 

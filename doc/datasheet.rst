@@ -159,8 +159,8 @@ arbiter       8/32-fin input buffers, starved stages biased from vbp and vbn wit
               band bank for the +6 and -6 ps steps, a NOR restoring gate whose timer ends the sampler
               clock after 61 to 145 ps, an aperture correction of 4 fF and an 80-fin gate load on the
               feedback side, one saff on four midrail copies
-divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine retiming flops on the falling
-              edge of clk4
+divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine instances of the retime_flop
+              leaf (one TSPC flop) on the falling edge of clk4
 phase_buffer  two 24/24-fin lvt inverters
 edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge, a NOR latch
 ============= =====================================================================================

@@ -49,6 +49,21 @@ def test_blocks_and_instances():
     assert blocks["area_top"].area() == pytest.approx(500.0, rel=1e-6)
 
 
+def test_instances_multiply_through_levels(capsys):
+    blocks = {block.name: block for block in area.estimate(CASES / "area_nested.sp")}
+    assert [blocks[name].instances for name in ("area_nested", "area_pair", "area_unit")] == [1, 2, 6]
+    found = figures(capsys, CASES / "area_nested.sp")
+    assert found["transistors"] == 14
+    assert found["fins"] == 64
+
+
+def test_project_divider_holds_nine_flops():
+    blocks = {block.name: block for block in area.estimate("circuits/dll.sp")}
+    assert blocks["retime_flop"].instances == 9
+    assert blocks["retime_flop"].transistors == 11
+    assert blocks["divider"].transistors + 9 * blocks["retime_flop"].transistors == 125
+
+
 def test_wire_load_left_out_by_name(tmp_path, capsys):
     path = variant(tmp_path, "Cw_a a vss {wire*cscale}", "Cw_a a vss {5p*cscale}")
     found = figures(capsys, path)
