@@ -166,6 +166,7 @@ arbiter       8/32-fin input buffers, starved stages biased from vbp and vbn wit
               feedback side, one saff on four midrail copies
 divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine instances of the retime_flop
               leaf (one TSPC flop) on the falling edge of clk4
+retime_flop   one TSPC flop that retimes a word bit or late, with its internal nodes' wire loads
 phase_buffer  two 24/24-fin lvt inverters
 edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge, a NOR latch
 ============= =====================================================================================
