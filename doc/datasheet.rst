@@ -337,10 +337,40 @@ word[7:0], late             from the falling edge of clk4, 20 to 120 ps (the div
                             they arrive half a cycle after the capturing edge
 missing                     asynchronous, false path into the two synchronising flops
 addr, wdata, write, rst_n   from the rising edge, 0 to 40% of the cycle (the host side)
-outputs                     0 to 30% of the cycle for the analog side and the host, 2 fF each
+wsel, icode, start          settle within 417 ps of the rising edge (one reference period at 2.4 GHz), since
+                            the arbiter and the pump use them within one reference cycle
+band, clear_missing         settle within the cycle
+rdata, lock, lost,          0 to 30% of the cycle (the host side), 2 fF each
+calib_fail
 inputs driven by            BUFx2
 hold margin of the repair   20 ps at both corners
 ==========================  ==============================================================================
+
+The loads of the outputs to the analog part are the gate fins that each net reaches in the netlists, at
+0.0631 fF a fin, plus 0.15 fF of wire. That figure is the gate charge of an nmos_slvt device taken from 0 V to
+the supply, divided by the supply, at ff_cold (0.735 V, -40 C), the largest of the corners and flavours (model
+cards, 0.0512 fF at tt and 0.0435 fF at ss_hot). Each output's hold check is against the rising edge with no
+external delay.
+
+=================  ====  ==========  ============================================================================
+Output             Fins  Load (fF)   Gates driven
+=================  ====  ==========  ============================================================================
+band[0]            384   24.38       band switches of the ten line cells, the twin cell, the half cell and the
+                                     arbiter
+band[1]            768   48.61       as band[0]
+band[2]            1536  97.07       as band[0]
+icode[0]           11    0.84        the pump's code inverter, park, enable and dump switches
+icode[1]           19    1.35        as icode[0]
+icode[2]           35    2.36        as icode[0]
+icode[3]           67    4.38        as icode[0]
+wsel[0], wsel[1]   96    6.21        the arbiter's step select
+start              12    0.91        the detector's start flop
+clear_missing      2     0.28        the edge monitor's clear inverter
+=================  ====  ==========  ============================================================================
+
+In the routed layout wsel[0] arrives 379.5 ps after the clock edge at the slow corner, which sets the worst setup
+slack at 550 MHz below, and band[2], driven by a BUFx6f, has a 267 ps edge against the libraries' 320 ps (a run
+on the present constraints, layout).
 
 .. include:: controller.rst
 

@@ -307,6 +307,11 @@ every floorplan tried. A lower placement density (0.60 to 0.50) left 172 violati
 utilisation of 55% in place of 40% left 305 and 6.9 core-minutes and cut the setup slack at the slow corner from
 48 to 26 ps. The product keeps 40% and 0.50 with the stock global-routing settings.
 
+With the flow's tools on four threads the detailed router's wall time fell from 5.8 to 2.1 minutes and the bench
+from 10.0 to 5.7 and 6.1 minutes in two runs, but its CPU time stayed at 10.0 to 10.5 core-minutes (flow bench,
+layout, before and after the analog outputs were constrained). Two runs on four threads gave the same routed
+layout, byte for byte.
+
 Bandwidth at the crossings
 --------------------------
 
@@ -542,3 +547,16 @@ constant, so 16 ns after the drain vctrl was still 19 mV low at ss_hot. In a dec
 capacitor alone at ss_hot it was 36 mV low at 16 ns, and 1.5 mV low with half the divider resistance (200 uA),
 a 0.5 pF reservoir and a 32-fin switch, which is the change taken; vpre keeps its ratio. The loop bench then gives
 0.085, 0.214 and 0.029 ps at tt, ss_hot and ff_cold at 2 GHz, and at most 0.33 ps at 1.8 and 2.2 GHz.
+
+Controller outputs to the analog part
+-------------------------------------
+
+Every output had 30% of the cycle as output delay and a 2 fF load, so nothing timed wsel against the one
+reference period in which the arbiter uses it, and band[2] was routed with a BUFx2 output buffer into about
+100 fF of switch gates. Timed with the loads from the netlists, the old layout gives band[2] a 753 ps edge and
+band[1] 378 ps at the slow corner against the libraries' 320 ps, and overloads band[2]'s buffer by 5.4 fF. The
+constraints now carry each analog output's gate load and time wsel, icode and start to 417 ps after the clock
+edge. The repair then drives band[2] from a BUFx6f and band[1] from a BUFx3 (267 and 253 ps edges), and wsel[0]
+arrives at 379.5 ps, 27.5 ps inside its window, as the worst setup path of the block at 550 MHz (flow bench,
+layout, slow corner).
+

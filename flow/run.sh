@@ -11,7 +11,7 @@ orfs() {
   make --no-print-directory -C "$work" -f "$flow_home/Makefile" DESIGN_CONFIG="$flow/config.mk" "$@"
 }
 
-orfs NUM_CORES="${NUM_CORES:-1}" finish
+orfs NUM_CORES="${NUM_CORES:-4}" finish
 
 # 550 MHz is the 2.2 GHz reference over four, 600 MHz its 2.4 GHz stretch
 for period in 1818 1667; do

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = "asap7/controller/base"
 PERIODS = {"550": 1818, "600": 1667}
+THREADS = 4
 CORNERS = ("slow", "fast")
 POWER = ("total", "sequential", "combinational", "clock")
 REPORT = re.compile(r"^vibra (\w+)(?: (\w+))? (\S+)$")
@@ -143,7 +144,7 @@ def main(argv=None):
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["bash", str(SCRIPT), str(work)], stdout=log, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, NUM_CORES="1", TMPDIR="/tmp"))
+                              env=dict(os.environ, NUM_CORES=str(THREADS), TMPDIR="/tmp"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - started + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if done.returncode != 0:
