@@ -307,6 +307,11 @@ every floorplan tried. A lower placement density (0.60 to 0.50) left 172 violati
 utilisation of 55% in place of 40% left 305 and 6.9 core-minutes and cut the setup slack at the slow corner from
 48 to 26 ps. The product keeps 40% and 0.50 with the stock global-routing settings.
 
+With the flow's tools on four threads the detailed router's wall time fell from 5.8 to 2.1 minutes and the bench
+from 10.0 to 5.7 and 6.1 minutes in two runs, but its CPU time stayed at 10.0 to 10.5 core-minutes (flow bench,
+layout, before and after the analog outputs were constrained). Two runs on four threads gave the same routed
+layout, byte for byte.
+
 Bandwidth at the crossings
 --------------------------
 
@@ -554,3 +559,15 @@ now sets a flag that is cleared only on the edge that sends clear_missing, and t
 flag, so a write on that edge delays the acknowledge by a cycle. lost is taken from the state at the event. A
 case writes control on each of the first six edges after missing rises, with a restart and with a disable and
 enable, and lock returns in every one.
+
+Controller outputs to the analog part
+-------------------------------------
+
+Every output had 30% of the cycle as output delay and a 2 fF load, so nothing timed wsel against the one
+reference period in which the arbiter uses it, and band[2] was routed with a BUFx2 output buffer into about
+100 fF of switch gates. Timed with the loads from the netlists, the old layout gives band[2] a 753 ps edge and
+band[1] 378 ps at the slow corner against the libraries' 320 ps, and overloads band[2]'s buffer by 5.4 fF. The
+constraints now carry each analog output's gate load and time wsel, icode and start to 417 ps after the clock
+edge. The repair then drives band[2] from a BUFx6f and band[1] from a BUFx3 (267 and 253 ps edges), and wsel[0]
+arrives at 379.5 ps, 27.5 ps inside its window, as the worst setup path of the block at 550 MHz (flow bench,
+layout, slow corner).
