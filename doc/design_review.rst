@@ -285,8 +285,9 @@ Review of the built IP
 
 The IP as built was reviewed by reading every leaf, bench and the controller, by the sign-off run of a clean clone
 of 46a779d and its waveforms, by two transistor loops off the bench's frequency and by short decks of single cells.
-Rows R1 to R4, R7 and R11 are the findings that the model, the diffusion loads and the loop bench answer, and row
-Q5 comes from a further reading of the revised plan. The state column names the run that shows each fix now.
+Rows R1 to R4, R7 and R11 are the findings that the model, the diffusion loads and the loop bench answer, rows R5,
+R6, R8 and R10 those of the controller, its constraints, the CI time and the jitter estimate, and row Q5 comes from
+a further reading of the revised plan. The state column names the run that shows each fix now.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,37 @@ Q5 comes from a further reading of the revised plan. The state column names the 
      - major
      - Built. The final errors are compared as a share of the initial error.
      - Loop bench, final_agreement_pct at every corner: 0, 0.57 and 2.54% at tt, ss_hot and ff_cold.
+   * - R5
+     - A control write (a restart, or a disable then an enable) on the clk4 edge of a missing-reference event
+       dropped the event, so clear_missing never pulsed and the lock pin and status read 0 on a locked loop until
+       reset.
+     - major
+     - Built. The event sets a flag that only the edge sending clear_missing resets, and the sequencer acts on
+       the flag. lost follows the state at the event.
+     - Logic bench case write_on_missing (both writes on each of the first six edges after missing rises): it
+       failed 2 of 2 on the old controller and passes on the new one; logic bench 0 of 27 failed, 0 unknowns in
+       the sign-off run of a clean clone of bcae62e.
+   * - R6
+     - Every controller output had a 30% output delay and a 2 fF load, so wsel was never timed against the one
+       reference period in which the arbiter uses it, and band[2], about 80 fF of switch gates, was routed with
+       a BUFx2 (a 753 ps edge at the slow corner against the libraries' 320 ps).
+     - major
+     - Built. The constraints carry each analog output's gate load from the netlists, wsel, icode and start
+       arrive within 417 ps (one period at 2.4 GHz) of their edge, and band and clear_missing within the cycle.
+       The repair now drives band[2] from a BUFx6f and band[1] from a BUFx3.
+     - Flow bench (rows setup_slack, hold_slack, route_violations), sign-off run of a clean clone of bcae62e.
+   * - R8
+     - CI took 42 minutes, set by the loop bench and by the flow, which ran on one core and started late, and its
+       fault.
+     - major
+     - Built. The loop bench fits and runs in 11 to 12 core-minutes a corner, and the flow's tools run on four
+       threads, so the flow and its fault take about 6 minutes of wall time each.
+     - ``.ci/run`` on a clean clone of bcae62e, and ``cpu.rst`` from that run.
+   * - R10
+     - The jitter estimate's limits were not stated: flicker from BSIM-CMG's defaults, the blocks left out and the
+       pump's noise with its matching amplifier open.
+     - minor
+     - Built. The datasheet's Jitter section states each, and the model bench prints the jitter with every
+       flicker density at 10, 100 and 1000 times the defaults.
+     - Model bench at every corner (jitter_flicker10_ps, jitter_flicker100_ps, jitter_flicker1000_ps), sign-off
+       run of a clean clone of bcae62e.
