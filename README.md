@@ -27,7 +27,7 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit 168c5a5 (`.ci/run`, 8 cores), from the
+Every figure below comes from the sign-off run of a clean clone of commit 2ddda0b (`.ci/run`, 8 cores, 26 minutes), from the
 bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
 fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
 its diffusion. The one row open on `signoff/pending` is the arbiter window. Only a last line of SIGNOFF PASS is
@@ -56,9 +56,9 @@ signed off.
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
 | lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 85 | 50 | model with the controller RTL |
 | added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.89 | 0.92 | 0.73 | 4 | model and noise budget |
-| controller cases failed / run, unknown outputs after reset | 0 / 25, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
+| controller cases failed / run, unknown outputs after reset | 0 / 27, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
-| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 33.1 / 19.3 |  |  | ≥ 0 / ≥ 0 | flow, layout |
+| controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 50.3 / 23.9 |  |  | ≥ 0 / ≥ 0 | flow, layout |
 | controller route violations | 0 |  |  | 0 | flow, layout |
 | area of the analog part, estimate from the devices (um²) | 4994 | | | | `python3 -m vibra.area` |
 
