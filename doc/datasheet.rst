@@ -441,7 +441,10 @@ clear_missing      2     0.28        the edge monitor's clear inverter
 
 In the routed layout of the sign-off run of a clean clone of 2ddda0b, wsel[0] is the worst setup path at 550 MHz,
 50.3 ps inside its 417 ps at the slow corner, and the repair drives band[2] from a BUFx6f and band[1] from a
-BUFx3. No slew, capacitance or fanout limit is reported by the flow bench, which prints slack alone.
+BUFx3. The flow bench also counts the nets over the libraries' slew and capacitance limits at either clock (the
+project's rows slew_violations and capacitance_violations, at most 0), so an output buffer too weak for its
+netlist load fails the bench even where its slack is met. OpenROAD's fanout count stops the tool here, so fanout
+is not counted.
 
 .. include:: controller.rst
 

@@ -382,7 +382,9 @@ a further reading of the revised plan. The state column names the run that shows
      - Built. The constraints carry each analog output's gate load from the netlists, wsel, icode and start
        arrive within 417 ps (one period at 2.4 GHz) of their edge, and band and clear_missing within the cycle.
        The repair now drives band[2] from a BUFx6f and band[1] from a BUFx3.
-     - Flow bench (rows setup_slack, hold_slack, route_violations), sign-off run of a clean clone of 2ddda0b.
+     - Flow bench (rows setup_slack, hold_slack, route_violations, and the project's rows slew_violations and
+       capacitance_violations, which the old layout fails on band[2] under the netlist loads), sign-off run of a
+       clean clone of 2ddda0b for the slack and of the next commit for the counts.
    * - R8
      - CI took 42 minutes, set by the loop bench and by the flow, which ran on one core and started late, and its
        fault.

@@ -19,6 +19,10 @@ foreach corner {slow fast} {
   puts "vibra hold_slack_ps $corner [format %.2f [expr {[sta::worst_slack_scene [sta::find_scene $corner] min] * 1e12}]]"
 }
 
+# library slew and capacitance limits, the analog outputs' loads included; the fanout count crashes this openroad
+puts "vibra slew_violations [sta::max_slew_violation_count]"
+puts "vibra capacitance_violations [sta::max_capacitance_violation_count]"
+
 # logic cells and their area, without fill, tap, tie and decap cells
 set cells 0
 set cell_area 0.0

@@ -30,6 +30,16 @@ def test_known_answer(tmp_path):
     assert result["cell_area_um2"] == (127.5, None)
     assert result["power_uw"] == (527.4, None)
     assert result["power_clock_uw"] == (74.87, None)
+    assert result["slew_violations"] == (0, None) and result["capacitance_violations"] == (0, None)
+
+
+@pytest.mark.parametrize("at_550, at_600", [(3, 0), (0, 3)])
+def test_violations_take_the_worse_clock_in_either_order(tmp_path, at_550, at_600):
+    edit_550 = replace("report_1818.log", "slew_violations 0", f"slew_violations {at_550}")
+    edit_600 = replace("report_1667.log", "slew_violations 0", f"slew_violations {at_600}")
+    result = flow.figures(work(tmp_path, lambda logs: (edit_550(logs), edit_600(logs))))
+    assert result["slew_violations"] == (3, None)
+    assert result["capacitance_violations"] == (0, None)
 
 
 @pytest.mark.parametrize("slow, fast, corner", [(-5.0, 7.0, "slow"), (7.0, -5.0, "fast")])
@@ -65,6 +75,8 @@ def replace(name, old, new):
     (replace("report_1667.log", "1667.000000", "1818.000000"), "timed a clock"),
     (replace("report_1818.log", "fast 18.60", "fast 1000000000000000019884624838656.00"), "nothing was timed"),
     (replace("report_1667.log", "slow -12.50", "slow -1700.00"), "nothing was timed"),
+    (replace("report_1818.log", "vibra slew_violations 0\n", ""), "lacks slew_violations"),
+    (replace("report_1818.log", "capacitance_violations 0", "capacitance_violations 1.5"), "not a count"),
 ])
 def test_bad_input_fails(tmp_path, edit, message):
     with pytest.raises(flow.FlowError, match=message):

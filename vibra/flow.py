@@ -51,6 +51,7 @@ def read_report(path):
         figures[key] = number(text, path)
     needed = [(name, corner) for name in ("setup_slack_ps", "hold_slack_ps") for corner in CORNERS]
     needed += [("period_ps", None), ("cells", None), ("cell_area_um2", None), ("die_area_um2", None)]
+    needed += [("slew_violations", None), ("capacitance_violations", None)]
     needed += [("power_uw", group) for group in POWER]
     missing = [f"{name} {corner or ''}".strip() for name, corner in needed if (name, corner) not in figures]
     if missing:
@@ -93,6 +94,11 @@ def figures(work):
             result[f"{name}{suffix}"] = (value, corner)
             for each in CORNERS:
                 result[f"{name}{suffix}_{each}"] = (report[(name, each)], each)
+        for name in ("slew_violations", "capacitance_violations"):
+            count = report[(name, None)]
+            if count < 0 or count != int(count):
+                raise FlowError(f"report_{period}.log: {name} {count} is not a count")
+            result[name] = (max(count, result.get(name, (0, None))[0]), None)
         if mhz == "550":
             for name in ("cells", "cell_area_um2", "die_area_um2"):
                 result[name] = (report[(name, None)], None)
@@ -112,6 +118,8 @@ def datasheet(work, name):
                        ("hold slack, fast corner (ps)", "hold_slack_ps{}_fast")):
         rows.append([label] + [f"{result[key.format(suffix)][0]:.1f}" for suffix in ("", "_600")])
     for label, key, form in (("route violations", "route_violations", "{:.0f}"),
+                             ("nets over the slew limit, either clock", "slew_violations", "{:.0f}"),
+                             ("nets over the capacitance limit, either clock", "capacitance_violations", "{:.0f}"),
                              ("cells, without fill, tap, tie and decap cells", "cells", "{:.0f}"),
                              ("cell area (um2)", "cell_area_um2", "{:.1f}"),
                              ("die area (um2)", "die_area_um2", "{:.1f}"),

@@ -60,6 +60,7 @@ signed off.
 | edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
 | controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 50.3 / 23.9 |  |  | ≥ 0 / ≥ 0 | flow, layout |
 | controller route violations | 0 |  |  | 0 | flow, layout |
+| controller nets over the libraries' slew / capacitance limit, either clock | 0 / 0 |  |  | 0 / 0 (the project's own rows) | flow, layout |
 | area of the analog part, estimate from the devices (um²) | 4994 | | | | `python3 -m vibra.area` |
 
 Every device carries its source and drain diffusion from one per-fin figure, checked against the kit's extracted
