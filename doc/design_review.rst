@@ -310,7 +310,7 @@ a further reading of the revised plan. The state column names the run that shows
      - Model bench at every corner: project rows line_error (worst 0.08, 0.34 and 0.08% at tt, ss_hot and
        ff_cold) and band_disagreements (0 at each), met; row bandwidth judged at every 10 MHz from 1.8 to
        2.2 GHz in the band the search keeps there 37.2 to 51.1, 33.9 to 48.6 and 36.2 to 43.7 MHz in the sign-off run
-       of 2ddda0b, met.
+       of d23e3e5, met.
    * - R2
      - No device carried a source or drain diffusion, so every bench ran with no junction capacitance.
      - major
@@ -373,7 +373,7 @@ a further reading of the revised plan. The state column names the run that shows
        the flag. lost follows the state at the event.
      - Logic bench case write_on_missing (both writes on each of the first six edges after missing rises): it
        failed 2 of 2 on the old controller and passes on the new one; logic bench 0 of 27 failed, 0 unknowns in
-       the sign-off run of a clean clone of 2ddda0b.
+       the sign-off run of a clean clone of d23e3e5.
    * - R6
      - Every controller output had a 30% output delay and a 2 fF load, so wsel was never timed against the one
        reference period in which the arbiter uses it, and band[2], about 80 fF of switch gates, was routed with
@@ -384,14 +384,16 @@ a further reading of the revised plan. The state column names the run that shows
        The repair now drives band[2] from a BUFx6f and band[1] from a BUFx3.
      - Flow bench (rows setup_slack, hold_slack, route_violations, and the project's rows slew_violations and
        capacitance_violations, which the old layout fails on band[2] under the netlist loads), sign-off run of a
-       clean clone of 2ddda0b for the slack and of the next commit for the counts.
+       clean clone of d23e3e5: setup 50.3 ps, hold 23.9 ps, 0 route, slew and capacitance violations.
    * - R8
      - CI took 42 minutes, set by the loop bench and by the flow, which ran on one core and started late, and its
        fault.
      - major
-     - Built. The loop bench fits and runs in 11 to 12 core-minutes a corner, and the flow's tools run on four
+     - Built. The loop bench fits and runs in 10 to 11 core-minutes a corner, and the flow's tools run on four
        threads, so the flow and its fault take about 6 minutes of wall time each.
-     - ``.ci/run`` on a clean clone of 2ddda0b, and ``cpu.rst`` from that run.
+     - ``.ci/run`` on a clean clone of d23e3e5 on 8 cores: 28.5 minutes, the spec part 1052 s and the faults
+       579 s; ``cpu.rst`` from that run (the flow and the faults in all stay over their budgets, on the pending
+       list).
    * - R10
      - The jitter estimate's limits were not stated: flicker from BSIM-CMG's defaults, the blocks left out and the
        pump's noise with its matching amplifier open.
@@ -399,4 +401,4 @@ a further reading of the revised plan. The state column names the run that shows
      - Built. The datasheet's Jitter section states each, and the model bench prints the jitter with every
        flicker density at 10, 100 and 1000 times the defaults.
      - Model bench at every corner (jitter_flicker10_ps, jitter_flicker100_ps, jitter_flicker1000_ps), sign-off
-       run of a clean clone of 2ddda0b.
+       run of a clean clone of d23e3e5.

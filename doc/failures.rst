@@ -569,5 +569,5 @@ reference period in which the arbiter uses it, and band[2] was routed with a BUF
 band[1] 378 ps at the slow corner against the libraries' 320 ps, and overloads band[2]'s buffer by 5.4 fF. The
 constraints now carry each analog output's gate load and time wsel, icode and start to 417 ps after the clock
 edge. The repair then drives band[2] from a BUFx6f and band[1] from a BUFx3 (267 and 253 ps edges in a run of
-the flow before the missing flag), and in the sign-off run of a clean clone of 2ddda0b wsel[0] is the worst setup
+the flow before the missing flag), and in the sign-off run of a clean clone of d23e3e5 wsel[0] is the worst setup
 path of the block at 550 MHz, 50.3 ps inside its window (flow bench, layout, slow corner).

@@ -27,7 +27,7 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit 2ddda0b (`.ci/run`, 8 cores, 26 minutes), from the
+Every figure below comes from the sign-off run of a clean clone of commit d23e3e5 (`.ci/run`, 8 cores, 28.5 minutes), from the
 bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
 fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
 its diffusion. The one row open on `signoff/pending` is the arbiter window. Only a last line of SIGNOFF PASS is
