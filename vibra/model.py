@@ -798,7 +798,8 @@ def charge_run(env, folder, fit, vlock, icode):
                 for index, skew in enumerate(CHARGE_SKEWS + (0.0,))]
     compared = edges[CHARGE_IDLE + 1:]
     step = compared[MOTION_AT] + MOTION_EDGE * period
-    sources.append(f"vc{moved} c{moved} 0 pwl(0 {vlock} {step:.6g} {vlock} {step + EDGE:.6g} {vlock + MOTION_STEP:.4f})")
+    sources.append(f"vc{moved} c{moved} 0 pwl(0 {vlock} {step:.6g} {vlock} {step + EDGE:.6g} "
+                   f"{vlock + MOTION_STEP:.4f})")
     text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index}": vlock for index in range(1, 6)})
     state = [initial_conditions(text, env["vdd"], [vlock], prefix=f"x{index}.", midrail=False)[0]
              .replace(f"v(vctrl)={vlock:.6g}", f"v(c{index})={vlock:.6g}")
@@ -1014,7 +1015,8 @@ def fit_corner(env, folder):
     fit = dataclasses.replace(fit, leak=float(leak), overlap=charge["overlap"], offset=charge["offset"],
                               skew=skew, sampling=sampling,
                               charge_factor=tuple(charge["factors"][:-CHARGE_SETTLED]), charge_gain=charge["gain"],
-                              bias_lag=lag["lag"], motion=charge["motion"], motion_code=icode, run=f"model bench at {env['corner']} in {_relative(folder)}")
+                              bias_lag=lag["lag"], motion=charge["motion"], motion_code=icode,
+                              run=f"model bench at {env['corner']} in {_relative(folder)}")
     return fit, cpu
 
 

@@ -551,11 +551,11 @@ def pump_noise(env, folder, vlock, icode):
 def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
     """Random jitter at ck360 from 10 kHz to 1 GHz, an estimate from simulated sensitivities and .noise.
 
-    kd is the line's K_d (s/V) at vlock, c_loop the loop capacitance that a uses, overlap the time up and down are both on
-    in lock, icode the pump code that gives a. A stage's white noise is taken at its held mid-rail point over
-    the whole of its sensitivity, which bounds it from above. The kit's model cards set no noise parameters,
-    so flicker comes from the BSIM-CMG defaults; flicker_s gives the total with every flicker density scaled
-    by 10, 100 and 1000 as well.
+    kd is the line's K_d (s/V) at vlock, c_loop the loop capacitance that a uses, overlap the time up and down
+    are both on in lock, icode the pump code that gives a. A stage's white noise is taken at its held mid-rail
+    point over the whole of its sensitivity, which bounds it from above. The kit's model cards set no noise
+    parameters, so flicker comes from the BSIM-CMG defaults, and flicker_s gives the total with every flicker
+    density scaled by 10, 100 and 1000 as well.
     """
     period = 1 / fref
     if not 0 < a < 2:
