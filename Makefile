@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop loops delay-line flow wire2 crossings diffusion test pytest signoff report clean
+.PHONY: all setup netlists loop loops arbiter-grid delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -33,6 +33,14 @@ loops: setup netlists
 		signoff sim $(CONFIG) loop -D fref=$(f) --corner $(c) -j 1 --out build/loops/$(c)_$(f) \
 		> build/loops/$(c)_$(f).log 2>&1 &)) wait
 	python3 -m vibra.loops build/loops doc/loops.rst
+
+# outside ci: the arbiter bench at both ends of the range at every corner, six runs side by side
+arbiter-grid: setup netlists
+	@mkdir -p build/arbiter_grid
+	$(foreach f,$(LOOP_FREQUENCIES),$(foreach c,$(LOOP_CORNERS),\
+		signoff sim $(CONFIG) arbiter -D fref=$(f) --corner $(c) -j 1 --out build/arbiter_grid/$(c)_$(f) \
+		> build/arbiter_grid/$(c)_$(f).log 2>&1 &)) wait
+	python3 -m vibra.arbiter_grid build/arbiter_grid doc/arbiter_grid.rst
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt

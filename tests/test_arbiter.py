@@ -1,223 +1,323 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from vibra import arbiter, measure
 
 PS = 1e-12
-CASES = Path(__file__).parent / "cases"
 
 
-def steps(first, count):
-    return first + arbiter.STEP * np.arange(count)
+@pytest.mark.parametrize("frequency, value", [(1.8e9, 3), (2.0e9, 1), (2.2e9, 0), (2.4e9, 0), (1.4e9, 3)])
+def test_kcode_puts_one_stage_nearest_6_ps(frequency, value):
+    assert arbiter.kcode(frequency) == value
 
 
-def test_threshold_known_answer():
-    skews = steps(-2 * PS, 21)
-    assert arbiter.threshold(skews, skews > 1.1 * PS) == pytest.approx(1.25 * PS, abs=1e-16)
+def test_kcode_rejects_a_missing_frequency():
+    with pytest.raises(measure.MeasureError):
+        arbiter.kcode(0)
+
+
+@pytest.mark.parametrize("flip, bits", [(13, 5), (20, 5), (38, 6), (1, 6)])
+def test_search_keeps_the_largest_early_code(flip, bits):
+    code, trials = arbiter.search(lambda value: value >= flip, bits)
+    assert code == flip - 1
+    assert len(trials) == bits
+    assert trials[0][0] == 1 << (bits - 1)
+
+
+def test_search_trials_follow_the_decisions():
+    _, trials = arbiter.search(lambda value: value >= 13, 5)
+    assert [trial for trial, _ in trials] == [16, 8, 12, 14, 13]
+    assert [all(lates) for _, lates in trials] == [True, False, False, True, True]
+
+
+def test_search_counts_a_tie_as_late():
+    answers = iter([True, True, False, False] + [False] * 16)
+    code, _ = arbiter.search(lambda value: next(answers), 5)
+    assert code == 15
+
+
+@pytest.mark.parametrize("flip, end", [(0, True), (32, True), (16, False)])
+def test_search_end_is_reported(flip, end):
+    code, _ = arbiter.search(lambda value: value >= flip, 5)
+    assert arbiter.at_end(code, 5) is end
+
+
+def test_decisions_extend_beyond_the_codes_run():
+    decide = arbiter.decisions({10: False, 11: False, 12: True, 13: True})
+    assert [decide(code) for code in (0, 10, 11, 12, 31)] == [False, False, False, True, True]
+
+
+def test_decisions_refuse_a_side_that_was_not_run():
+    decide = arbiter.decisions({10: True, 11: True})
+    with pytest.raises(arbiter.OutOfRange) as below:
+        decide(3)
+    assert below.value.direction == -1
+    decide = arbiter.decisions({10: False, 11: False})
+    with pytest.raises(arbiter.OutOfRange) as above:
+        decide(20)
+    assert above.value.direction == 1
+
+
+def test_decisions_reject_late_turning_off():
+    with pytest.raises(measure.MeasureError, match="once"):
+        arbiter.decisions({10: True, 11: False, 12: False})
+    with pytest.raises(measure.MeasureError, match="once"):
+        arbiter.decisions({10: False, 11: True, 12: False, 13: True})
+
+
+def test_threshold_known_answer_in_any_order():
+    values = np.array([0.4, -0.2, 0.0, 0.2, 0.6]) * PS
+    assert arbiter.threshold(values, values > 0.3 * PS) == pytest.approx(0.3 * PS, abs=1e-17)
+    assert arbiter.threshold(values[::-1], (values > 0.3 * PS)[::-1]) == pytest.approx(0.3 * PS, abs=1e-17)
 
 
 def test_threshold_keeps_the_sign():
-    skews = steps(-8 * PS, 13)
-    assert arbiter.threshold(skews, skews > -6.4 * PS) == pytest.approx(-6.25 * PS, abs=1e-16)
-
-
-def test_threshold_rejects_late_turning_off():
-    skews = steps(0, 9)
-    with pytest.raises(measure.MeasureError, match="once"):
-        arbiter.threshold(skews, skews < 1 * PS)
-
-
-def test_threshold_rejects_a_second_flip():
-    skews = steps(0, 9)
-    lates = skews > 0.6 * PS
-    lates[6] = False
-    with pytest.raises(measure.MeasureError, match="once"):
-        arbiter.threshold(skews, lates)
+    values = np.linspace(-7, -5, 9) * PS
+    assert arbiter.threshold(values, values > -6.1 * PS) == pytest.approx(-6.125 * PS, abs=1e-16)
 
 
 @pytest.mark.parametrize("late, direction", [(False, 1), (True, -1)])
-def test_threshold_outside_the_ramp_says_which_way(late, direction):
-    skews = steps(0, 5)
-    with pytest.raises(arbiter.OutOfRange) as caught:
-        arbiter.threshold(skews, np.full(5, late))
-    assert caught.value.direction == direction
+def test_threshold_outside_the_values(late, direction):
+    values = np.linspace(0, 1, 5) * PS
+    with pytest.raises(arbiter.OutOfRange) as error:
+        arbiter.threshold(values, np.full(5, late))
+    assert error.value.direction == direction
 
 
-@pytest.mark.parametrize("skews, lates", [
-    ([0, 2 * PS, 1 * PS], [False, True, True]),
-    ([0, float("nan"), 1 * PS], [False, True, True]),
-    ([0, 1 * PS, 2 * PS], [0, 1, 1]),
-    ([0, 1 * PS, 2 * PS], [False, True]),
-])
-def test_threshold_rejects_garbled_input(skews, lates):
+def test_threshold_rejects_garbled_input():
+    values = np.linspace(0, 1, 5) * PS
     with pytest.raises(measure.MeasureError):
-        arbiter.threshold(skews, np.asarray(lates))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_offset_in_both_orders(order):
-    assert arbiter.worst_offset([0.3 * PS, -1.2 * PS, 0.5 * PS][::order]) == pytest.approx(1.2 * PS, rel=1e-9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_window_edges_in_both_orders(order):
-    least, largest = arbiter.window_edges([5.2 * PS, -6.8 * PS, 6.1 * PS, -5.1 * PS][::order])
-    assert least == pytest.approx(5.1 * PS, rel=1e-9) and largest == pytest.approx(6.8 * PS, rel=1e-9)
-
-
-def test_worst_of_nothing_fails():
+        arbiter.threshold(values, values < 0.5 * PS)
     with pytest.raises(measure.MeasureError):
-        arbiter.worst_offset([])
+        arbiter.threshold(values, [0, 1, 1, 1, 1])
+
+
+def test_window_edges_in_both_orders():
+    edges = [5.6 * PS, -6.9 * PS, 6.2 * PS]
+    assert arbiter.window_edges(edges) == pytest.approx((5.6 * PS, 6.9 * PS))
+    assert arbiter.window_edges(edges[::-1]) == pytest.approx((5.6 * PS, 6.9 * PS))
     with pytest.raises(measure.MeasureError):
         arbiter.window_edges([])
 
 
-def truth():
-    return [(skew, error, error > skew) for skew in arbiter.SETTINGS for error in arbiter.ANSWERS]
+def test_worst_takes_the_magnitude():
+    assert arbiter.worst([0.3 * PS, -0.8 * PS]) == pytest.approx(0.8 * PS)
+    assert arbiter.worst([-0.8 * PS, 0.3 * PS]) == pytest.approx(0.8 * PS)
 
 
-def test_truth_errors_counts_wrong_entries():
-    table = truth()
-    assert arbiter.truth_errors(table) == 0
-    skew, error, late = table[7]
-    table[7] = (skew, error, not late)
-    assert arbiter.truth_errors(table) == 1
+def curves():
+    zero = {code: (-2 * PS + 0.2 * PS * code, -2 * PS + 0.2 * PS * code > 0.5 * PS) for code in range(32)}
+    step = {code: -10 * PS + 0.3 * PS * code for code in range(0, 64, 8)}
+    return zero, step
 
 
-def test_truth_table_tie_has_no_known_answer():
-    assert arbiter.truth_errors([(0.0, 0.0, True), (0.0, 0.0, False)]) == 0
-    assert arbiter.truth_errors([(0.0, 0.0, True), (0.0, 3 * PS, False)]) == 1
+def test_calibrate_known_answer():
+    zero, step = curves()
+    chip = arbiter.calibrate(zero, step, 16)
+    assert chip["offset"] == 12
+    assert chip["sampler"] == pytest.approx(0.5 * PS, abs=1e-17)
+    # the offset trim moves the calibrate-mode timing by -0.8 ps, so late from 37.67 on
+    assert chip["step"] == 37
 
 
-def test_empty_truth_table_fails():
+def test_calibrate_follows_the_sampler_threshold():
+    zero, step = curves()
+    moved = {code: (raw, raw > 1.3 * PS) for code, (raw, _) in zero.items()}
+    chip = arbiter.calibrate(moved, step, 16)
+    assert chip["offset"] == 16
+    assert chip["step"] == 37
+
+
+def test_calibrate_rejects_a_falling_step_curve():
+    zero, step = curves()
+    with pytest.raises(measure.MeasureError, match="rise"):
+        arbiter.calibrate(zero, {code: -value for code, value in step.items()}, 16)
+
+
+def test_calibrate_reports_a_step_flip_beyond_the_limits():
+    zero, step = curves()
+    with pytest.raises(arbiter.OutOfRange) as error:
+        arbiter.calibrate(zero, step, 16, limits=(8, 24))
+    assert error.value.direction == 1
+
+
+def test_edges_from_pin_timing():
+    rows = {"wsel0": {"raw": -5.5 * PS, "skew": 0.0}, "wsel1": {"raw": 6.5 * PS, "skew": 0.0},
+            "none": {"raw": 1.2 * PS, "skew": 1.0 * PS}}
+    edges = arbiter.edges_from(rows, 0.5 * PS)
+    assert edges["wsel0"] == pytest.approx(6.0 * PS)
+    assert edges["wsel1"] == pytest.approx(-6.0 * PS)
+    assert edges["none"] == pytest.approx(0.3 * PS)
+
+
+def plan():
+    return [arbiter.cycle(), arbiter.cycle(skew=3 * PS, step=33), arbiter.cycle(arbiter.CALIBRATE, step=40)]
+
+
+def crossing(points, level, rising=True):
+    times = np.array([time for time, _ in points])
+    values = np.array([value for _, value in points])
+    return measure.crossings(times, values, level, "rise" if rising else "fall")
+
+
+def parse(lines):
+    sources, current = {}, None
+    for line in lines:
+        if line.startswith("+"):
+            words = line[1:].replace(")", " ").split()
+            sources[current] += [float(word) for word in words]
+        else:
+            current = line.split()[0]
+            sources[current] = []
+    return {name: list(zip(values[::2], values[1::2])) for name, values in sources.items()}
+
+
+def test_sources_place_the_edges_and_pins():
+    period = 500 * PS
+    found = parse(arbiter.sources(plan(), period, 20 * PS, 0.7))
+    ref = crossing(found["vtap_ref"], 0.35)
+    fb = crossing(found["vtap_fb"], 0.35)
+    cell = crossing(found["vtap_cell"], 0.35)
+    assert ref == pytest.approx(arbiter.LEAD + period * np.arange(3), abs=1e-15)
+    assert fb - ref == pytest.approx([0, 3 * PS, 0], abs=1e-15)
+    assert cell - ref == pytest.approx([period / 8] * 3, abs=1e-15)
+    # step bit 0 rises for cycle 1 at CHANGE into cycle 0 and mode bit 1 for cycle 2
+    assert crossing(found["vs0"], 0.35)[0] == pytest.approx(arbiter.LEAD + arbiter.CHANGE * period + 5 * PS)
+    assert crossing(found["vm1"], 0.35)[0] == pytest.approx(arbiter.LEAD + (1 + arbiter.CHANGE) * period + 5 * PS)
+    assert crossing(found["vm0"], 0.35).size == 0
+
+
+def write_table(path, period, clocks, data, lates, skews=(0.0, 3 * PS, 0.0), vdd=0.7):
+    time = np.arange(0, arbiter.LEAD + 3 * period, 0.5 * PS)
+
+    def pulses(edges, width):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave += vdd * np.clip((time - edge) / (4 * PS) + 0.5, 0, 1) * (time < edge + width)
+        return np.clip(wave, 0, vdd)
+
+    starts = arbiter.LEAD + period * np.arange(3)
+    late = np.zeros_like(time)
+    for index, value in enumerate(lates):
+        late[(time > clocks[index] + 20 * PS)] = vdd * value
+    columns = [time, pulses(starts, period / 2), pulses(starts + np.array(skews), period / 2),
+               pulses(starts + period / 8, period / 2), pulses(clocks, 100 * PS), pulses(data, period / 2), late]
+    names = ["time", "v(tap_ref)", "v(tap_fb)", "v(tap_cell)", "v(xarb.sharp_ref)", "v(xarb.sharp_fb)", "v(late)"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.array(columns).T:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_read_known_answer(tmp_path):
+    period = 500 * PS
+    starts = arbiter.LEAD + period * np.arange(3)
+    clocks = starts + np.array([40, 40, 300]) * PS
+    data = clocks + np.array([-2.0, 4.5, 0.8]) * PS
+    write_table(tmp_path / "arbiter.txt", period, clocks, data, [0, 1, 1])
+    rows = arbiter.read(tmp_path / "arbiter.txt", plan(), period, 0.7)
+    assert [row["raw"] for row in rows] == pytest.approx([-2.0 * PS, 4.5 * PS, 0.8 * PS], abs=0.05 * PS)
+    assert [row["skew"] for row in rows] == pytest.approx([0, 3 * PS, 0], abs=0.05 * PS)
+    assert [row["late"] for row in rows] == [False, True, True]
+
+
+def test_read_rejects_a_skew_off_the_plan(tmp_path):
+    period = 500 * PS
+    starts = arbiter.LEAD + period * np.arange(3)
+    clocks = starts + 40 * PS
+    write_table(tmp_path / "arbiter.txt", period, clocks, clocks, [0, 0, 0], skews=(0.0, 1 * PS, 0.0))
+    with pytest.raises(measure.MeasureError, match="skew"):
+        arbiter.read(tmp_path / "arbiter.txt", plan(), period, 0.7)
+
+
+def test_read_rejects_a_missing_clock(tmp_path):
+    period = 500 * PS
+    starts = arbiter.LEAD + period * np.arange(3)
+    clocks = starts + np.array([40, 40, 540]) * PS
+    write_table(tmp_path / "arbiter.txt", period, clocks, clocks, [0, 0, 0])
+    with pytest.raises(measure.MeasureError, match="clock"):
+        arbiter.read(tmp_path / "arbiter.txt", plan(), period, 0.7)
+
+
+def test_read_rejects_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(measure.MeasureError):
-        arbiter.truth_errors([])
-
-
-CENTRES = [0.3 * PS, 5.8 * PS, -5.1 * PS]
-
-
-@pytest.mark.parametrize("ramps, guards", [
-    ((True, True, True), 1),
-    ((True, True, False), 2),
-    ((False, True, True), 1),
-    ((True, False, True), 1),
-    ((False, False, True), 1),
-])
-def test_plan_guards_only_a_ramp_that_starts_on_the_other_side(ramps, guards):
-    for points, table in ((5, False), (9, True)):
-        cycles = arbiter.plan(CENTRES, points, table, ramps)
-        roles = [role for _, _, role in cycles]
-        assert roles.count("settle") == arbiter.SETTLE and roles.count("guard") == guards
-        assert len(cycles) == arbiter.SETTLE + guards + sum(ramps) * points + 15 * table
-
-
-@pytest.mark.parametrize("ramps", [(True, True, True), (True, True, False), (False, True, True), (True, False, False)])
-def test_plan_approaches_each_threshold_from_its_side(ramps):
-    """An ideal arbiter with its thresholds at the centres: wsel1 is met from late, the others from early."""
-    cycles = arbiter.plan(CENTRES, 5, False, ramps)
-    lates = [skew > CENTRES[setting] for skew, setting, _ in cycles]
-    for setting in range(3):
-        steps = [index for index, (_, _, role) in enumerate(cycles) if role == setting]
-        assert bool(steps) == ramps[setting]
-        if steps:
-            assert lates[steps[0] - 1] == (setting == 2)
-
-
-def test_plan_without_a_ramp_fails():
+        arbiter.read(tmp_path / "none.txt", plan(), 500 * PS, 0.7)
+    (tmp_path / "bad.txt").write_text("time v(tap_ref)\n0 x\n")
     with pytest.raises(measure.MeasureError):
-        arbiter.plan(CENTRES, 5, False, (False, False, False))
+        arbiter.read(tmp_path / "bad.txt", plan(), 500 * PS, 0.7)
 
 
-def ideal(truth, calls):
-    """A stand-in for one bench run: an arbiter that is late exactly above the true thresholds."""
-    def run(env, folder, vctrl, band, frequency, centres, points, table, seed=None, ramps=(True, True, True)):
-        calls.append((list(centres), ramps, table))
-        cycles = arbiter.plan(centres, points, table, ramps)
-        skews = np.array([skew for skew, _, _ in cycles])
-        limits = [truth[setting] for _, setting, _ in cycles]
-        return skews, skews > np.array(limits), cycles, 1.0
+def test_lock_vctrl_interpolates_in_rate():
+    vctrl = np.array([0.5, 0.4, 0.3])
+    delays = 1 / (1e10 * vctrl)
+    assert arbiter.lock_vctrl(vctrl, delays, 1 / 4.5e9) == pytest.approx(0.45)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        arbiter.lock_vctrl(vctrl, delays, 1 / 6e9)
+
+
+def grid_run(build, corner, frequency, lines):
+    folder = build / f"{corner}_{frequency}" / "spec" / "arbiter" / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_grid_table_reads_each_run(tmp_path):
+    from vibra import arbiter_grid
+    grid_run(tmp_path, "tt", "1.8e9", ["band = 3", "stages = 12", "window_ps = 5.41", "window_ps = 6.02",
+                                       "offset_code_min = 12", "offset_code_max = 17", "cpu_s = 600"])
+    grid_run(tmp_path, "ss_hot", "2.2e9", ["arbiter: seed 4: early up to code 31"])
+    rows = {(row[0], row[1]): row for row in arbiter_grid.rows(tmp_path)}
+    headers = [title for _, title, _ in arbiter_grid.COLUMNS]
+    tt = dict(zip(["corner", "fref"] + headers + ["cpu", "failure"], rows["tt", "1.8"]))
+    assert tt["band"] == "3" and tt["K"] == "12"
+    assert tt["window edges (ps)"] == "5.41 / 6.02"
+    assert tt["offset codes"] == "12 to 17"
+    assert tt["step codes"] == "-"
+    assert tt["cpu"] == "10.0"
+    assert rows["ss_hot", "2.2"][-1] == "seed 4: early up to code 31"
+    assert rows["ff_cold", "1.8"][-1] == "no run"
+
+
+def synthetic_run(theta=3.0 * PS, offset_slope=0.22 * PS, spread=0.0):
+    """A chip whose pin timing follows the codes linearly, for running the bench's flow without ngspice."""
+
+    def excess(step):
+        return 190 * PS / (16 + step)
+
+    def run(env, folder, point, cycles, seed=None):
+        shift = spread * ((seed or 0) % 5 - 2)
+        rows = []
+        for entry in cycles:
+            base = -2 * PS + offset_slope * entry["offset"] + shift
+            stages = 9 + entry["kcode"]
+            if entry["mode"] == arbiter.ZERO:
+                raw = base
+            elif entry["mode"] == arbiter.CALIBRATE:
+                raw = base + 1 / point["frequency"] / 8 - stages * excess(entry["step"])
+            else:
+                raw = base + 0.3 * PS + entry["skew"]
+                raw += {1: -excess(entry["step"]), 2: excess(entry["step"])}.get(entry["wsel"], 0.0)
+            rows.append({"raw": raw, "skew": entry["skew"], "late": raw > theta})
+        return rows, 1.0
+
     return run
 
 
-def test_find_runs_again_only_the_ramp_that_missed(monkeypatch):
-    truth = [0.6 * PS, 9.4 * PS, -5.9 * PS]
-    calls = []
-    monkeypatch.setattr(arbiter, "ramp", ideal(truth, calls))
-    found, entries, cpu = arbiter.find(None, "unused", 0.4, 0, 2e9, [0.5 * PS, 6.1 * PS, -6.0 * PS], 5, table=True)
-    assert [ramps for _, ramps, _ in calls] == [(True, True, True), (False, True, False), (False, True, False)]
-    assert [table for _, _, table in calls] == [True, False, False]
-    for value, expected in zip(found, truth):
-        assert abs(value - expected) <= arbiter.STEP / 2 + 1e-16
-    assert len(entries) == 15 and cpu == 3.0
-
-
-def test_find_gives_up_after_its_moves(monkeypatch):
-    monkeypatch.setattr(arbiter, "ramp", ideal([0.0, 30 * PS, -6 * PS], []))
-    with pytest.raises(measure.MeasureError, match="outside"):
-        arbiter.find(None, "unused", 0.4, 0, 2e9, [0.0, 6 * PS, -6 * PS], 5)
-
-
-def waveform(path, cycles, period, lead, threshold_of, path_offset=0.4 * PS, vdd=0.7):
-    """A written run: pin edges at the planned skews plus a path offset, late from the given thresholds."""
-    time = np.arange(0, lead + (len(cycles) + 0.5) * period, 1 * PS)
-    columns = {name: np.zeros_like(time) for name in ("ref", "fb", "late", "w0", "w1")}
-    for index, (skew, setting, _) in enumerate(cycles):
-        start = lead + index * period
-        edge = start + 30 * PS
-        arrival = edge + skew + path_offset
-        inside = (time >= start) & (time < start + period)
-        high = inside & (time < start + period / 2)
-        columns["ref"][high] = np.clip((time[high] - edge) / (4 * PS) + 0.5, 0, 1) * vdd
-        columns["fb"][high] = np.clip((time[high] - arrival) / (4 * PS) + 0.5, 0, 1) * vdd
-        columns["w0"][inside] = vdd * (setting == 1)
-        columns["w1"][inside] = vdd * (setting == 2)
-        columns["late"][inside & (time > edge + 20 * PS)] = vdd * (skew + path_offset > threshold_of[setting])
-    lines = ["time v(lb000) v(lb360) v(late) v(w0) v(w1)"]
-    for row in zip(time, *columns.values()):
-        lines.append(" ".join(f"{value:.9e}" for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def test_decisions_and_thresholds_known_answer(tmp_path):
-    period, lead = 500 * PS, 1000 * PS
-    truth_values = [0.6 * PS, 5.9 * PS, -5.3 * PS]
-    cycles = arbiter.plan([0.5 * PS, 6 * PS, -5.5 * PS], 9, False)
-    waveform(tmp_path / "run.txt", cycles, period, lead, truth_values)
-    skews, lates, offset = arbiter.decisions(tmp_path / "run.txt", cycles, period, lead, 0.7)
-    assert offset == pytest.approx(0.4 * PS, abs=0.02 * PS)
-    found = arbiter.thresholds(skews, lates, cycles)
-    for value, expected in zip(found, truth_values):
-        assert abs(value - expected) <= arbiter.STEP / 2 + 1e-16
-
-
-def test_decisions_catch_a_wrong_setting(tmp_path):
-    period, lead = 500 * PS, 1000 * PS
-    cycles = arbiter.plan([0.5 * PS, 6 * PS, -5.5 * PS], 5, False)
-    waveform(tmp_path / "run.txt", cycles, period, lead, [0.6 * PS, 5.9 * PS, -5.3 * PS])
-    swapped = [(skew, {1: 2, 2: 1}.get(setting, setting), role) for skew, setting, role in cycles]
-    with pytest.raises(measure.MeasureError, match="setting"):
-        arbiter.decisions(tmp_path / "run.txt", swapped, period, lead, 0.7)
-
-
-def test_decisions_fail_on_a_missing_or_garbled_table(tmp_path):
-    cycles = arbiter.plan([0.0, 6 * PS, -6 * PS], 5, False)
-    with pytest.raises(measure.MeasureError):
-        arbiter.decisions(tmp_path / "absent.txt", cycles, 500 * PS, 1000 * PS, 0.7)
-    with pytest.raises(measure.MeasureError):
-        arbiter.decisions(CASES / "measure_garbled.txt", cycles, 500 * PS, 1000 * PS, 0.7)
-
-
-def test_lock_vctrl_known_answer():
-    vctrl = np.array([0.70, 0.63, 0.56, 0.49, 0.42])
-    delays = 20e-12 / (vctrl - 0.2)
-    assert arbiter.lock_vctrl(vctrl, delays, 50e-12) == pytest.approx(0.6, abs=1e-6)
-    assert arbiter.lock_vctrl(vctrl[::-1], delays[::-1], 50e-12) == pytest.approx(0.6, abs=1e-6)
-
-
-def test_lock_vctrl_outside_the_steps_fails():
-    vctrl = np.array([0.70, 0.63, 0.56])
-    with pytest.raises(measure.MeasureError, match="outside"):
-        arbiter.lock_vctrl(vctrl, 20e-12 / (vctrl - 0.2), 200e-12)
+def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(arbiter, "run", synthetic_run(spread=0.3 * PS))
+    monkeypatch.setattr(arbiter, "operating_point",
+                        lambda env, band, frequency, folder: ({"band": band, "frequency": frequency, "vctrl": 0.4,
+                                                               "ramp": 70 * PS}, 1.0))
+    monkeypatch.setattr(arbiter, "transistors", lambda deck: 1)
+    monkeypatch.setattr(arbiter.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+    assert arbiter.main(["--fref", "2e9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # K = 10 stages of 62.5 ps / 10; the search stops within one code of it
+    assert printed["stages"] == "10"
+    assert float(printed["target_stage_ps"]) == pytest.approx(6.25, abs=0.01)
+    assert 5.9 < float(printed["stage_after_min_ps"]) <= float(printed["stage_after_max_ps"]) < 6.6
+    # untrimmed: the threshold less the pin timing at code 16, 3 - (-2 + 3.52 + 0.3) ps, moved up to 0.6 ps by the
+    # chip spread; trimmed: the 0.3 ps that zero mode does not see, less up to one 0.22 ps offset step
+    assert float(printed["offset_ps"]) == pytest.approx(1.78, abs=0.02)
+    assert 0.07 < float(printed["trimmed_offset_ps"]) <= 0.31
+    assert printed["search_ends"] == "0"

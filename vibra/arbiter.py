@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import resource
@@ -9,187 +10,276 @@ import numpy as np
 from . import measure, spice
 
 SEEDS = tuple(range(1, 21))
-BANDS = ((0, 2.2e9), (7, 1.8e9))
-SETTINGS = (0.0, 6e-12, -6e-12)
-ANSWERS = (-10e-12, -3e-12, 0.0, 3e-12, 10e-12)
-STEP = 0.5e-12
-NOMINAL_POINTS = 9
-SEED_POINTS = 5
-FOLLOW_POINTS = 4
-SETTLE = 0
-ORDER = (0, 2, 1)
-RETRIES = 2
-# the midrail reference settles from the power-up within the lead, so the first cycle can be a guard
-POWER_UP = 1.25e-9
-TIME_STEP = 2e-12
-MAX_STEP = 20e-12
-STAIRCASE = 8
-HOLD = 3
-VSTEP = 0.07
-WINDOW = 0.15
+# the band that the delay-line bench's search keeps at each reference (lock_band_1g8, _2g0, _2g2 in the sign-off
+# run of a clean clone of d23e3e5)
+BANDS = {"tt": {1.8e9: 3, 2.0e9: 2, 2.2e9: 2},
+         "ss_hot": {1.8e9: 1, 2.0e9: 0, 2.2e9: 0},
+         "ff_cold": {1.8e9: 7, 2.0e9: 6, 2.2e9: 5}}
+WINDOW = 6e-12
+OFFSET_BITS = 5
+STEP_BITS = 6
+RESULTS = 4
+OFFSET_RESET = 16
+STEP_RESET = 32
+# zero-mode codes a seed runs around the nominal flip, and the step codes either side of the nominal one where
+# its moved curve is used
+ZERO_SPAN = (-3, 4)
+STEP_SPAN = 3
+LEAD = 0.4e-9
+CHANGE = 0.8
+TIME_STEP = 1e-12
+# the bias block's reference node stalls the step at ss and tt with 20 ps steps
+MAX_STEP = 5e-12
+FINE_STEP = 2e-12
 TOLERANCE = 0.3e-12
-GUARD = 2e-12
-
-# the sampler leans about 0.35 ps towards its last decision, so a first ramp is centred that far out
-HYSTERESIS = 0.35e-12
+RETRIES = 2
+# validation ramps at the nominal codes, either side of the edge that the pin timing predicts
+RAMP = (-0.75e-12, -0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12, 0.75e-12)
+NORMAL, ZERO, CALIBRATE = 0, 1, 2
+WSEL = {"none": 0, "wsel0": 1, "wsel1": 2}
+HOLD = 3
+STAIRCASE = 8
+VSTEP = 0.07
+WINDOW_TOP = 0.15
 
 
 class OutOfRange(measure.MeasureError):
-    """The flip lies outside the stepped skews; direction is +1 above them, -1 below."""
+    """A flip that lies outside the codes run; direction is +1 above them, -1 below."""
 
     def __init__(self, message, direction):
         super().__init__(message)
         self.direction = direction
 
 
-# threshold finding
+# controller searches
 
-def threshold(skews, lates):
-    """Skew at which late turns on, the midpoint of the last early and first late step.
+def kcode(frequency):
+    """kcode from the reference-frequency register: K = 9 + kcode stages nearest one cell, T/8, at 6 ps each."""
+    if not frequency > 0:
+        raise measure.MeasureError(f"reference frequency {frequency!r} is not positive")
+    stages = round(1 / frequency / 8 / WINDOW)
+    return min(max(stages, 9), 12) - 9
 
-    The skews must rise step by step and late must go from low to high exactly once.
+
+def search(decide, bits, results=RESULTS):
+    """Successive approximation from the top bit: a trial bit stays set when most of its results are early.
+
+    decide(code) returns True for late. A tie counts as late. Returns the code and the trials as
+    (code, lates) pairs.
     """
-    skews = measure._vector(skews, "skews")
+    code, trials = 0, []
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        lates = [bool(decide(trial)) for _ in range(results)]
+        trials.append((trial, lates))
+        if 2 * sum(lates) < results:
+            code = trial
+    return code, trials
+
+
+def at_end(code, bits):
+    """Whether a search ended at either end of its trim, which the controller reports as calib_fail."""
+    return code in (0, (1 << bits) - 1)
+
+
+def decisions(points):
+    """decide(code) from late measured at some codes, extended beyond them by monotonicity.
+
+    points maps code to late; late must turn on once as the code rises. A code beyond the measured ones takes the
+    value of the nearest end only where that end agrees with the flip's side; otherwise OutOfRange.
+    """
+    if not points:
+        raise measure.MeasureError("no decisions")
+    codes = sorted(points)
+    lates = [bool(points[code]) for code in codes]
+    if sum(1 for a, b in zip(lates, lates[1:]) if a != b) > 1 or (any(lates) and lates[0] and not all(lates)):
+        pattern = "".join("1" if late else "0" for late in lates)
+        raise measure.MeasureError(f"late does not turn on once as the code rises: {pattern} at {codes}")
+
+    def decide(code):
+        if code in points:
+            return bool(points[code])
+        if code < codes[0]:
+            if lates[0]:
+                raise OutOfRange(f"late from code {codes[0]}, code {code} unknown", -1)
+            return False
+        if code > codes[-1]:
+            if not lates[-1]:
+                raise OutOfRange(f"early up to code {codes[-1]}, code {code} unknown", +1)
+            return True
+        below = max(value for value in codes if value < code)
+        above = min(value for value in codes if value > code)
+        if points[below] != points[above]:
+            raise OutOfRange(f"code {code} lies inside the flip between {below} and {above}", 0)
+        return bool(points[below])
+
+    return decide
+
+
+def threshold(values, lates):
+    """Value at which late turns on, the midpoint of the last early and the first late value.
+
+    The values need not be in order; sorted, late must go from low to high exactly once.
+    """
+    values = measure._vector(values, "values")
     lates = np.asarray(lates)
-    if lates.dtype != bool or lates.shape != skews.shape:
-        raise measure.MeasureError(f"late must be {len(skews)} booleans, got {lates!r}")
-    if len(skews) < 2 or np.any(np.diff(skews) <= 0):
-        raise measure.MeasureError("skews must hold at least 2 strictly rising steps")
+    if lates.dtype != bool or lates.shape != values.shape:
+        raise measure.MeasureError(f"late must be {len(values)} booleans, got {lates!r}")
+    if len(values) < 2:
+        raise measure.MeasureError("a threshold needs at least 2 points")
+    order = np.argsort(values)
+    values, lates = values[order], lates[order]
     if not lates.any():
-        raise OutOfRange(f"early up to {skews[-1] * 1e12:.2f} ps", +1)
+        raise OutOfRange(f"early up to {values[-1] * 1e12:.3f} ps", +1)
     if lates.all():
-        raise OutOfRange(f"late from {skews[0] * 1e12:.2f} ps", -1)
+        raise OutOfRange(f"late from {values[0] * 1e12:.3f} ps", -1)
     changes = np.nonzero(lates[1:] != lates[:-1])[0]
     if len(changes) != 1 or lates[0]:
         pattern = "".join("1" if late else "0" for late in lates)
-        raise measure.MeasureError(f"late does not turn on once as the skew grows: {pattern}")
+        raise measure.MeasureError(f"late does not turn on once as the value rises: {pattern}")
     index = changes[0]
-    return float((skews[index] + skews[index + 1]) / 2)
-
-
-def worst_offset(offsets):
-    offsets = measure._vector(offsets, "offsets")
-    if not len(offsets):
-        raise measure.MeasureError("no offsets")
-    return float(np.max(np.abs(offsets)))
+    return float((values[index] + values[index + 1]) / 2)
 
 
 def window_edges(edges):
-    """Least and largest magnitude of the window edges (thresholds at wsel0 and wsel1)."""
+    """Least and largest magnitude of the window edges."""
     edges = measure._vector(edges, "edges")
     if not len(edges):
         raise measure.MeasureError("no window edges")
     return float(np.min(np.abs(edges))), float(np.max(np.abs(edges)))
 
 
-def truth_errors(table):
-    """Wrong entries of the known-answer table, late = [e > s] for each (s, e, late).
+def worst(values):
+    values = measure._vector(values, "values")
+    if not len(values):
+        raise measure.MeasureError("no values")
+    return float(np.max(np.abs(values)))
 
-    A tie e = s has no known answer, since the offset may put its threshold on either side.
+
+# plan and sources
+
+def cycle(mode=NORMAL, wsel="none", step=STEP_RESET, offset=OFFSET_RESET, skew=0.0, kcode_value=1, role=None):
+    return {"mode": mode, "wsel": WSEL[wsel], "step": step, "offset": offset, "skew": skew, "kcode": kcode_value,
+            "role": role}
+
+
+def _pwl(name, node, points):
+    pairs = [f"{time:.6e} {value:.6g}" for time, value in points]
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[start:start + 6]))
+    lines.append("+ )")
+    return lines
+
+
+def sources(cycles, period, ramp, vdd):
+    """pwl lines for the three taps and the control pins, one reference cycle per entry of cycles.
+
+    Cycle n's reference edge crosses half supply at LEAD + n T; the feedback tap follows it by the cycle's skew
+    and the cell tap by T/8. The pins take cycle n's values at CHANGE T into cycle n - 1, well after that cycle's
+    decision and early enough for the trimmed bias to settle.
     """
-    if not table:
-        raise measure.MeasureError("empty known-answer table")
-    return sum(1 for skew, error, late in table if error != skew and late != (error > skew))
+    lines = []
+    for name, node, offset in (("vtap_ref", "tap_ref", lambda c: 0.0), ("vtap_fb", "tap_fb", lambda c: c["skew"]),
+                               ("vtap_cell", "tap_cell", lambda c: period / 8)):
+        points = [(0.0, 0.0)]
+        for index, entry in enumerate(cycles):
+            start = LEAD + index * period + offset(entry) - ramp / 2
+            points += [(start, 0.0), (start + ramp, vdd), (start + period / 2, vdd),
+                       (start + period / 2 + ramp, 0.0)]
+        lines += _pwl(name, node, points)
+    pins = {"m0": lambda c: c["mode"] & 1, "m1": lambda c: c["mode"] >> 1 & 1,
+            "w0": lambda c: c["wsel"] & 1, "w1": lambda c: c["wsel"] >> 1 & 1,
+            "k0": lambda c: c["kcode"] & 1, "k1": lambda c: c["kcode"] >> 1 & 1}
+    pins.update({f"s{bit}": (lambda c, bit=bit: c["step"] >> bit & 1) for bit in range(STEP_BITS)})
+    pins.update({f"o{bit}": (lambda c, bit=bit: c["offset"] >> bit & 1) for bit in range(OFFSET_BITS)})
+    for node, value in pins.items():
+        points = [(0.0, value(cycles[0]) * vdd)]
+        for index in range(1, len(cycles)):
+            if value(cycles[index]) != value(cycles[index - 1]):
+                at = LEAD + (index - 1 + CHANGE) * period
+                points += [(at, value(cycles[index - 1]) * vdd), (at + 10e-12, value(cycles[index]) * vdd)]
+        points.append((LEAD + (len(cycles) + 1) * period, value(cycles[-1]) * vdd))
+        lines += _pwl(f"v{node}", node, points)
+    return lines
 
 
-# cycle plan, the same one the deck's control block builds
+def read(path, cycles, period, vdd):
+    """Pin timing (feedback less reference at the sampler, less the input skew) and late of every cycle.
 
-def plan(centres, points, table, ramps=(True, True, True)):
-    """Source skew and setting of each reference cycle, and its role, as the deck's control block builds them.
-
-    Ramps run in the order none, wsel1, wsel0 for the settings flagged in ramps, rising except the wsel1 ramp.
-    A ramp that starts on the side where the one before it ended follows it directly; any other comes after
-    a guard cycle on its starting side. role is 'settle', 'guard', the setting index for a ramp step, or
-    ('answer', setting).
+    raw is t(data) - t(clock) at the sampler's inputs; the cycle is late when raw exceeds the sampler's own
+    threshold. skew is the measured feedback tap less the reference tap, which must follow the plan.
     """
-    chosen = [setting for setting in ORDER if ramps[setting]]
-    if not chosen:
-        raise measure.MeasureError("no setting to ramp")
-    senses = {setting: -1 if setting == 2 else 1 for setting in chosen}
-    first = chosen[0]
-    settle = centres[first] - senses[first] * ((points - 1) / 2 * STEP + GUARD)
-    cycles = [(settle, first, "settle")] * SETTLE
-    side = 0
-    for setting in chosen:
-        sense = senses[setting]
-        start = centres[setting] - sense * (points - 1) / 2 * STEP
-        if side != sense:
-            cycles.append((start - sense * GUARD, setting, "guard"))
-        cycles += [(start + sense * step * STEP, setting, setting) for step in range(points)]
-        side = -sense
-    if table:
-        for setting in range(3):
-            cycles += [(answer, setting, ("answer", setting)) for answer in ANSWERS]
-    return cycles
-
-
-def decisions(path, cycles, period, lead, vdd):
-    """Measured skew at the arbiter's pins and late for every cycle of a run.
-
-    The pin skew is the planned source skew plus the run's own path offset (the median difference), which
-    keeps the interpolation error of the written time points out of the steps.
-    """
-    table = measure.read_table(path, ["time", "v(lb000)", "v(lb360)", "v(late)", "v(w0)", "v(w1)"])
+    table = measure.read_table(path, ["time", "v(tap_ref)", "v(tap_fb)", "v(tap_cell)", "v(xarb.sharp_ref)",
+                                      "v(xarb.sharp_fb)", "v(late)"])
     time = table["time"]
     level = vdd / 2
-    ref = measure.crossings(time, table["v(lb000)"], level)
-    feedback = measure.crossings(time, table["v(lb360)"], level)
-    ref = ref[ref > lead]
-    if len(ref) < len(cycles):
-        raise measure.MeasureError(f"{path}: {len(ref)} reference edges, the plan has {len(cycles)} cycles")
-    measured, lates = [], []
-    for index, (skew, setting, _) in enumerate(cycles):
-        edge = ref[index]
-        if not lead + index * period < edge < lead + (index + 0.5) * period:
-            raise measure.MeasureError(f"{path}: reference edge {index} at {edge:.4g} s is out of its cycle")
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        measured.append(nearest - edge)
-        code = int(np.interp(edge, time, table["v(w0)"]) > level) + 2 * int(np.interp(edge, time, table["v(w1)"]) > level)
-        if code != setting:
-            raise measure.MeasureError(f"{path}: cycle {index} runs setting {code}, the plan has {setting}")
-        value = np.interp(edge + 0.75 * period, time, table["v(late)"])
+    taps = measure.crossings(time, table["v(tap_ref)"], level)
+    feedback = measure.crossings(time, table["v(tap_fb)"], level)
+    clocks = measure.crossings(time, table["v(xarb.sharp_ref)"], level)
+    data = measure.crossings(time, table["v(xarb.sharp_fb)"], level)
+    rows = []
+    for index, entry in enumerate(cycles):
+        planned = LEAD + index * period
+        tap = _nearest(taps, planned, 0.1 * period, f"{path}: reference tap of cycle {index}")
+        skew = _nearest(feedback, planned + entry["skew"], 0.1 * period, f"{path}: feedback tap of cycle {index}") - tap
+        if abs(skew - entry["skew"]) > TOLERANCE:
+            raise measure.MeasureError(f"{path}: cycle {index} skew {skew * 1e12:.2f} ps, the plan has "
+                                       f"{entry['skew'] * 1e12:.2f} ps")
+        inside = clocks[(clocks > tap) & (clocks < tap + period)]
+        if len(inside) != 1:
+            raise measure.MeasureError(f"{path}: {len(inside)} sampler clock edges in cycle {index}")
+        clock = inside[0]
+        edge = _nearest(data, clock, period / 4, f"{path}: sampler data edge of cycle {index}")
+        value = np.interp(clock + 0.5 * period, time, table["v(late)"])
         if 0.2 * vdd < value < 0.8 * vdd:
             raise measure.MeasureError(f"{path}: late at {value:.3f} V in cycle {index}, not a logic level")
-        lates.append(value > level)
-    planned = np.array([skew for skew, _, _ in cycles])
-    difference = np.array(measured) - planned
-    offset = float(np.median(difference))
-    if np.max(np.abs(difference - offset)) > TOLERANCE:
-        raise measure.MeasureError(f"{path}: pin skew strays {np.max(np.abs(difference - offset)) * 1e12:.2f} ps from the plan")
-    return planned + offset, np.array(lates), offset
+        rows.append({"raw": edge - clock, "skew": skew, "late": bool(value > level)})
+    return rows
 
 
-def thresholds(skews, lates, cycles):
-    return [threshold(*ramp_of(skews, lates, cycles, setting)) for setting in range(3)]
+def _nearest(edges, at, within, what):
+    if not len(edges):
+        raise measure.MeasureError(f"{what}: no edges")
+    found = edges[np.argmin(np.abs(edges - at))]
+    if abs(found - at) > within:
+        raise measure.MeasureError(f"{what}: none within {within * 1e12:.0f} ps of {at * 1e9:.4f} ns")
+    return float(found)
 
 
-def ramp_of(skews, lates, cycles, setting):
-    """Skews and decisions of one setting's ramp, in rising skew."""
-    pick = [index for index, (_, _, role) in enumerate(cycles) if role == setting]
-    order = np.argsort(skews[pick])
-    return skews[pick][order], lates[pick][order]
+def run(env, folder, point, cycles, seed=None):
+    """Run a plan at the operating point; returns the rows of read() and the CPU seconds."""
+    period = 1 / point["frequency"]
+    stop = LEAD + len(cycles) * period
+    params = {"vctrl": point["vctrl"], "stop": stop, "tstep": TIME_STEP, "tmax": MAX_STEP,
+              "mismatch": 0 if seed is None else 1}
+    extra = sources(cycles, period, point["ramp"], env["vdd"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed, extra=extra)
+    except spice.SimulationError as error:
+        # the bias block's nodes can stall the step; the run is repeated with steps of at most 2 ps
+        if "timestep too small" not in str(error).lower():
+            raise
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lost = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        folder = Path(folder) / "fine"
+        _, cpu = spice.bench(env, "arbiter.sp", folder, params=params | {"tmax": FINE_STEP}, seed=seed, extra=extra)
+        cpu += lost
+    return read(Path(folder) / "arbiter.txt", cycles, period, env["vdd"]), cpu
 
 
-def answers(skews, lates, cycles):
-    table = []
-    for index, (_, _, role) in enumerate(cycles):
-        if isinstance(role, tuple):
-            table.append((SETTINGS[role[1]], cycles[index][0], bool(lates[index])))
-    return table
-
-
-# runs
-
-def bits(band):
-    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-
+# operating point
 
 def cell_delays(path, hold, count, vdd):
-    """Delay of the loaded cell in the last period of each held vctrl step (inf where no edge passes)."""
+    """Delay and 20 to 80% rise time of the loaded cell in the last period of each held vctrl step."""
     table = measure.read_table(path, ["time", "v(tap_in)", "v(tap_out)"])
-    starts = measure.crossings(table["time"], table["v(tap_in)"], vdd / 2)
-    ends = measure.crossings(table["time"], table["v(tap_out)"], vdd / 2)
-    delays = np.full(count, math.inf)
+    time = table["time"]
+    starts = measure.crossings(time, table["v(tap_in)"], vdd / 2)
+    ends = measure.crossings(time, table["v(tap_out)"], vdd / 2)
+    lows = measure.crossings(time, table["v(tap_out)"], 0.2 * vdd)
+    highs = measure.crossings(time, table["v(tap_out)"], 0.8 * vdd)
+    delays, rises = np.full(count, math.inf), np.full(count, math.nan)
     for index in range(count):
         launches = starts[(starts > index * hold + hold / 2) & (starts < (index + 1) * hold)]
         if not len(launches):
@@ -198,7 +288,11 @@ def cell_delays(path, hold, count, vdd):
         if not len(arrivals):
             break
         delays[index] = arrivals[0] - launches[-1]
-    return delays
+        low = lows[lows <= arrivals[0]]
+        high = highs[highs >= arrivals[0]]
+        if len(low) and len(high):
+            rises[index] = high[0] - low[-1]
+    return delays, rises
 
 
 def lock_vctrl(vctrl, delays, target):
@@ -219,78 +313,250 @@ def lock_vctrl(vctrl, delays, target):
     return float(np.interp(1 / target, rate, points))
 
 
-def operating_point(env, band, frequency, folder, slowest=False):
-    """vctrl where one loaded cell is T/8, and the reference used.
-
-    The slowest band is tried at its reference first; where its cell is still longer than T/8 at the window
-    top, it is taken at the highest reference it serves, with vctrl at the window top.
-    """
+def operating_point(env, band, frequency, folder):
+    """vctrl where one loaded cell of the band is T/8, and the tap's rise time there (a ramp of 0 to vdd)."""
     period = 1 / frequency
     hold = HOLD * period
     high = env["vdd"]
-    params = {"period": period, "hold": hold, "vhigh": high, "vstep": VSTEP, "tstep": TIME_STEP,
-              "tmax": MAX_STEP, **bits(band)}
+    bits = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    params = {"period": period, "hold": hold, "vhigh": high, "vstep": VSTEP, "tstep": 2e-12, "tmax": 20e-12,
+              **bits}
     _, cpu = spice.bench(env, "arbiter_bias.sp", folder, params=params)
-    delays = cell_delays(Path(folder) / "arbiter_bias.txt", hold, STAIRCASE, env["vdd"])
+    delays, rises = cell_delays(Path(folder) / "arbiter_bias.txt", hold, STAIRCASE, env["vdd"])
     steps = high - VSTEP * np.arange(STAIRCASE)
-    top = env["vdd"] - WINDOW
-    inside = np.isfinite(delays)
-    if slowest and inside.sum() >= 2:
-        at_top = 1 / np.interp(top, steps[inside][::-1], 1 / delays[inside][::-1])
-        if at_top > period / 8:
-            return top, 1 / (8 * at_top), cpu
-    return lock_vctrl(steps, delays, period / 8), frequency, cpu
+    vctrl = lock_vctrl(steps, delays, period / 8)
+    if vctrl > env["vdd"] - WINDOW_TOP:
+        raise measure.MeasureError(f"band {band} locks at {vctrl:.3f} V, above the window top")
+    inside = np.isfinite(rises)
+    rise = float(np.interp(vctrl, steps[inside][::-1], rises[inside][::-1]))
+    return {"band": band, "frequency": frequency, "vctrl": vctrl, "ramp": rise / 0.6}, cpu
 
 
-def ramp(env, folder, vctrl, band, frequency, centres, points, table, seed=None, ramps=(True, True, True)):
-    period = 1 / frequency
-    lead = POWER_UP
-    cycles = plan(centres, points, table, ramps)
-    params = {"vctrl": vctrl, "period": period, "lead": lead, "settle": SETTLE, "points": points, "dstep": STEP,
-              "centre0": centres[0], "centre1": centres[1], "centre2": centres[2],
-              **{f"ramp{setting}": int(ramps[setting]) for setting in range(3)}, "table": int(table),
-              "tstep": TIME_STEP, "tmax": MAX_STEP, "mismatch": 0 if seed is None else 1, **bits(band)}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed)
-    except spice.SimulationError as error:
-        # the bias block's reference node can stall the step; the run is repeated with steps of at most 1 ps
-        if "timestep too small" not in str(error).lower():
-            raise
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        lost = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        params["tstep"] = params["tmax"] = TIME_STEP / 2
-        folder = Path(folder) / "fine"
-        _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed)
-        cpu += lost
-    skews, lates, offset = decisions(Path(folder) / "arbiter.txt", cycles, period, lead, env["vdd"])
-    return skews, lates, cycles, cpu
+# calibration on the measured curves
+
+def zero_plan(codes, step, kvalue):
+    return [cycle(ZERO, step=step, offset=code, kcode_value=kvalue, role=("zero", code)) for code in codes]
 
 
-def find(env, folder, vctrl, band, frequency, centres, points, table=False, seed=None):
-    """Thresholds of the three settings; a ramp whose flip falls outside is moved and run again on its own.
+def calibrate_plan(codes, offset, kvalue):
+    """Two cycles a code, the first a guard: at ss_hot the edge takes most of a period through the chain, so a code
+    change always meets an edge in flight."""
+    plan = []
+    for code in codes:
+        plan += [cycle(CALIBRATE, step=code, offset=offset, kcode_value=kvalue),
+                 cycle(CALIBRATE, step=code, offset=offset, kcode_value=kvalue, role=("step", code))]
+    return plan
 
-    Returns the thresholds, the known-answer entries of the first run and the CPU time of all runs.
+
+def normal_plan(offset, step, kvalue, tag):
+    return [cycle(NORMAL, wsel=name, step=step, offset=offset, kcode_value=kvalue, role=(tag, name))
+            for name in ("none", "wsel0", "wsel1")]
+
+
+def rows_by_role(cycles, rows):
+    found = {}
+    for entry, row in zip(cycles, rows):
+        if entry["role"] is not None:
+            found.setdefault(entry["role"], []).append(row)
+    return found
+
+
+def calibrate(zero, step_raw, offset_run, limits=None):
+    """Offset and step codes that the controller's searches reach on a chip's measured curves.
+
+    zero maps offset code to (raw, late) in zero mode; step_raw maps step code to raw in calibrate mode at the
+    offset code offset_run. The sampler's threshold is the raw value at the zero flip. A calibrate decision is late
+    when its raw, moved by the offset trim from offset_run to the code found, exceeds that threshold; raw between
+    the step codes run is interpolated, and limits (least and largest step code) bound where it may be used.
+    Returns the codes, the threshold and both searches' trials.
     """
-    centres, cpu = list(centres), 0.0
-    found, entries, pending = [None] * 3, None, [True] * 3
-    for attempt in range(RETRIES + 1):
-        skews, lates, cycles, seconds = ramp(env, Path(folder) / f"try{attempt}", vctrl, band, frequency, centres,
-                                             points, table and entries is None, seed, tuple(pending))
+    decide_zero = decisions({code: late for code, (_, late) in zero.items()})
+    offset, offset_trials = search(decide_zero, OFFSET_BITS)
+    codes = sorted(zero)
+    raws = [zero[code][0] for code in codes]
+    lates = [zero[code][1] for code in codes]
+    sampler = threshold(raws, lates)
+    if offset not in zero or offset_run not in zero:
+        raise OutOfRange(f"offset code {offset} or {offset_run} was not run in zero mode", 0)
+    shift = zero[offset][0] - zero[offset_run][0]
+    steps = np.array(sorted(step_raw), dtype=float)
+    values = np.array([step_raw[int(code)] for code in steps]) + shift
+    if len(steps) < 2 or np.any(np.diff(values) <= 0):
+        raise measure.MeasureError("calibrate-mode timing must rise with the step code at 2 codes or more")
+    low, high = limits if limits else (steps[0], steps[-1])
+
+    def decide_step(code):
+        if code < low:
+            if np.interp(low, steps, values) > sampler:
+                raise OutOfRange(f"late from step code {low}", -1)
+            return False
+        if code > high:
+            if np.interp(high, steps, values) <= sampler:
+                raise OutOfRange(f"early up to step code {high}", +1)
+            return True
+        return bool(np.interp(code, steps, values) > sampler)
+
+    step, step_trials = search(decide_step, STEP_BITS)
+    return {"offset": offset, "step": step, "sampler": sampler, "offset_trials": offset_trials,
+            "step_trials": step_trials}
+
+
+def edges_from(rows, sampler):
+    """Thresholds of the settings none, wsel0 and wsel1 in input skew, from pin timing and the sampler's threshold."""
+    return {name: sampler - (row["raw"] - row["skew"]) for name, row in rows.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vibra.arbiter")
+    parser.add_argument("--fref", type=float, default=2e9)
+    args = parser.parse_args(argv)
+    env = spice.corner()
+    folder = Path(env["dir"])
+    frequency = args.fref
+    kvalue = kcode(frequency)
+    stages = 9 + kvalue
+    cpu = 0.0
+    try:
+        if env["corner"] not in BANDS or frequency not in BANDS[env["corner"]]:
+            raise measure.MeasureError(f"no kept band for {env['corner']} at {frequency:g} Hz")
+        point, seconds = operating_point(env, BANDS[env["corner"]][frequency], frequency, folder / "bias")
         cpu += seconds
-        if entries is None:
-            entries = answers(skews, lates, cycles)
-        for setting in range(3):
-            if not pending[setting]:
-                continue
-            try:
-                found[setting] = threshold(*ramp_of(skews, lates, cycles, setting))
-                pending[setting] = False
-            except OutOfRange as error:
-                centres[setting] += error.direction * (points - 1) * STEP
-        if not any(pending):
-            return found, entries, cpu
-    raise measure.MeasureError(f"{folder}: a threshold stays outside the ramp after {RETRIES} moves")
+        transistors(folder / "bias" / "arbiter_bias.sp")
+
+        # nominal chip: whole zero curve, step curve, then ramps at its codes
+        steps_run = list(range(8, 64, 8)) + [63]
+        plan = ([cycle(kcode_value=kvalue)] + normal_plan(OFFSET_RESET, STEP_RESET, kvalue, "reset")
+                + zero_plan(range(32), STEP_RESET, kvalue)
+                + calibrate_plan(steps_run, OFFSET_RESET, kvalue))
+        rows, seconds = run(env, folder / "nominal", point, plan)
+        cpu += seconds
+        transistors(folder / "nominal" / "arbiter.sp")
+        found = rows_by_role(plan, rows)
+        zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in range(32)}
+        step_raw = {code: found[("step", code)][0]["raw"] for code in steps_run}
+        coarse = calibrate(zero, step_raw, OFFSET_RESET)
+        reset = edges_from({name: found[("reset", name)][0] for name in WSEL}, coarse["sampler"])
+
+        # nominal chip: step curve code by code around the coarse flip, at its own offset code
+        fine_codes = [code for code in range(coarse["step"] - 3, coarse["step"] + 5) if 0 <= code < 64]
+        plan = [cycle(CALIBRATE, step=fine_codes[0], offset=coarse["offset"], kcode_value=kvalue)]
+        plan += calibrate_plan(fine_codes, coarse["offset"], kvalue)
+        rows, seconds = run(env, folder / "nominal_fine", point, plan)
+        cpu += seconds
+        found = rows_by_role(plan, rows)
+        shift = zero[coarse["offset"]][0] - zero[OFFSET_RESET][0]
+        merged = {code: value + shift for code, value in step_raw.items() if code not in fine_codes}
+        merged.update({code: found[("step", code)][0]["raw"] for code in fine_codes})
+        codes = sorted(merged)
+        nominal_curve = {code: float(value) for code, value in
+                         enumerate(np.interp(range(64), codes, [merged[code] for code in codes]))}
+        nominal = calibrate(zero, {code: merged[code] for code in fine_codes}, coarse["offset"],
+                            limits=(fine_codes[0], fine_codes[-1]))
+        offset_step = (zero[31][0] - zero[0][0]) / 31
+
+        # nominal chip at its codes: edges from timing, and the same edges from decision ramps
+        plan = [cycle(kcode_value=kvalue)] + normal_plan(nominal["offset"], nominal["step"], kvalue, "found")
+        rows, seconds = run(env, folder / "nominal_found", point, plan)
+        cpu += seconds
+        found = rows_by_role(plan, rows)
+        predicted = edges_from({name: found[("found", name)][0] for name in WSEL}, nominal["sampler"])
+        # each edge as the controller meets it: the other setting at the same skew just before, late before the
+        # upper edge and early before the lower one
+        ramps = []
+        for name, other in (("wsel0", "wsel1"), ("wsel1", "wsel0")):
+            for delta in RAMP:
+                for setting, role in ((other, None), (name, ("ramp", name))):
+                    ramps.append(cycle(wsel=setting, step=nominal["step"], offset=nominal["offset"],
+                                       skew=predicted[name] + delta, kcode_value=kvalue, role=role))
+        ramps += [cycle(step=nominal["step"], offset=nominal["offset"], skew=predicted["none"] + delta,
+                        kcode_value=kvalue, role=("ramp", "none")) for delta in RAMP]
+        plan = [cycle(wsel="wsel1", step=nominal["step"], offset=nominal["offset"], kcode_value=kvalue)] + ramps
+        rows, seconds = run(env, folder / "nominal_ramps", point, plan)
+        cpu += seconds
+        found = rows_by_role(plan, rows)
+        ramped = {name: threshold([row["skew"] for row in found[("ramp", name)]],
+                                  [row["late"] for row in found[("ramp", name)]]) for name in WSEL}
+        agreement = max(abs(ramped[name] - predicted[name]) for name in WSEL)
+        print(f"nominal: offset code {nominal['offset']}, step code {nominal['step']}, sampler threshold "
+              f"{nominal['sampler'] * 1e12:+.3f} ps; edges from timing "
+              + " ".join(f"{name} {predicted[name] * 1e12:+.3f}" for name in WSEL) + ", from ramps "
+              + " ".join(f"{name} {ramped[name] * 1e12:+.3f}" for name in WSEL) + " ps", file=sys.stderr)
+
+        # seeds
+        results = []
+        for seed in SEEDS:
+            centre = nominal["offset"]
+            for attempt in range(RETRIES + 1):
+                codes = [code for code in range(centre + ZERO_SPAN[0], centre + ZERO_SPAN[1] + 1) if 0 <= code < 32]
+                run_offset = min(max(centre, codes[0]), codes[-1])
+                plan = ([cycle(kcode_value=kvalue)]
+                        + [cycle(kcode_value=kvalue, step=nominal["step"], role=("untrimmed", "none"))]
+                        + zero_plan(codes, nominal["step"], kvalue)
+                        + calibrate_plan([nominal["step"]], run_offset, kvalue))
+                rows, seconds = run(env, folder / f"seed{seed}" / f"curves{attempt}", point, plan, seed=seed)
+                cpu += seconds
+                found = rows_by_role(plan, rows)
+                zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in codes}
+                try:
+                    # the seed's step curve is the nominal one moved to its own point; its flip lies within a few
+                    # codes of the nominal's, where the slope differs from chip to chip by a few per cent
+                    moved = found[("step", nominal["step"])][0]["raw"] - nominal_curve[nominal["step"]]
+                    low, high = max(nominal["step"] - STEP_SPAN, 0), min(nominal["step"] + STEP_SPAN, 63)
+                    curve = {code: nominal_curve[code] + moved for code in range(low, high + 1)}
+                    chip = calibrate(zero, curve, run_offset)
+                    break
+                except OutOfRange as error:
+                    if attempt == RETRIES or error.direction == 0:
+                        raise measure.MeasureError(f"seed {seed}: {error}") from None
+                    centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0])
+            untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
+            plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found")
+            rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
+            cpu += seconds
+            found = rows_by_role(plan, rows)
+            edges = edges_from({name: found[("found", name)][0] for name in WSEL}, chip["sampler"])
+            results.append({"seed": seed, "untrimmed": untrimmed, "edges": edges, **chip})
+            print(f"seed {seed}: offset {untrimmed * 1e12:+.3f} ps untrimmed, {edges['none'] * 1e12:+.3f} ps at code "
+                  f"{chip['offset']}; step code {chip['step']}; edges {edges['wsel0'] * 1e12:+.3f} / "
+                  f"{edges['wsel1'] * 1e12:+.3f} ps", file=sys.stderr)
+        untrimmed = [result["untrimmed"] for result in results]
+        trimmed = [result["edges"]["none"] for result in results]
+        window = [result["edges"]["wsel0"] for result in results] + [result["edges"]["wsel1"] for result in results]
+        least, largest = window_edges(window)
+        failed = sum(1 for result in results
+                     if at_end(result["offset"], OFFSET_BITS) or at_end(result["step"], STEP_BITS))
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"arbiter: {error}", file=sys.stderr)
+        return 1
+
+    cell = 1 / frequency / 8
+    stage_before = [(reset["wsel0"] - reset["wsel1"]) / 2]
+    stage_after = [(result["edges"]["wsel0"] - result["edges"]["wsel1"]) / 2 for result in results]
+    print(f"offset_ps = {worst(untrimmed) * 1e12:.3f}")
+    print(f"window_ps = {least * 1e12:.3f}")
+    print(f"window_ps = {largest * 1e12:.3f}")
+    print(f"sigma_offset_ps = {np.std(untrimmed, ddof=1) * 1e12:.3f}")
+    print(f"sigma_trimmed_offset_ps = {np.std(trimmed, ddof=1) * 1e12:.3f}")
+    print(f"trimmed_offset_ps = {worst(trimmed) * 1e12:.3f}")
+    print(f"target_stage_ps = {cell / stages * 1e12:.3f}")
+    print(f"stages = {stages}")
+    print(f"stage_reset_ps = {stage_before[0] * 1e12:.3f}")
+    print(f"stage_after_min_ps = {min(stage_after) * 1e12:.3f}")
+    print(f"stage_after_max_ps = {max(stage_after) * 1e12:.3f}")
+    print(f"offset_code_min = {min(r['offset'] for r in results)}")
+    print(f"offset_code_max = {max(r['offset'] for r in results)}")
+    print(f"step_code_min = {min(r['step'] for r in results)}")
+    print(f"step_code_max = {max(r['step'] for r in results)}")
+    print(f"nominal_offset_code = {nominal['offset']}")
+    print(f"nominal_step_code = {nominal['step']}")
+    print(f"offset_step_ps = {offset_step * 1e12:.4f}")
+    print(f"search_ends = {failed}")
+    print(f"ramp_agreement_ps = {agreement * 1e12:.3f}")
+    print(f"band = {point['band']}")
+    print(f"vctrl_v = {point['vctrl']:.4f}")
+    print(f"tap_ramp_ps = {point['ramp'] * 1e12:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
 
 
 def transistors(deck):
@@ -304,76 +570,6 @@ def transistors(deck):
     if count < 1:
         raise measure.MeasureError(f"{deck}: no transistors")
     return count
-
-
-def main():
-    env = spice.corner()
-    folder = Path(env["dir"])
-    cpu = 0.0
-    try:
-        nominal, offsets, edges, table, sigmas, shifts = {}, [], [], [], [], {}
-        for band, frequency in BANDS:
-            where = folder / f"band{band}"
-            vctrl, frequency, seconds = operating_point(env, band, frequency, where / "bias",
-                                                        slowest=band == BANDS[-1][0])
-            cpu += seconds
-            spent = [seconds]
-            if band == BANDS[0][0]:
-                transistors(where / "bias" / "arbiter_bias.sp")
-            cell = 1 / frequency / 8
-            guess = [skew * cell / 62.5e-12 + math.copysign(HYSTERESIS, skew) for skew in SETTINGS]
-            found, entries, seconds = find(env, where / "nominal", vctrl, band, frequency, guess, NOMINAL_POINTS,
-                                           table=True)
-            cpu += seconds
-            spent.append(seconds)
-            transistors(where / "nominal" / "try0" / "arbiter.sp")
-            table += [(band, *entry) for entry in entries]
-            nominal[band] = (vctrl, frequency, found)
-            seeds = []
-            for seed in SEEDS:
-                # a seed moves its thresholds by nearly the same amount in every band, so after the first band
-                # its ramps start from that shift and are shorter
-                if seed in shifts:
-                    centres, points = [value + shift for value, shift in zip(found, shifts[seed])], FOLLOW_POINTS
-                else:
-                    centres, points = found, SEED_POINTS
-                values, _, seconds = find(env, where / f"seed{seed}", vctrl, band, frequency, centres, points,
-                                          seed=seed)
-                cpu += seconds
-                spent.append(seconds)
-                shifts.setdefault(seed, [value - centre for value, centre in zip(values, found)])
-                seeds.append(values)
-                print(f"band {band} seed {seed}: " + " ".join(f"{value * 1e12:+.3f}" for value in values),
-                      file=sys.stderr)
-            print(f"band {band} cpu: bias {spent[0]:.1f} s, nominal {spent[1]:.1f} s, seeds {sum(spent[2:]):.1f} s",
-                  file=sys.stderr)
-            seeds = np.array(seeds)
-            offsets += list(seeds[:, 0])
-            edges += list(seeds[:, 1]) + list(seeds[:, 2])
-            sigmas.append(float(np.std(seeds[:, 0], ddof=1)))
-        least, largest = window_edges(edges)
-        errors = truth_errors([(skew, error, late) for _, skew, error, late in table])
-    except (measure.MeasureError, spice.SimulationError) as error:
-        print(f"arbiter: {error}", file=sys.stderr)
-        return 1
-
-    print("known answers, late at each skew e (ps) for each setting s", file=sys.stderr)
-    for band, skew, error, late in table:
-        verdict = "  tie" if error == skew else "" if late == (error > skew) else "  wrong"
-        print(f"  band {band} s={skew * 1e12:+.0f} e={error * 1e12:+.0f}: {'late' if late else 'early'}{verdict}",
-              file=sys.stderr)
-    print(f"offset_ps = {worst_offset(offsets) * 1e12:.3f}")
-    print(f"window_ps = {least * 1e12:.3f}")
-    print(f"window_ps = {largest * 1e12:.3f}")
-    print(f"sigma_offset_ps = {max(sigmas) * 1e12:.3f}")
-    print(f"truth_errors = {errors}")
-    for band, (vctrl, frequency, found) in nominal.items():
-        print(f"reference_band{band}_ghz = {frequency * 1e-9:.4f}")
-        print(f"vctrl_band{band}_v = {vctrl:.4f}")
-        for name, value in zip(("none", "wsel0", "wsel1"), found):
-            print(f"threshold_band{band}_{name}_ps = {value * 1e12:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ from pathlib import Path
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e-?\d+)?)$")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CPU = {"loop": ["preset_cpu_s", "loop_cpu_s"]}
-BUDGET = {"loop": 20, "delay_line": 10}
+BUDGET = {"loop": 20, "delay_line": 10, "arbiter": 10}
 BUDGET_OTHER = 6
 FAULT_BUDGET = 25
 

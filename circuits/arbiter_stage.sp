@@ -1,0 +1,16 @@
+.subckt arbiter_stage in out vbs fast vdd vss
+
+* starved fall, only this edge is timed
+Np_pull x in vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ untimed rise a little faster than the timed fall at every corner, so the chain keeps its duty
+Nn_switch x in ns vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ as the starving device, low drop at full current
+Nn_starve ns vbs vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ half the trim's diode
+Nn_bypass ns fast vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ full current when the stage is not selected; its gate swings, not the bias
+Cx x vss {3f*cscale} $ sets the starved excess near 6 ps at mid code
+
+* restoring inverter
+Np_out out x vdd vdd pmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives the next switch at about fanout one
+Nn_out out x vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives the next switch at about fanout one
+
+Cw_x x vss {wire*cscale}
+Cw_ns ns vss {wire*cscale}
+.ends arbiter_stage
