@@ -25,6 +25,8 @@ xnext tap_out next vbp vbn b0 b1 b2 vdd 0 delay_cell
 xphase tap_out sample vdd 0 phase_buffer
 Csample sample 0 {10f*cscale}
 xloop tap_out loop vdd 0 phase_buffer
+xarbiter tap_out arbiter vdd 0 arbiter_buffer
+Carbiter arbiter 0 {4f*cscale}
 xmid mref vdd 0 midrail
 xsaff sclk tap_out mref word vdd 0 saff
 vsclk sclk 0 0

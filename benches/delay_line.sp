@@ -17,7 +17,8 @@ xc1 ck0 ck1 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xc2 ck1 ck2 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xd3 ck2 ck3 vbp vbn b0 b1 b2 vdd 0 delay_cell
 
-* tap loads as in the line: phase buffer with its sampler, loop buffer, saff input
+* tap loads as in the line: phase buffer with its sampler, loop buffer, arbiter buffer with its source legs,
+* saff input
 xp0 ck0 p0 vdd 0 phase_buffer
 xp1 ck1 p1 vdd 0 phase_buffer
 xp2 ck2 p2 vdd 0 phase_buffer
@@ -30,6 +31,14 @@ xl0 ck0 l0 vdd 0 phase_buffer
 xl1 ck1 l1 vdd 0 phase_buffer
 xl2 ck2 l2 vdd 0 phase_buffer
 xl3 ck3 l3 vdd 0 phase_buffer
+xa0 ck0 a0 vdd 0 arbiter_buffer
+xa1 ck1 a1 vdd 0 arbiter_buffer
+xa2 ck2 a2 vdd 0 arbiter_buffer
+xa3 ck3 a3 vdd 0 arbiter_buffer
+Ca0 a0 0 {4f*cscale}
+Ca1 a1 0 {4f*cscale}
+Ca2 a2 0 {4f*cscale}
+Ca3 a3 0 {4f*cscale}
 xs0 0 ck0 mref s0 vdd 0 saff
 xs1 0 ck1 mref s1 vdd 0 saff
 xs2 0 ck2 mref s2 vdd 0 saff

@@ -3,10 +3,10 @@ one loaded delay cell at one vctrl in every band
 .csparam wire_used={wire}
 
 * a cell loaded as in the delay-line bench: driver, preamp and a front cell before it, two cells after it, and on
-* every cell output a phase buffer with its sampler, a loop buffer and a sampler input. Without the taps on its
-* input the cell sees a sharper edge than in the line and reads up to 1% short, and without the cells and taps
-* after it or with a cell on the preamp's twin output it reads up to 0.9% long in band 7. Each chain has its own
-* bias, as the line has
+* every cell output a phase buffer with its sampler, a loop buffer, an arbiter buffer with its source legs and a
+* sampler input. Without the taps on its input the cell sees a sharper edge than in the line and reads up to 1%
+* short, and without the cells and taps after it or with a cell on the preamp's twin output it reads up to 0.9%
+* long in band 7. Each chain has its own bias, as the line has
 .subckt chain src in out vctrl mref band0 band1 band2 vdd vss
 xbias vctrl vbp vbn pump_p pump_n vdd vss bias
 xdrive vss vdd src ref INVx2_ASAP7_75t_R
@@ -19,18 +19,26 @@ xphase_in in phase_in vdd vss phase_buffer
 xloop_in in loop_in vdd vss phase_buffer
 xsample_in vss in mref sample_in vdd vss saff
 Csampler_in phase_in vss {10f*cscale}
+xarbiter_in in arbiter_in vdd vss arbiter_buffer
+Carbiter_in arbiter_in vss {4f*cscale}
 xphase out phase vdd vss phase_buffer
 xloop out loop vdd vss phase_buffer
 xsample vss out mref sample vdd vss saff
 Csampler phase vss {10f*cscale}
+xarbiter out arbiter vdd vss arbiter_buffer
+Carbiter arbiter vss {4f*cscale}
 xphase_next next phase_next vdd vss phase_buffer
 xloop_next next loop_next vdd vss phase_buffer
 xsample_next vss next mref sample_next vdd vss saff
 Csampler_next phase_next vss {10f*cscale}
+xarbiter_next next arbiter_next vdd vss arbiter_buffer
+Carbiter_next arbiter_next vss {4f*cscale}
 xphase_last last phase_last vdd vss phase_buffer
 xloop_last last loop_last vdd vss phase_buffer
 xsample_last vss last mref sample_last vdd vss saff
 Csampler_last phase_last vss {10f*cscale}
+xarbiter_last last arbiter_last vdd vss arbiter_buffer
+Carbiter_last arbiter_last vss {4f*cscale}
 Cw_ref ref vss {wire*cscale}
 Cw_line line vss {wire*cscale}
 Cw_twin twin vss {wire*cscale}
@@ -50,6 +58,10 @@ Cw_sample_in sample_in vss {wire*cscale}
 Cw_phase phase vss {wire*cscale}
 Cw_loop loop vss {wire*cscale}
 Cw_sample sample vss {wire*cscale}
+Cw_arbiter_in arbiter_in vss {wire*cscale}
+Cw_arbiter arbiter vss {wire*cscale}
+Cw_arbiter_next arbiter_next vss {wire*cscale}
+Cw_arbiter_last arbiter_last vss {wire*cscale}
 Cw_vbp vbp vss {wire*cscale}
 Cw_vbn vbn vss {wire*cscale}
 Cw_pump_p pump_p vss {wire*cscale}

@@ -17,10 +17,14 @@ xphase_in in phase_in vdd vss phase_buffer
 xloop_in in loop_in vdd vss phase_buffer
 xsample_in vss in mref sample_in vdd vss saff
 Csampler_in phase_in vss {10f*cscale}
+xarbiter_in in arbiter_in vdd vss arbiter_buffer
+Carbiter_in arbiter_in vss {4f*cscale}
 xphase out phase vdd vss phase_buffer
 xloop out loop vdd vss phase_buffer
 xsample vss out mref sample vdd vss saff
 Csampler phase vss {10f*cscale}
+xarbiter out arbiter vdd vss arbiter_buffer
+Carbiter arbiter vss {4f*cscale}
 Cw_ref ref vss {wire*cscale}
 Cw_line line vss {wire*cscale}
 Cw_twin twin vss {wire*cscale}
@@ -34,6 +38,8 @@ Cw_sample_in sample_in vss {wire*cscale}
 Cw_phase phase vss {wire*cscale}
 Cw_loop loop vss {wire*cscale}
 Cw_sample sample vss {wire*cscale}
+Cw_arbiter_in arbiter_in vss {wire*cscale}
+Cw_arbiter arbiter vss {wire*cscale}
 Cw_vbp vbp vss {wire*cscale}
 Cw_vbn vbn vss {wire*cscale}
 Cw_pump_p pump_p vss {wire*cscale}

@@ -18,12 +18,18 @@ xloop045 ck045 loop045 vdd vss phase_buffer
 xsample045 sclk ck045 mref sample045 vdd vss saff
 Csampler000 phase000 vss {10f*cscale}
 Csampler045 phase045 vss {10f*cscale}
+xarbiter000 ck000 arbiter000 vdd vss arbiter_buffer
+xarbiter045 ck045 arbiter045 vdd vss arbiter_buffer
+Carbiter000 arbiter000 vss {4f*cscale}
+Carbiter045 arbiter045 vss {4f*cscale}
 xtwin twin tw000 vbp vbn band0 band1 band2 vdd vss delay_cell
 xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
 xphase_twin tw000 phase_twin vdd vss phase_buffer
 xloop_twin tw000 loop_twin vdd vss phase_buffer
 xsample_twin sclk tw000 mref sample_twin vdd vss saff
 Csampler_twin phase_twin vss {10f*cscale}
+xarbiter_twin tw000 arbiter_twin vdd vss arbiter_buffer
+Carbiter_twin arbiter_twin vss {4f*cscale}
 xs1 sclk vss mref s1 vdd vss saff
 xs2 sclk vss mref s2 vdd vss saff
 xs3 sclk vss mref s3 vdd vss saff
@@ -49,6 +55,9 @@ Cw_sclk sclk vss {wire*cscale}
 Cw_phase_twin phase_twin vss {wire*cscale}
 Cw_loop_twin loop_twin vss {wire*cscale}
 Cw_sample_twin sample_twin vss {wire*cscale}
+Cw_arbiter000 arbiter000 vss {wire*cscale}
+Cw_arbiter045 arbiter045 vss {wire*cscale}
+Cw_arbiter_twin arbiter_twin vss {wire*cscale}
 Cw_s1 s1 vss {wire*cscale}
 Cw_s2 s2 vss {wire*cscale}
 Cw_s3 s3 vss {wire*cscale}
@@ -76,6 +85,7 @@ x src vctrl mref ck000 ck045 sclk b0 b1 b2 vdd 0 sampler
 * the line's nets where a high input leaves them
 .ic v(x.ref)=0 v(x.line)=0 v(x.twin)=0 v(ck000)=0 v(ck045)=0 v(x.next)=0 v(x.tw000)=0 v(sclk)=0
 + v(x.phase000)=0 v(x.loop000)=0 v(x.phase045)=0 v(x.loop045)=0 v(x.phase_twin)=0 v(x.loop_twin)=0
++ v(x.arbiter000)=0 v(x.arbiter045)=0 v(x.arbiter_twin)=0
 
 * rshunt finds the operating point at ff_cold with 0.3 fF wires, with edges within 0.03 ps
 .options method=trap reltol=1e-4 rshunt=1e9

@@ -50,6 +50,16 @@ Cs2 p2 0 {10f*cscale}
 Cs3 p3 0 {10f*cscale}
 Cs4 p4 0 {10f*cscale}
 Cs5 p5 0 {10f*cscale}
+xab1 n1 ab1 vdd 0 arbiter_buffer
+xab2 n2 ab2 vdd 0 arbiter_buffer
+xab3 n3 ab3 vdd 0 arbiter_buffer
+xab4 n4 ab4 vdd 0 arbiter_buffer
+xab5 n5 ab5 vdd 0 arbiter_buffer
+Cab1 ab1 0 {4f*cscale}
+Cab2 ab2 0 {4f*cscale}
+Cab3 ab3 0 {4f*cscale}
+Cab4 ab4 0 {4f*cscale}
+Cab5 ab5 0 {4f*cscale}
 
 * kicks into the first stage of cells a and c in even cycles and into the outputs of b and d in odd ones;
 * a kick on an output also hits the next cell, so the spacer and e take those and are never measured

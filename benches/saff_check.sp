@@ -22,6 +22,8 @@ xhalf tw000 sclk vbp vbn b0 b1 b2 vdd 0 half_cell
 xtp tw000 tpd vdd 0 phase_buffer
 Cts tpd 0 {10f*cscale}
 xtl tw000 tld vdd 0 phase_buffer
+xta tw000 tad vdd 0 arbiter_buffer
+Cta tad 0 {4f*cscale}
 xts sclk tw000 mref tsd vdd 0 saff
 
 * ten samplers on the clock, each with a tap of its own whose edge the stimulus places
@@ -31,6 +33,8 @@ xn0 tap0 next0 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp0 tap0 p0 vdd 0 phase_buffer
 Cs0 p0 0 {10f*cscale}
 xl0 tap0 l0 vdd 0 phase_buffer
+xab0 tap0 ab0 vdd 0 arbiter_buffer
+Cab0 ab0 0 {4f*cscale}
 xs0 sclk tap0 mref q0 vdd 0 saff
 xd1 0 vdd sd1 dd1 INVx2_ASAP7_75t_R
 xa1 dd1 tap1 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -38,6 +42,8 @@ xn1 tap1 next1 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp1 tap1 p1 vdd 0 phase_buffer
 Cs1 p1 0 {10f*cscale}
 xl1 tap1 l1 vdd 0 phase_buffer
+xab1 tap1 ab1 vdd 0 arbiter_buffer
+Cab1 ab1 0 {4f*cscale}
 xs1 sclk tap1 mref q1 vdd 0 saff
 xd2 0 vdd sd2 dd2 INVx2_ASAP7_75t_R
 xa2 dd2 tap2 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -45,6 +51,8 @@ xn2 tap2 next2 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp2 tap2 p2 vdd 0 phase_buffer
 Cs2 p2 0 {10f*cscale}
 xl2 tap2 l2 vdd 0 phase_buffer
+xab2 tap2 ab2 vdd 0 arbiter_buffer
+Cab2 ab2 0 {4f*cscale}
 xs2 sclk tap2 mref q2 vdd 0 saff
 xd3 0 vdd sd3 dd3 INVx2_ASAP7_75t_R
 xa3 dd3 tap3 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -52,6 +60,8 @@ xn3 tap3 next3 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp3 tap3 p3 vdd 0 phase_buffer
 Cs3 p3 0 {10f*cscale}
 xl3 tap3 l3 vdd 0 phase_buffer
+xab3 tap3 ab3 vdd 0 arbiter_buffer
+Cab3 ab3 0 {4f*cscale}
 xs3 sclk tap3 mref q3 vdd 0 saff
 xd4 0 vdd sd4 dd4 INVx2_ASAP7_75t_R
 xa4 dd4 tap4 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -59,6 +69,8 @@ xn4 tap4 next4 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp4 tap4 p4 vdd 0 phase_buffer
 Cs4 p4 0 {10f*cscale}
 xl4 tap4 l4 vdd 0 phase_buffer
+xab4 tap4 ab4 vdd 0 arbiter_buffer
+Cab4 ab4 0 {4f*cscale}
 xs4 sclk tap4 mref q4 vdd 0 saff
 xd5 0 vdd sd5 dd5 INVx2_ASAP7_75t_R
 xa5 dd5 tap5 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -66,6 +78,8 @@ xn5 tap5 next5 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp5 tap5 p5 vdd 0 phase_buffer
 Cs5 p5 0 {10f*cscale}
 xl5 tap5 l5 vdd 0 phase_buffer
+xab5 tap5 ab5 vdd 0 arbiter_buffer
+Cab5 ab5 0 {4f*cscale}
 xs5 sclk tap5 mref q5 vdd 0 saff
 xd6 0 vdd sd6 dd6 INVx2_ASAP7_75t_R
 xa6 dd6 tap6 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -73,6 +87,8 @@ xn6 tap6 next6 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp6 tap6 p6 vdd 0 phase_buffer
 Cs6 p6 0 {10f*cscale}
 xl6 tap6 l6 vdd 0 phase_buffer
+xab6 tap6 ab6 vdd 0 arbiter_buffer
+Cab6 ab6 0 {4f*cscale}
 xs6 sclk tap6 mref q6 vdd 0 saff
 xd7 0 vdd sd7 dd7 INVx2_ASAP7_75t_R
 xa7 dd7 tap7 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -80,6 +96,8 @@ xn7 tap7 next7 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp7 tap7 p7 vdd 0 phase_buffer
 Cs7 p7 0 {10f*cscale}
 xl7 tap7 l7 vdd 0 phase_buffer
+xab7 tap7 ab7 vdd 0 arbiter_buffer
+Cab7 ab7 0 {4f*cscale}
 xs7 sclk tap7 mref q7 vdd 0 saff
 xd8 0 vdd sd8 dd8 INVx2_ASAP7_75t_R
 xa8 dd8 tap8 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -87,6 +105,8 @@ xn8 tap8 next8 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp8 tap8 p8 vdd 0 phase_buffer
 Cs8 p8 0 {10f*cscale}
 xl8 tap8 l8 vdd 0 phase_buffer
+xab8 tap8 ab8 vdd 0 arbiter_buffer
+Cab8 ab8 0 {4f*cscale}
 xs8 sclk tap8 mref q8 vdd 0 saff
 xd9 0 vdd sd9 dd9 INVx2_ASAP7_75t_R
 xa9 dd9 tap9 vbp vbn b0 b1 b2 vdd 0 delay_cell
@@ -94,6 +114,8 @@ xn9 tap9 next9 vbp vbn b0 b1 b2 vdd 0 delay_cell
 xp9 tap9 p9 vdd 0 phase_buffer
 Cs9 p9 0 {10f*cscale}
 xl9 tap9 l9 vdd 0 phase_buffer
+xab9 tap9 ab9 vdd 0 arbiter_buffer
+Cab9 ab9 0 {4f*cscale}
 xs9 sclk tap9 mref q9 vdd 0 saff
 
 * source stepping with a 100 mohm shunt on every node (10 na at most) reaches the operating point of the

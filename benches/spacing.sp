@@ -21,10 +21,10 @@ xmid mref vdd 0 midrail
 * reference through the kit's inverter and the preamp
 xdrive 0 vdd src ref INVx2_ASAP7_75t_R
 xpre ref line twin vdd 0 preamp
-xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 sclk mref
+xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref
 + w1 w2 w3 w4 w5 w6 w7 w8 vbp vbn b0 b1 b2 vdd 0 delay_line
 
-* sampler loads, and the detector and arbiter inputs on the loop buffers
+* sampler loads, the detector inputs on the loop buffers, the arbiter's source legs on its buffers
 Cs045 p045 0 {10f*cscale}
 Cs090 p090 0 {10f*cscale}
 Cs135 p135 0 {10f*cscale}
@@ -35,6 +35,12 @@ Cs315 p315 0 {10f*cscale}
 Cs360 p360 0 {10f*cscale}
 Clb000 lb000 0 {wire*cscale}
 Clb360 lb360 0 {wire*cscale}
+Cab000 ab000 0 {4f*cscale}
+Cab045 ab045 0 {4f*cscale}
+Cab360 ab360 0 {4f*cscale}
+Cw_ab000 ab000 0 {wire*cscale}
+Cw_ab045 ab045 0 {wire*cscale}
+Cw_ab360 ab360 0 {wire*cscale}
 
 * stage current at half swing: in high leaves the second pmos stage pulling, in low the nmos
 xup vdd up vbp vbn 0 0 0 vdd 0 delay_cell

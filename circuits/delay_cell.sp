@@ -18,7 +18,7 @@ Np_s2 p2 vbp vdd vdd pmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} 
 Np_w2 out mid p2 vdd pmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as first stage
 Nn_w2 out mid n2 vss nmos_slvt nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(128), 1)} $ as first stage
 Nn_s2 n2 vbn vss vss nmos_slvt nfin=120 asej={120*fin_area} adej={120*fin_area} psej={120*fin_perimeter} pdej={120*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(120), 1)} $ as first stage
-Cf2 out vss {28f*cscale} $ fixed node load
+Cf2 out vss {22.4f*cscale} $ fixed node load; 28 ff less the arbiter buffer's gate, matched at ss_hot, where the range and self-test margins are least
 Cu2a out k2a {16f*cscale}
 Nb2a k2a band0 vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ one unit
 Cu2b out k2b {32f*cscale}

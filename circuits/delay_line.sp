@@ -1,4 +1,4 @@
-.subckt delay_line line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss
+.subckt delay_line line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss
 
 * front dummy, eight cells, end dummy
 xd000 line ck000 vbp vbn band0 band1 band2 vdd vss delay_cell
@@ -38,6 +38,25 @@ xl315 ck315 ld315 vdd vss phase_buffer
 xl360 ck360 lb360 vdd vss phase_buffer
 xl405 ck405 ld405 vdd vss phase_buffer
 
+* arbiter buffers, dummies where unused, each dummy loaded as the arbiter's two source legs
+xa000 ck000 ab000 vdd vss arbiter_buffer
+xa045 ck045 ab045 vdd vss arbiter_buffer
+xa090 ck090 ad090 vdd vss arbiter_buffer
+xa135 ck135 ad135 vdd vss arbiter_buffer
+xa180 ck180 ad180 vdd vss arbiter_buffer
+xa225 ck225 ad225 vdd vss arbiter_buffer
+xa270 ck270 ad270 vdd vss arbiter_buffer
+xa315 ck315 ad315 vdd vss arbiter_buffer
+xa360 ck360 ab360 vdd vss arbiter_buffer
+xa405 ck405 ad405 vdd vss arbiter_buffer
+Ca090 ad090 vss {4f*cscale}
+Ca135 ad135 vss {4f*cscale}
+Ca180 ad180 vss {4f*cscale}
+Ca225 ad225 vss {4f*cscale}
+Ca270 ad270 vss {4f*cscale}
+Ca315 ad315 vss {4f*cscale}
+Ca405 ad405 vss {4f*cscale}
+
 * self-test samplers, dummies at the ends
 xs000 sclk ck000 mref sd000 vdd vss saff
 xs045 sclk ck045 mref word1 vdd vss saff
@@ -56,6 +75,8 @@ xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
 xtp tw000 tpd vdd vss phase_buffer
 Cts tpd vss {10f*cscale}
 xtl tw000 tld vdd vss phase_buffer
+xta tw000 tad vdd vss arbiter_buffer
+Cta tad vss {4f*cscale}
 xts sclk tw000 mref tsd vdd vss saff
 
 Cw_ck045 ck045 vss {wire*cscale}
@@ -82,4 +103,12 @@ Cw_tw000 tw000 vss {wire*cscale}
 Cw_tpd tpd vss {wire*cscale}
 Cw_tld tld vss {wire*cscale}
 Cw_tsd tsd vss {wire*cscale}
+Cw_ad090 ad090 vss {wire*cscale}
+Cw_ad135 ad135 vss {wire*cscale}
+Cw_ad180 ad180 vss {wire*cscale}
+Cw_ad225 ad225 vss {wire*cscale}
+Cw_ad270 ad270 vss {wire*cscale}
+Cw_ad315 ad315 vss {wire*cscale}
+Cw_ad405 ad405 vss {wire*cscale}
+Cw_tad tad vss {wire*cscale}
 .ends delay_line

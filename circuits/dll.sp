@@ -2,7 +2,7 @@
 
 * input, line and twin path
 xpre ref line twin vdd vss preamp
-xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss delay_line
+xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss delay_line
 xmid mref vdd vss midrail
 
 * bias and loop

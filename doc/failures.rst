@@ -571,3 +571,32 @@ constraints now carry each analog output's gate load and time wsel, icode and st
 edge. The repair then drives band[2] from a BUFx6f and band[1] from a BUFx3 (267 and 253 ps edges in a run of
 the flow before the missing flag), and in the sign-off run of a clean clone of d23e3e5 wsel[0] is the worst setup
 path of the block at 550 MHz, 50.3 ps inside its window (flow bench, layout, slow corner).
+
+Arbiter buffers against the fixed tap capacitor
+-----------------------------------------------
+
+The arbiter's input buffer now loads every tap, and the delay cell's fixed output capacitor Cf2 was lowered by the
+buffer's load so that the tap's total stays the same. Against plain capacitors on one loaded cell, the buffer's 128
+input fins load the tap like 7.4 to 7.9 fF at tt, 6.7 to 7.2 fF at ss_hot and 8.5 to 9.1 fF at ff_cold (band 0 at
+vpre, the 2 GHz lock and band 7, schematic), while Cf2 follows cscale (1.0, 1.2 and 0.8). No single value keeps the
+line within 0.3% of its former delays at both tt and ss_hot. At 20.8 fF the tt figures moved by 0.24% at most, but
+ss_hot ran 1.5% fast (lock vctrl 0.3541 V against 0.3597 V), the sampling clock landed later against the cells,
+and the self-test margin at ss_hot fell from 10.50 to 9.38 ps (delay-line and self-test benches, schematic, runs
+of this change on fb015bf). Cf2 is now 22.4 fF, matched at ss_hot, where the range and self-test margins are
+least. The self-test margin there is 10.20 ps, and the line runs 1.3% slow at tt and 3.1% slow at ff_cold in
+band 0 at vpre. Holding tt as well stays open, because a capacitor that follows cscale cannot stand in for a
+gate at every corner.
+
+Arbiter buffer mismatch
+-----------------------
+
+The arbiter's input buffer (64n/64p lvt fins, then 32/32) was sized for about 0.09 ps of delay σ against a
+15 mV/ps tap edge. At the 2 GHz lock the taps rise at about 10 mV/ps, and the buffer's delay σ is 0.175, 0.189
+and 0.156 ps at tt, ss_hot and ff_cold (the spacing bench's 20 seeds of the line, nine buffers each, rising
+edges, schematic). The σ between the reference and feedback buffers, which the zero calibration cannot remove,
+is then 0.255, 0.279 and 0.220 ps against the 0.15 ps that the arbiter may keep after that calibration. With the
+same input fins, a 72n/56p first stage gave 0.152 ps against 0.161 ps on the rising edge but 0.160 against
+0.152 ps on the falling one, and a second stage of 16 or 48 fins gave 0.175 and 0.160 ps (20 buffers on
+separately loaded taps, one seed, tt), so no split of the same load does clearly better. Meeting 0.15 ps would
+take about 2.7 times the input fins, some 20 fF of gate on every tap, which is nearly all of Cf2 and would
+widen the corner spread of the previous entry in proportion. This stays open.
