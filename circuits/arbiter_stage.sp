@@ -8,8 +8,8 @@ Nn_bypass ns fast vss vss nmos_slvt nfin=16 asej={16*fin_area} adej={16*fin_area
 Cx x vss {3f*cscale} $ sets the starved excess near 6 ps at mid code
 
 * restoring inverter
-Np_out out x vdd vdd pmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives the next switch at about fanout one
-Nn_out out x vss vss nmos_lvt nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(12), 1)} $ drives the next switch at about fanout one
+Np_out out x vdd vdd pmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ drives the next switch and a leg at about fanout three
+Nn_out out x vss vss nmos_lvt nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} delvtrand={mismatch*agauss(0, 0.015/sqrt(16), 1)} $ drives the next switch and a leg at about fanout three
 
 Cw_x x vss {wire*cscale}
 Cw_ns ns vss {wire*cscale}

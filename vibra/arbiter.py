@@ -24,7 +24,7 @@ STEP_RESET = 32
 # zero-mode codes a seed runs around the nominal flip, and the step codes either side of the nominal one where
 # its moved curve is used
 ZERO_SPAN = (-3, 4)
-STEP_SPAN = 3
+STEP_SPAN = 6
 LEAD = 0.4e-9
 CHANGE = 0.8
 TIME_STEP = 1e-12
@@ -230,7 +230,7 @@ def read(path, cycles, period, vdd):
         if len(inside) != 1:
             raise measure.MeasureError(f"{path}: {len(inside)} sampler clock edges in cycle {index}")
         clock = inside[0]
-        edge = _nearest(data, clock, period / 4, f"{path}: sampler data edge of cycle {index}")
+        edge = _nearest(data, clock, 0.4 * period, f"{path}: sampler data edge of cycle {index}")
         value = np.interp(clock + 0.5 * period, time, table["v(late)"])
         if 0.2 * vdd < value < 0.8 * vdd:
             raise measure.MeasureError(f"{path}: late at {value:.3f} V in cycle {index}, not a logic level")
@@ -437,8 +437,8 @@ def main(argv=None):
         coarse = calibrate(zero, step_raw, OFFSET_RESET)
         reset = edges_from({name: found[("reset", name)][0] for name in WSEL}, coarse["sampler"])
 
-        # nominal chip: step curve code by code around the coarse flip, at its own offset code
-        fine_codes = [code for code in range(coarse["step"] - 3, coarse["step"] + 5) if 0 <= code < 64]
+        # nominal chip: step curve every second code around the coarse flip, at its own offset code
+        fine_codes = [code for code in range(coarse["step"] - 8, coarse["step"] + 9, 2) if 0 <= code < 64]
         plan = [cycle(CALIBRATE, step=fine_codes[0], offset=coarse["offset"], kcode_value=kvalue)]
         plan += calibrate_plan(fine_codes, coarse["offset"], kvalue)
         rows, seconds = run(env, folder / "nominal_fine", point, plan)
@@ -450,8 +450,8 @@ def main(argv=None):
         codes = sorted(merged)
         nominal_curve = {code: float(value) for code, value in
                          enumerate(np.interp(range(64), codes, [merged[code] for code in codes]))}
-        nominal = calibrate(zero, {code: merged[code] for code in fine_codes}, coarse["offset"],
-                            limits=(fine_codes[0], fine_codes[-1]))
+        nominal = calibrate(zero, {code: nominal_curve[code] for code in range(fine_codes[0], fine_codes[-1] + 1)},
+                            coarse["offset"])
         offset_step = (zero[31][0] - zero[0][0]) / 31
 
         # nominal chip at its codes: edges from timing, and the same edges from decision ramps
