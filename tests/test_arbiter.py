@@ -58,11 +58,17 @@ def test_decisions_refuse_a_side_that_was_not_run():
     assert above.value.direction == 1
 
 
-def test_decisions_reject_late_turning_off():
+def test_decisions_absorb_one_stray_result_and_refuse_two():
+    decide = arbiter.decisions({14: False, 15: False, 16: False, 17: True, 18: False, 19: True})
+    assert [decide(code) for code in (16, 17, 18, 19)] == [False, True, True, True]
     with pytest.raises(measure.MeasureError, match="once"):
-        arbiter.decisions({10: True, 11: False, 12: False})
-    with pytest.raises(measure.MeasureError, match="once"):
-        arbiter.decisions({10: False, 11: True, 12: False, 13: True})
+        arbiter.decisions({10: True, 11: False, 12: False, 13: True, 14: False})
+
+
+@pytest.mark.parametrize("lates, index, errors", [([0, 0, 1, 1], 2, 0), ([0, 0, 0, 0, 0, 0, 1, 0], 6, 1),
+                                                  ([0, 1, 0, 1, 1], 1, 1), ([1, 1], 0, 0), ([0, 0], 2, 0)])
+def test_flip_fit(lates, index, errors):
+    assert arbiter.flip_fit(lates) == (index, errors)
 
 
 def test_threshold_known_answer_in_any_order():
@@ -90,6 +96,8 @@ def test_threshold_rejects_garbled_input():
         arbiter.threshold(values, values < 0.5 * PS)
     with pytest.raises(measure.MeasureError):
         arbiter.threshold(values, [0, 1, 1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        arbiter.threshold(values, np.array([True, False, False, True, False]))
 
 
 def test_window_edges_in_both_orders():

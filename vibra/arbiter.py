@@ -21,10 +21,8 @@ STEP_BITS = 6
 RESULTS = 4
 OFFSET_RESET = 16
 STEP_RESET = 32
-# zero-mode codes a seed runs around the nominal flip, and the step codes either side of the nominal one where
-# its moved curve is used
+# zero-mode codes a seed runs around the nominal flip
 ZERO_SPAN = (-3, 4)
-STEP_SPAN = 6
 LEAD = 0.4e-9
 CHANGE = 0.8
 TIME_STEP = 1e-12
@@ -32,9 +30,9 @@ TIME_STEP = 1e-12
 MAX_STEP = 5e-12
 FINE_STEP = 2e-12
 TOLERANCE = 0.3e-12
-RETRIES = 2
+RETRIES = 3
 # validation ramps at the nominal codes, either side of the edge that the pin timing predicts
-RAMP = (-0.75e-12, -0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12, 0.75e-12)
+RAMP = (-0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12)
 NORMAL, ZERO, CALIBRATE = 0, 1, 2
 WSEL = {"none": 0, "wsel0": 1, "wsel1": 2}
 HOLD = 3
@@ -46,9 +44,10 @@ WINDOW_TOP = 0.15
 class OutOfRange(measure.MeasureError):
     """A flip that lies outside the codes run; direction is +1 above them, -1 below."""
 
-    def __init__(self, message, direction):
+    def __init__(self, message, direction, trim=None):
         super().__init__(message)
         self.direction = direction
+        self.trim = trim
 
 
 # controller searches
@@ -82,6 +81,25 @@ def at_end(code, bits):
     return code in (0, (1 << bits) - 1)
 
 
+def flip_fit(lates):
+    """Index of the first late in the single flip that disagrees least with lates, and the disagreements.
+
+    A tie goes to the flip whose first entry is itself late. More than one disagreement is not a flip.
+    """
+    lates = [bool(late) for late in lates]
+    best = None
+    for index in range(len(lates) + 1):
+        errors = sum(late != (position >= index) for position, late in enumerate(lates))
+        key = (errors, 0 if index < len(lates) and lates[index] else 1, index)
+        if best is None or key < best[0]:
+            best = (key, index, errors)
+    _, index, errors = best
+    if errors > 1:
+        pattern = "".join("1" if late else "0" for late in lates)
+        raise measure.MeasureError(f"late does not turn on once as the value rises: {pattern}")
+    return index, errors
+
+
 def decisions(points):
     """decide(code) from late measured at some codes, extended beyond them by monotonicity.
 
@@ -91,10 +109,10 @@ def decisions(points):
     if not points:
         raise measure.MeasureError("no decisions")
     codes = sorted(points)
-    lates = [bool(points[code]) for code in codes]
-    if sum(1 for a, b in zip(lates, lates[1:]) if a != b) > 1 or (any(lates) and lates[0] and not all(lates)):
-        pattern = "".join("1" if late else "0" for late in lates)
-        raise measure.MeasureError(f"late does not turn on once as the code rises: {pattern} at {codes}")
+    index, _ = flip_fit([points[code] for code in codes])
+    fitted = {code: position >= index for position, code in enumerate(codes)}
+    lates = [fitted[code] for code in codes]
+    points = fitted
 
     def decide(code):
         if code in points:
@@ -129,16 +147,12 @@ def threshold(values, lates):
         raise measure.MeasureError("a threshold needs at least 2 points")
     order = np.argsort(values)
     values, lates = values[order], lates[order]
-    if not lates.any():
+    index, _ = flip_fit(lates)
+    if index == len(lates):
         raise OutOfRange(f"early up to {values[-1] * 1e12:.3f} ps", +1)
-    if lates.all():
+    if index == 0:
         raise OutOfRange(f"late from {values[0] * 1e12:.3f} ps", -1)
-    changes = np.nonzero(lates[1:] != lates[:-1])[0]
-    if len(changes) != 1 or lates[0]:
-        pattern = "".join("1" if late else "0" for late in lates)
-        raise measure.MeasureError(f"late does not turn on once as the value rises: {pattern}")
-    index = changes[0]
-    return float((values[index] + values[index + 1]) / 2)
+    return float((values[index - 1] + values[index]) / 2)
 
 
 def window_edges(edges):
@@ -348,8 +362,14 @@ def calibrate_plan(codes, offset, kvalue):
     return plan
 
 
-def normal_plan(offset, step, kvalue, tag):
-    return [cycle(NORMAL, wsel=name, step=step, offset=offset, kcode_value=kvalue, role=(tag, name))
+def normal_plan(offset, step, kvalue, tag, skews=None):
+    """The three settings, each at the skew where its edge is expected.
+
+    The two sides share the trimmed bias, so the pin timing moves about 6% less than the input skew; measured at the
+    edge, the threshold that the timing gives stays within the decision ramps' 0.25 ps steps.
+    """
+    skews = skews or {"none": 0.0, "wsel0": 0.0, "wsel1": 0.0}
+    return [cycle(NORMAL, wsel=name, step=step, offset=offset, skew=skews[name], kcode_value=kvalue, role=(tag, name))
             for name in ("none", "wsel0", "wsel1")]
 
 
@@ -371,11 +391,17 @@ def calibrate(zero, step_raw, offset_run, limits=None):
     Returns the codes, the threshold and both searches' trials.
     """
     decide_zero = decisions({code: late for code, (_, late) in zero.items()})
-    offset, offset_trials = search(decide_zero, OFFSET_BITS)
+    try:
+        offset, offset_trials = search(decide_zero, OFFSET_BITS)
+    except OutOfRange as error:
+        raise OutOfRange(str(error), error.direction, "offset") from None
     codes = sorted(zero)
     raws = [zero[code][0] for code in codes]
     lates = [zero[code][1] for code in codes]
-    sampler = threshold(raws, lates)
+    try:
+        sampler = threshold(raws, lates)
+    except OutOfRange as error:
+        raise OutOfRange(str(error), error.direction, "offset") from None
     if offset not in zero or offset_run not in zero:
         raise OutOfRange(f"offset code {offset} or {offset_run} was not run in zero mode", 0)
     shift = zero[offset][0] - zero[offset_run][0]
@@ -424,7 +450,9 @@ def main(argv=None):
         transistors(folder / "bias" / "arbiter_bias.sp")
 
         # nominal chip: whole zero curve, step curve, then ramps at its codes
-        steps_run = list(range(8, 64, 8)) + [63]
+        # at ss_hot the slowest codes take the edge through the chain in more than a period, so the sweep starts at
+        # 16 and goes lower only where the flip lies below it
+        steps_run = list(range(16, 64, 8)) + [63]
         plan = ([cycle(kcode_value=kvalue)] + normal_plan(OFFSET_RESET, STEP_RESET, kvalue, "reset")
                 + zero_plan(range(32), STEP_RESET, kvalue)
                 + calibrate_plan(steps_run, OFFSET_RESET, kvalue))
@@ -434,8 +462,22 @@ def main(argv=None):
         found = rows_by_role(plan, rows)
         zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in range(32)}
         step_raw = {code: found[("step", code)][0]["raw"] for code in steps_run}
-        coarse = calibrate(zero, step_raw, OFFSET_RESET)
-        reset = edges_from({name: found[("reset", name)][0] for name in WSEL}, coarse["sampler"])
+        reset = edges_from({name: found[("reset", name)][0] for name in WSEL}, threshold(
+            [zero[code][0] for code in range(32)], [zero[code][1] for code in range(32)]))
+        try:
+            coarse = calibrate(zero, step_raw, OFFSET_RESET)
+        except OutOfRange as error:
+            if error.direction != -1:
+                raise
+            low_codes = [0, 4, 8, 12]
+            plan = [cycle(CALIBRATE, step=low_codes[0], kcode_value=kvalue)]
+            plan += calibrate_plan(low_codes, OFFSET_RESET, kvalue)
+            rows, seconds = run(env, folder / "nominal_low", point, plan)
+            cpu += seconds
+            found = rows_by_role(plan, rows)
+            step_raw.update({code: found[("step", code)][0]["raw"] for code in low_codes})
+            steps_run = sorted(step_raw)
+            coarse = calibrate(zero, step_raw, OFFSET_RESET)
 
         # nominal chip: step curve every second code around the coarse flip, at its own offset code
         fine_codes = [code for code in range(coarse["step"] - 8, coarse["step"] + 9, 2) if 0 <= code < 64]
@@ -455,7 +497,9 @@ def main(argv=None):
         offset_step = (zero[31][0] - zero[0][0]) / 31
 
         # nominal chip at its codes: edges from timing, and the same edges from decision ramps
-        plan = [cycle(kcode_value=kvalue)] + normal_plan(nominal["offset"], nominal["step"], kvalue, "found")
+        target = 1 / frequency / 8 / stages
+        expected = {"none": 0.0, "wsel0": target, "wsel1": -target}
+        plan = [cycle(kcode_value=kvalue)] + normal_plan(nominal["offset"], nominal["step"], kvalue, "found", expected)
         rows, seconds = run(env, folder / "nominal_found", point, plan)
         cpu += seconds
         found = rows_by_role(plan, rows)
@@ -501,16 +545,17 @@ def main(argv=None):
                     # the seed's step curve is the nominal one moved to its own point; its flip lies within a few
                     # codes of the nominal's, where the slope differs from chip to chip by a few per cent
                     moved = found[("step", nominal["step"])][0]["raw"] - nominal_curve[nominal["step"]]
-                    low, high = max(nominal["step"] - STEP_SPAN, 0), min(nominal["step"] + STEP_SPAN, 63)
-                    curve = {code: nominal_curve[code] + moved for code in range(low, high + 1)}
+                    curve = {code: nominal_curve[code] + moved for code in range(64)}
                     chip = calibrate(zero, curve, run_offset)
                     break
                 except OutOfRange as error:
-                    if attempt == RETRIES or error.direction == 0:
+                    if attempt == RETRIES or error.direction == 0 or error.trim != "offset":
                         raise measure.MeasureError(f"seed {seed}: {error}") from None
-                    centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0])
+                    centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0] - 2)
+                    if not 0 <= centre < 32:
+                        raise measure.MeasureError(f"seed {seed}: the zero-mode flip lies beyond the offset trim") from None
             untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
-            plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found")
+            plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found", ramped)
             rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
             cpu += seconds
             found = rows_by_role(plan, rows)
