@@ -138,8 +138,15 @@ def test_calibrate_follows_the_sampler_threshold():
 
 def test_calibrate_rejects_a_falling_step_curve():
     zero, step = curves()
-    with pytest.raises(measure.MeasureError, match="rise"):
+    with pytest.raises(measure.MeasureError, match="once"):
         arbiter.calibrate(zero, {code: -value for code, value in step.items()}, 16)
+
+
+def test_calibrate_takes_a_flat_end_of_the_step_curve():
+    zero, step = curves()
+    step[56] = step[48]
+    step[63] = step[48] - 0.1 * PS
+    assert arbiter.calibrate(zero, step, 16)["step"] == 37
 
 
 def test_calibrate_reports_a_step_flip_beyond_the_limits():

@@ -407,8 +407,10 @@ def calibrate(zero, step_raw, offset_run, limits=None):
     shift = zero[offset][0] - zero[offset_run][0]
     steps = np.array(sorted(step_raw), dtype=float)
     values = np.array([step_raw[int(code)] for code in steps]) + shift
-    if len(steps) < 2 or np.any(np.diff(values) <= 0):
-        raise measure.MeasureError("calibrate-mode timing must rise with the step code at 2 codes or more")
+    above = values > sampler
+    if len(steps) < 2 or np.count_nonzero(above[1:] != above[:-1]) > 1 or (above[0] and not above.all()):
+        raise measure.MeasureError("calibrate-mode timing must cross the sampler's threshold once, rising with the "
+                                   "step code, at 2 codes or more")
     low, high = limits if limits else (steps[0], steps[-1])
 
     def decide_step(code):
