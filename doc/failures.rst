@@ -600,3 +600,88 @@ same input fins, a 72n/56p first stage gave 0.152 ps against 0.161 ps on the ris
 separately loaded taps, one seed, tt), so no split of the same load does clearly better. Meeting 0.15 ps would
 take about 2.7 times the input fins, some 20 fF of gate on every tap, which is nearly all of Cf2 and would
 widen the corner spread of the previous entry in proportion. This stays open.
+
+Arbiter as a calibrated comparator
+----------------------------------
+
+The five recorded attempts at the window (entries above) are one architecture, a capacitor step on a slow starved
+node, whose step does not follow the cell: 1.6 to 1.9 times larger at ss_hot than at ff_cold in the bands the search
+keeps, plus 0.8 to 1.7 ps of slope conversion. The arbiter was rebuilt as a comparator that the controller
+calibrates against the locked line: K = 9 + kcode identical stages on the reference side are trimmed until they
+match one cell (ck_ref against ck_cell, T/8), so one stage is T/(8K) at every corner and band, and the offset is
+zeroed with ck_ref on both inputs. The old leaf's entries stay above as its record.
+
+Arbiter stage too slow to be the window
+---------------------------------------
+
+A starved inverter and its restoring inverter, with 16-fin switches and no node capacitor, took 7.3 ps at tt at
+full current (a chain of six such stages, tt, schematic), so no trim of one stage can make it 5.8 to 6.3 ps, and
+less so at ss_hot (15.4 ps with 3 fF on the node). The window is therefore a stage's excess over its own
+full-current state: every stage has a bypass device beside its starving device, both chains are twelve identical
+stages, normal mode starves stage 1 of one side, and calibrate mode compares K starved reference stages with K
+full-current feedback stages.
+
+Arbiter chain lost its low phase
+--------------------------------
+
+With a 4-fin pull-up the untimed rise of a stage took 24.3 ps at tt and 37.6 ps at ss_hot against a timed fall of
+10.8 and 15.4 ps, so each stage cut the low phase by 13 to 22 ps. At ss_hot the pulse timer's gate stayed high,
+the timer never recharged and the sampler clock stopped (late held 0 at every skew). The pull-up is now 16 fins,
+whose rise is 1.4 to 1.9 ps faster than the timed fall at every corner (stage chain deck, schematic).
+
+Arbiter stage selected by moving its starving gate
+--------------------------------------------------
+
+The first chains selected a starved stage by switching its starving gate from vdd to the trimmed bias through a
+4-fin transmission gate and 20 fF. A gate changed 100 ps before the edge had not settled, so the window stage read
+4.6 ps where the calibration had set 6.25 ps, and a ramp of none after wsel1 read late at -0.75 ps. The starving
+gates now stay on the trimmed bias, and a bypass device whose gate swings rail to rail gives the full-current
+state.
+
+Arbiter trim switching kicked the line's bias
+---------------------------------------------
+
+Switching the step trim's legs on and off coupled through their gates into vbp, which the bias block restores in
+about a nanosecond, so the calibrate-mode timing one cycle after a code change was 0.3 to 1.6 ps off the next
+cycle's (tt, schematic). Every leg now conducts at every code and is steered into the stages' diode or a dump
+diode of the same size.
+
+Arbiter offset trim's top bit
+-----------------------------
+
+The offset trim's 80-fin top bit on a 4-fin line driver moved the feedback side by 0.41 ps less than bits 0 to 3
+together (code 15 to 16, zero mode, tt), because its line bounced further under the edge. The line drivers now
+scale with their bits' units; the zero-mode timing then steps 0.21 to 0.24 ps a code with no reversal (tt).
+
+Arbiter sampler hysteresis
+--------------------------
+
+The zero-mode flip lay 0.45 ps apart when approached from early and from late (tt, nominal). Changing the midrail
+reference to an 8-fin diode pair changed no decision; buffering the StrongARM's latch nodes before a NOR latch,
+so that the held decision no longer loads either side, brought both approaches to the same code (0.22 ps steps).
+The arbiter has its own sampler leaf for it; the self-test samplers keep the NAND latch.
+
+Arbiter offset and the source legs
+----------------------------------
+
+With 16-fin legs and the 2-fin sampler pair the untrimmed offset at ss_hot ran from -1.14 to +2.03 ps over five
+seeds. Zeroing the mismatch of one group at a time in seed 5 moved the pin timing by 0.59 ps for the legs,
+0.25 ps for the arbiter's own gates and 0.18 ps for the input buffers, and the sampler's threshold held the
+remaining 0.8 ps (arbiter deck, ss_hot, schematic). The legs are now 32 fins and the sampler's pair 8 fins behind
+a 4-fin input inverter.
+
+Arbiter edges read from zero skew
+---------------------------------
+
+Both chains run on the one trimmed bias, so their edges disturb each other: the sampler-pin timing moves about 6%
+less than the input skew, and window edges taken from pin timing at zero skew read 0.3 to 0.4 ps wider than
+decision ramps at the nominal codes (tt and ff_cold, schematic). The bench measures each setting at the skew of
+its edge, where the two agree within the ramps' 0.25 ps steps.
+
+Arbiter stage 1 against the chain
+---------------------------------
+
+Stage 1 was driven by a 24-fin inverter and carried no leg, while every later stage is driven by a 16-fin
+restoring inverter that also drives a leg, so stage 1's excess was 0.2 to 0.3 ps above the calibrated mean and
+the window edges read +6.62 and -6.25 ps at tt with K = 10. The chain inputs are now 16-fin inverters with a
+leg's input on their node, as every stage sees.
