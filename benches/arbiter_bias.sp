@@ -26,7 +26,7 @@ xphase tap_out sample vdd 0 phase_buffer
 Csample sample 0 {10f*cscale}
 xloop tap_out loop vdd 0 phase_buffer
 xarbiter tap_out arbiter vdd 0 arbiter_buffer
-Carbiter arbiter 0 {8f*cscale}
+Carbiter arbiter 0 {16f*cscale}
 xmid mref vdd 0 midrail
 xsaff sclk tap_out mref word vdd 0 saff
 vsclk sclk 0 0

@@ -35,10 +35,10 @@ xa0 ck0 a0 vdd 0 arbiter_buffer
 xa1 ck1 a1 vdd 0 arbiter_buffer
 xa2 ck2 a2 vdd 0 arbiter_buffer
 xa3 ck3 a3 vdd 0 arbiter_buffer
-Ca0 a0 0 {8f*cscale}
-Ca1 a1 0 {8f*cscale}
-Ca2 a2 0 {8f*cscale}
-Ca3 a3 0 {8f*cscale}
+Ca0 a0 0 {16f*cscale}
+Ca1 a1 0 {16f*cscale}
+Ca2 a2 0 {16f*cscale}
+Ca3 a3 0 {16f*cscale}
 xs0 0 ck0 mref s0 vdd 0 saff
 xs1 0 ck1 mref s1 vdd 0 saff
 xs2 0 ck2 mref s2 vdd 0 saff

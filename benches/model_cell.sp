@@ -20,25 +20,25 @@ xloop_in in loop_in vdd vss phase_buffer
 xsample_in vss in mref sample_in vdd vss saff
 Csampler_in phase_in vss {10f*cscale}
 xarbiter_in in arbiter_in vdd vss arbiter_buffer
-Carbiter_in arbiter_in vss {8f*cscale}
+Carbiter_in arbiter_in vss {16f*cscale}
 xphase out phase vdd vss phase_buffer
 xloop out loop vdd vss phase_buffer
 xsample vss out mref sample vdd vss saff
 Csampler phase vss {10f*cscale}
 xarbiter out arbiter vdd vss arbiter_buffer
-Carbiter arbiter vss {8f*cscale}
+Carbiter arbiter vss {16f*cscale}
 xphase_next next phase_next vdd vss phase_buffer
 xloop_next next loop_next vdd vss phase_buffer
 xsample_next vss next mref sample_next vdd vss saff
 Csampler_next phase_next vss {10f*cscale}
 xarbiter_next next arbiter_next vdd vss arbiter_buffer
-Carbiter_next arbiter_next vss {8f*cscale}
+Carbiter_next arbiter_next vss {16f*cscale}
 xphase_last last phase_last vdd vss phase_buffer
 xloop_last last loop_last vdd vss phase_buffer
 xsample_last vss last mref sample_last vdd vss saff
 Csampler_last phase_last vss {10f*cscale}
 xarbiter_last last arbiter_last vdd vss arbiter_buffer
-Carbiter_last arbiter_last vss {8f*cscale}
+Carbiter_last arbiter_last vss {16f*cscale}
 Cw_ref ref vss {wire*cscale}
 Cw_line line vss {wire*cscale}
 Cw_twin twin vss {wire*cscale}

@@ -18,13 +18,13 @@ xloop_in in loop_in vdd vss phase_buffer
 xsample_in vss in mref sample_in vdd vss saff
 Csampler_in phase_in vss {10f*cscale}
 xarbiter_in in arbiter_in vdd vss arbiter_buffer
-Carbiter_in arbiter_in vss {8f*cscale}
+Carbiter_in arbiter_in vss {16f*cscale}
 xphase out phase vdd vss phase_buffer
 xloop out loop vdd vss phase_buffer
 xsample vss out mref sample vdd vss saff
 Csampler phase vss {10f*cscale}
 xarbiter out arbiter vdd vss arbiter_buffer
-Carbiter arbiter vss {8f*cscale}
+Carbiter arbiter vss {16f*cscale}
 Cw_ref ref vss {wire*cscale}
 Cw_line line vss {wire*cscale}
 Cw_twin twin vss {wire*cscale}

@@ -20,8 +20,8 @@ Csampler000 phase000 vss {10f*cscale}
 Csampler045 phase045 vss {10f*cscale}
 xarbiter000 ck000 arbiter000 vdd vss arbiter_buffer
 xarbiter045 ck045 arbiter045 vdd vss arbiter_buffer
-Carbiter000 arbiter000 vss {8f*cscale}
-Carbiter045 arbiter045 vss {8f*cscale}
+Carbiter000 arbiter000 vss {16f*cscale}
+Carbiter045 arbiter045 vss {16f*cscale}
 xtwin twin tw000 vbp vbn band0 band1 band2 vdd vss delay_cell
 xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
 xphase_twin tw000 phase_twin vdd vss phase_buffer
@@ -29,7 +29,7 @@ xloop_twin tw000 loop_twin vdd vss phase_buffer
 xsample_twin sclk tw000 mref sample_twin vdd vss saff
 Csampler_twin phase_twin vss {10f*cscale}
 xarbiter_twin tw000 arbiter_twin vdd vss arbiter_buffer
-Carbiter_twin arbiter_twin vss {8f*cscale}
+Carbiter_twin arbiter_twin vss {16f*cscale}
 xs1 sclk vss mref s1 vdd vss saff
 xs2 sclk vss mref s2 vdd vss saff
 xs3 sclk vss mref s3 vdd vss saff

@@ -55,11 +55,11 @@ xab2 n2 ab2 vdd 0 arbiter_buffer
 xab3 n3 ab3 vdd 0 arbiter_buffer
 xab4 n4 ab4 vdd 0 arbiter_buffer
 xab5 n5 ab5 vdd 0 arbiter_buffer
-Cab1 ab1 0 {8f*cscale}
-Cab2 ab2 0 {8f*cscale}
-Cab3 ab3 0 {8f*cscale}
-Cab4 ab4 0 {8f*cscale}
-Cab5 ab5 0 {8f*cscale}
+Cab1 ab1 0 {16f*cscale}
+Cab2 ab2 0 {16f*cscale}
+Cab3 ab3 0 {16f*cscale}
+Cab4 ab4 0 {16f*cscale}
+Cab5 ab5 0 {16f*cscale}
 
 * kicks into the first stage of cells a and c in even cycles and into the outputs of b and d in odd ones;
 * a kick on an output also hits the next cell, so the spacer and e take those and are never measured

@@ -28,8 +28,8 @@ xl000 ck000 l000 vdd 0 phase_buffer
 xl045 ck045 l045 vdd 0 phase_buffer
 xa000 ck000 a000 vdd 0 arbiter_buffer
 xa045 ck045 a045 vdd 0 arbiter_buffer
-Ca000 a000 0 {8f*cscale}
-Ca045 a045 0 {8f*cscale}
+Ca000 a000 0 {16f*cscale}
+Ca045 a045 0 {16f*cscale}
 xs000 0 ck000 mref s000 vdd 0 saff
 xs045 0 ck045 mref s045 vdd 0 saff
 Ct twin 0 {1f*cscale}

@@ -35,9 +35,9 @@ Cs315 p315 0 {10f*cscale}
 Cs360 p360 0 {10f*cscale}
 Clb000 lb000 0 {wire*cscale}
 Clb360 lb360 0 {wire*cscale}
-Cab000 ab000 0 {8f*cscale}
-Cab045 ab045 0 {8f*cscale}
-Cab360 ab360 0 {8f*cscale}
+Cab000 ab000 0 {16f*cscale}
+Cab045 ab045 0 {16f*cscale}
+Cab360 ab360 0 {16f*cscale}
 Cw_ab000 ab000 0 {wire*cscale}
 Cw_ab045 ab045 0 {wire*cscale}
 Cw_ab360 ab360 0 {wire*cscale}

@@ -49,13 +49,13 @@ xa270 ck270 ad270 vdd vss arbiter_buffer
 xa315 ck315 ad315 vdd vss arbiter_buffer
 xa360 ck360 ab360 vdd vss arbiter_buffer
 xa405 ck405 ad405 vdd vss arbiter_buffer
-Ca090 ad090 vss {8f*cscale}
-Ca135 ad135 vss {8f*cscale}
-Ca180 ad180 vss {8f*cscale}
-Ca225 ad225 vss {8f*cscale}
-Ca270 ad270 vss {8f*cscale}
-Ca315 ad315 vss {8f*cscale}
-Ca405 ad405 vss {8f*cscale}
+Ca090 ad090 vss {16f*cscale}
+Ca135 ad135 vss {16f*cscale}
+Ca180 ad180 vss {16f*cscale}
+Ca225 ad225 vss {16f*cscale}
+Ca270 ad270 vss {16f*cscale}
+Ca315 ad315 vss {16f*cscale}
+Ca405 ad405 vss {16f*cscale}
 
 * self-test samplers, dummies at the ends
 xs000 sclk ck000 mref sd000 vdd vss saff
@@ -76,7 +76,7 @@ xtp tw000 tpd vdd vss phase_buffer
 Cts tpd vss {10f*cscale}
 xtl tw000 tld vdd vss phase_buffer
 xta tw000 tad vdd vss arbiter_buffer
-Cta tad vss {8f*cscale}
+Cta tad vss {16f*cscale}
 xts sclk tw000 mref tsd vdd vss saff
 
 Cw_ck045 ck045 vss {wire*cscale}

@@ -336,3 +336,23 @@ def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
     assert float(printed["offset_ps"]) == pytest.approx(1.78, abs=0.02)
     assert 0.07 < float(printed["trimmed_offset_ps"]) <= 0.31
     assert printed["search_ends"] == "0"
+
+
+def test_bench_flow_when_the_zero_flip_lies_beyond_the_trim(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(arbiter, "run", synthetic_run(theta=3.0 * PS))
+    monkeypatch.setattr(arbiter, "operating_point",
+                        lambda env, band, frequency, folder: ({"band": band, "frequency": frequency, "vctrl": 0.4,
+                                                               "ramp": 70 * PS}, 1.0))
+    monkeypatch.setattr(arbiter, "transistors", lambda deck: 1)
+    monkeypatch.setattr(arbiter.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+    nominal_run = arbiter.run
+    # the seeds' pin timing sits 2.5 ps early, so their zero flips lie past code 31
+    monkeypatch.setattr(arbiter, "run", lambda env, folder, point, cycles, seed=None: (
+        [row | {"raw": row["raw"] - (2.5 * PS if seed else 0.0), "late": row["raw"] - (2.5 * PS if seed else 0.0) > 3.0 * PS}
+         for row in nominal_run(env, folder, point, cycles, seed)[0]], 1.0))
+    assert arbiter.main(["--fref", "2e9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["search_ends"] == "20"
+    assert printed["offset_code_max"] == "31"
+    # at code 31 the pin timing is -2 + 6.82 + 0.3 - 2.5 ps, so late from 3 - 2.62 = 0.38 ps of skew
+    assert float(printed["trimmed_offset_ps"]) == pytest.approx(0.38, abs=0.13)

@@ -30,7 +30,7 @@ TIME_STEP = 1e-12
 MAX_STEP = 5e-12
 FINE_STEP = 2e-12
 TOLERANCE = 0.3e-12
-RETRIES = 3
+RETRIES = 6
 # validation ramps at the nominal codes, either side of the edge that the pin timing predicts
 RAMP = (-0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12)
 NORMAL, ZERO, CALIBRATE = 0, 1, 2
@@ -381,7 +381,7 @@ def rows_by_role(cycles, rows):
     return found
 
 
-def calibrate(zero, step_raw, offset_run, limits=None):
+def calibrate(zero, step_raw, offset_run, limits=None, sampler=None, offset=None):
     """Offset and step codes that the controller's searches reach on a chip's measured curves.
 
     zero maps offset code to (raw, late) in zero mode; step_raw maps step code to raw in calibrate mode at the
@@ -390,18 +390,19 @@ def calibrate(zero, step_raw, offset_run, limits=None):
     the step codes run is interpolated, and limits (least and largest step code) bound where it may be used.
     Returns the codes, the threshold and both searches' trials.
     """
-    decide_zero = decisions({code: late for code, (_, late) in zero.items()})
-    try:
-        offset, offset_trials = search(decide_zero, OFFSET_BITS)
-    except OutOfRange as error:
-        raise OutOfRange(str(error), error.direction, "offset") from None
-    codes = sorted(zero)
-    raws = [zero[code][0] for code in codes]
-    lates = [zero[code][1] for code in codes]
-    try:
-        sampler = threshold(raws, lates)
-    except OutOfRange as error:
-        raise OutOfRange(str(error), error.direction, "offset") from None
+    offset_trials = []
+    if offset is None:
+        decide_zero = decisions({code: late for code, (_, late) in zero.items()})
+        try:
+            offset, offset_trials = search(decide_zero, OFFSET_BITS)
+        except OutOfRange as error:
+            raise OutOfRange(str(error), error.direction, "offset") from None
+    if sampler is None:
+        codes = sorted(zero)
+        try:
+            sampler = threshold([zero[code][0] for code in codes], [zero[code][1] for code in codes])
+        except OutOfRange as error:
+            raise OutOfRange(str(error), error.direction, "offset") from None
     if offset not in zero or offset_run not in zero:
         raise OutOfRange(f"offset code {offset} or {offset_run} was not run in zero mode", 0)
     shift = zero[offset][0] - zero[offset_run][0]
@@ -427,6 +428,23 @@ def calibrate(zero, step_raw, offset_run, limits=None):
     step, step_trials = search(decide_step, STEP_BITS)
     return {"offset": offset, "step": step, "sampler": sampler, "offset_trials": offset_trials,
             "step_trials": step_trials}
+
+
+def beyond_trim(env, folder, point, seed, kvalue, nominal, end, zero, curve, run_offset):
+    """Codes and sampler threshold of a chip whose zero-mode flip lies beyond the offset trim."""
+    skews = [value * 1e-12 for value in np.arange(-3.0, 3.01, 0.25)]
+    plan = [cycle(offset=end, step=nominal["step"], kcode_value=kvalue, skew=skews[0])]
+    plan += [cycle(offset=end, step=nominal["step"], kcode_value=kvalue, skew=skew, role=("beyond", "none"))
+             for skew in skews]
+    rows, cpu = run(env, folder, point, plan, seed=seed)
+    found = rows_by_role(plan, rows)[("beyond", "none")]
+    edge = threshold([row["skew"] for row in found], [row["late"] for row in found])
+    nearest = min(found, key=lambda row: abs(row["skew"] - edge))
+    sampler = edge + nearest["raw"] - nearest["skew"]
+    if end not in zero:
+        raise measure.MeasureError(f"seed {seed}: offset code {end} was not run in zero mode")
+    chip = calibrate(zero, curve, run_offset, sampler=sampler, offset=end)
+    return {**chip, "cpu": cpu}
 
 
 def edges_from(rows, sampler):
@@ -555,7 +573,13 @@ def main(argv=None):
                         raise measure.MeasureError(f"seed {seed}: {error}") from None
                     centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0] - 2)
                     if not 0 <= centre < 32:
-                        raise measure.MeasureError(f"seed {seed}: the zero-mode flip lies beyond the offset trim") from None
+                        # the search ends at the trim's end, which the controller reports; the sampler's threshold
+                        # then comes from a skew ramp in normal mode at that code
+                        end = 31 if error.direction > 0 else 0
+                        chip = beyond_trim(env, folder / f"seed{seed}" / "beyond", point, seed, kvalue, nominal,
+                                           end, zero, curve, run_offset)
+                        cpu += chip.pop("cpu")
+                        break
             untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
             plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found", ramped)
             rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
