@@ -515,6 +515,9 @@ def main(argv=None):
         nominal = calibrate(zero, {code: nominal_curve[code] for code in range(fine_codes[0], fine_codes[-1] + 1)},
                             coarse["offset"])
         offset_step = (zero[31][0] - zero[0][0]) / 31
+        # one stage's excess at a step code, from the calibrate-mode timing at offset 16 against zero mode there
+        stage_at = {code: (zero[OFFSET_RESET][0] + 1 / frequency / 8 - step_raw[code]) / stages
+                    for code in (16, 63)}
 
         # nominal chip at its codes: edges from timing, and the same edges from decision ramps
         target = 1 / frequency / 8 / stages
@@ -621,6 +624,10 @@ def main(argv=None):
     print(f"nominal_offset_code = {nominal['offset']}")
     print(f"nominal_step_code = {nominal['step']}")
     print(f"offset_step_ps = {offset_step * 1e12:.4f}")
+    print(f"offset_range_ps = {offset_step * 31 * 1e12:.3f}")
+    print(f"stage_code16_ps = {stage_at[16] * 1e12:.3f}")
+    print(f"stage_code63_ps = {stage_at[63] * 1e12:.3f}")
+    print(f"stage_span = {stage_at[16] / stage_at[63]:.3f}")
     print(f"search_ends = {failed}")
     print(f"ramp_agreement_ps = {agreement * 1e12:.3f}")
     print(f"band = {point['band']}")
