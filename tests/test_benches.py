@@ -156,7 +156,7 @@ def test_report_reads_figures_and_skips_other_lines(tmp_path):
 
 def test_report_marks_a_bench_over_its_budget(tmp_path):
     from vibra import report
-    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "400")):
+    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "660")):
         log = tmp_path / "run" / "spec" / bench / "tt" / "command.log"
         log.parent.mkdir(parents=True)
         name = "loop_cpu_s" if bench == "loop" else "cpu_s"
@@ -166,7 +166,7 @@ def test_report_marks_a_bench_over_its_budget(tmp_path):
             if line.split() and line.split()[0] in ("loop", "pump", "arbiter")}
     assert rows["loop"][2:] == ["21.7", "20", "over"]
     assert rows["pump"][2:] == ["5.0", "6"]
-    assert rows["arbiter"][2:] == ["6.7", "6", "over"]
+    assert rows["arbiter"][2:] == ["11.0", "10", "over"]
 
 
 @pytest.mark.parametrize("first, second, over", [("600", "960", True), ("960", "300", False)])

@@ -1,7 +1,7 @@
 import argparse
+from concurrent import futures
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -31,6 +31,8 @@ MAX_STEP = 5e-12
 FINE_STEP = 2e-12
 TOLERANCE = 0.3e-12
 RETRIES = 6
+# seeds run side by side, one ngspice thread each
+WORKERS = 2
 # validation ramps at the nominal codes, either side of the edge that the pin timing predicts
 RAMP = (-0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12)
 NORMAL, ZERO, CALIBRATE = 0, 1, 2
@@ -268,15 +270,13 @@ def run(env, folder, point, cycles, seed=None):
     params = {"vctrl": point["vctrl"], "stop": stop, "tstep": TIME_STEP, "tmax": MAX_STEP,
               "mismatch": 0 if seed is None else 1}
     extra = sources(cycles, period, point["ramp"], env["vdd"])
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed, extra=extra)
     except spice.SimulationError as error:
         # the bias block's nodes can stall the step; the run is repeated with steps of at most 2 ps
         if "timestep too small" not in str(error).lower():
             raise
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        lost = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        lost = getattr(error, "cpu", 0.0)
         folder = Path(folder) / "fine"
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params | {"tmax": FINE_STEP}, seed=seed, extra=extra)
         cpu += lost
@@ -452,6 +452,52 @@ def edges_from(rows, sampler):
     return {name: sampler - (row["raw"] - row["skew"]) for name, row in rows.items()}
 
 
+def chip_run(env, folder, point, seed, kvalue, nominal, nominal_curve, ramped):
+    """Offset and step codes of one chip from its curves, then its edges from one run at those codes."""
+    cpu = 0.0
+    centre = nominal["offset"]
+    for attempt in range(RETRIES + 1):
+        codes = [code for code in range(centre + ZERO_SPAN[0], centre + ZERO_SPAN[1] + 1) if 0 <= code < 32]
+        run_offset = min(max(centre, codes[0]), codes[-1])
+        plan = ([cycle(kcode_value=kvalue)]
+                + [cycle(kcode_value=kvalue, step=nominal["step"], role=("untrimmed", "none"))]
+                + zero_plan(codes, nominal["step"], kvalue)
+                + calibrate_plan([nominal["step"]], run_offset, kvalue))
+        rows, seconds = run(env, folder / f"seed{seed}" / f"curves{attempt}", point, plan, seed=seed)
+        cpu += seconds
+        found = rows_by_role(plan, rows)
+        zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in codes}
+        try:
+            # the seed's step curve is the nominal one moved to its own point; its flip lies within a few
+            # codes of the nominal's, where the slope differs from chip to chip by a few per cent
+            moved = found[("step", nominal["step"])][0]["raw"] - nominal_curve[nominal["step"]]
+            curve = {code: nominal_curve[code] + moved for code in range(64)}
+            chip = calibrate(zero, curve, run_offset)
+            break
+        except OutOfRange as error:
+            if attempt == RETRIES or error.direction == 0 or error.trim != "offset":
+                raise measure.MeasureError(f"seed {seed}: {error}") from None
+            centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0] - 2)
+            if not 0 <= centre < 32:
+                # the search ends at the trim's end, which the controller reports; the sampler's threshold
+                # then comes from a skew ramp in normal mode at that code
+                end = 31 if error.direction > 0 else 0
+                chip = beyond_trim(env, folder / f"seed{seed}" / "beyond", point, seed, kvalue, nominal,
+                                   end, zero, curve, run_offset)
+                cpu += chip.pop("cpu")
+                break
+    untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
+    plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found", ramped)
+    rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
+    cpu += seconds
+    found = rows_by_role(plan, rows)
+    edges = edges_from({name: found[("found", name)][0] for name in WSEL}, chip["sampler"])
+    print(f"seed {seed}: offset {untrimmed * 1e12:+.3f} ps untrimmed, {edges['none'] * 1e12:+.3f} ps at code "
+          f"{chip['offset']}; step code {chip['step']}; edges {edges['wsel0'] * 1e12:+.3f} / "
+          f"{edges['wsel1'] * 1e12:+.3f} ps", file=sys.stderr)
+    return {"seed": seed, "untrimmed": untrimmed, "edges": edges, **chip, "cpu": cpu}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vibra.arbiter")
     parser.add_argument("--fref", type=float, default=2e9)
@@ -549,50 +595,11 @@ def main(argv=None):
               + " ".join(f"{name} {predicted[name] * 1e12:+.3f}" for name in WSEL) + ", from ramps "
               + " ".join(f"{name} {ramped[name] * 1e12:+.3f}" for name in WSEL) + " ps", file=sys.stderr)
 
-        # seeds
-        results = []
-        for seed in SEEDS:
-            centre = nominal["offset"]
-            for attempt in range(RETRIES + 1):
-                codes = [code for code in range(centre + ZERO_SPAN[0], centre + ZERO_SPAN[1] + 1) if 0 <= code < 32]
-                run_offset = min(max(centre, codes[0]), codes[-1])
-                plan = ([cycle(kcode_value=kvalue)]
-                        + [cycle(kcode_value=kvalue, step=nominal["step"], role=("untrimmed", "none"))]
-                        + zero_plan(codes, nominal["step"], kvalue)
-                        + calibrate_plan([nominal["step"]], run_offset, kvalue))
-                rows, seconds = run(env, folder / f"seed{seed}" / f"curves{attempt}", point, plan, seed=seed)
-                cpu += seconds
-                found = rows_by_role(plan, rows)
-                zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in codes}
-                try:
-                    # the seed's step curve is the nominal one moved to its own point; its flip lies within a few
-                    # codes of the nominal's, where the slope differs from chip to chip by a few per cent
-                    moved = found[("step", nominal["step"])][0]["raw"] - nominal_curve[nominal["step"]]
-                    curve = {code: nominal_curve[code] + moved for code in range(64)}
-                    chip = calibrate(zero, curve, run_offset)
-                    break
-                except OutOfRange as error:
-                    if attempt == RETRIES or error.direction == 0 or error.trim != "offset":
-                        raise measure.MeasureError(f"seed {seed}: {error}") from None
-                    centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0] - 2)
-                    if not 0 <= centre < 32:
-                        # the search ends at the trim's end, which the controller reports; the sampler's threshold
-                        # then comes from a skew ramp in normal mode at that code
-                        end = 31 if error.direction > 0 else 0
-                        chip = beyond_trim(env, folder / f"seed{seed}" / "beyond", point, seed, kvalue, nominal,
-                                           end, zero, curve, run_offset)
-                        cpu += chip.pop("cpu")
-                        break
-            untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
-            plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found", ramped)
-            rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
-            cpu += seconds
-            found = rows_by_role(plan, rows)
-            edges = edges_from({name: found[("found", name)][0] for name in WSEL}, chip["sampler"])
-            results.append({"seed": seed, "untrimmed": untrimmed, "edges": edges, **chip})
-            print(f"seed {seed}: offset {untrimmed * 1e12:+.3f} ps untrimmed, {edges['none'] * 1e12:+.3f} ps at code "
-                  f"{chip['offset']}; step code {chip['step']}; edges {edges['wsel0'] * 1e12:+.3f} / "
-                  f"{edges['wsel1'] * 1e12:+.3f} ps", file=sys.stderr)
+        # seeds, two side by side, each in its own folders
+        with futures.ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda seed: chip_run(env, folder, point, seed, kvalue, nominal, nominal_curve,
+                                                          ramped), SEEDS))
+        cpu += sum(result.pop("cpu") for result in results)
         untrimmed = [result["untrimmed"] for result in results]
         trimmed = [result["edges"]["none"] for result in results]
         window = [result["edges"]["wsel0"] for result in results] + [result["edges"]["wsel1"] for result in results]

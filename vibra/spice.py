@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -43,17 +42,20 @@ def run(deck, name, folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the child's own rusage, so runs side by side in threads each count only their own time
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     found = failures(text)
-    if result.returncode != 0 or found or "DONE" not in text:
-        detail = "; ".join(found[:3]) or f"exit {result.returncode}"
-        raise SimulationError(f"{folder / name}.sp failed: {detail}")
+    if process.returncode != 0 or found or "DONE" not in text:
+        detail = "; ".join(found[:3]) or f"exit {process.returncode}"
+        error = SimulationError(f"{folder / name}.sp failed: {detail}")
+        error.cpu = cpu
+        raise error
     check_wire(text, f"{folder / name}.sp")
     return text, cpu
 
