@@ -141,35 +141,40 @@ Overrides and trim writes take effect at the next trim step, that is after a res
 Blocks
 ------
 
-============= =====================================================================================
-Block         Design
-============= =====================================================================================
-preamp        two equal two-inverter buffers, line and twin, 8 and 32 fins
-delay_cell    two starved inverters, 120-fin slvt starving and 128-fin slvt switches, 28 fF on each
-              node with a 16, 32 and 64 fF bank switched by slvt nmos
-bias          64-fin reference on 2.7 kohm into its own diode, mirrored to vbn and vbp; stage current
-              15 times the reference
-vtop          2.2 and 4.9 kohm divider, vpre = 0.69 vdd, with 1 pF
-pfd           resettable TSPC start flop, two NAND-reset TSPC flops, three-inverter reset chain with an
-              early pull-off of the outputs, a dummy start flop on ck_fb; each switch pair driven make
-              before break, the steering switch on before and off after its dump partner
-charge_pump   5 + icode degenerated rvt units each way (96 fins and 8 kohm a unit up, 24 fins and 16 kohm
-              down), switched at the drain; a matching amplifier with a 40 kohm and 0.1 pF zero and a
-              dump capacitor that follows the code holds the dump node near vctrl; 16-fin preset pmos
-saff          StrongARM latch behind a one-fin input inverter, NAND latch
-midrail       shorted copy of the saff input inverter
-half_cell     one delay-cell stage with its bank and the next stage's load, 22 fF in place of the cell's
-              28 fF, then a 16/44-fin driver
-arbiter       8/32-fin input buffers, starved stages biased from vbp and vbn with a switched copy of the
-              band bank for the +6 and -6 ps steps, a NOR restoring gate whose timer ends the sampler
-              clock after 61 to 145 ps, an aperture correction of 4 fF and an 80-fin gate load on the
-              feedback side, one saff on four midrail copies
-divider       two TSPC divide-by-2 stages on the falling edge of dclk, nine instances of the retime_flop
-              leaf (one TSPC flop) on the falling edge of clk4
-retime_flop   one TSPC flop that retimes a word bit or late, with its internal nodes' wire loads
-phase_buffer  two 24/24-fin lvt inverters
-edge_monitor  two 260 kohm, 25 fF ramps reset by the rising and the falling edge, a NOR latch
-============= =====================================================================================
+================ =====================================================================================
+Block            Design
+================ =====================================================================================
+preamp           two equal two-inverter buffers, line and twin, 8 and 32 fins
+delay_cell       two starved inverters, 120-fin slvt starving and 128-fin slvt switches, 28 and 22.4 fF on
+                 the two nodes with a 16, 32 and 64 fF bank switched by slvt nmos
+bias             64-fin reference on 2.7 kohm into its own diode, mirrored to vbn and vbp; stage current
+                 15 times the reference
+vtop             2.2 and 4.9 kohm divider, vpre = 0.69 vdd, with 1 pF
+pfd              resettable TSPC start flop, two NAND-reset TSPC flops, three-inverter reset chain with an
+                 early pull-off of the outputs, a dummy start flop on ck_fb; each switch pair driven make
+                 before break, the steering switch on before and off after its dump partner
+charge_pump      5 + icode degenerated rvt units each way (96 fins and 8 kohm a unit up, 24 fins and 16 kohm
+                 down), switched at the drain; a matching amplifier with a 40 kohm and 0.1 pF zero and a
+                 dump capacitor that follows the code holds the dump node near vctrl; 16-fin preset pmos
+saff             StrongARM latch behind a one-fin input inverter, NAND latch
+midrail          shorted copy of the saff input inverter
+half_cell        one delay-cell stage with its bank and the next stage's load, 22 fF in place of the cell's
+                 28 fF, then a 16/44-fin driver
+arbiter          calibrated comparator (section Arbiter): source legs, an offset bank, two chains of twelve
+                 stages on a trimmed copy of vbp, tap legs, a NOR restoring gate whose timer ends the sampler
+                 clock, an aperture correction of 2 fF and a 40-fin gate load on the feedback side, and its
+                 sampler on four midrail copies
+arbiter_stage    starved inverter with a 16-fin starving device on the trimmed bias beside a 16-fin bypass,
+                 3 fF on its node, a 16-fin restoring inverter; a 5 kohm and 10 fF filter on its bias
+arbiter_leg      tri-state inverter, 32 fins a device
+arbiter_buffer   the arbiter's input buffer on every tap, 64/64 then 48/48 lvt fins
+arbiter_sample   r StrongARM latch behind a 4-fin input inverter, 8-fin pair, latch nodes buffered into a NOR latch
+divider          two TSPC divide-by-2 stages on the falling edge of dclk, nine instances of the retime_flop
+                 leaf (one TSPC flop) on the falling edge of clk4
+retime_flop      one TSPC flop that retimes a word bit or late, with its internal nodes' wire loads
+phase_buffer     two 24/24-fin lvt inverters
+edge_monitor     two 260 kohm, 25 fF ramps reset by the rising and the falling edge, a NOR latch
+================ =====================================================================================
 
 Results
 -------

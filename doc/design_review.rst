@@ -287,7 +287,7 @@ The IP as built was reviewed by reading every leaf, bench and the controller, by
 of 46a779d and its waveforms, by two transistor loops off the bench's frequency and by short decks of single cells.
 Rows R1 to R4, R7 and R11 are the findings that the model, the diffusion loads and the loop bench answer, rows R5,
 R6, R8 and R10 those of the controller, its constraints, the CI time and the jitter estimate, and row Q5 comes from
-a further reading of the revised plan. The state column names the run that shows each fix now.
+a further reading of the revised plan. Rows R9 and Q1 to Q3 are the arbiter's, rebuilt as a calibrated comparator. The state column names the run that shows each fix now.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +394,47 @@ a further reading of the revised plan. The state column names the run that shows
      - ``.ci/run`` on a clean clone of d23e3e5 on 8 cores: 28.5 minutes, the spec part 1052 s and the faults
        579 s; ``cpu.rst`` from that run (the flow and the faults in all stay over their budgets, on the pending
        list).
+   * - R9
+     - The arbiter window cannot be met by a capacitor step on a starved node: with no mismatch, in the bands the
+       search keeps, the edges were +4.55 / -4.06 ps at ff_cold and up to +7.27 / -8.27 ps at ss_hot, and the
+       bench ran band 7 at 1.43 and 0.95 GHz and left the bias's mismatch unrelocked.
+     - blocker
+     - Built. The arbiter is a calibrated comparator: twelve identical starved stages on each side on a bias
+       copied from vbp by a 6-bit steered trim, K = 9 + kcode of them compared with one locked cell in calibrate
+       mode, the offset zeroed in zero mode, and the window one stage's excess over its full-current state
+       (a whole stage is 7.3 ps at full current at tt). The bench runs 2.0 GHz in the band the delay-line bench's
+       search keeps, with the line's bias free of mismatch, and ``make arbiter-grid`` 1.8 and 2.2 GHz.
+     - Arbiter bench at every corner, 20 seeds: rows arbiter_offset and arbiter_window (Arbiter in the datasheet,
+       and ``signoff/pending`` where unmet).
+   * - Q1
+     - With its inputs on the detector's loop buffers, the arbiter would watch nodes that the loop holds at the
+       pump's offset whatever a static trim does.
+     - blocker
+     - Built for the arbiter. Its inputs are the taps ck000, ck045 and ck360 through three arbiter buffers, and
+       every other tap and the twin's tw000 carry a dummy buffer; the delay cell's fixed output capacitor was
+       lowered from 28 to 22.4 fF to keep each tap's load. The static trim on the detector's feedback input is
+       not built yet.
+     - Delay-line, spacing and self-test benches at every corner (rows range, spacing_mismatch, selftest_word,
+       selftest_margin), met; the buffer's mismatch between the two inputs (0.22 to 0.28 ps sigma) is over the
+       plan's 0.15 ps (Design failures, "Arbiter buffer mismatch").
+   * - Q2
+     - Capacitor trims cannot meet their steps and ranges.
+     - major
+     - Built for the arbiter: the stage trim is a bank of unit starving legs, 16 fixed and 1 to 63 by code,
+       each steered into the stages' diode or a dump diode. The offset trim stays a bank of binary varactor units
+       on one node, with line drivers scaled to their units, and steps without reversal. The phase interpolator
+       for the static and lane trims is not built yet.
+     - Arbiter bench: stage_span (the stage's excess at step code 16 against code 63) and offset_step_ps at every
+       corner.
+   * - Q3
+     - An arbiter bench that runs every calibration on transistors costs 40 times its budget.
+     - blocker
+     - Built. Per chip, one run gives the zero-mode decisions over eight offset codes and the calibrate-mode timing
+       at the nominal step code; the controller's two searches (``vibra.arbiter.search``, with pytest known
+       answers) run on those curves, and one run at the codes found measures the window edges, each at the skew
+       of its edge. The nominal chip is checked against decision ramps. Two chips run side by side.
+     - ``doc/cpu.rst``: the arbiter bench stays over its 10 core-minutes a corner (``signoff/pending``,
+       bench_cpu).
    * - R10
      - The jitter estimate's limits were not stated: flicker from BSIM-CMG's defaults, the blocks left out and the
        pump's noise with its matching amplifier open.
