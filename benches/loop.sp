@@ -14,6 +14,23 @@ vi1 i1 0 {icode1*vdd}
 vi2 i2 0 {icode2*vdd}
 vi3 i3 0 {icode3*vdd}
 
+* arbiter controls at the reset state
+vm0 m0 0 {mode0*vdd}
+vm1 m1 0 {mode1*vdd}
+vk0 k0 0 {kcode0*vdd}
+vk1 k1 0 {kcode1*vdd}
+vs0 s0 0 {step0*vdd}
+vs1 s1 0 {step1*vdd}
+vs2 s2 0 {step2*vdd}
+vs3 s3 0 {step3*vdd}
+vs4 s4 0 {step4*vdd}
+vs5 s5 0 {step5*vdd}
+vo0 o0 0 {offset0*vdd}
+vo1 o1 0 {offset1*vdd}
+vo2 o2 0 {offset2*vdd}
+vo3 o3 0 {offset3*vdd}
+vo4 o4 0 {offset4*vdd}
+
 * start low holds the preset while the line powers up
 vstart start 0 pwl(0 0 {release} 0 {release+20p} {vdd})
 
@@ -27,8 +44,8 @@ vws1 ws1 0 pwl(0 0 {minus} 0 {minus+20p} {vdd})
 
 vdrive drive 0 {vdd}
 xdrive 0 drive src ref INVx2_ASAP7_75t_R
-xdll ref start b0 b1 b2 i0 i1 i2 i3 ws0 ws1 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4
-+ w1 w2 w3 w4 w5 w6 w7 w8 late_r missing ready vctrl vdd 0 dll
+xdll ref start b0 b1 b2 i0 i1 i2 i3 ws0 ws1 m0 m1 k0 k1 s0 s1 s2 s3 s4 s5 o0 o1 o2 o3 o4 clear
++ p045 p090 p135 p180 p225 p270 p315 p360 clk4 w1 w2 w3 w4 w5 w6 w7 w8 late_r missing ready vctrl vdd 0 dll
 
 * sampler loads
 Cs045 p045 0 {10f*cscale}

@@ -1,4 +1,4 @@
-.subckt dll ref start band0 band1 band2 icode0 icode1 icode2 icode3 wsel0 wsel1 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4 word1_r word2_r word3_r word4_r word5_r word6_r word7_r word8_r late_r missing ready vctrl vdd vss
+.subckt dll ref start band0 band1 band2 icode0 icode1 icode2 icode3 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4 word1_r word2_r word3_r word4_r word5_r word6_r word7_r word8_r late_r missing ready vctrl vdd vss
 
 * input, line and twin path
 xpre ref line twin vdd vss preamp
@@ -12,8 +12,8 @@ xpfd lb000 lb360 start ready up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icode0 icode1 icode2 icode3 ready vctrl vt pump_p pump_n vdd vss charge_pump
 Cloop vctrl vss {1p*cscale}
 
-* lock check
-xarb lb000 lb360 wsel0 wsel1 band0 band1 band2 vbp vbn late vdd vss arbiter
+* lock check on the taps through the arbiter's own buffers
+xarb ab000 ab360 ab045 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 vbp vbn late vdd vss arbiter
 
 * controller clock from the preamp, so it runs whenever the reference does; line gets the same load as twin
 xdclk twin dclk vdd vss phase_buffer
@@ -29,6 +29,9 @@ Cw_sclk sclk vss {wire*cscale}
 Cw_mref mref vss {wire*cscale}
 Cw_lb000 lb000 vss {wire*cscale}
 Cw_lb360 lb360 vss {wire*cscale}
+Cw_ab000 ab000 vss {wire*cscale}
+Cw_ab045 ab045 vss {wire*cscale}
+Cw_ab360 ab360 vss {wire*cscale}
 Cw_dclk dclk vss {wire*cscale}
 Cw_dlin dlin vss {wire*cscale}
 Cw_vbp vbp vss {wire*cscale}

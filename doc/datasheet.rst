@@ -79,6 +79,10 @@ start             in         low: detector held, vctrl preset to vpre; high: the
 band0..band2      in         capacitor bank code, band 0 fastest
 icode0..icode3    in         pump current, 5 + icode units
 wsel0, wsel1      in         arbiter skew: wsel0 +6 ps, wsel1 -6 ps, neither 0
+mode0, mode1      in         arbiter mode: 0 normal, 1 zero (ck000 on both inputs), 2 calibrate
+kcode0, kcode1    in         arbiter stages compared with one cell in calibrate mode, K = 9 + kcode
+step0..step5      in         arbiter stage trim, 32 at reset
+offset0..offset4  in         arbiter offset trim, 16 at reset
 clear             in         clears the missing-reference latch
 p045..p360        out        the eight phases, each buffered for a 10 fF sampler
 clk4              out        controller clock, reference divided by 4

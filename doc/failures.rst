@@ -600,3 +600,16 @@ same input fins, a 72n/56p first stage gave 0.152 ps against 0.161 ps on the ris
 separately loaded taps, one seed, tt), so no split of the same load does clearly better. Meeting 0.15 ps would
 take about 2.7 times the input fins, some 20 fF of gate on every tap, which is nearly all of Cf2 and would
 widen the corner spread of the previous entry in proportion. This stays open.
+
+Loop and model bench time with the calibrated arbiter
+-----------------------------------------------------
+
+With the calibrated arbiter in the top level, the loop bench took 39.1 core-minutes at tt (1436 s for the 111-cycle
+main run, 437 s for the drained run, 474 s for the fits) against its 20, and the model bench 9.6 core-minutes
+against its 6 (schematic, runs of this change on b6bfa90, with a load of 4 to 7 on the eight cores). The sign-off
+run of a clean clone of d23e3e5 took 10.6 and 4.1. The arbiter's own share was measured on the loop deck's first
+8 ns, run twice side by side with nearly the same time points: 268 s with the arbiter and 174 s with late tied low, so
+the arbiter makes each loop time step about 1.5 times as costly. In the model bench the arbiter's three skew ramps
+at the reset codes take 104 s, where the three copies of the earlier arbiter took 28 s in an earlier run on the
+same loaded machine. Most of the rest is likely the machine's load, which can double a bench's time, but that
+share was not measured. This stays open until a sign-off run gives the times on an unloaded machine.

@@ -156,17 +156,18 @@ def test_report_reads_figures_and_skips_other_lines(tmp_path):
 
 def test_report_marks_a_bench_over_its_budget(tmp_path):
     from vibra import report
-    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "400")):
+    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "400"), ("selftest", "400")):
         log = tmp_path / "run" / "spec" / bench / "tt" / "command.log"
         log.parent.mkdir(parents=True)
         name = "loop_cpu_s" if bench == "loop" else "cpu_s"
         log.write_text(f"{name} = {seconds}\n" + ("preset_cpu_s = 0\n" if bench == "loop" else ""))
     report.write(tmp_path / "run", tmp_path, "a test run")
     rows = {line.split()[0]: line.split() for line in (tmp_path / "cpu.rst").read_text().splitlines()
-            if line.split() and line.split()[0] in ("loop", "pump", "arbiter")}
+            if line.split() and line.split()[0] in ("loop", "pump", "arbiter", "selftest")}
     assert rows["loop"][2:] == ["21.7", "20", "over"]
     assert rows["pump"][2:] == ["5.0", "6"]
-    assert rows["arbiter"][2:] == ["6.7", "6", "over"]
+    assert rows["arbiter"][2:] == ["6.7", "10"]
+    assert rows["selftest"][2:] == ["6.7", "6", "over"]
 
 
 @pytest.mark.parametrize("first, second, over", [("600", "960", True), ("960", "300", False)])

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -287,6 +289,33 @@ def test_preset_band_is_the_band_the_search_keeps():
             assert loop.preset_band(fit, fref) == model.search(fit, fref)
     with pytest.raises(measure.MeasureError, match="band 0 is late"):
         loop.preset_band(model.Fit.load("tests/cases/fit_tt.json"), 3.4e9)
+
+
+def test_arbiter_pins_at_the_reset_state():
+    pins = loop.arbiter_reset(2e9)
+    assert [pins[f"step{k}"] for k in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert [pins[f"offset{k}"] for k in range(5)] == [0, 0, 0, 0, 1]
+    assert (pins["mode0"], pins["mode1"]) == (0, 0)
+    # K = 10 at 2.0 GHz and 12 at 1.8 GHz
+    assert (pins["kcode0"], pins["kcode1"]) == (1, 0)
+    assert (loop.arbiter_reset(1.8e9)["kcode0"], loop.arbiter_reset(1.8e9)["kcode1"]) == (1, 1)
+    with pytest.raises(measure.MeasureError):
+        loop.arbiter_reset(0.0)
+
+
+def test_loop_deck_drives_every_dll_port():
+    ports = Path("circuits/dll.sp").read_text().splitlines()[0].split()[2:]
+    deck = Path("benches/loop.sp").read_text().replace("\n+", " ")
+    nodes = next(line.split()[1:-1] for line in deck.splitlines() if line.startswith("xdll "))
+    assert len(nodes) == len(ports)
+    wired = dict(zip(ports, nodes))
+    for port, prefix in (("mode", "m"), ("kcode", "k"), ("step", "s"), ("offset", "o")):
+        for bit in range(len([name for name in ports if name.rstrip("0123456789") == port])):
+            node = wired[f"{port}{bit}"]
+            assert node == f"{prefix}{bit}"
+            assert f"\nv{node} {node} 0 {{{port}{bit}*vdd}}\n" in deck
+    assert set(loop.arbiter_reset(2e9)) == {name for name in ports if name.rstrip("0123456789") in
+                                            ("mode", "kcode", "step", "offset")}
 
 
 def test_loops_table_gives_each_run_its_figures_or_its_failure(tmp_path):

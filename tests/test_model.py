@@ -1,7 +1,6 @@
 import dataclasses
 import json
 import math
-import re
 
 import numpy as np
 import pytest
@@ -262,12 +261,76 @@ def test_point_delays_take_the_rise_after_the_given_fall():
         np.full(8, 60e-12), abs=0.5e-12)
 
 
-def test_arbiter_deck_takes_its_operating_point_from_a_transient_at_every_corner():
-    deck = (model.spice.ROOT / "benches" / "model_arbiter.sp").read_text()
-    control = deck[deck.index("\n.control"):]
-    assert re.findall(r"(?m)^optran (.+)$", control) == ["0 0 0 100p 100n 0"]
-    assert control.index("\noptran ") < control.index("\nrun\n")
-    assert not re.search(r"(?im)^\.tran .*\buic\b", deck)
+def synthetic_arbiter(edges, calls):
+    """arbiter.run for an arbiter whose late turns on above a fixed tap skew for each wsel code."""
+
+    def run(env, folder, point, cycles, seed=None):
+        calls.append({"folder": folder, "point": point, "cycles": cycles, "seed": seed})
+        return [{"raw": 0.0, "skew": entry["skew"], "late": entry["skew"] > edges[entry["wsel"]]}
+                for entry in cycles], 2.0
+
+    return run
+
+
+def test_arbiter_thresholds_from_ramps_at_the_reset_codes(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model.arbiter, "run", synthetic_arbiter({0: 0.3e-12, 1: 7.2e-12, 2: -5.4e-12}, calls))
+    monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
+    skew, cpu = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.41234, 2, 40e-12)
+    # halfway between the last early and the first late point of each 0.5 ps ramp
+    assert skew == pytest.approx((0.25e-12, 7.25e-12, -5.25e-12), abs=1e-16)
+    assert cpu == 2.0 and len(calls) == 1
+    run = calls[0]
+    assert run["seed"] is None
+    assert run["point"] == {"band": 2, "frequency": 2e9, "vctrl": 0.4123, "ramp": 40e-12}
+    guard, *ramps = run["cycles"]
+    assert guard["role"] is None and len(ramps) == 3 * 17
+    assert all(entry["mode"] == 0 and entry["step"] == 32 and entry["offset"] == 16 and entry["kcode"] == 1
+               for entry in run["cycles"])
+    wsel1 = [entry["skew"] for entry in ramps if entry["wsel"] == 2]
+    assert wsel1[0] == pytest.approx(-10e-12) and wsel1[-1] == pytest.approx(-2e-12)
+    assert np.diff(wsel1) == pytest.approx(np.full(16, 0.5e-12))
+
+
+def test_arbiter_ramp_moves_towards_a_flip_beyond_it(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model.arbiter, "run", synthetic_arbiter({0: -0.2e-12, 1: 11.3e-12, 2: -6.1e-12}, calls))
+    monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
+    skew, cpu = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
+    assert skew == pytest.approx((-0.25e-12, 11.25e-12, -6.25e-12), abs=1e-16)
+    assert cpu == 4.0 and len(calls) == 2
+    moved = calls[1]["cycles"][1:]
+    assert {entry["wsel"] for entry in moved} == {1}
+    assert moved[0]["skew"] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("edges, complaint", [({0: 0.0, 1: 40e-12, 2: -6e-12}, "wsel0: early up to"),
+                                              ({0: 0.0, 1: 6e-12, 2: -40e-12}, "wsel1: late from")])
+def test_arbiter_flip_out_of_reach_fails(monkeypatch, tmp_path, edges, complaint):
+    monkeypatch.setattr(model.arbiter, "run", synthetic_arbiter(edges, []))
+    monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
+    with pytest.raises(measure.MeasureError, match=complaint):
+        model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
+
+
+def test_arbiter_ramp_that_flips_twice_fails(monkeypatch, tmp_path):
+    def run(env, folder, point, cycles, seed=None):
+        return [{"raw": 0.0, "skew": entry["skew"], "late": abs(entry["skew"] - 6e-12) < 1e-12}
+                for entry in cycles], 1.0
+
+    monkeypatch.setattr(model.arbiter, "run", run)
+    monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
+    with pytest.raises(measure.MeasureError, match="once"):
+        model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
+
+
+def test_edge_rise_known_answer_and_a_short_edge():
+    time = np.linspace(0, 400e-12, 4001)
+    voltage = np.interp(time, [0, 100e-12, 150e-12, 300e-12, 310e-12], [0, 0, 0.7, 0.7, 0])
+    # 0 to 0.7 V in 50 ps: 20 to 80% in 30 ps
+    assert model.edge_rise(time, voltage, 125e-12, 0.7) == pytest.approx(30e-12, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="80%"):
+        model.edge_rise(time, np.minimum(voltage, 0.5), 125e-12, 0.7)
 
 
 def test_a_failed_transient_operating_point_fails_the_run():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay_line, measure, model, spice
+from . import arbiter, delay_line, measure, model, spice
 
 LAST = 32
 # after the power-up the pump's up and down currents, both dumping, match within 1% from cycle 14 at tt and 30 at
@@ -232,11 +232,22 @@ def vote_error(times, errors, vote):
 
 # runs
 
+def arbiter_reset(frequency):
+    """Arbiter pins at the controller's reset state: normal mode, kcode from the reference, step and offset codes
+    at mid trim."""
+    params = {f"mode{k}": bit for k, bit in enumerate(bits(arbiter.NORMAL, 2))}
+    params |= {f"kcode{k}": bit for k, bit in enumerate(bits(arbiter.kcode(frequency), 2))}
+    params |= {f"step{k}": bit for k, bit in enumerate(bits(arbiter.STEP_RESET, arbiter.STEP_BITS))}
+    params |= {f"offset{k}": bit for k, bit in enumerate(bits(arbiter.OFFSET_RESET, arbiter.OFFSET_BITS))}
+    return params
+
+
 def deck_options(fit, period, band, icode, release, cap, vctrl, state):
     params = {"period": period, "release": release, "cap": cap, "settle_count": SETTLE_COUNT,
               "settle_spread": SETTLE_SPREAD, "tail_count": LAST + TAIL_MARGIN, "pair": WINDOW_CYCLES}
     params |= {f"band{k}": bit for k, bit in enumerate(bits(band, 3))}
     params |= {f"icode{k}": bit for k, bit in enumerate(bits(icode, 4))}
+    params |= arbiter_reset(1 / period)
     initial = [f".ic v(vctrl)={vctrl:.4f} v(xdll.vt)={fit.vpre:.4f}"]
     initial += [f".ic v(xdll.{node})={value:.6g}" for node, value in sorted(state.items())]
     source = f"vsrc src 0 {delay_line.clock(period, cap, DELAY)}"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import delay_line, measure, spice
+from . import arbiter, delay_line, measure, spice
 
 BANDS = 8
 CODES = 16
@@ -554,9 +554,13 @@ LAG_STEP = 0.02
 LAG_CYCLES = 3
 LAG_HOLD = 2.4e-9
 LAG_SETTLED = 1.6e-9
-ARBITER_PERIOD = 500e-12
-ARBITER_SWEEP = np.arange(-4, 4.5, 1.0) * 1e-12
+ARBITER_FREQUENCY = 2e9
 ARBITER_NOMINAL = (0.0, 6e-12, -6e-12)
+# at the reset codes the window edges lie between about 5 and 8 ps over the corners, so each ramp spans 4 ps
+# either side of its setting's nominal edge
+ARBITER_SPAN = 4e-12
+ARBITER_STEP = 0.5e-12
+ARBITER_RETRIES = 2
 START = 100e-12
 EDGE = 15e-12
 
@@ -703,8 +707,19 @@ def cell_run(env, folder, pump):
     return np.array(points), delays, cpu
 
 
+def edge_rise(time, voltage, edge, vdd):
+    """20 to 80% rise time of the rising edge that crosses half supply at edge."""
+    lows = measure.crossings(time, voltage, 0.2 * vdd)
+    highs = measure.crossings(time, voltage, 0.8 * vdd)
+    lows, highs = lows[lows <= edge], highs[highs >= edge]
+    if not len(lows) or not len(highs):
+        raise measure.MeasureError(f"the edge at {edge * 1e12:.1f} ps does not pass 20 and 80% of the supply")
+    return float(highs[0] - lows[-1])
+
+
 def sampling_run(env, folder, vlock, band):
-    """Sampling edge after ck000 minus half a cell, from the front end and twin path at vlock in band."""
+    """Sampling edge after ck000 minus half a cell, from the front end and twin path at vlock in band, and the
+    ramp (0 to vdd) of a line tap, from the 20 to 80% rise of ck045."""
     folder = Path(folder) / "sampling"
     params = {"vlock": round(vlock, 4), "period": SAMPLING_PERIOD, "edge": SAMPLING_EDGE, "stop": SAMPLING_STOP}
     params |= {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
@@ -724,7 +739,8 @@ def sampling_run(env, folder, vlock, band):
         edges[name] = found[0]
     cell = edges["ck045"] - edges["ck000"]
     sampling = edges["sclk"] - edges["ck000"] - cell / 2
-    return sampling, cpu
+    ramp = edge_rise(table["time"], table["v(ck045)"], edges["ck045"], env["vdd"]) / 0.6
+    return sampling, ramp, cpu
 
 
 def comparison_charges(time, current, edges, period):
@@ -920,41 +936,42 @@ def lag_run(env, folder, vlock, band):
     return {"lag": lag, "before": first, "after": last}, cpu
 
 
-def arbiter_run(env, folder, vlock, band):
-    """late threshold of each wsel setting, from a skew swept by 1 ps a cycle around its nominal step."""
+def arbiter_plan(centres, kvalue):
+    """Guard cycle, then a rising skew ramp for each setting in centres (name to nominal edge), at the reset
+    codes."""
+    steps = np.arange(-ARBITER_SPAN, ARBITER_SPAN + ARBITER_STEP / 2, ARBITER_STEP)
+    plan = [arbiter.cycle(kcode_value=kvalue)]
+    for name, centre in centres.items():
+        plan += [arbiter.cycle(wsel=name, skew=float(centre + step), kcode_value=kvalue, role=name) for step in steps]
+    return plan
+
+
+def arbiter_run(env, folder, vlock, band, ramp):
+    """late threshold in tap skew of the settings none, wsel0 and wsel1, at the reset codes, vlock and band.
+
+    A ramp whose flip lies beyond its span is run again, moved by its width towards the flip.
+    """
     folder = Path(folder) / "arbiter"
-    period = ARBITER_PERIOD
-    cycles = len(ARBITER_SWEEP) + 1
-    stop = START + (cycles + 0.5) * period
-    edges = START + period * np.arange(cycles + 1)
-    sources = [_source("vref", "ref", edges, period, stop)]
-    for setting, nominal in enumerate(ARBITER_NOMINAL):
-        skews = np.concatenate(([nominal + ARBITER_SWEEP[0]], nominal + ARBITER_SWEEP, [nominal]))
-        sources.append(_source(f"vfb{setting}", f"fb{setting}", edges + skews[:len(edges)], period, stop))
-    params = {"vlock": round(vlock, 4), "stop": stop} | {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
-    state, cpu = bias_state(env, folder / "bias", [params["vlock"]], midrail=False)
-    _, seconds = _checked(env, "model_arbiter.sp", folder, params, sources + state)
-    cpu += seconds
-    table = measure.read_table(folder / "model_arbiter.txt")
-    thresholds = []
-    for setting, nominal in enumerate(ARBITER_NOMINAL):
-        lates = [measure.value_at(table["time"], table[f"v(late{setting})"], edges[k] + 0.9 * period)
-                 > env["vdd"] / 2 for k in range(1, len(ARBITER_SWEEP) + 1)]
-        skews = nominal + ARBITER_SWEEP
-        thresholds.append(threshold(skews, lates, f"wsel code {setting}"))
-    return tuple(thresholds), cpu
-
-
-def threshold(skews, lates, name):
-    """Skew halfway between the last early and the first late sample of a rising sweep."""
-    lates = [bool(late) for late in lates]
-    if not any(lates) or all(lates):
-        raise measure.MeasureError(f"{name}: late is {int(lates[0])} over the whole sweep "
-                                   f"{skews[0] * 1e12:+.1f} to {skews[-1] * 1e12:+.1f} ps")
-    first = lates.index(True)
-    if not all(lates[first:]) or first == 0:
-        raise measure.MeasureError(f"{name}: late is not monotonic in the skew: {''.join(map(str, map(int, lates)))}")
-    return float((skews[first - 1] + skews[first]) / 2)
+    point = {"band": band, "frequency": ARBITER_FREQUENCY, "vctrl": round(vlock, 4), "ramp": ramp}
+    kvalue = arbiter.kcode(ARBITER_FREQUENCY)
+    centres = dict(zip(arbiter.WSEL, ARBITER_NOMINAL))
+    found, cpu = {}, 0.0
+    for attempt in range(ARBITER_RETRIES + 1):
+        missing = {name: centre for name, centre in centres.items() if name not in found}
+        if not missing:
+            break
+        plan = arbiter_plan(missing, kvalue)
+        rows, seconds = arbiter.run(env, folder / f"ramps{attempt}", point, plan)
+        cpu += seconds
+        arbiter.transistors(folder / f"ramps{attempt}" / "arbiter.sp")
+        for name, settings in arbiter.rows_by_role(plan, rows).items():
+            try:
+                found[name] = arbiter.threshold([row["skew"] for row in settings], [row["late"] for row in settings])
+            except arbiter.OutOfRange as error:
+                if attempt == ARBITER_RETRIES:
+                    raise measure.MeasureError(f"arbiter {name}: {error}") from None
+                centres[name] += error.direction * 2 * ARBITER_SPAN
+    return tuple(found[name] for name in arbiter.WSEL), cpu
 
 
 def loop_capacitor(env, path=spice.ROOT / "circuits" / "dll.sp"):
@@ -1003,9 +1020,9 @@ def fit_corner(env, folder):
     icode = 7
     charge, seconds = charge_run(env, folder, fit, vlock, icode)
     cpu += seconds
-    skew, seconds = arbiter_run(env, folder, vlock, band)
+    sampling, ramp, seconds = sampling_run(env, folder, vlock, band)
     cpu += seconds
-    sampling, seconds = sampling_run(env, folder, vlock, band)
+    skew, seconds = arbiter_run(env, folder, vlock, band, ramp)
     cpu += seconds
     lag, seconds = lag_run(env, folder, vlock, band)
     cpu += seconds
@@ -1193,6 +1210,8 @@ def main(argv=None):
     print(f"pump: a vctrl step draws {', '.join(f'{share * 1e15:.1f}' for share in fit.motion)} fF at code "
           f"{fit.motion_code} at the comparisons from its own, {sum(fit.motion) * 1e15:.1f} fF in all against the "
           f"loop's {fit.c_loop * 1e15:.0f} fF", file=sys.stderr)
+    print(f"arbiter at the reset codes: late from {fit.skew[0] * 1e12:+.2f} ps (none), {fit.skew[1] * 1e12:+.2f} ps "
+          f"(wsel0), {fit.skew[2] * 1e12:+.2f} ps (wsel1)", file=sys.stderr)
     print(f"motion_ff = {sum(fit.motion) * 1e15:.2f}")
     print(f"pump_gain = {fit.charge_gain:.4f}")
     print(f"bias_lag_ns = {fit.bias_lag * 1e9:.4f}")
