@@ -685,3 +685,16 @@ Stage 1 was driven by a 24-fin inverter and carried no leg, while every later st
 restoring inverter that also drives a leg, so stage 1's excess was 0.2 to 0.3 ps above the calibrated mean and
 the window edges read +6.62 and -6.25 ps at tt with K = 10. The chain inputs are now 16-fin inverters with a
 leg's input on their node, as every stage sees.
+
+Loop and model bench time with the calibrated arbiter
+-----------------------------------------------------
+
+With the calibrated arbiter in the top level, the loop bench took 39.1 core-minutes at tt (1436 s for the 111-cycle
+main run, 437 s for the drained run, 474 s for the fits) against its 20, and the model bench 9.6 core-minutes
+against its 6 (schematic, runs of this change on b6bfa90, with a load of 4 to 7 on the eight cores). The sign-off
+run of a clean clone of d23e3e5 took 10.6 and 4.1. The arbiter's own share was measured on the loop deck's first
+8 ns, run twice side by side with nearly the same time points: 268 s with the arbiter and 174 s with late tied low, so
+the arbiter makes each loop time step about 1.5 times as costly. In the model bench the arbiter's three skew ramps
+at the reset codes take 104 s, where the three copies of the earlier arbiter took 28 s in an earlier run on the
+same loaded machine. Most of the rest is likely the machine's load, which can double a bench's time, but that
+share was not measured. This stays open until a sign-off run gives the times on an unloaded machine.
