@@ -18,7 +18,7 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
       │     │                          │          up, dn        │
       │     │  ready ─ preset ─ charge_pump (5 + icode units) ─ vctrl ─ bias ─ vbp, vbn ─ every cell
       │     │                          │     Cloop 1 pF         │
-      │     │                          └─ arbiter (−6/0/+6 ps) ─┘─ late
+      │     │       ck000, ck045, ck360 ─ arbiter (±T/(8K), calibrated) ─ late
       │     └twin─ twin dummy ─ half_cell ─ sampling clock ─ saff ×8 (ck045..ck360) ─ word
       │                └─ phase_buffer ─ dclk ─ divider ÷4 ─ clk4 ─ retime (word, late) ─ controller (rtl/)
       │                                   └─ edge_monitor ─ missing ─ controller
@@ -30,7 +30,9 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 Every figure below comes from the sign-off run of a clean clone of commit d23e3e5 (`.ci/run`, 8 cores, 28.5 minutes), from the
 bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
 fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
-its diffusion. The one row open on `signoff/pending` is the arbiter window. Only a last line of SIGNOFF PASS is
+its diffusion. The arbiter rows come from its bench run by hand on the calibrated comparator (commit aa59059), and
+the delay-line, spacing and self-test rows moved slightly when every tap took an arbiter buffer (datasheet, Blocks).
+The one row open on `signoff/pending` is the arbiter window at ss_hot. Only a last line of SIGNOFF PASS is
 signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
@@ -47,8 +49,8 @@ signed off.
 | pump offset at zero skew, worst over window and codes (ps) | 2.81 | 3.69 | 2.99 | 4 | pump, schematic |
 | static error from mismatch, worst of 20 seeds (ps) | 4.47 | 4.60 | 4.32 | 5 | pump, schematic |
 | self-test wrong words / least sampling margin (ps) | 0 / 11.259 | 0 / 10.503 | 0 / 13.685 | 0 / 10 | selftest, schematic |
-| arbiter offset, worst of 20 seeds (ps) | 1.05 | 1.52 | 0.59 | 2 | arbiter, schematic |
-| arbiter window edges, 20 seeds, bands 0 and 7 (ps) | 4.90 to 8.17 | 4.96 to 12.34 | 4.16 to 6.71 | 5 to 7 | arbiter, schematic |
+| arbiter offset, worst of 20 seeds, untrimmed (ps) | 1.18 | 1.48 | 0.99 | 2 | arbiter, schematic, run by hand on aa59059 |
+| arbiter window edges after calibration, 20 seeds, 2 GHz (ps) | 5.01 to 6.75 | **4.80** to 6.80 | 5.39 to 6.58 | 5 to 7 | arbiter, schematic, run by hand on aa59059 |
 | model's line against the delay-line bench at vpre, worst band (%) | 0.082 | 0.337 | 0.084 | 0.5 (the project's own row) | model and delay_line deck |
 | 10 MHz points where the model's search keeps another band than the band test on the bench's line | 0 | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
 | loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 37.2 to 51.1 | 33.9 to 48.6 | 36.2 to 43.7 | 30 to 60 | model |
@@ -145,7 +147,7 @@ CI, `make loops` runs the loop bench at 1.8 and 2.2 GHz at every corner into `bu
 | start | in | low: detector held, vctrl preset to vpre; high: the loop runs from the next ck000 edge |
 | band0..band2 | in | capacitor bank code, band 0 fastest |
 | icode0..icode3 | in | pump current, 5 + icode units |
-| wsel0, wsel1 | in | arbiter skew: wsel0 +6 ps, wsel1 −6 ps, neither 0 |
+| wsel0, wsel1 | in | arbiter skew: wsel0 +1 stage, wsel1 −1 stage (T/(8K) once calibrated), neither 0 |
 | mode0, mode1 | in | arbiter mode: 0 normal, 1 zero (ck000 on both inputs), 2 calibrate |
 | kcode0, kcode1 | in | arbiter stages compared with one cell in calibrate mode, K = 9 + kcode |
 | step0..step5 | in | arbiter stage trim, 32 at reset |
