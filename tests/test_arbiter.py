@@ -318,13 +318,17 @@ def synthetic_run(theta=3.0 * PS, offset_slope=0.22 * PS, spread=0.0):
     return run
 
 
-def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(arbiter, "run", synthetic_run(spread=0.3 * PS))
+def without_ngspice(monkeypatch, tmp_path):
     monkeypatch.setattr(arbiter, "operating_point",
                         lambda env, band, frequency, folder: ({"band": band, "frequency": frequency, "vctrl": 0.4,
                                                                "ramp": 70 * PS}, 1.0))
     monkeypatch.setattr(arbiter, "transistors", lambda deck: 1)
     monkeypatch.setattr(arbiter.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+
+
+def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(arbiter, "run", synthetic_run(spread=0.3 * PS))
+    without_ngspice(monkeypatch, tmp_path)
     assert arbiter.main(["--fref", "2e9"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # K = 10 stages of 62.5 ps / 10; the search stops within one code of it
@@ -340,11 +344,7 @@ def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
 
 def test_bench_flow_when_the_zero_flip_lies_beyond_the_trim(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(arbiter, "run", synthetic_run(theta=3.0 * PS))
-    monkeypatch.setattr(arbiter, "operating_point",
-                        lambda env, band, frequency, folder: ({"band": band, "frequency": frequency, "vctrl": 0.4,
-                                                               "ramp": 70 * PS}, 1.0))
-    monkeypatch.setattr(arbiter, "transistors", lambda deck: 1)
-    monkeypatch.setattr(arbiter.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+    without_ngspice(monkeypatch, tmp_path)
     nominal_run = arbiter.run
     # the seeds' pin timing sits 2.5 ps early, so their zero flips lie past code 31
     monkeypatch.setattr(arbiter, "run", lambda env, folder, point, cycles, seed=None: (
