@@ -356,3 +356,29 @@ def test_bench_flow_when_the_zero_flip_lies_beyond_the_trim(monkeypatch, capsys,
     assert printed["offset_code_max"] == "31"
     # at code 31 the pin timing is -2 + 6.82 + 0.3 - 2.5 ps, so late from 3 - 2.62 = 0.38 ps of skew
     assert float(printed["trimmed_offset_ps"]) == pytest.approx(0.38, abs=0.13)
+
+
+def test_read_waits_for_a_slow_decision_and_refuses_one_that_never_comes(tmp_path):
+    period = 500 * PS
+    starts = arbiter.LEAD + period * np.arange(3)
+    clocks = starts + 40 * PS
+    write_table(tmp_path / "arbiter.txt", period, clocks, clocks, [0, 0, 1])
+    text = (tmp_path / "arbiter.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    # the second cycle's late sits at mid rail until 0.7 T after its clock, then goes high
+    for row in rows:
+        time = float(row[0])
+        if clocks[1] + 20 * PS < time < clocks[1] + 0.7 * period:
+            row[6] = "0.35"
+        elif clocks[1] + 0.7 * period <= time < clocks[2] + 20 * PS:
+            row[6] = "0.7"
+    (tmp_path / "slow.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    found = arbiter.read(tmp_path / "slow.txt", plan(), period, 0.7)
+    assert [row["late"] for row in found] == [False, True, True]
+    for row in rows:
+        time = float(row[0])
+        if clocks[1] + 20 * PS < time < clocks[2] + 20 * PS:
+            row[6] = "0.35"
+    (tmp_path / "stuck.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="logic level"):
+        arbiter.read(tmp_path / "stuck.txt", plan(), period, 0.7)

@@ -247,7 +247,11 @@ def read(path, cycles, period, vdd):
             raise measure.MeasureError(f"{path}: {len(inside)} sampler clock edges in cycle {index}")
         clock = inside[0]
         edge = _nearest(data, clock, 0.4 * period, f"{path}: sampler data edge of cycle {index}")
+        # a data edge within a few fs of the threshold leaves the latch slow to resolve, so it gets until just
+        # before the next clock
         value = np.interp(clock + 0.5 * period, time, table["v(late)"])
+        if 0.2 * vdd < value < 0.8 * vdd:
+            value = np.interp(clock + 0.9 * period, time, table["v(late)"])
         if 0.2 * vdd < value < 0.8 * vdd:
             raise measure.MeasureError(f"{path}: late at {value:.3f} V in cycle {index}, not a logic level")
         rows.append({"raw": edge - clock, "skew": skew, "late": bool(value > level)})
