@@ -277,12 +277,26 @@ CPU (core-minutes)                                        24.1                 2
 ========================================================  ===================  ====================  ===================
 
 
-The offset row (at most 2 ps untrimmed) is met at every corner. The window is met at tt and ff_cold and missed at
-ss_hot, where one seed's upper edge is 4.80 ps (``signoff/pending``). Two causes remain. The stage in the window is
+The offset row (at most 2 ps untrimmed) is met at every corner. In these runs the window is met at tt and ff_cold
+and missed at ss_hot, where one seed's lower edge is 4.80 ps; in the sign-off run of a clean clone of c03c893, with
+the same circuit, the edges are 4.99 to 6.76, 4.80 to 6.73 and 5.39 to 6.59 ps, so tt misses by 0.01 ps as well
+(``signoff/pending``). Two causes remain. The stage in the window is
 6 to 8% shorter than the calibrated mean of K stages at tt and ss_hot (the nominal chip's edges by decision ramps
 are 5.80 to 6.00 ps against 6.25 ps), and the input buffers and source legs that zero mode cannot see leave an
 offset sigma of 0.22 to 0.34 ps after the calibration, against the plan's 0.15 ps. The untrimmed sigma is 0.40 to
 0.81 ps against the plan's 0.4 ps.
+
+Arbiter at the ends of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.8 GHz (K = 12) the calibrated stage is 4.94 to 5.54 ps at tt and 5.08 to 5.51 ps at ss_hot against 5.79 ps,
+and the lower window edges fall to 4.30 and 4.21 ps; at 2.2 GHz (K = 9) they are 4.89 ps at tt and 5.14 ps at
+ff_cold. The ff_cold run at 1.8 GHz had not finished its twentieth chip when this table was written, and the
+ss_hot run at 2.2 GHz stopped on a decision still unresolved 0.9 of a period after its clock in the twentieth
+chip (the bench now gives a slow decision until then, and fails one that stays unresolved).
+
+.. include:: arbiter_grid.rst
+   :start-line: 3
 
 Results
 -------

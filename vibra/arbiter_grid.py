@@ -54,6 +54,7 @@ def rows(build):
             row = [corner, f"{float(frequency) / 1e9:.1f}"] + [cell(values, name, format) for name, _, format in COLUMNS]
             row.append(f"{values['cpu_s'][0] / 60:.1f}" if "cpu_s" in values else "-")
             note = failure(log)
+            note = re.sub(r"/\S*/", "", note)
             row.append(re.sub(r"\s+", " ", note)[:120] if note else "")
             found.append(row)
     return found

@@ -27,37 +27,38 @@ search, the pump trim and lock detection. It is a pre-layout design on the ASAP7
 
 ## Results
 
-Every figure below comes from the sign-off run of a clean clone of commit d23e3e5 (`.ci/run`, 8 cores, 28.5 minutes), from the
-bench named in the last column: "schematic" is a transistor run without layout, "model" the per-cycle loop model
-fitted at that corner from the model bench's own block runs, "layout" the routed controller. Every device carries
-its diffusion. The arbiter rows come from its bench run by hand on the calibrated comparator (commit aa59059), and
-the delay-line, spacing and self-test rows moved slightly when every tap took an arbiter buffer (datasheet, Blocks).
-The one row open on `signoff/pending` is the arbiter window at ss_hot. Only a last line of SIGNOFF PASS is
+Every figure below comes from the sign-off run of a clean clone of commit c03c893 (`.ci/run`, 8 cores, with the
+arbiter grid of `make arbiter-grid` running beside it for its first 20 minutes), from the bench named in the last
+column: "schematic" is a transistor run without layout, "model" the per-cycle loop model fitted at that corner
+from the model bench's own block runs, "layout" the routed controller. Every device carries its diffusion. The rows
+in bold are missed and on `signoff/pending`: the arbiter window at tt and ss_hot, and one 10 MHz point at tt where
+the model's band search, on the arbiter's uncalibrated threshold, keeps another band than the bench's band test.
+That run ended SIGNOFF FAIL, because the second row was not yet on the list. Only a last line of SIGNOFF PASS is
 signed off.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench |
 |---|---|---|---|---|---|
 | lock on the whole transistor deck from the real start-up, 2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.08 | 0.28 | 2.14 | 5 (stretch 2) | loop, schematic |
-| drift of the error over the last 32 cycles (ps) | 0.02 | -0.14 | 0.04 |  | loop, schematic |
-| model against transistors from release, worst of rate, final error and track (%) | 2.8 | 2.0 | 4.6 | 20 | loop, schematic and model |
-| power in lock (mW) | 3.92 | 2.97 | 5.63 | 20 at tt | loop, schematic |
-| line from a drained vctrl against its vpre delay at the first band vote (ps) | 0.09 | 0.21 | 0.03 | 2 (the project's own row) | loop, schematic |
-| lowest / highest reference the search can lock (GHz) | 0.53 / 3.15 | 0.45 / 2.34 | 0.65 / 4.30 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
-| least band overlap (%) | 82 | 73 | 89 | 20 | delay_line, schematic |
-| worst adjacent spacing error, 20 seeds (ps) | 1.89 | 1.72 | 1.88 | 3 | spacing, schematic |
+| static phase error \|mean of t(ck360) − t(ck000) − T\| (ps) | 1.06 | 0.29 | 2.10 | 5 (stretch 2) | loop, schematic |
+| drift of the error over the last 32 cycles (ps) | 0.02 | -0.14 | 0.06 |  | loop, schematic |
+| model against transistors from release, worst of rate, final error and track (%) | 2.3 | 1.8 | 5.6 | 20 | loop, schematic and model |
+| power in lock (mW) | 4.97 | 3.81 | 7.06 | 20 at tt | loop, schematic |
+| line from a drained vctrl against its vpre delay at the first band vote (ps) | 0.01 | 0.17 | 0.00 | 2 (the project's own row) | loop, schematic |
+| lowest / highest reference the search can lock (GHz) | 0.53 / 3.11 | 0.45 / 2.34 | 0.64 / 4.17 | ≤ 1.8 / ≥ 2.2 | delay_line, schematic |
+| least band overlap (%) | 83 | 73 | 90 | 20 | delay_line, schematic |
+| worst adjacent spacing error, 20 seeds (ps) | 1.90 | 1.75 | 1.87 | 3 | spacing, schematic |
 | pump offset at zero skew, worst over window and codes (ps) | 2.81 | 3.69 | 2.99 | 4 | pump, schematic |
 | static error from mismatch, worst of 20 seeds (ps) | 4.47 | 4.60 | 4.32 | 5 | pump, schematic |
-| self-test wrong words / least sampling margin (ps) | 0 / 11.259 | 0 / 10.503 | 0 / 13.685 | 0 / 10 | selftest, schematic |
-| arbiter offset, worst of 20 seeds, untrimmed (ps) | 1.18 | 1.48 | 0.99 | 2 | arbiter, schematic, run by hand on aa59059 |
-| arbiter window edges after calibration, 20 seeds, 2 GHz (ps) | 5.01 to 6.75 | **4.80** to 6.80 | 5.39 to 6.58 | 5 to 7 | arbiter, schematic, run by hand on aa59059 |
-| model's line against the delay-line bench at vpre, worst band (%) | 0.082 | 0.337 | 0.084 | 0.5 (the project's own row) | model and delay_line deck |
-| 10 MHz points where the model's search keeps another band than the band test on the bench's line | 0 | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
-| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 37.2 to 51.1 | 33.9 to 48.6 | 36.2 to 43.7 | 30 to 60 | model |
+| self-test wrong words / least sampling margin (ps) | 0 / 11.364 | 0 / 10.176 | 0 / 12.724 | 0 / 10 | selftest, schematic |
+| arbiter offset, worst of 20 seeds, untrimmed (ps) | 1.18 | 1.49 | 0.99 | 2 | arbiter, schematic |
+| arbiter window edges after calibration, 20 seeds, 2 GHz (ps) | **4.99** to 6.76 | **4.80** to 6.73 | 5.39 to 6.59 | 5 to 7 | arbiter, schematic |
+| model's line against the delay-line bench at vpre, worst band (%) | 0.078 | 0.337 | 0.088 | 0.5 (the project's own row) | model and delay_line deck |
+| 10 MHz points where the model's search keeps another band than the band test on the bench's line | **1** | 0 | 0 | 0 (the project's own row) | model and delay_line deck |
+| loop bandwidth after trim, every 10 MHz from 1.8 to 2.2 GHz (MHz) | 37.1 to 51.1 | 34.0 to 48.7 | 35.3 to 43.4 | 30 to 60 | model |
 | lock from reset, band search included (ns) | 169 | 133 | 222 | 1000 | model with the controller RTL |
 | harmonic locks | 0 | 0 | 0 | 0 | model with the controller RTL |
-| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 85 | 50 | model with the controller RTL |
-| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.89 | 0.92 | 0.73 | 4 | model and noise budget |
+| lock vctrl from the window edges, 1.8 to 2.2 GHz in 10 MHz steps (mV) | 77 | 70 | 83 | 50 | model with the controller RTL |
+| added random jitter at ck360, 10 kHz to 1 GHz, estimate (ps rms) | 0.88 | 0.92 | 0.71 | 4 | model and noise budget |
 | controller cases failed / run, unknown outputs after reset | 0 / 27, 0 |  |  | 0 / at least 6, 0 | logic, RTL in Icarus with the model |
 | edge monitor trip after the last edge (ns), false trips | 4.5 to 4.5, 0 | 6.5 to 6.6, 0 | 2.8 to 2.8, 0 | 2 to 10, 0 (the project's own rows) | edge_monitor, schematic |
 | controller routed at 550 MHz: worst setup slack (slow corner) / worst hold slack (fast corner), 5% derate (ps) | 50.3 / 23.9 |  |  | ≥ 0 / ≥ 0 | flow, layout |
