@@ -291,9 +291,12 @@ Arbiter at the ends of the range
 
 At 1.8 GHz (K = 12) the calibrated stage is 4.94 to 5.54 ps at tt and 5.08 to 5.51 ps at ss_hot against 5.79 ps,
 and the lower window edges fall to 4.30 and 4.21 ps; at 2.2 GHz (K = 9) they are 4.89 ps at tt and 5.14 ps at
-ff_cold. The ff_cold run at 1.8 GHz had not finished its twentieth chip when this table was written, and the
-ss_hot run at 2.2 GHz stopped on a decision still unresolved 0.9 of a period after its clock in the twentieth
-chip (the bench now gives a slow decision until then, and fails one that stays unresolved).
+ff_cold. Two runs printed no figures. The ff_cold run at 1.8 GHz reached signoff's 45-minute limit in its
+twentieth chip, having been paused beside the sign-off run; its first 19 chips gave edges of 4.94 to 6.44 ps and
+offsets of 0.69 ps untrimmed and 0.42 ps after calibration. The ss_hot run at 2.2 GHz stopped in its twentieth
+chip on a decision still unresolved 0.9 of a period after its clock (the bench waits that long for a slow
+decision and fails one that stays unresolved); its first 19 chips gave edges of 4.70 to 6.91 ps and offsets of
+1.89 and 1.07 ps.
 
 .. include:: arbiter_grid.rst
    :start-line: 3
