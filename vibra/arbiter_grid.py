@@ -4,9 +4,7 @@ import sys
 from pathlib import Path
 
 from . import report
-
-CORNERS = ("tt", "ss_hot", "ff_cold")
-FREQUENCIES = ("1.8e9", "2.2e9")
+from .loops import CORNERS, FREQUENCIES, run_folder
 COLUMNS = [("band", "band", "{:.0f}"), ("stages", "K", "{:.0f}"), ("target_stage_ps", "T/(8K) (ps)", "{:.2f}"),
            ("offset_ps", "offset (ps)", "{:.2f}"), ("trimmed_offset_ps", "trimmed (ps)", "{:.2f}"),
            ("window_ps", "window edges (ps)", "{:.2f}"), ("stage_after_min_ps", "stage min (ps)", "{:.2f}"),
@@ -15,17 +13,15 @@ COLUMNS = [("band", "band", "{:.0f}"), ("stages", "K", "{:.0f}"), ("target_stage
 RANGES = {"window_ps": None, "offset_code_min": "offset_code_max", "step_code_min": "step_code_max"}
 
 
-def run_folder(build, corner, frequency):
-    return Path(build, f"{corner}_{frequency}")
-
-
 def failure(log):
     """Last line in which the bench or ngspice gave up, or a note that there was no run."""
     if not log.is_file():
         return "no run"
     lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
     given_up = [line for line in lines if line.startswith("arbiter: ")]
-    return given_up[-1][len("arbiter: "):] if given_up else ""
+    if given_up:
+        return given_up[-1][len("arbiter: "):]
+    return "" if any(line.startswith("cpu_s = ") for line in lines) else "no figures printed"
 
 
 def cell(values, name, format):
