@@ -644,7 +644,8 @@ def main(argv=None):
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"tap_ramp_ps = {point['ramp'] * 1e12:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 
@@ -662,4 +663,7 @@ def transistors(deck):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    code = main()
+    if code:
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    sys.exit(code)

@@ -291,7 +291,8 @@ def main():
         print(f"kd_{tag}_ns_per_v = {kd * 1e9:.3f}")
         print(f"bias_{tag}_ua = {current * 1e6:.2f}")
         print(f"kd_bias_{tag}_ff = {kd * current * 1e15:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -299,4 +300,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"delay_line: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

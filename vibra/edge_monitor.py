@@ -425,7 +425,8 @@ def main():
 
     for name, value in figures(results):
         print(f"{name} = {value}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -433,4 +434,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"edge_monitor: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

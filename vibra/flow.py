@@ -1,11 +1,10 @@
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
+from vibra import spice
 from vibra.report import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,30 +145,26 @@ def main(argv=None):
         return 0
     if argv:
         sys.exit("usage: python3 -m vibra.flow [--datasheet WORK RUN_NAME]")
-    started = time.process_time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "run") / "orfs"
     work.mkdir(parents=True, exist_ok=True)
     with open(work / "run.log", "w") as log:
         done = subprocess.run(["bash", str(SCRIPT), str(work)], stdout=log, stderr=subprocess.STDOUT,
                               env=dict(os.environ, NUM_CORES=str(THREADS), TMPDIR="/tmp"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - started + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if done.returncode != 0:
         print(f"the flow stopped with code {done.returncode}; see {work / 'run.log'}", file=sys.stderr)
-        print(f"cpu_s = {cpu:.1f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 1
     try:
         result = figures(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu:.1f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         return 1
     for name in ("setup_slack_ps", "hold_slack_ps", "setup_slack_ps_600", "hold_slack_ps_600"):
         print(f"{name} worst at the {result[name][1]} corner", file=sys.stderr)
     for name, (value, corner) in result.items():
         print(f"{name} = {value:g}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -2,16 +2,15 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 import tempfile
-import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import numpy as np
 from cocotb_tools.runner import get_runner
 
+from . import spice
 from .model import Fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,8 +153,6 @@ def sweep(fit_path, frequencies, duty=0.5, folder=None):
 
 
 def main():
-    started = time.process_time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "run") / "logic"
     folder.mkdir(parents=True, exist_ok=True)
     fits = corner_fits(folder)
@@ -176,12 +173,10 @@ def main():
     for case in failed:
         print(f"failed: {case}", file=sys.stderr)
     unknown = [record["unknown_outputs"] for record in records if "unknown_outputs" in record]
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = time.process_time() - started + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     print(f"failures = {len(failed)}")
     print(f"cases = {len(outcome)}")
     print(f"unknown_outputs = {unknown[0] if len(unknown) == 1 else math.nan}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 1 if not outcome or len(unknown) != 1 else 0
 
 

@@ -346,6 +346,7 @@ def main(argv=None):
     print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, line at vpre "
           f"{(vpre_error + period) * 1e12:.2f} ps, at the band vote from 0 V {(vote + period) * 1e12:.2f} ps, "
           f"errors in {folder / 'errors.txt'}", file=sys.stderr)
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -353,4 +354,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError, model.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

@@ -1285,7 +1285,8 @@ def main(argv=None):
     print(f"jitter_ps = {result['total_s'] * 1e12:.3f}")
     for scale in noise.FLICKER_SCALES[1:]:
         print(f"jitter_flicker{scale}_ps = {result['flicker_s'][scale] * 1e12:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -1293,4 +1294,5 @@ if __name__ == "__main__":
         main()
     except (ModelError, measure.MeasureError, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

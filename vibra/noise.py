@@ -701,7 +701,8 @@ def main(argv=None):
         print(f"jitter_flicker{scale}_estimate_ps = {result['flicker_s'][scale] * 1e12:.4f}")
     print(f"kd_ratio = {result['kd_ratio']:.4f}")
     print(f"devices = {result['devices']}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    print(f"simulator_cpu_s = {result['cpu_s']:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     print(f"noise: random jitter estimated from kick sensitivities and .noise at the lock point; spectra in "
           f"{folder / 'jitter_spectra.csv'}", file=sys.stderr)
 
@@ -711,4 +712,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"noise: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

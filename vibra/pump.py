@@ -263,7 +263,8 @@ def main():
         print(f"total_code{code}_ua = {held_codes[code].current(middle) * 1e6:.2f}")
     print(f"leak_na = {float(leak.max()) * 1e9:.3f}")
     print(f"leak_share = {float(np.max(leak / nominal.down[inside])):.2e}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 def write_currents(path, held_codes):
@@ -284,4 +285,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError, OSError) as error:
         print(f"pump: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

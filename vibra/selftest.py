@@ -531,7 +531,8 @@ def main():
     print(f"word_code = {int(common, 2)}")
     print(f"line_error_ps = {result['line_error'] * 1e12:.3f}")
     print(f"vpre_v = {vpre:.4f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -539,6 +540,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"selftest: {error}", file=sys.stderr)
-        # the ngspice time spent before the failure, for the CPU table
-        print(f"cpu_s = {children_cpu():.1f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

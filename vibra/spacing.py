@@ -369,7 +369,8 @@ def main(argv=None):
         print(f"band0_1g8_sigma_cell_ps = {low['cell'] * 1e12:.3f}")
         print(f"band0_1g8_stage_current_ua = {low['stage'] * 1e6:.1f}")
         cpu += low["cpu"]
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"simulator_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
@@ -377,4 +378,5 @@ if __name__ == "__main__":
         main()
     except (measure.MeasureError, spice.SimulationError) as error:
         print(f"spacing: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
         sys.exit(1)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,13 @@ FAILURES = re.compile(r"(?im)^.*(error|aborted|timestep too small|singular matri
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """User and system CPU time of this process, its threads and every child process it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner():
