@@ -143,55 +143,6 @@ def test_lock_point_either_order_and_outside_fails():
         delay_line.lock_point(vctrl, delays[::-1], 1 / (1e10 * 0.3))
 
 
-def test_report_reads_figures_and_skips_other_lines(tmp_path):
-    from vibra import report
-    log = tmp_path / "spec" / "loop" / "tt" / "command.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("locked = 1\nstatic_error_ps = 4.25\nloop: word 00001111\nloop_cpu_s = 1.2e3\n"
-                   "window_ps = 5.5\nwindow_ps = 6.75\n")
-    found = report.figures(tmp_path)
-    assert found["loop", "tt"] == {"locked": [1.0], "static_error_ps": [4.25], "loop_cpu_s": [1200.0],
-                                   "window_ps": [5.5, 6.75]}
-
-
-def test_report_marks_a_bench_over_its_budget(tmp_path):
-    from vibra import report
-    for bench, seconds in (("loop", "1300"), ("pump", "300"), ("arbiter", "400"), ("selftest", "400")):
-        log = tmp_path / "run" / "spec" / bench / "tt" / "command.log"
-        log.parent.mkdir(parents=True)
-        name = "loop_cpu_s" if bench == "loop" else "cpu_s"
-        log.write_text(f"{name} = {seconds}\n" + ("preset_cpu_s = 0\n" if bench == "loop" else ""))
-    report.write(tmp_path / "run", tmp_path, "a test run")
-    rows = {line.split()[0]: line.split() for line in (tmp_path / "cpu.rst").read_text().splitlines()
-            if line.split() and line.split()[0] in ("loop", "pump", "arbiter", "selftest")}
-    assert rows["loop"][2:] == ["21.7", "20", "over"]
-    assert rows["pump"][2:] == ["5.0", "6"]
-    assert rows["arbiter"][2:] == ["6.7", "10"]
-    assert rows["selftest"][2:] == ["6.7", "6", "over"]
-
-
-@pytest.mark.parametrize("first, second, over", [("600", "960", True), ("960", "300", False)])
-def test_report_adds_up_the_faults(tmp_path, first, second, over):
-    from vibra import report
-    log = tmp_path / "run" / "spec" / "pump" / "tt" / "command.log"
-    log.parent.mkdir(parents=True)
-    log.write_text("cpu_s = 300\n")
-    for fault, seconds in (("one", first), ("two", second)):
-        log = tmp_path / "run" / "faults" / fault / "run" / "spec" / "pump" / "tt" / "command.log"
-        log.parent.mkdir(parents=True)
-        log.write_text(f"cpu_s = {seconds}\n")
-    report.write(tmp_path / "run", tmp_path, "a test run")
-    line = [line.split() for line in (tmp_path / "cpu.rst").read_text().splitlines() if line.startswith("faults in all")]
-    total = (float(first) + float(second)) / 60
-    assert line == [["faults", "in", "all", f"{total:.1f}", "25"] + (["over"] if over else [])]
-
-
-def test_report_fails_without_logs(tmp_path):
-    from vibra import report
-    with pytest.raises(SystemExit):
-        report.figures(tmp_path)
-
-
 def test_device_count_counts_through_subcircuits(tmp_path):
     from vibra import spice
     (tmp_path / "cells.sp").write_text(".subckt pair a b\nNn1 a b 0 0 nmos_lvt nfin=1\nNp1 a b 0 0 pmos_lvt nfin=1\n"

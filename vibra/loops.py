@@ -39,8 +39,7 @@ def rows(build):
                 values = {}
             row = [corner, f"{float(frequency) / 1e9:.1f}"]
             row += [format.format(values[name][0]) if name in values else "-" for name, _, format in COLUMNS]
-            cpu = [sum(values[name]) for name in report.CPU["loop"] if name in values]
-            row.append(f"{sum(cpu) / 60:.1f}" if len(cpu) == len(report.CPU["loop"]) else "-")
+            row.append(report.minutes(sum(values[report.CPU])) if report.CPU in values else "-")
             note = failure(log)
             row.append(re.sub(r"\s+", " ", note)[:120] if note else "")
             found.append(row)
