@@ -23,7 +23,8 @@ build/netlists.ok: $(wildcard circuits/*.sp) vibra/netlists.py
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt -D fref=$(FREF)
 
-# outside ci: the loop bench at both ends of the range at every corner, six runs side by side
+# outside ci: the loop bench at both ends of the range at every corner, six runs side by side, each with its
+# drained run beside its main run for the first few minutes
 LOOP_CORNERS := tt ss_hot ff_cold
 LOOP_FREQUENCIES := 1.8e9 2.2e9
 

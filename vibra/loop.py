@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -263,34 +264,40 @@ def main(argv=None):
     period = 1 / args.fref
     vdd = env["vdd"]
 
-    fit, preset_cpu = model.fit_corner(env, folder / "fit")
+    fit, fit_cpu = model.fit_corner(env, folder / "fit")
     fit.save(folder / "fit.json")
     band = preset_band(fit, args.fref)
     icode = model.read_trim()[band]
-    state, cpu = preset_state(env, fit, icode, folder / "state")
-    preset_cpu += cpu
+    state, state_cpu = preset_state(env, fit, icode, folder / "state")
+    drained_state, cpu = preset_state(env, fit, icode, folder / "drained_state", vctrl=0.0)
+    state_cpu += cpu
 
     # main run: held at the preset until the pump's matching loop has settled, then closed until the error has
     # settled and LAST more cycles, at most MOST_CYCLES after release
     release = DELAY + HOLD_CYCLES * period
     cap = release + MOST_CYCLES * period
-    options = deck_options(fit, period, band, icode, release, cap, fit.vpre, state)
+    main_options = deck_options(fit, period, band, icode, release, cap, fit.vpre, state)
     run_folder = folder / "loop"
-    devices = spice.device_count(spice.prepare(env, "loop.sp", run_folder, **options))
-    _, loop_cpu = spice.bench(env, "loop.sp", run_folder, **options)
+    devices = spice.device_count(spice.prepare(env, "loop.sp", run_folder, **main_options))
+
+    # drained run: vctrl at 0 V, ready low, to the first band vote after the controller's preset
+    stop = DELAY + DRAINED_CYCLES * period
+    drained_options = deck_options(fit, period, band, icode, stop + period, stop, 0.0, drained_state)
+
+    # the two runs share only the fits, so they go side by side, each in its own folder on one thread
+    with futures.ThreadPoolExecutor(2) as pool:
+        main_run = pool.submit(spice.bench, env, "loop.sp", run_folder, **main_options)
+        drained_run = pool.submit(spice.bench, env, "loop.sp", folder / "drained", **drained_options)
+    _, loop_cpu = main_run.result()
+    _, drained_cpu = drained_run.result()
+    preset_cpu = fit_cpu + state_cpu + drained_cpu
+
     table = measure.read_table(run_folder / "loop.txt", COLUMNS)
     all_times, all_errors = edge_errors(table, vdd, period)
     vpre_error = hold_error(all_times, all_errors, release, period)
     times, errors, held = lock_figures(table, vdd, period, release)
     settle, settled = settled_run(errors)
 
-    # drained run: vctrl at 0 V, ready low, to the first band vote after the controller's preset
-    drained_state, cpu = preset_state(env, fit, icode, folder / "drained_state", vctrl=0.0)
-    preset_cpu += cpu
-    stop = DELAY + DRAINED_CYCLES * period
-    options = deck_options(fit, period, band, icode, stop + period, stop, 0.0, drained_state)
-    _, drained_cpu = spice.bench(env, "loop.sp", folder / "drained", **options)
-    preset_cpu += drained_cpu
     drained = measure.read_table(folder / "drained" / "loop.txt", COLUMNS)
     drained_times, drained_errors = edge_errors(drained, vdd, period)
     vote, vote_time = vote_error(drained_times, drained_errors, DELAY + VOTE_CYCLES * period)
@@ -341,6 +348,7 @@ def main(argv=None):
     print(f"loop_cpu_s = {loop_cpu:.1f}")
     print(f"drained_cpu_s = {drained_cpu:.1f}")
     print(f"preset_cpu_s = {preset_cpu:.1f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
     print(f"devices = {devices}")
     np.savetxt(folder / "errors.txt", np.column_stack([times, errors, track]), header="t_ref_s error_s model_error_s")
     print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, line at vpre "
