@@ -80,8 +80,25 @@ let running = 0
 if next < limit
   let running = 1
 end
-stop when time > $&next
+
+* CPU time at the start, the release, the settling point and the end, for the cost of a cycle in each phase.
+* ngspice's own timers give wall time, so each mark reads this process's run time in ns from the kernel's schedstat.
+* The backquote's shell is a child of ngspice, so its PPID is this process.
+let marked = 0
+if release_time < limit
+  let marked = 1
+  stop when time > $&release_time
+end
+echo cpu_mark start `cat /proc/${PPID}/schedstat`
 run
+if marked > 0
+  echo cpu_mark release `cat /proc/${PPID}/schedstat`
+  delete all
+  if running > 0
+    stop when time > $&next
+  end
+  resume
+end
 while running > 0
   let high = -1
   let low = 1
@@ -110,6 +127,7 @@ while running > 0
   delete all
   if high - low <= settle_spread
     echo "settled_time = $&next"
+    echo cpu_mark settled `cat /proc/${PPID}/schedstat`
     let next = next + tail_count * cycle_time
     let plus = next - 2 * pair_count * cycle_time
     let plus_up = plus + 20e-12
@@ -130,6 +148,7 @@ while running > 0
   end
   resume
 end
+echo cpu_mark end `cat /proc/${PPID}/schedstat`
 rusage all
 wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) v(ws0) v(ws1) i(vsupply)
 echo "wire_used = $&wire_used"

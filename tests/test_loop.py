@@ -282,6 +282,70 @@ def test_preset_reads_the_line_at_the_hold_and_at_the_vote():
         loop.hold_error(times, errors, loop.DELAY + PERIOD, PERIOD)
 
 
+def marks_log():
+    # read as bytes, so the carriage returns of ngspice's progress lines stay in the text
+    return Path("tests/cases/loop_marks.log").read_bytes().decode()
+
+
+def test_cpu_marks_and_settling_time_are_read_from_the_log():
+    log = marks_log()
+    assert "\rcpu_mark release" in log
+    assert loop.cpu_marks(log) == {"start": pytest.approx(1.532871004), "release": pytest.approx(452.950117220),
+                                   "settled": pytest.approx(1098.190551904), "end": pytest.approx(1563.498000112)}
+    assert loop.settled_time(log) == pytest.approx(38.55e-9)
+    unsettled = "\n".join(line for line in log.splitlines() if "settled" not in line)
+    assert loop.settled_time(unsettled) is None
+    assert set(loop.cpu_marks(unsettled)) == {"start", "release", "end"}
+
+
+def test_a_garbled_or_repeated_cpu_mark_fails():
+    log = marks_log()
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("cpu_mark settled 1098190551904 3004112 12410", "cpu_mark settled"))
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("452950117220", "4.5295e11"))
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("cpu_mark end 1563498000112", "cpu_mark end cat: /proc/1/schedstat: no such file"))
+    with pytest.raises(measure.MeasureError, match="twice"):
+        loop.cpu_marks(log + "cpu_mark end 1600000000000 4411203 17733\n")
+    with pytest.raises(measure.MeasureError, match="settled 2 times"):
+        loop.settled_time(log + "settled_time = 4e-08\n")
+
+
+def test_cycle_costs_known_answer():
+    # 32.1 hold cycles at 10 s, 40 pull-in cycles at 12 s, 34 tail cycles at 11 s, after 2 s of set-up
+    release, settled, end = 16.05e-9, 36.05e-9, 53.05e-9
+    marks = {"start": 2.0, "release": 323.0, "settled": 323.0 + 40 * 12, "end": 323.0 + 40 * 12 + 34 * 11}
+    costs = loop.cycle_costs(marks, release, settled, end, PERIOD)
+    assert costs == {"hold": pytest.approx(10), "pull_in": pytest.approx(12), "tail": pytest.approx(11)}
+    # a run that never settled pulls in to its end and has no tail
+    marks = {"start": 2.0, "release": 323.0, "end": 323.0 + 74 * 12}
+    assert loop.cycle_costs(marks, release, None, end, PERIOD) == {"hold": pytest.approx(10),
+                                                                  "pull_in": pytest.approx(12)}
+
+
+def test_cycle_costs_refuse_missing_or_disordered_marks():
+    release, settled, end = 16.05e-9, 36.05e-9, 53.05e-9
+    marks = {"start": 2.0, "release": 323.0, "settled": 803.0, "end": 1177.0}
+    with pytest.raises(measure.MeasureError, match="no cpu mark at settled"):
+        loop.cycle_costs({name: marks[name] for name in ("start", "release", "end")}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="no cpu mark at start, release"):
+        loop.cycle_costs({"end": 1177.0}, release, None, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="grow"):
+        loop.cycle_costs(marks | {"settled": 1200.0}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="grow"):
+        loop.cycle_costs(marks | {"start": 400.0}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        loop.cycle_costs(marks, settled, release, end, PERIOD)
+
+
+def test_loop_deck_marks_each_phase_once():
+    deck = Path("benches/loop.sp").read_text().splitlines()
+    for name in ("start", "release", "settled", "end"):
+        lines = [line.strip() for line in deck if line.strip().startswith(f"echo cpu_mark {name} ")]
+        assert lines == [f"echo cpu_mark {name} `cat /proc/${{PPID}}/schedstat`"]
+
+
 def test_preset_band_is_the_band_the_search_keeps():
     for corner in ("tt", "ss_hot", "ff_cold"):
         fit = model.Fit.load(f"tests/cases/fit_{corner}.json")

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from concurrent import futures
 from pathlib import Path
@@ -231,6 +232,56 @@ def vote_error(times, errors, vote):
     return float(errors[first]), float(times[first])
 
 
+# cost of a cycle
+
+def cpu_marks(log):
+    """CPU seconds of a run at each of its deck's marks, {mark: seconds}.
+
+    A mark is "cpu_mark NAME RUN WAIT SLICES", the three counts from the process's schedstat with its run time in
+    ns first. ngspice's progress lines end in a carriage return, so a mark may follow one on the same line.
+    """
+    marks = {}
+    for line in re.split(r"[\r\n]+", log):
+        found = re.search(r"cpu_mark (.*)", line)
+        if not found:
+            continue
+        words = found.group(1).split()
+        if len(words) != 4 or not all(word.isdigit() for word in words[1:]):
+            raise measure.MeasureError(f"cpu mark {found.group(1).strip()!r} is not a name and three schedstat counts")
+        if words[0] in marks:
+            raise measure.MeasureError(f"cpu mark {words[0]} appears twice")
+        marks[words[0]] = int(words[1]) / 1e9
+    return marks
+
+
+def settled_time(log):
+    """Time at which the deck found the error settled, or None when it never did."""
+    found = re.findall(r"(?m)^settled_time = (\S+)\s*$", log)
+    if len(found) > 1:
+        raise measure.MeasureError(f"the deck settled {len(found)} times")
+    return measure._scalar(found[0], "settled_time") if found else None
+
+
+def cycle_costs(marks, release, settled, end, period):
+    """CPU seconds a reference cycle in the hold (start to release), the pull-in (release to the settling point,
+    or to the end of a run that never settled) and the tail (settling point to the end)."""
+    names = ["start", "release", "end"] + (["settled"] if settled is not None else [])
+    missing = [name for name in names if name not in marks]
+    if missing:
+        raise measure.MeasureError(f"no cpu mark at {', '.join(missing)}")
+    pulled = end if settled is None else settled
+    if not 0 < release < pulled <= end:
+        raise measure.MeasureError(f"release {release:g}, settling {pulled:g} and end {end:g} are out of order")
+    reached = marks.get("settled", marks["end"])
+    if not marks["start"] <= marks["release"] <= reached <= marks["end"]:
+        raise measure.MeasureError(f"cpu marks {marks} do not grow with time")
+    costs = {"hold": (marks["release"] - marks["start"]) / (release / period),
+             "pull_in": (reached - marks["release"]) / ((pulled - release) / period)}
+    if settled is not None and end > settled:
+        costs["tail"] = (marks["end"] - marks["settled"]) / ((end - settled) / period)
+    return costs
+
+
 # runs
 
 def arbiter_reset(frequency):
@@ -288,7 +339,7 @@ def main(argv=None):
     with futures.ThreadPoolExecutor(2) as pool:
         main_run = pool.submit(spice.bench, env, "loop.sp", run_folder, **main_options)
         drained_run = pool.submit(spice.bench, env, "loop.sp", folder / "drained", **drained_options)
-    _, loop_cpu = main_run.result()
+    loop_log, loop_cpu = main_run.result()
     _, drained_cpu = drained_run.result()
     preset_cpu = fit_cpu + state_cpu + drained_cpu
 
@@ -297,6 +348,8 @@ def main(argv=None):
     vpre_error = hold_error(all_times, all_errors, release, period)
     times, errors, held = lock_figures(table, vdd, period, release)
     settle, settled = settled_run(errors)
+    marks = cpu_marks(loop_log)
+    costs = cycle_costs(marks, release, settled_time(loop_log), float(table["time"][-1]), period)
 
     drained = measure.read_table(folder / "drained" / "loop.txt", COLUMNS)
     drained_times, drained_errors = edge_errors(drained, vdd, period)
@@ -349,6 +402,8 @@ def main(argv=None):
     print(f"drained_cpu_s = {drained_cpu:.1f}")
     print(f"preset_cpu_s = {preset_cpu:.1f}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
+    for phase, seconds in costs.items():
+        print(f"{phase}_cycle_cpu_s = {seconds:.2f}")
     print(f"devices = {devices}")
     np.savetxt(folder / "errors.txt", np.column_stack([times, errors, track]), header="t_ref_s error_s model_error_s")
     print(f"loop: {args.fref / 1e9:.3f} GHz, band {band}, icode {icode}, word {word}, line at vpre "
