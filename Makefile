@@ -24,7 +24,7 @@ loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt -D fref=$(FREF)
 
 # outside ci: the loop bench at both ends of the range at every corner, six runs side by side, each with its
-# drained run beside its main run for the first few minutes
+# drained run beside its main run
 LOOP_CORNERS := tt ss_hot ff_cold
 LOOP_FREQUENCIES := 1.8e9 2.2e9
 
