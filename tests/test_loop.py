@@ -1,9 +1,10 @@
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from vibra import loop, measure, model
+from vibra import loop, measure, model, spice
 
 PERIOD = 500e-12
 VDD = 0.7
@@ -402,3 +403,51 @@ def test_loops_table_gives_each_run_its_figures_or_its_failure(tmp_path):
     assert rows["ss_hot", "2.2"][2:12] == ["-"] * 10
     assert "31 comparisons after release" in " ".join(rows["ss_hot", "2.2"])
     assert rows["tt", "2.2"][-3:] == ["-", "no", "run"]
+
+
+class Stop(Exception):
+    pass
+
+
+def runs_without_ngspice(monkeypatch, tmp_path, bench):
+    """The loop bench up to its runs, with its fits, preset states and runs stood in for."""
+    fit = model.Fit.load("tests/cases/fit_tt.json")
+    monkeypatch.setattr(loop.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+    monkeypatch.setattr(loop.model, "fit_corner", lambda env, folder: (fit, 1.0))
+    monkeypatch.setattr(loop, "preset_state", lambda env, fit, icode, folder, vctrl=None: ({}, 0.5))
+    monkeypatch.setattr(loop.spice, "prepare", lambda env, deck, folder, **options: Path(folder) / deck)
+    monkeypatch.setattr(loop.spice, "device_count", lambda deck: 1)
+    monkeypatch.setattr(loop.spice, "bench", bench)
+
+    def read_table(path, columns=None):
+        raise Stop(path)
+
+    monkeypatch.setattr(loop.measure, "read_table", read_table)
+
+
+def test_main_and_drained_runs_go_side_by_side(monkeypatch, tmp_path):
+    started = {"loop": threading.Event(), "drained": threading.Event()}
+    overlapped = []
+
+    def bench(env, deck, folder, **options):
+        name = Path(folder).name
+        started[name].set()
+        other = "drained" if name == "loop" else "loop"
+        overlapped.append(started[other].wait(timeout=10))
+        return "", 1.0
+
+    runs_without_ngspice(monkeypatch, tmp_path, bench)
+    with pytest.raises(Stop):
+        loop.main(["--fref", "2e9"])
+    assert overlapped == [True, True]
+
+
+def test_a_failed_drained_run_fails_the_bench(monkeypatch, tmp_path):
+    def bench(env, deck, folder, **options):
+        if Path(folder).name == "drained":
+            raise spice.SimulationError(f"{folder}/loop.sp failed: timestep too small")
+        return "", 1.0
+
+    runs_without_ngspice(monkeypatch, tmp_path, bench)
+    with pytest.raises(spice.SimulationError, match="drained"):
+        loop.main(["--fref", "2e9"])
