@@ -1,9 +1,10 @@
+import threading
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from vibra import loop, measure, model
+from vibra import loop, measure, model, spice
 
 PERIOD = 500e-12
 VDD = 0.7
@@ -282,6 +283,70 @@ def test_preset_reads_the_line_at_the_hold_and_at_the_vote():
         loop.hold_error(times, errors, loop.DELAY + PERIOD, PERIOD)
 
 
+def marks_log():
+    # read as bytes, so the carriage returns of ngspice's progress lines stay in the text
+    return Path("tests/cases/loop_marks.log").read_bytes().decode()
+
+
+def test_cpu_marks_and_settling_time_are_read_from_the_log():
+    log = marks_log()
+    assert "\rcpu_mark release" in log
+    assert loop.cpu_marks(log) == {"start": pytest.approx(1.532871004), "release": pytest.approx(452.950117220),
+                                   "settled": pytest.approx(1098.190551904), "end": pytest.approx(1563.498000112)}
+    assert loop.settled_time(log) == pytest.approx(38.55e-9)
+    unsettled = "\n".join(line for line in log.splitlines() if "settled" not in line)
+    assert loop.settled_time(unsettled) is None
+    assert set(loop.cpu_marks(unsettled)) == {"start", "release", "end"}
+
+
+def test_a_garbled_or_repeated_cpu_mark_fails():
+    log = marks_log()
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("cpu_mark settled 1098190551904 3004112 12410", "cpu_mark settled"))
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("452950117220", "4.5295e11"))
+    with pytest.raises(measure.MeasureError, match="three schedstat counts"):
+        loop.cpu_marks(log.replace("cpu_mark end 1563498000112", "cpu_mark end cat: /proc/1/schedstat: no such file"))
+    with pytest.raises(measure.MeasureError, match="twice"):
+        loop.cpu_marks(log + "cpu_mark end 1600000000000 4411203 17733\n")
+    with pytest.raises(measure.MeasureError, match="settled 2 times"):
+        loop.settled_time(log + "settled_time = 4e-08\n")
+
+
+def test_cycle_costs_known_answer():
+    # 32.1 hold cycles at 10 s, 40 pull-in cycles at 12 s, 34 tail cycles at 11 s, after 2 s of set-up
+    release, settled, end = 16.05e-9, 36.05e-9, 53.05e-9
+    marks = {"start": 2.0, "release": 323.0, "settled": 323.0 + 40 * 12, "end": 323.0 + 40 * 12 + 34 * 11}
+    costs = loop.cycle_costs(marks, release, settled, end, PERIOD)
+    assert costs == {"hold": pytest.approx(10), "pull_in": pytest.approx(12), "tail": pytest.approx(11)}
+    # a run that never settled pulls in to its end and has no tail
+    marks = {"start": 2.0, "release": 323.0, "end": 323.0 + 74 * 12}
+    assert loop.cycle_costs(marks, release, None, end, PERIOD) == {"hold": pytest.approx(10),
+                                                                  "pull_in": pytest.approx(12)}
+
+
+def test_cycle_costs_refuse_missing_or_disordered_marks():
+    release, settled, end = 16.05e-9, 36.05e-9, 53.05e-9
+    marks = {"start": 2.0, "release": 323.0, "settled": 803.0, "end": 1177.0}
+    with pytest.raises(measure.MeasureError, match="no cpu mark at settled"):
+        loop.cycle_costs({name: marks[name] for name in ("start", "release", "end")}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="no cpu mark at start, release"):
+        loop.cycle_costs({"end": 1177.0}, release, None, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="grow"):
+        loop.cycle_costs(marks | {"settled": 1200.0}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="grow"):
+        loop.cycle_costs(marks | {"start": 400.0}, release, settled, end, PERIOD)
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        loop.cycle_costs(marks, settled, release, end, PERIOD)
+
+
+def test_loop_deck_marks_each_phase_once():
+    deck = Path("benches/loop.sp").read_text().splitlines()
+    for name in ("start", "release", "settled", "end"):
+        lines = [line.strip() for line in deck if line.strip().startswith(f"echo cpu_mark {name} ")]
+        assert lines == [f"echo cpu_mark {name} `cat /proc/${{PPID}}/schedstat`"]
+
+
 def test_preset_band_is_the_band_the_search_keeps():
     for corner in ("tt", "ss_hot", "ff_cold"):
         fit = model.Fit.load(f"tests/cases/fit_{corner}.json")
@@ -338,3 +403,51 @@ def test_loops_table_gives_each_run_its_figures_or_its_failure(tmp_path):
     assert rows["ss_hot", "2.2"][2:12] == ["-"] * 10
     assert "31 comparisons after release" in " ".join(rows["ss_hot", "2.2"])
     assert rows["tt", "2.2"][-3:] == ["-", "no", "run"]
+
+
+class Stop(Exception):
+    pass
+
+
+def runs_without_ngspice(monkeypatch, tmp_path, bench):
+    """The loop bench up to its runs, with its fits, preset states and runs stood in for."""
+    fit = model.Fit.load("tests/cases/fit_tt.json")
+    monkeypatch.setattr(loop.spice, "corner", lambda: {"dir": str(tmp_path), "corner": "tt", "vdd": 0.7})
+    monkeypatch.setattr(loop.model, "fit_corner", lambda env, folder: (fit, 1.0))
+    monkeypatch.setattr(loop, "preset_state", lambda env, fit, icode, folder, vctrl=None: ({}, 0.5))
+    monkeypatch.setattr(loop.spice, "prepare", lambda env, deck, folder, **options: Path(folder) / deck)
+    monkeypatch.setattr(loop.spice, "device_count", lambda deck: 1)
+    monkeypatch.setattr(loop.spice, "bench", bench)
+
+    def read_table(path, columns=None):
+        raise Stop(path)
+
+    monkeypatch.setattr(loop.measure, "read_table", read_table)
+
+
+def test_main_and_drained_runs_go_side_by_side(monkeypatch, tmp_path):
+    started = {"loop": threading.Event(), "drained": threading.Event()}
+    overlapped = []
+
+    def bench(env, deck, folder, **options):
+        name = Path(folder).name
+        started[name].set()
+        other = "drained" if name == "loop" else "loop"
+        overlapped.append(started[other].wait(timeout=10))
+        return "", 1.0
+
+    runs_without_ngspice(monkeypatch, tmp_path, bench)
+    with pytest.raises(Stop):
+        loop.main(["--fref", "2e9"])
+    assert overlapped == [True, True]
+
+
+def test_a_failed_drained_run_fails_the_bench(monkeypatch, tmp_path):
+    def bench(env, deck, folder, **options):
+        if Path(folder).name == "drained":
+            raise spice.SimulationError(f"{folder}/loop.sp failed: timestep too small")
+        return "", 1.0
+
+    runs_without_ngspice(monkeypatch, tmp_path, bench)
+    with pytest.raises(spice.SimulationError, match="drained"):
+        loop.main(["--fref", "2e9"])
