@@ -1,9 +1,13 @@
 import re
 import sys
+import tempfile
 from pathlib import Path
+
+from . import spice
 
 DEVICE = re.compile(r"^N\w*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)\s+(.*)$", re.I)
 PARENTS = {"delay_line", "dll"}
+TOP = "dll"
 DIFFUSION = re.compile(r"\b([ap][sd]ej)=\{(\d+)\*fin_(area|perimeter)\}")
 DIFFUSION_PARTS = (("asej", "area"), ("adej", "area"), ("psej", "perimeter"), ("pdej", "perimeter"))
 
@@ -64,6 +68,31 @@ def check(path):
         raise NetlistError(f"{path}: " + "; ".join(problems))
 
 
+def device_counts(folder, top=TOP):
+    """Transistors of every netlist in folder, each counted through its subcircuits, the top level last."""
+    paths = sorted(Path(folder).resolve().glob("*.sp"))
+    if top not in [path.stem for path in paths]:
+        raise NetlistError(f"no top level {top}.sp in {folder}")
+    paths.sort(key=lambda path: path.stem == top)
+    ports = {}
+    for path in paths:
+        heads = [line.split() for line in spice._logical_lines(path) if line.lower().startswith(".subckt")]
+        if not heads or heads[0][1] != path.stem:
+            raise NetlistError(f"{path}: the first subcircuit must be {path.stem}")
+        ports[path] = heads[0][2:]
+    includes = "".join(f".include {path}\n" for path in paths)
+    counts = {}
+    with tempfile.TemporaryDirectory() as scratch:
+        deck = Path(scratch) / "count.sp"
+        for path in paths:
+            deck.write_text(f"* {path.stem}\n{includes}x{path.stem} {' '.join(ports[path])} {path.stem}\n.end\n")
+            try:
+                counts[path.stem] = spice.device_count(deck)
+            except spice.SimulationError as error:
+                raise NetlistError(f"{path}: {error}") from None
+    return counts
+
+
 def main(folder):
     leaves = sorted(path for path in Path(folder).glob("*.sp") if path.stem not in PARENTS)
     if not leaves:
@@ -71,6 +100,11 @@ def main(folder):
     for path in leaves:
         check(path)
     print(f"{len(leaves)} leaf netlists follow the project rules")
+    counts = device_counts(folder)
+    width = max(len(name) for name in counts)
+    print(f"{'netlist':<{width}}  devices")
+    for name, count in counts.items():
+        print(f"{name:<{width}}  {count:>7}")
 
 
 if __name__ == "__main__":
