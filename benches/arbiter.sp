@@ -13,7 +13,7 @@ xbias vctrl vbp vbn pump_p pump_n vdd 0 bias
 xbuffer_ref tap_ref ck_ref vdd 0 arbiter_buffer
 xbuffer_fb tap_fb ck_fb vdd 0 arbiter_buffer
 xbuffer_cell tap_cell ck_cell vdd 0 arbiter_buffer
-xarb ck_ref ck_fb ck_cell w0 w1 m0 m1 k0 k1 s0 s1 s2 s3 s4 s5 o0 o1 o2 o3 o4 vbp vbn late vdd 0 arbiter
+xarb ck_ref ck_fb ck_cell w0 w1 m0 m1 k0 k1 s0 s1 s2 s3 s4 s5 o0 o1 o2 o3 o4 vbp vbn late vdd vdd vdd vdd 0 arbiter
 Clate late 0 {1f*cscale}
 Cw_ck_ref ck_ref 0 {wire*cscale}
 Cw_ck_fb ck_fb 0 {wire*cscale}

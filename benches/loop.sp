@@ -6,6 +6,14 @@ closed loop on transistors
 .csparam settle_count={settle_count} settle_spread={settle_spread} tail_count={tail_count} pair_count={pair}
 
 vsupply vdd 0 {vdd}
+
+* the arbiter's groups, each on its own supply
+varbiter_tap_buffers vdd_arbiter_buffers 0 {vdd}
+varbiter_legs vdd_arbiter_legs 0 {vdd}
+varbiter_chains vdd_arbiter_chains 0 {vdd}
+varbiter_sampler vdd_arbiter_sampler 0 {vdd}
+varbiter_bias vdd_arbiter_bias 0 {vdd}
+
 vb0 b0 0 {band0*vdd}
 vb1 b1 0 {band1*vdd}
 vb2 b2 0 {band2*vdd}
@@ -45,7 +53,8 @@ vws1 ws1 0 pwl(0 0 {minus} 0 {minus+20p} {vdd})
 vdrive drive 0 {vdd}
 xdrive 0 drive src ref INVx2_ASAP7_75t_R
 xdll ref start b0 b1 b2 i0 i1 i2 i3 ws0 ws1 m0 m1 k0 k1 s0 s1 s2 s3 s4 s5 o0 o1 o2 o3 o4 clear
-+ p045 p090 p135 p180 p225 p270 p315 p360 clk4 w1 w2 w3 w4 w5 w6 w7 w8 late_r missing ready vctrl vdd 0 dll
++ p045 p090 p135 p180 p225 p270 p315 p360 clk4 w1 w2 w3 w4 w5 w6 w7 w8 late_r missing ready vctrl
++ vdd_arbiter_buffers vdd_arbiter_legs vdd_arbiter_chains vdd_arbiter_sampler vdd_arbiter_bias vdd 0 dll
 
 * sampler loads
 Cs045 p045 0 {10f*cscale}
@@ -64,7 +73,7 @@ Cs360 p360 0 {10f*cscale}
 
 * written vectors only
 .save v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8)
-+ v(late_r) v(missing) v(ws0) v(ws1) i(vsupply)
++ v(late_r) v(missing) v(ws0) v(ws1) i(vsupply) i(varbiter_tap_buffers) i(varbiter_legs) i(varbiter_chains) i(varbiter_sampler) i(varbiter_bias)
 
 .control
 set wr_vecnames
@@ -131,7 +140,7 @@ while running > 0
   resume
 end
 rusage all
-wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) v(ws0) v(ws1) i(vsupply)
+wrdata loop.txt v(xdll.ck000) v(xdll.ck360) v(vctrl) v(ready) v(clk4) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(w8) v(late_r) v(missing) v(ws0) v(ws1) i(vsupply) i(varbiter_tap_buffers) i(varbiter_legs) i(varbiter_chains) i(varbiter_sampler) i(varbiter_bias)
 echo "wire_used = $&wire_used"
 echo DONE
 .endc

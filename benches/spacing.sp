@@ -22,7 +22,7 @@ xmid mref vdd 0 midrail
 xdrive 0 vdd src ref INVx2_ASAP7_75t_R
 xpre ref line twin vdd 0 preamp
 xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref
-+ w1 w2 w3 w4 w5 w6 w7 w8 vbp vbn b0 b1 b2 vdd 0 delay_line
++ w1 w2 w3 w4 w5 w6 w7 w8 vbp vbn b0 b1 b2 vdd vdd 0 delay_line
 
 * sampler loads, the detector inputs on the loop buffers, the arbiter's source legs on its buffers
 Cs045 p045 0 {10f*cscale}

@@ -1,4 +1,4 @@
-.subckt delay_line line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss
+.subckt delay_line line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd_arbiter_buffers vdd vss
 
 * front dummy, eight cells, end dummy
 xd000 line ck000 vbp vbn band0 band1 band2 vdd vss delay_cell
@@ -39,16 +39,16 @@ xl360 ck360 lb360 vdd vss phase_buffer
 xl405 ck405 ld405 vdd vss phase_buffer
 
 * arbiter buffers, dummies where unused, each dummy loaded as the arbiter's two source legs
-xa000 ck000 ab000 vdd vss arbiter_buffer
-xa045 ck045 ab045 vdd vss arbiter_buffer
-xa090 ck090 ad090 vdd vss arbiter_buffer
-xa135 ck135 ad135 vdd vss arbiter_buffer
-xa180 ck180 ad180 vdd vss arbiter_buffer
-xa225 ck225 ad225 vdd vss arbiter_buffer
-xa270 ck270 ad270 vdd vss arbiter_buffer
-xa315 ck315 ad315 vdd vss arbiter_buffer
-xa360 ck360 ab360 vdd vss arbiter_buffer
-xa405 ck405 ad405 vdd vss arbiter_buffer
+xa000 ck000 ab000 vdd_arbiter_buffers vss arbiter_buffer
+xa045 ck045 ab045 vdd_arbiter_buffers vss arbiter_buffer
+xa090 ck090 ad090 vdd_arbiter_buffers vss arbiter_buffer
+xa135 ck135 ad135 vdd_arbiter_buffers vss arbiter_buffer
+xa180 ck180 ad180 vdd_arbiter_buffers vss arbiter_buffer
+xa225 ck225 ad225 vdd_arbiter_buffers vss arbiter_buffer
+xa270 ck270 ad270 vdd_arbiter_buffers vss arbiter_buffer
+xa315 ck315 ad315 vdd_arbiter_buffers vss arbiter_buffer
+xa360 ck360 ab360 vdd_arbiter_buffers vss arbiter_buffer
+xa405 ck405 ad405 vdd_arbiter_buffers vss arbiter_buffer
 Ca090 ad090 vss {16f*cscale}
 Ca135 ad135 vss {16f*cscale}
 Ca180 ad180 vss {16f*cscale}
@@ -75,7 +75,7 @@ xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
 xtp tw000 tpd vdd vss phase_buffer
 Cts tpd vss {10f*cscale}
 xtl tw000 tld vdd vss phase_buffer
-xta tw000 tad vdd vss arbiter_buffer
+xta tw000 tad vdd_arbiter_buffers vss arbiter_buffer
 Cta tad vss {16f*cscale}
 xts sclk tw000 mref tsd vdd vss saff
 

@@ -1,8 +1,8 @@
-.subckt dll ref start band0 band1 band2 icode0 icode1 icode2 icode3 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4 word1_r word2_r word3_r word4_r word5_r word6_r word7_r word8_r late_r missing ready vctrl vdd vss
+.subckt dll ref start band0 band1 band2 icode0 icode1 icode2 icode3 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 clear p045 p090 p135 p180 p225 p270 p315 p360 clk4 word1_r word2_r word3_r word4_r word5_r word6_r word7_r word8_r late_r missing ready vctrl vdd_arbiter_buffers vdd_arbiter_legs vdd_arbiter_chains vdd_arbiter_sampler vdd_arbiter_bias vdd vss
 
 * input, line and twin path
 xpre ref line twin vdd vss preamp
-xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd vss delay_line
+xline line twin ck000 ck360 p045 p090 p135 p180 p225 p270 p315 p360 lb000 lb360 ab000 ab045 ab360 sclk mref word1 word2 word3 word4 word5 word6 word7 word8 vbp vbn band0 band1 band2 vdd_arbiter_buffers vdd vss delay_line
 xmid mref vdd vss midrail
 
 * bias and loop
@@ -13,7 +13,9 @@ xcp up upb dn dnb icode0 icode1 icode2 icode3 ready vctrl vt pump_p pump_n vdd v
 Cloop vctrl vss {1p*cscale}
 
 * lock check on the taps through the arbiter's own buffers
-xarb ab000 ab360 ab045 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 vbp vbn late vdd vss arbiter
+* the arbiter's groups and its tap buffers have their own supply pins so that their power can be measured; all
+* are vdd in the product
+xarb ab000 ab360 ab045 wsel0 wsel1 mode0 mode1 kcode0 kcode1 step0 step1 step2 step3 step4 step5 offset0 offset1 offset2 offset3 offset4 vbp vbn late vdd_arbiter_legs vdd_arbiter_chains vdd_arbiter_sampler vdd_arbiter_bias vss arbiter
 
 * controller clock from the preamp, so it runs whenever the reference does; line gets the same load as twin
 xdclk twin dclk vdd vss phase_buffer

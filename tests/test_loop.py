@@ -30,8 +30,8 @@ def level(t, changes):
     return np.interp(t, points_t, points_v)
 
 
-def run_table(errors, late_changes=None, word="00001111", word_change=None, current=None):
-    """A loop run's table: ck360 errors per ck000 edge, clk4, word, late_r, missing and supply current."""
+def run_table(errors, late_changes=None, word="00001111", word_change=None, current=None, arbiter=None):
+    """A loop run's table: ck360 errors per ck000 edge, clk4, word, late_r, missing and supply currents."""
     stop = loop.DELAY + CYCLES * PERIOD
     plus = stop - 2 * loop.WINDOW_CYCLES * PERIOD
     minus = stop - loop.WINDOW_CYCLES * PERIOD
@@ -49,6 +49,8 @@ def run_table(errors, late_changes=None, word="00001111", word_change=None, curr
     table["v(ws0)"] = level(t, [plus, minus])
     table["v(ws1)"] = level(t, [minus])
     table["i(vsupply)"] = -np.full_like(t, 4e-3) if current is None else current(t)
+    for group in loop.ARBITER_GROUPS:
+        table[f"i(varbiter_{group})"] = -np.full_like(t, (arbiter or {}).get(group, 0.0))
     return table, plus, minus
 
 
@@ -88,6 +90,25 @@ def test_power_is_averaged_over_whole_clk4_periods():
     table, plus, minus = run_table(settled(-1e-12), current=current)
     held = figures(table)[2]
     assert held["power"] == pytest.approx((2e-3 + 4e-3 / 4) * VDD, rel=2e-3)
+
+
+def test_arbiter_power_by_group_adds_to_the_whole():
+    drawn = {"tap_buffers": 0.3e-3, "legs": 0.05e-3, "chains": 0.1e-3, "sampler": 0.02e-3, "bias": 0.7e-3}
+    table, plus, minus = run_table(settled(-1e-12), arbiter=drawn)
+    held = figures(table)[2]
+    assert held["arbiter_power"] == pytest.approx({group: value * VDD for group, value in drawn.items()}, rel=1e-6)
+    assert sum(held["arbiter_power"].values()) == pytest.approx(1.17e-3 * VDD, rel=1e-6)
+    assert held["power"] == pytest.approx((4e-3 + 1.17e-3) * VDD, rel=1e-6)
+
+
+def test_a_missing_arbiter_supply_fails(tmp_path):
+    table, plus, minus = run_table(settled(-1e-12))
+    names = [name for name in loop.COLUMNS if name != "i(varbiter_chains)"]
+    rows = np.column_stack([table[name] for name in names])
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    with pytest.raises(measure.MeasureError, match="varbiter_chains"):
+        measure.read_table(path, loop.COLUMNS)
 
 
 def test_window_read_the_wrong_way_round_is_outside():

@@ -26,8 +26,10 @@ WINDOW_CYCLES = 12
 RETIMED_CYCLES = 6
 DELAY = 50e-12
 WORD = [f"w{k}" for k in range(1, 9)]
+ARBITER_GROUPS = ("tap_buffers", "legs", "chains", "sampler", "bias")
 COLUMNS = (["time", "v(xdll.ck000)", "v(xdll.ck360)", "v(vctrl)", "v(ready)", "v(clk4)"]
-           + [f"v({w})" for w in WORD] + ["v(late_r)", "v(missing)", "v(ws0)", "v(ws1)", "i(vsupply)"])
+           + [f"v({w})" for w in WORD] + ["v(late_r)", "v(missing)", "v(ws0)", "v(ws1)", "i(vsupply)"]
+           + [f"i(varbiter_{group})" for group in ARBITER_GROUPS])
 
 
 def bits(value, count):
@@ -197,13 +199,16 @@ def lock_figures(table, vdd, period, release):
     # LAST whole cycles, a whole number of clk4 periods, so the divider's current averages out
     start = times[-LAST]
     current = -measure.average(t, table["i(vsupply)"], start, start + LAST * period)
+    arbiter_power = {group: -measure.average(t, table[f"i(varbiter_{group})"], start, start + LAST * period) * vdd
+                     for group in ARBITER_GROUPS}
     return times, errors, {
         "locked": measure.is_locked(errors, word, LAST) and all(w == word for w in words) and not missing,
         "word": word,
         "word_changes": sum(w != word for w in words),
         "inside": not any(late_plus) and all(late_minus),
         "missing": missing,
-        "power": current * vdd,
+        "power": current * vdd + sum(arbiter_power.values()),
+        "arbiter_power": arbiter_power,
     }
 
 
@@ -306,6 +311,9 @@ def main(argv=None):
         print(f"mean_error_ps = {measure.mean_error(errors, LAST) * 1e12:.3f}")
         print(f"ripple_ps = {np.ptp(errors[-LAST:]) * 1e12:.3f}")
         print(f"power_mw = {held['power'] * 1e3:.4f}")
+        print(f"arbiter_power_mw = {sum(held['arbiter_power'].values()) * 1e3:.4f}")
+        for group, power in held["arbiter_power"].items():
+            print(f"arbiter_{group}_mw = {power * 1e3:.4f}")
         try:
             track = model.track(fit, args.fref, band, icode, errors[:1], len(errors))
             parts = agreement(errors, track)
