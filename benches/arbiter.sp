@@ -22,18 +22,76 @@ Cw_ck_cell ck_cell 0 {wire*cscale}
 .csparam vdd={vdd}
 .csparam stop={stop}
 
-* reltol 1e-3 moves the pin timing by under 0.06 ps against 1e-4 at tt and halves the run
 .options method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-16
 .tran {tstep} {stop} 0 {tmax}
 .control
 * newton iteration from all zeros fails at ss_hot, so the operating point comes from a short transient
 optran 0 0 0 50p 5n 0
-run
+
+* events from include.sp: 1 opens a window at trtol 1 around a timed edge, 2 closes it, 3 takes a zero-mode
+* decision for the offset search; supply comes from include.sp too, since vdd names the supply node's vector once
+* the run starts
+* the starved stages and their filtered bias move slowly, and trtol 7 throughout shifts the pin timing of a
+* starved path by 0.1 to 0.8 ps
+option trtol=$&loose
+let started = 0
+let k = 0
+while k < events
+  let at = event_time[k]
+  stop when time > $&at
+  if started
+    resume
+  else
+    run
+    let started = 1
+  end
+  delete all
+  let kind = event_kind[k]
+  if kind = 1
+    option trtol=1
+  end
+  if kind = 2
+    option trtol=$&loose
+  end
+  if kind = 3
+    * keep the trial code when early, then apply the next trial, or the code found once the bits run out
+    let late_now = v(late)[length(v(late)) - 1]
+    if late_now < supply / 2
+      let code = code + bit
+    end
+    echo "zero search: code $&trial late $&late_now"
+    let bit = bit / 2
+    let trial = code
+    if bit >= 1
+      let trial = code + bit
+    end
+    let rest = trial
+    let weight = 16
+    let index = 4
+    while index >= 0
+      let level = 0
+      if rest >= weight
+        let level = supply
+        let rest = rest - weight
+      end
+      alter vo$&index = $&level
+      let weight = weight / 2
+      let index = index - 1
+    end
+  end
+  let k = k + 1
+end
+if started
+  resume
+else
+  run
+end
 rusage all
 set numdgt=12
 set wr_vecnames
 set wr_singlescale
-wrdata arbiter.txt v(tap_ref) v(tap_fb) v(tap_cell) v(xarb.sharp_ref) v(xarb.sharp_fb) v(late)
+wrdata arbiter.txt v(tap_ref) v(tap_fb) v(tap_cell) v(xarb.sharp_ref) v(xarb.sharp_fb) v(late) v(o0) v(o1) v(o2)
++ v(o3) v(o4)
 echo "wire_used = $&wire_used"
 echo DONE
 .endc

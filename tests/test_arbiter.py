@@ -202,7 +202,7 @@ def test_sources_place_the_edges_and_pins():
     assert crossing(found["vm0"], 0.35).size == 0
 
 
-def write_table(path, period, clocks, data, lates, skews=(0.0, 3 * PS, 0.0), vdd=0.7):
+def write_table(path, period, clocks, data, lates, skews=(0.0, 3 * PS, 0.0), vdd=0.7, code=16):
     time = np.arange(0, arbiter.LEAD + 3 * period, 0.5 * PS)
 
     def pulses(edges, width):
@@ -217,7 +217,9 @@ def write_table(path, period, clocks, data, lates, skews=(0.0, 3 * PS, 0.0), vdd
         late[(time > clocks[index] + 20 * PS)] = vdd * value
     columns = [time, pulses(starts, period / 2), pulses(starts + np.array(skews), period / 2),
                pulses(starts + period / 8, period / 2), pulses(clocks, 100 * PS), pulses(data, period / 2), late]
+    columns += [np.full_like(time, vdd * (code >> bit & 1)) for bit in range(5)]
     names = ["time", "v(tap_ref)", "v(tap_fb)", "v(tap_cell)", "v(xarb.sharp_ref)", "v(xarb.sharp_fb)", "v(late)"]
+    names += [f"v(o{bit})" for bit in range(5)]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in np.array(columns).T:
@@ -234,6 +236,10 @@ def test_read_known_answer(tmp_path):
     assert [row["raw"] for row in rows] == pytest.approx([-2.0 * PS, 4.5 * PS, 0.8 * PS], abs=0.05 * PS)
     assert [row["skew"] for row in rows] == pytest.approx([0, 3 * PS, 0], abs=0.05 * PS)
     assert [row["late"] for row in rows] == [False, True, True]
+    assert [row["clock"] for row in rows] == pytest.approx([40 * PS, 40 * PS, 300 * PS], abs=0.05 * PS)
+    assert [row["code"] for row in rows] == [16, 16, 16]
+    write_table(tmp_path / "coded.txt", period, clocks, data, [0, 1, 1], code=21)
+    assert [row["code"] for row in arbiter.read(tmp_path / "coded.txt", plan(), period, 0.7)] == [21, 21, 21]
 
 
 def test_read_rejects_a_skew_off_the_plan(tmp_path):
@@ -293,28 +299,41 @@ def test_grid_table_reads_each_run(tmp_path):
     assert rows["ff_cold", "1.8"][-1] == "no run"
 
 
-def synthetic_run(theta=3.0 * PS, offset_slope=0.22 * PS, spread=0.0):
-    """A chip whose pin timing follows the codes linearly, for running the bench's flow without ngspice."""
+def synthetic_run(theta=3.0 * PS, offset_slope=0.22 * PS, spread=0.0, seed_shift=0.0):
+    """A chip whose pin timing follows the codes linearly, for running the bench's flow without ngspice; a seeded
+    chip's pin timing sits seed_shift early."""
 
     def excess(step):
         return 190 * PS / (16 + step)
 
-    def run(env, folder, point, cycles, seed=None):
-        shift = spread * ((seed or 0) % 5 - 2)
+    def run(env, folder, point, cycles, seed=None, timing=None):
+        assert timing, "the bench times every run in windows"
+        shift = spread * ((seed or 0) % 5 - 2) - (seed_shift if seed else 0.0)
+        period = 1 / point["frequency"]
+        # the deck's offset search, as benches/arbiter.sp runs it
+        code, bit = 0, 1 << (arbiter.OFFSET_BITS - 1)
         rows = []
         for entry in cycles:
-            base = -2 * PS + offset_slope * entry["offset"] + shift
+            searched = entry["offset"] == arbiter.SEARCH
+            offset = (code + bit if bit >= 1 else code) if searched else entry["offset"]
+            base = -2 * PS + offset_slope * offset + shift
             stages = 9 + entry["kcode"]
+            clock = 0.2 * period
             if entry["mode"] == arbiter.ZERO:
                 raw = base
             elif entry["mode"] == arbiter.CALIBRATE:
-                raw = base + 1 / point["frequency"] / 8 - stages * excess(entry["step"])
+                raw = base + period / 8 - stages * excess(entry["step"])
+                clock = 0.6 * period
             else:
                 raw = base + 0.3 * PS + entry["skew"]
                 raw += {1: -excess(entry["step"]), 2: excess(entry["step"])}.get(entry["wsel"], 0.0)
-            rows.append({"raw": raw, "skew": entry["skew"], "late": raw > theta})
+            row = {"raw": raw, "skew": entry["skew"], "late": raw > theta, "clock": clock}
+            if searched:
+                row["offset"] = offset
+                if entry["mode"] == arbiter.ZERO and entry["role"] is not None:
+                    code, bit = (offset if not row["late"] else code), bit // 2
+            rows.append(row)
         return rows, 1.0
-
     return run
 
 
@@ -343,13 +362,9 @@ def test_bench_flow_on_a_synthetic_chip(monkeypatch, capsys, tmp_path):
 
 
 def test_bench_flow_when_the_zero_flip_lies_beyond_the_trim(monkeypatch, capsys, tmp_path):
-    monkeypatch.setattr(arbiter, "run", synthetic_run(theta=3.0 * PS))
     without_ngspice(monkeypatch, tmp_path)
-    nominal_run = arbiter.run
     # the seeds' pin timing sits 2.5 ps early, so their zero flips lie past code 31
-    monkeypatch.setattr(arbiter, "run", lambda env, folder, point, cycles, seed=None: (
-        [row | {"raw": row["raw"] - (2.5 * PS if seed else 0.0), "late": row["raw"] - (2.5 * PS if seed else 0.0) > 3.0 * PS}
-         for row in nominal_run(env, folder, point, cycles, seed)[0]], 1.0))
+    monkeypatch.setattr(arbiter, "run", synthetic_run(theta=3.0 * PS, seed_shift=2.5 * PS))
     assert arbiter.main(["--fref", "2e9"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["search_ends"] == "20"
@@ -382,3 +397,168 @@ def test_read_waits_for_a_slow_decision_and_refuses_one_that_never_comes(tmp_pat
     (tmp_path / "stuck.txt").write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(measure.MeasureError, match="logic level"):
         arbiter.read(tmp_path / "stuck.txt", plan(), period, 0.7)
+
+
+def timed_plan():
+    return [arbiter.cycle(), arbiter.cycle(role=("found", "none")), arbiter.cycle(arbiter.CALIBRATE, role=("step", 32)),
+            arbiter.cycle(), arbiter.cycle(arbiter.ZERO, role=("zero", 3))]
+
+
+def test_windows_open_before_the_edge_and_close_after_the_clock():
+    period = 500 * PS
+    timing = {arbiter.NORMAL: 0.2, arbiter.CALIBRATE: 0.6}
+    spans = arbiter.windows(timed_plan(), period, timing)
+    lead = arbiter.LEAD
+    # cycle 3 is not timed
+    expected = [(1 - arbiter.BEFORE, 1.2 + arbiter.AFTER), (2 - arbiter.BEFORE_CALIBRATE, 2.6 + arbiter.AFTER),
+                (4 - arbiter.BEFORE, 4.2 + arbiter.AFTER)]
+    assert np.array(spans) == pytest.approx(lead + np.array(expected) * period, abs=1e-18)
+
+
+def test_windows_merge_where_they_overlap():
+    period = 500 * PS
+    plan = [arbiter.cycle(arbiter.CALIBRATE, role=("step", 32)) for _ in range(3)]
+    spans = arbiter.windows(plan, period, {arbiter.NORMAL: 0.2, arbiter.CALIBRATE: 0.85})
+    assert len(spans) == 1
+    assert spans[0][0] == pytest.approx(arbiter.LEAD - arbiter.BEFORE_CALIBRATE * period, abs=1e-18)
+
+
+def test_windows_open_earlier_for_calibrate_and_end_before_the_stop():
+    period = 500 * PS
+    plan = [arbiter.cycle(), arbiter.cycle(), arbiter.cycle(arbiter.CALIBRATE, role=("step", 32))]
+    spans = arbiter.windows(plan, period, {arbiter.NORMAL: 0.2, arbiter.CALIBRATE: 0.95})
+    assert spans[0][0] == pytest.approx(arbiter.LEAD + (2 - arbiter.BEFORE_CALIBRATE) * period, abs=1e-18)
+    assert spans[0][1] < arbiter.LEAD + 3 * period
+
+
+def test_control_lists_the_events_in_time_order():
+    lines = arbiter.control([(1.0e-9, 1.2e-9), (2.0e-9, 2.5e-9)], 0.7, decide=[1.3e-9])
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "let events = 5" in lines and f"let loose = {arbiter.LOOSE}" in lines
+    times = [float(line.split("= ")[1]) for line in lines if line.startswith("let event_time[")]
+    kinds = [int(line.split("= ")[1]) for line in lines if line.startswith("let event_kind[")]
+    assert times == pytest.approx([1.0e-9, 1.2e-9, 1.3e-9, 2.0e-9, 2.5e-9])
+    assert kinds == [1, 2, 3, 1, 2]
+    assert "let trial = 16" in lines and "let bit = 16" in lines and "let code = 0" in lines
+
+
+def test_control_keeps_trtol_without_windows():
+    lines = arbiter.control([], 0.665)
+    assert "let events = 0" in lines and "let loose = 7" in lines and "let supply = 0.665" in lines
+    assert not any(line.startswith("let event_time") for line in lines)
+
+
+def test_decisions_come_after_each_searched_zero_cycle():
+    period = 500 * PS
+    plan = [arbiter.cycle(arbiter.ZERO, offset=arbiter.SEARCH, role=("zero", index)) for index in range(2)]
+    plan += [arbiter.cycle(arbiter.CALIBRATE, offset=arbiter.SEARCH),
+             arbiter.cycle(arbiter.CALIBRATE, offset=arbiter.SEARCH, role=("step", 32))]
+    assert arbiter.decisions_at(plan, period) == pytest.approx(
+        [arbiter.LEAD + arbiter.DECIDE * period, arbiter.LEAD + (1 + arbiter.DECIDE) * period])
+    assert arbiter.decisions_at(timed_plan(), period) == []
+
+
+def test_sources_leave_a_searched_offset_to_the_deck():
+    plan = [arbiter.cycle(arbiter.ZERO, offset=arbiter.SEARCH, role=("zero", 0)),
+            arbiter.cycle(arbiter.CALIBRATE, offset=arbiter.SEARCH, step=40)]
+    lines = arbiter.sources(plan, 500 * PS, 20 * PS, 0.7)
+    assert "vo4 o4 0 dc 0.7" in lines and "vo0 o0 0 dc 0" in lines
+    assert not any(line.startswith("vo3 o3 0 pwl") for line in lines)
+    found = parse([line for line in lines if not line.startswith("vo")])
+    assert crossing(found["vm1"], 0.35)[0] == pytest.approx(arbiter.LEAD + arbiter.CHANGE * 500 * PS + 5 * PS)
+    with pytest.raises(measure.MeasureError):
+        arbiter.sources(plan + [arbiter.cycle(offset=12)], 500 * PS, 20 * PS, 0.7)
+
+
+def test_searched_codes_follow_the_log_and_agree_with_the_waves():
+    plan = [arbiter.cycle(arbiter.ZERO, offset=arbiter.SEARCH, role=("zero", index)) for index in range(3)]
+    rows = [{"late": True}, {"late": False}, {"late": False}]
+    log = "noise\nzero search: code 16 late 0.69\nzero search: code 8 late 1.2e-05\nzero search: code 12 late 0.0\n"
+    assert arbiter.searched_codes(log, plan, rows, 0.7) == {0: 16, 1: 8, 2: 12}
+    with pytest.raises(measure.MeasureError, match="cycle 2"):
+        arbiter.searched_codes(log.replace("late 0.0", "late 0.65"), plan, rows, 0.7)
+    with pytest.raises(measure.MeasureError, match="2 decisions"):
+        arbiter.searched_codes("zero search: code 16 late 0.7\nzero search: code 8 late 0\n", plan, rows, 0.7)
+
+
+def test_clock_timing_takes_the_latest_of_each_mode():
+    period = 500 * PS
+    plan = timed_plan()
+    rows = [{"clock": value * period} for value in (0.9, 0.21, 0.58, 0.9, 0.19)]
+    assert arbiter.clock_timing(plan, rows, period, arbiter.NORMAL) == pytest.approx(0.21)
+    assert arbiter.clock_timing(plan, rows, period, arbiter.CALIBRATE) == pytest.approx(0.58)
+    rows[1]["clock"], rows[4]["clock"] = 0.17 * period, 0.23 * period
+    assert arbiter.clock_timing(plan, rows, period, arbiter.NORMAL) == pytest.approx(0.23)
+    with pytest.raises(measure.MeasureError):
+        arbiter.clock_timing(plan[:2], rows[:2], period, arbiter.CALIBRATE)
+
+
+def test_check_windows_refuses_a_clock_past_its_window():
+    period = 500 * PS
+    plan = timed_plan()
+    timing = {arbiter.NORMAL: 0.2, arbiter.CALIBRATE: 0.6}
+    spans = arbiter.windows(plan, period, timing)
+    rows = [{"clock": value * period} for value in (0.9, 0.2, 0.6, 0.9, 0.2)]
+    arbiter.check_windows(plan, rows, period, spans)
+    rows[4]["clock"] = 0.28 * period
+    with pytest.raises(measure.MeasureError, match="cycle 4"):
+        arbiter.check_windows(plan, rows, period, spans)
+
+
+def test_settled_takes_the_last_cycle_once_two_agree():
+    rows = [{"raw": 3.0 * PS}, {"raw": 3.02 * PS}]
+    assert arbiter.settled(rows, "code 16") is rows[-1]
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        arbiter.settled([{"raw": 3.0 * PS}, {"raw": 3.1 * PS}], "code 16")
+    with pytest.raises(measure.MeasureError):
+        arbiter.settled(rows[:1], "code 16")
+
+
+def test_gap_lies_between_the_last_early_and_the_first_late_code():
+    zero = {0: (0.0, False), 10: (1.0, False), 11: (1.1, True), 31: (3.0, True)}
+    assert arbiter.gap(zero) == []
+    zero = {0: (0.0, False), 10: (1.0, False), 14: (1.5, True), 31: (3.0, True)}
+    assert arbiter.gap(zero) == [11, 12, 13]
+
+
+@pytest.mark.parametrize("late, direction", [(False, 1), (True, -1)])
+def test_gap_refuses_a_flip_beyond_the_codes(late, direction):
+    with pytest.raises(arbiter.OutOfRange) as error:
+        arbiter.gap({code: (0.1 * code, late) for code in (0, 10, 31)})
+    assert error.value.direction == direction
+
+
+def test_zero_flip_known_answer():
+    zero = {code: (0.1 * PS * code, code >= 14) for code in range(10, 22)}
+    offset, sampler = arbiter.zero_flip(zero)
+    assert offset == 13
+    assert sampler == pytest.approx(1.35 * PS, abs=1e-17)
+
+
+def test_predict_flip_from_the_trim_ends():
+    period, stages = 500 * PS, 10
+
+    def timing(code):
+        return -1 * PS + period / 8 - stages * 190 * PS / (13 + code)
+
+    ends = {16: timing(16), 63: timing(63)}
+    assert arbiter.predict_flip(-1 * PS, ends, timing(30), stages, period) == 30
+    assert arbiter.predict_flip(-1 * PS, {63: ends[63], 16: ends[16]}, timing(44.4), stages, period) == 44
+    with pytest.raises(measure.MeasureError):
+        arbiter.predict_flip(-1 * PS, {16: ends[63], 63: ends[16]}, timing(30), stages, period)
+    with pytest.raises(measure.MeasureError):
+        arbiter.predict_flip(-1 * PS, ends, -1 * PS + period, stages, period)
+
+
+@pytest.mark.parametrize("centre, first", [(30, 22), (3, 0), (61, 47)])
+def test_fine_codes_stay_inside_the_trim(centre, first):
+    codes = arbiter.fine_codes(centre)
+    assert codes == list(range(first, first + 17, 2))
+
+
+def test_zero_plan_guards_each_jump():
+    plan = arbiter.zero_plan([0, 10, 11, 12, 31], 32, 1, guarded=True)
+    assert [(entry["offset"], entry["role"] is not None) for entry in plan] == [
+        (0, False), (0, True), (10, False), (10, True), (11, True), (12, True), (31, False), (31, True)]
+    assert all(entry["mode"] == arbiter.ZERO and entry["step"] == 32 for entry in plan)
+    assert len(arbiter.zero_plan([0, 10], 32, 1)) == 2

@@ -2,6 +2,7 @@ import argparse
 from concurrent import futures
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,8 +22,17 @@ STEP_BITS = 6
 RESULTS = 4
 OFFSET_RESET = 16
 STEP_RESET = 32
-# zero-mode codes a seed runs around the nominal flip
-ZERO_SPAN = (-3, 4)
+# the nominal chip's zero codes: the trim's ends and a span around code 16, where the reference side's cells put
+# the flip
+NOMINAL_ZERO = (0,) + tuple(range(10, 22)) + (31,)
+# fine step codes either side of the predicted flip, every second code
+FINE_SPAN = 8
+# cycles at each step code of the nominal curves; a change of 2 codes leaves 1.2, 0.13 and 0.014 ps in the
+# first three cycles, as the trimmed bias settles
+SETTLE = 3
+# cycles at each end of the step trim, from the operating point; its last two must agree
+ENDS_SETTLE = 4
+SETTLED = 0.05e-12
 LEAD = 0.4e-9
 CHANGE = 0.8
 TIME_STEP = 1e-12
@@ -30,12 +40,23 @@ TIME_STEP = 1e-12
 MAX_STEP = 5e-12
 FINE_STEP = 2e-12
 TOLERANCE = 0.3e-12
-RETRIES = 6
 # seeds run side by side, one ngspice thread each
 WORKERS = 2
-# validation ramps at the nominal codes, either side of the edge that the pin timing predicts
-RAMP = (-0.5e-12, -0.25e-12, 0.0, 0.25e-12, 0.5e-12)
 NORMAL, ZERO, CALIBRATE = 0, 1, 2
+# trtol between the windows; the windows themselves run at 1
+LOOSE = 20
+# windows open this share of a period before a timed cycle's reference edge and close this long after its sampler
+# clock; a calibrate cycle opens earlier, as its chain still carries the previous fall
+BEFORE = 0.05
+BEFORE_CALIBRATE = 0.1
+AFTER = 0.1
+# sampler clock after the reference tap, in periods, for the nominal runs, which measure it for the rest; a
+# calibrate window keeps at least the generous end, since a slower step code than the trim's ends clocks later
+GENEROUS = {NORMAL: 0.35, CALIBRATE: 0.85}
+# offset of a cycle whose code the deck's own offset search sets; it takes each decision this share of a period
+# after the cycle's reference edge, once late has resolved and before the next cycle's window
+SEARCH = "search"
+DECIDE = 0.75
 WSEL = {"none": 0, "wsel0": 1, "wsel1": 2}
 HOLD = 3
 STAIRCASE = 8
@@ -208,7 +229,15 @@ def sources(cycles, period, ramp, vdd):
             "w0": lambda c: c["wsel"] & 1, "w1": lambda c: c["wsel"] >> 1 & 1,
             "k0": lambda c: c["kcode"] & 1, "k1": lambda c: c["kcode"] >> 1 & 1}
     pins.update({f"s{bit}": (lambda c, bit=bit: c["step"] >> bit & 1) for bit in range(STEP_BITS)})
-    pins.update({f"o{bit}": (lambda c, bit=bit: c["offset"] >> bit & 1) for bit in range(OFFSET_BITS)})
+    searched = [entry["offset"] == SEARCH for entry in cycles]
+    if any(searched):
+        # the deck's search drives the offset pins, from the first trial code
+        if not all(searched):
+            raise measure.MeasureError("a plan with an offset search sets no offset code of its own")
+        first = 1 << (OFFSET_BITS - 1)
+        lines += [f"vo{bit} o{bit} 0 dc {(first >> bit & 1) * vdd:.6g}" for bit in range(OFFSET_BITS)]
+    else:
+        pins.update({f"o{bit}": (lambda c, bit=bit: c["offset"] >> bit & 1) for bit in range(OFFSET_BITS)})
     for node, value in pins.items():
         points = [(0.0, value(cycles[0]) * vdd)]
         for index in range(1, len(cycles)):
@@ -224,10 +253,12 @@ def read(path, cycles, period, vdd):
     """Pin timing (feedback less reference at the sampler, less the input skew) and late of every cycle.
 
     raw is t(data) - t(clock) at the sampler's inputs; the cycle is late when raw exceeds the sampler's own
-    threshold. skew is the measured feedback tap less the reference tap, which must follow the plan.
+    threshold. skew is the measured feedback tap less the reference tap, which must follow the plan, and code the
+    offset code on the pins at the reference tap's edge.
     """
+    pins = [f"v(o{bit})" for bit in range(OFFSET_BITS)]
     table = measure.read_table(path, ["time", "v(tap_ref)", "v(tap_fb)", "v(tap_cell)", "v(xarb.sharp_ref)",
-                                      "v(xarb.sharp_fb)", "v(late)"])
+                                      "v(xarb.sharp_fb)", "v(late)"] + pins)
     time = table["time"]
     level = vdd / 2
     taps = measure.crossings(time, table["v(tap_ref)"], level)
@@ -254,7 +285,12 @@ def read(path, cycles, period, vdd):
             value = np.interp(clock + 0.9 * period, time, table["v(late)"])
         if 0.2 * vdd < value < 0.8 * vdd:
             raise measure.MeasureError(f"{path}: late at {value:.3f} V in cycle {index}, not a logic level")
-        rows.append({"raw": edge - clock, "skew": skew, "late": bool(value > level)})
+        levels = [np.interp(tap, time, table[pin]) for pin in pins]
+        if any(0.2 * vdd < value < 0.8 * vdd for value in levels):
+            raise measure.MeasureError(f"{path}: an offset pin is not a logic level in cycle {index}")
+        code = sum(1 << bit for bit, value in enumerate(levels) if value > level)
+        rows.append({"raw": edge - clock, "skew": skew, "late": bool(value > level), "clock": clock - tap,
+                     "code": code})
     return rows
 
 
@@ -267,13 +303,102 @@ def _nearest(edges, at, within, what):
     return float(found)
 
 
-def run(env, folder, point, cycles, seed=None):
-    """Run a plan at the operating point; returns the rows of read() and the CPU seconds."""
+def windows(cycles, period, timing):
+    """Start and end times of the tight-tolerance windows around the timed cycles, overlapping ones merged.
+
+    timing gives the sampler clock after the reference tap, in periods, for NORMAL (zero mode too) and CALIBRATE.
+    """
+    spans = []
+    stop = LEAD + len(cycles) * period
+    for index, entry in enumerate(cycles):
+        if entry["role"] is None:
+            continue
+        calibrate = entry["mode"] == CALIBRATE
+        start = LEAD + index * period
+        on = start - (BEFORE_CALIBRATE if calibrate else BEFORE) * period
+        off = min(start + (timing[CALIBRATE if calibrate else NORMAL] + AFTER) * period, stop - period / 100)
+        if spans and on <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], off)
+        else:
+            spans.append([on, off])
+    return [tuple(span) for span in spans]
+
+
+def decisions_at(cycles, period):
+    """Times at which the deck's offset search reads late, one for each searched cycle that is timed."""
+    return [LEAD + (index + DECIDE) * period for index, entry in enumerate(cycles)
+            if entry["offset"] == SEARCH and entry["mode"] == ZERO and entry["role"] is not None]
+
+
+def control(spans, vdd, decide=()):
+    """Lines of include.sp that hand the deck its events, the supply and the offset search's first trial code.
+
+    spans are the tight-tolerance windows and decide the times of the offset search's decisions. Without spans
+    ngspice's trtol of 7 holds throughout.
+    """
+    events = sorted([(on, 1) for on, _ in spans] + [(off, 2) for _, off in spans] + [(at, 3) for at in decide])
+    first = 1 << (OFFSET_BITS - 1)
+    lines = [".control", f"let events = {len(events)}", f"let loose = {LOOSE if spans else 7}",
+             f"let supply = {vdd:.6g}", "let code = 0", f"let bit = {first}", f"let trial = {first}"]
+    if events:
+        lines += [f"let event_time = vector({len(events)})", f"let event_kind = vector({len(events)})"]
+    for index, (at, kind) in enumerate(events):
+        lines += [f"let event_time[{index}] = {at:.6e}", f"let event_kind[{index}] = {kind}"]
+    return lines + [".endc"]
+
+
+def searched_codes(log, cycles, rows, vdd):
+    """Trial codes of the deck's offset search from its log, checked against the decisions read from the waves."""
+    found = re.findall(r"(?m)^zero search: code (\d+) late (\S+)\s*$", log)
+    timed = [index for index, entry in enumerate(cycles)
+             if entry["offset"] == SEARCH and entry["mode"] == ZERO and entry["role"] is not None]
+    if len(found) != len(timed):
+        raise measure.MeasureError(f"the offset search logged {len(found)} decisions for {len(timed)} cycles")
+    codes = {}
+    for index, (code, level) in zip(timed, found):
+        late = float(level) > vdd / 2
+        if late != rows[index]["late"]:
+            raise measure.MeasureError(f"cycle {index}: the offset search read late {late}, the waves "
+                                       f"{rows[index]['late']}")
+        codes[index] = int(code)
+    return codes
+
+
+def clock_timing(cycles, rows, period, mode):
+    """Latest sampler clock after the reference tap, in periods, of the timed cycles in mode (CALIBRATE, or NORMAL
+    for normal and zero mode)."""
+    found = [row["clock"] / period for entry, row in zip(cycles, rows)
+             if entry["role"] is not None and (entry["mode"] == CALIBRATE) == (mode == CALIBRATE)]
+    if not found:
+        raise measure.MeasureError("the clock timing needs a timed cycle in that mode")
+    return float(max(found))
+
+
+def check_windows(cycles, rows, period, spans):
+    """Each timed cycle's sampler clock lies inside a window, at least half the margin before its end."""
+    for index, (entry, row) in enumerate(zip(cycles, rows)):
+        if entry["role"] is None:
+            continue
+        clock = LEAD + index * period + row["clock"]
+        if not any(on < clock and clock + AFTER * period / 2 <= off for on, off in spans):
+            raise measure.MeasureError(f"cycle {index}: the sampler clock at {clock * 1e9:.4f} ns lies outside its "
+                                       "tight-tolerance window")
+
+
+def run(env, folder, point, cycles, seed=None, timing=None):
+    """Run a plan at the operating point; returns the rows of read() and the CPU seconds.
+
+    With timing, the timed cycles run at trtol 1 in windows placed by it, and the rest at LOOSE. Each row carries
+    the offset code on the pins: for a searched cycle the code that the deck's search tried, and after the search
+    the code found.
+    """
     period = 1 / point["frequency"]
     stop = LEAD + len(cycles) * period
     params = {"vctrl": point["vctrl"], "stop": stop, "tstep": TIME_STEP, "tmax": MAX_STEP,
               "mismatch": 0 if seed is None else 1}
+    spans = windows(cycles, period, timing) if timing else []
     extra = sources(cycles, period, point["ramp"], env["vdd"])
+    extra += control(spans, env["vdd"], decisions_at(cycles, period))
     try:
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params, seed=seed, extra=extra)
     except spice.SimulationError as error:
@@ -284,7 +409,23 @@ def run(env, folder, point, cycles, seed=None):
         folder = Path(folder) / "fine"
         _, cpu = spice.bench(env, "arbiter.sp", folder, params=params | {"tmax": FINE_STEP}, seed=seed, extra=extra)
         cpu += lost
-    return read(Path(folder) / "arbiter.txt", cycles, period, env["vdd"]), cpu
+    rows = read(Path(folder) / "arbiter.txt", cycles, period, env["vdd"])
+    if spans:
+        check_windows(cycles, rows, period, spans)
+    if any(entry["offset"] == SEARCH for entry in cycles):
+        codes = searched_codes((Path(folder) / "arbiter.log").read_text(errors="replace"), cycles, rows, env["vdd"])
+        early = [code for index, code in codes.items() if not rows[index]["late"]]
+        found = max(early, default=0)
+        # guards ahead of the search hold its first trial, and every cycle after it the code found
+        expected = [codes.get(index, codes[min(codes)] if index < min(codes) else found)
+                    for index in range(len(cycles))]
+    else:
+        expected = [entry["offset"] for entry in cycles]
+    for index, (row, code) in enumerate(zip(rows, expected)):
+        if row["code"] != code:
+            raise measure.MeasureError(f"{folder}: cycle {index} ran at offset code {row['code']}, not {code}")
+        row["offset"] = code
+    return rows, cpu
 
 
 # operating point
@@ -352,29 +493,39 @@ def operating_point(env, band, frequency, folder):
 
 # calibration on the measured curves
 
-def zero_plan(codes, step, kvalue):
-    return [cycle(ZERO, step=step, offset=code, kcode_value=kvalue, role=("zero", code)) for code in codes]
+def zero_plan(codes, step, kvalue, guarded=False):
+    """Zero-mode cycles at codes; guarded puts an untimed cycle ahead of any code more than one from the last."""
+    plan, last = [], None
+    for code in codes:
+        if guarded and (last is None or abs(code - last) > 1):
+            plan.append(cycle(ZERO, step=step, offset=code, kcode_value=kvalue))
+        plan.append(cycle(ZERO, step=step, offset=code, kcode_value=kvalue, role=("zero", code)))
+        last = code
+    return plan
 
 
-def calibrate_plan(codes, offset, kvalue):
-    """Two cycles a code, the first a guard: at ss_hot the edge takes most of a period through the chain, so a code
-    change always meets an edge in flight."""
+def calibrate_plan(codes, offset, kvalue, cycles=2, timed=1):
+    """cycles a code, the last timed of them: a new step code leaves the trimmed bias settling for a few cycles, and
+    at ss_hot the edge takes most of a period through the chain, so a code change always meets an edge in flight."""
     plan = []
     for code in codes:
-        plan += [cycle(CALIBRATE, step=code, offset=offset, kcode_value=kvalue),
-                 cycle(CALIBRATE, step=code, offset=offset, kcode_value=kvalue, role=("step", code))]
+        plan += [cycle(CALIBRATE, step=code, offset=offset, kcode_value=kvalue,
+                       role=("step", code) if index >= cycles - timed else None) for index in range(cycles)]
     return plan
 
 
 def normal_plan(offset, step, kvalue, tag, skews=None):
-    """The three settings, each at the skew where its edge is expected.
-
-    The two sides share the trimmed bias, so the pin timing moves about 6% less than the input skew; measured at the
-    edge, the threshold that the timing gives stays within the decision ramps' 0.25 ps steps.
-    """
+    """The three settings, each at the skew where its edge is expected, wsel1 after wsel0 as the controller
+    alternates them."""
     skews = skews or {"none": 0.0, "wsel0": 0.0, "wsel1": 0.0}
     return [cycle(NORMAL, wsel=name, step=step, offset=offset, skew=skews[name], kcode_value=kvalue, role=(tag, name))
             for name in ("none", "wsel0", "wsel1")]
+
+
+def expected_edges(frequency, stages):
+    """Skew of each setting's edge after the step calibration, where the bench times it."""
+    target = 1 / frequency / 8 / stages
+    return {"none": 0.0, "wsel0": target, "wsel1": -target}
 
 
 def rows_by_role(cycles, rows):
@@ -434,20 +585,32 @@ def calibrate(zero, step_raw, offset_run, limits=None, sampler=None, offset=None
             "step_trials": step_trials}
 
 
-def beyond_trim(env, folder, point, seed, kvalue, nominal, end, zero, curve, run_offset):
-    """Codes and sampler threshold of a chip whose zero-mode flip lies beyond the offset trim."""
+def beyond_trim(env, folder, point, seed, kvalue, nominal, end, zero, curve):
+    """Codes and sampler threshold of a chip whose offset search ends at the trim's end code end.
+
+    A zero-mode cycle at end is run first where the search did not try it, and a flip between it and its neighbour
+    is an ordinary one; otherwise the threshold comes from a skew ramp in normal mode at end.
+    """
+    step = nominal["step"]
     skews = [value * 1e-12 for value in np.arange(-3.0, 3.01, 0.25)]
-    plan = [cycle(offset=end, step=nominal["step"], kcode_value=kvalue, skew=skews[0])]
-    plan += [cycle(offset=end, step=nominal["step"], kcode_value=kvalue, skew=skew, role=("beyond", "none"))
-             for skew in skews]
-    rows, cpu = run(env, folder, point, plan, seed=seed)
-    found = rows_by_role(plan, rows)[("beyond", "none")]
-    edge = threshold([row["skew"] for row in found], [row["late"] for row in found])
-    nearest = min(found, key=lambda row: abs(row["skew"] - edge))
-    sampler = edge + nearest["raw"] - nearest["skew"]
+    plan = []
     if end not in zero:
-        raise measure.MeasureError(f"seed {seed}: offset code {end} was not run in zero mode")
-    chip = calibrate(zero, curve, run_offset, sampler=sampler, offset=end)
+        plan = [cycle(ZERO, offset=end, step=step, kcode_value=kvalue, role=role) for role in (None, ("zero", end))]
+    plan += [cycle(offset=end, step=step, kcode_value=kvalue, skew=skews[0])]
+    plan += [cycle(offset=end, step=step, kcode_value=kvalue, skew=skew, role=("beyond", "none")) for skew in skews]
+    rows, cpu = run(env, folder, point, plan, seed=seed, timing=nominal["timing"])
+    found = rows_by_role(plan, rows)
+    if ("zero", end) in found:
+        zero = zero | {end: (found[("zero", end)][0]["raw"], found[("zero", end)][0]["late"])}
+        try:
+            return {**calibrate(zero, curve, end), "cpu": cpu}
+        except OutOfRange:
+            pass
+    ramp = found[("beyond", "none")]
+    edge = threshold([row["skew"] for row in ramp], [row["late"] for row in ramp])
+    nearest = min(ramp, key=lambda row: abs(row["skew"] - edge))
+    sampler = edge + nearest["raw"] - nearest["skew"]
+    chip = calibrate(zero, curve, end, sampler=sampler, offset=end)
     return {**chip, "cpu": cpu}
 
 
@@ -456,50 +619,197 @@ def edges_from(rows, sampler):
     return {name: sampler - (row["raw"] - row["skew"]) for name, row in rows.items()}
 
 
-def chip_run(env, folder, point, seed, kvalue, nominal, nominal_curve, ramped):
-    """Offset and step codes of one chip from its curves, then its edges from one run at those codes."""
+def settled(rows, what):
+    """The last of a code's timed cycles, once the last two agree within SETTLED."""
+    if len(rows) < 2:
+        raise measure.MeasureError(f"{what}: {len(rows)} timed cycles, the settling check needs 2")
+    if abs(rows[-1]["raw"] - rows[-2]["raw"]) > SETTLED:
+        raise measure.MeasureError(f"{what}: the last two cycles differ by "
+                                   f"{abs(rows[-1]['raw'] - rows[-2]['raw']) * 1e12:.3f} ps, not settled")
+    return rows[-1]
+
+
+def zero_flip(zero):
+    """Offset code that the controller's search reaches on the zero decisions, and the sampler's threshold."""
+    try:
+        offset, _ = search(decisions({code: late for code, (_, late) in zero.items()}), OFFSET_BITS)
+        codes = sorted(zero)
+        sampler = threshold([zero[code][0] for code in codes], [zero[code][1] for code in codes])
+    except OutOfRange as error:
+        raise OutOfRange(str(error), error.direction, "offset") from None
+    return offset, sampler
+
+
+def gap(zero):
+    """Codes not run between the last early and the first late code run, where the flip lies."""
+    codes = sorted(zero)
+    index, _ = flip_fit([zero[code][1] for code in codes])
+    if index in (0, len(codes)):
+        raise OutOfRange("the zero flip lies outside the codes run", -1 if index == 0 else 1, "offset")
+    return list(range(codes[index - 1] + 1, codes[index]))
+
+
+def predict_flip(zero16, ends, threshold_at, stages, period):
+    """Step code where the calibrate-mode timing meets threshold_at, from the trim's two ends.
+
+    ends maps the step codes 16 and 63 to the timing at offset 16; a stage's excess over its fast copy is the
+    timing's shortfall from a cell's delay over K stages, and its inverse, the stage current, is nearly linear in the
+    code. threshold_at is the sampler's threshold moved back to offset 16.
+    """
+    stage = {code: (zero16 + period / 8 - raw) / stages for code, raw in ends.items()}
+    needed = (zero16 + period / 8 - threshold_at) / stages
+    if min(stage.values()) <= 0 or needed <= 0:
+        raise measure.MeasureError(f"stage excess of {min(min(stage.values()), needed) * 1e12:.3f} ps is not positive")
+    low, high = sorted(stage)
+    slope = (1 / stage[high] - 1 / stage[low]) / (high - low)
+    if slope <= 0:
+        raise measure.MeasureError("the stage does not shorten from step code 16 to 63")
+    return int(round(low + (1 / needed - 1 / stage[low]) / slope))
+
+
+def fine_codes(centre):
+    """Every second code within FINE_SPAN of centre, moved inside the trim."""
+    low = min(max(centre - FINE_SPAN, 0), 63 - 2 * FINE_SPAN)
+    return list(range(low, low + 2 * FINE_SPAN + 1, 2))
+
+
+def trim_end(env, folder, point, kvalue, code):
+    """Calibrate-mode timing of the nominal chip at one end of the step trim, once its last two cycles agree; a run
+    that has not settled is repeated with twice the cycles."""
     cpu = 0.0
-    centre = nominal["offset"]
-    for attempt in range(RETRIES + 1):
-        codes = [code for code in range(centre + ZERO_SPAN[0], centre + ZERO_SPAN[1] + 1) if 0 <= code < 32]
-        run_offset = min(max(centre, codes[0]), codes[-1])
-        plan = ([cycle(kcode_value=kvalue)]
-                + [cycle(kcode_value=kvalue, step=nominal["step"], role=("untrimmed", "none"))]
-                + zero_plan(codes, nominal["step"], kvalue)
-                + calibrate_plan([nominal["step"]], run_offset, kvalue))
-        rows, seconds = run(env, folder / f"seed{seed}" / f"curves{attempt}", point, plan, seed=seed)
+    for cycles in (ENDS_SETTLE, 2 * ENDS_SETTLE):
+        plan = calibrate_plan([code], OFFSET_RESET, kvalue, cycles, 2)
+        rows, seconds = run(env, Path(folder) / f"nominal_end{code}_{cycles}", point, plan, timing=GENEROUS)
+        cpu += seconds
+        timed = rows_by_role(plan, rows)[("step", code)]
+        try:
+            end = settled(timed, f"nominal step code {code}")
+            return {"raw": end["raw"], "clock": clock_timing(plan, rows, 1 / point["frequency"], CALIBRATE),
+                    "cpu": cpu}
+        except measure.MeasureError:
+            if cycles != ENDS_SETTLE:
+                raise
+
+
+def nominal_chip(env, folder, point, kvalue):
+    """The chip without mismatch: its reset edges, zero curve, trim ends and step curve, and the codes that the
+    controller's searches reach on them. Returns the figures, the curve every seed is fitted to and the CPU seconds.
+    """
+    frequency = point["frequency"]
+    period = 1 / frequency
+    stages = 9 + kvalue
+    expected = expected_edges(frequency, stages)
+    folder = Path(folder)
+    cpu = 0.0
+
+    # reset edges and zero curve at offset 16, and the step trim's ends in runs of their own that start at their
+    # code, since at ss_hot a jump from code 32 to 16 is still moving by 0.4 ps a cycle after five cycles
+    plan = [cycle(wsel="wsel1", skew=expected["wsel1"], kcode_value=kvalue),
+            cycle(wsel="wsel0", skew=expected["wsel0"], kcode_value=kvalue, role=("reset", "wsel0")),
+            cycle(wsel="wsel1", skew=expected["wsel1"], kcode_value=kvalue, role=("reset", "wsel1"))]
+    plan += zero_plan(NOMINAL_ZERO, STEP_RESET, kvalue, guarded=True)
+    with futures.ThreadPoolExecutor(WORKERS) as pool:
+        job = pool.submit(run, env, folder / "nominal", point, plan, timing=GENEROUS)
+        ends = dict(zip((16, 63), pool.map(lambda code: trim_end(env, folder, point, kvalue, code), (16, 63))))
+        rows, seconds = job.result()
+    cpu += seconds + sum(end["cpu"] for end in ends.values())
+    timing = {NORMAL: clock_timing(plan, rows, period, NORMAL),
+              CALIBRATE: max([GENEROUS[CALIBRATE]] + [end["clock"] for end in ends.values()])}
+    ends = {code: end["raw"] for code, end in ends.items()}
+    found = rows_by_role(plan, rows)
+    zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in NOMINAL_ZERO}
+
+    # zero codes inside the flip's gap, after a guard
+    missing = gap(zero)
+    if missing:
+        plan = zero_plan(missing, STEP_RESET, kvalue, guarded=True)
+        rows, seconds = run(env, folder / "nominal_zero", point, plan, timing=timing)
+        cpu += seconds
+        found_gap = rows_by_role(plan, rows)
+        zero.update({code: (found_gap[("zero", code)][0]["raw"], found_gap[("zero", code)][0]["late"])
+                     for code in missing})
+    offset, sampler = zero_flip(zero)
+    reset = edges_from({name: found[("reset", name)][0] for name in ("wsel0", "wsel1")}, sampler)
+
+    # step curve every second code around the predicted flip, at the nominal offset code
+    shift = zero[offset][0] - zero[OFFSET_RESET][0]
+    centre = predict_flip(zero[OFFSET_RESET][0], ends, sampler - shift, stages, period)
+    for attempt in range(2):
+        codes = fine_codes(centre)
+        plan = calibrate_plan(codes, offset, kvalue, SETTLE)
+        rows, seconds = run(env, folder / f"nominal_fine{attempt}", point, plan, timing=timing)
         cpu += seconds
         found = rows_by_role(plan, rows)
-        zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in codes}
+        fine = {code: found[("step", code)][0]["raw"] for code in codes}
         try:
-            # the seed's step curve is the nominal one moved to its own point; its flip lies within a few
-            # codes of the nominal's, where the slope differs from chip to chip by a few per cent
-            moved = found[("step", nominal["step"])][0]["raw"] - nominal_curve[nominal["step"]]
-            curve = {code: nominal_curve[code] + moved for code in range(64)}
-            chip = calibrate(zero, curve, run_offset)
+            calibrate(zero, fine, offset, limits=(codes[0], codes[-1]), sampler=sampler, offset=offset)
             break
         except OutOfRange as error:
-            if attempt == RETRIES or error.direction == 0 or error.trim != "offset":
-                raise measure.MeasureError(f"seed {seed}: {error}") from None
-            centre += error.direction * (ZERO_SPAN[1] - ZERO_SPAN[0] - 2)
-            if not 0 <= centre < 32:
-                # the search ends at the trim's end, which the controller reports; the sampler's threshold
-                # then comes from a skew ramp in normal mode at that code
-                end = 31 if error.direction > 0 else 0
-                chip = beyond_trim(env, folder / f"seed{seed}" / "beyond", point, seed, kvalue, nominal,
-                                   end, zero, curve, run_offset)
-                cpu += chip.pop("cpu")
-                break
-    untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
-    plan = [cycle(kcode_value=kvalue)] + normal_plan(chip["offset"], chip["step"], kvalue, "found", ramped)
-    rows, seconds = run(env, folder / f"seed{seed}" / "found", point, plan, seed=seed)
+            if attempt == 1:
+                raise measure.MeasureError(f"nominal step curve: {error}") from None
+            centre += error.direction * 2 * FINE_SPAN
+    merged = {code: raw + shift for code, raw in ends.items() if code not in fine}
+    merged.update(fine)
+    known = sorted(merged)
+    curve = {code: float(value) for code, value in
+             enumerate(np.interp(range(64), known, [merged[code] for code in known]))}
+    chip = calibrate(zero, {code: curve[code] for code in range(codes[0], codes[-1] + 1)}, offset,
+                     sampler=sampler, offset=offset)
+    return {"offset": offset, "step": chip["step"], "sampler": sampler, "timing": timing, "reset": reset,
+            "offset_step": (zero[31][0] - zero[0][0]) / 31,
+            "stage_at": {code: (zero[OFFSET_RESET][0] + period / 8 - raw) / stages for code, raw in ends.items()},
+            "curve": curve}, cpu
+
+
+def chip_run(env, folder, point, seed, kvalue, nominal):
+    """Offset code of one chip from the deck's own search, its step code from its calibrate-mode timing on the
+    nominal curve, then its edges from one run at those codes."""
+    step = nominal["step"]
+    timing = nominal["timing"]
+    folder = Path(folder) / f"seed{seed}"
+
+    # the controller's offset search after a guard, since the sampler's first decision from the operating point
+    # can go against a pin timing 0.2 ps past its threshold; then the calibrate-mode timing at the code found
+    plan = [cycle(ZERO, step=step, offset=SEARCH, kcode_value=kvalue)]
+    plan += [cycle(ZERO, step=step, offset=SEARCH, kcode_value=kvalue, role=("zero", index))
+             for index in range(OFFSET_BITS)]
+    plan += calibrate_plan([step], SEARCH, kvalue)
+    rows, cpu = run(env, folder / "curves", point, plan, seed=seed, timing=timing)
+    trials = [row["offset"] for entry, row in zip(plan, rows) if entry["mode"] == ZERO and entry["role"]]
+    zero = {row["offset"]: (row["raw"], row["late"]) for entry, row in zip(plan, rows)
+            if entry["mode"] == ZERO and entry["role"]}
+    measured = rows_by_role(plan, rows)[("step", step)][0]
+    offset = measured["offset"]
+    # the seed's step curve is the nominal one moved to its own point; its flip lies within a few codes of the
+    # nominal's, where the slope differs from chip to chip by a few per cent
+    moved = measured["raw"] - nominal["curve"][step]
+    curve = {code: nominal["curve"][code] + moved for code in range(64)}
+    # between the trim's ends the search has tried both codes either side of the flip
+    if at_end(offset, OFFSET_BITS):
+        chip = beyond_trim(env, folder / "beyond", point, seed, kvalue, nominal, offset, zero, curve)
+        cpu += chip.pop("cpu")
+    else:
+        try:
+            chip = calibrate(zero, curve, offset)
+        except OutOfRange as error:
+            raise measure.MeasureError(f"seed {seed}: {error}") from None
+        if chip["offset"] != offset:
+            raise measure.MeasureError(f"seed {seed}: the decisions give offset code {chip['offset']}, the deck's "
+                                       f"search {offset}")
+
+    # untrimmed offset at the reset offset code, then the three settings at the codes found
+    expected = expected_edges(point["frequency"], 9 + kvalue)
+    plan = [cycle(kcode_value=kvalue, step=step, role=("untrimmed", "none"))]
+    plan += normal_plan(chip["offset"], chip["step"], kvalue, "found", expected)
+    rows, seconds = run(env, folder / "found", point, plan, seed=seed, timing=timing)
     cpu += seconds
     found = rows_by_role(plan, rows)
+    untrimmed = edges_from({"none": found[("untrimmed", "none")][0]}, chip["sampler"])["none"]
     edges = edges_from({name: found[("found", name)][0] for name in WSEL}, chip["sampler"])
     print(f"seed {seed}: offset {untrimmed * 1e12:+.3f} ps untrimmed, {edges['none'] * 1e12:+.3f} ps at code "
           f"{chip['offset']}; step code {chip['step']}; edges {edges['wsel0'] * 1e12:+.3f} / "
           f"{edges['wsel1'] * 1e12:+.3f} ps", file=sys.stderr)
-    return {"seed": seed, "untrimmed": untrimmed, "edges": edges, **chip, "cpu": cpu}
+    return {"seed": seed, "untrimmed": untrimmed, "edges": edges, "trials": trials, **chip, "cpu": cpu}
 
 
 def main(argv=None):
@@ -519,90 +829,17 @@ def main(argv=None):
         cpu += seconds
         transistors(folder / "bias" / "arbiter_bias.sp")
 
-        # nominal chip: whole zero curve, step curve, then ramps at its codes
-        # at ss_hot the slowest codes take the edge through the chain in more than a period, so the sweep starts at
-        # 16 and goes lower only where the flip lies below it
-        steps_run = list(range(16, 64, 8)) + [63]
-        plan = ([cycle(kcode_value=kvalue)] + normal_plan(OFFSET_RESET, STEP_RESET, kvalue, "reset")
-                + zero_plan(range(32), STEP_RESET, kvalue)
-                + calibrate_plan(steps_run, OFFSET_RESET, kvalue))
-        rows, seconds = run(env, folder / "nominal", point, plan)
+        nominal, seconds = nominal_chip(env, folder, point, kvalue)
         cpu += seconds
         transistors(folder / "nominal" / "arbiter.sp")
-        found = rows_by_role(plan, rows)
-        zero = {code: (found[("zero", code)][0]["raw"], found[("zero", code)][0]["late"]) for code in range(32)}
-        step_raw = {code: found[("step", code)][0]["raw"] for code in steps_run}
-        reset = edges_from({name: found[("reset", name)][0] for name in WSEL}, threshold(
-            [zero[code][0] for code in range(32)], [zero[code][1] for code in range(32)]))
-        try:
-            coarse = calibrate(zero, step_raw, OFFSET_RESET)
-        except OutOfRange as error:
-            if error.direction != -1:
-                raise
-            low_codes = [0, 4, 8, 12]
-            plan = [cycle(CALIBRATE, step=low_codes[0], kcode_value=kvalue)]
-            plan += calibrate_plan(low_codes, OFFSET_RESET, kvalue)
-            rows, seconds = run(env, folder / "nominal_low", point, plan)
-            cpu += seconds
-            found = rows_by_role(plan, rows)
-            step_raw.update({code: found[("step", code)][0]["raw"] for code in low_codes})
-            steps_run = sorted(step_raw)
-            coarse = calibrate(zero, step_raw, OFFSET_RESET)
-
-        # nominal chip: step curve every second code around the coarse flip, at its own offset code
-        fine_codes = [code for code in range(coarse["step"] - 8, coarse["step"] + 9, 2) if 0 <= code < 64]
-        plan = [cycle(CALIBRATE, step=fine_codes[0], offset=coarse["offset"], kcode_value=kvalue)]
-        plan += calibrate_plan(fine_codes, coarse["offset"], kvalue)
-        rows, seconds = run(env, folder / "nominal_fine", point, plan)
-        cpu += seconds
-        found = rows_by_role(plan, rows)
-        shift = zero[coarse["offset"]][0] - zero[OFFSET_RESET][0]
-        merged = {code: value + shift for code, value in step_raw.items() if code not in fine_codes}
-        merged.update({code: found[("step", code)][0]["raw"] for code in fine_codes})
-        codes = sorted(merged)
-        nominal_curve = {code: float(value) for code, value in
-                         enumerate(np.interp(range(64), codes, [merged[code] for code in codes]))}
-        nominal = calibrate(zero, {code: nominal_curve[code] for code in range(fine_codes[0], fine_codes[-1] + 1)},
-                            coarse["offset"])
-        offset_step = (zero[31][0] - zero[0][0]) / 31
-        # one stage's excess at a step code, from the calibrate-mode timing at offset 16 against zero mode there
-        stage_at = {code: (zero[OFFSET_RESET][0] + 1 / frequency / 8 - step_raw[code]) / stages
-                    for code in (16, 63)}
-
-        # nominal chip at its codes: edges from timing, and the same edges from decision ramps
-        target = 1 / frequency / 8 / stages
-        expected = {"none": 0.0, "wsel0": target, "wsel1": -target}
-        plan = [cycle(kcode_value=kvalue)] + normal_plan(nominal["offset"], nominal["step"], kvalue, "found", expected)
-        rows, seconds = run(env, folder / "nominal_found", point, plan)
-        cpu += seconds
-        found = rows_by_role(plan, rows)
-        predicted = edges_from({name: found[("found", name)][0] for name in WSEL}, nominal["sampler"])
-        # each edge as the controller meets it: the other setting at the same skew just before, late before the
-        # upper edge and early before the lower one
-        ramps = []
-        for name, other in (("wsel0", "wsel1"), ("wsel1", "wsel0")):
-            for delta in RAMP:
-                for setting, role in ((other, None), (name, ("ramp", name))):
-                    ramps.append(cycle(wsel=setting, step=nominal["step"], offset=nominal["offset"],
-                                       skew=predicted[name] + delta, kcode_value=kvalue, role=role))
-        ramps += [cycle(step=nominal["step"], offset=nominal["offset"], skew=predicted["none"] + delta,
-                        kcode_value=kvalue, role=("ramp", "none")) for delta in RAMP]
-        plan = [cycle(wsel="wsel1", step=nominal["step"], offset=nominal["offset"], kcode_value=kvalue)] + ramps
-        rows, seconds = run(env, folder / "nominal_ramps", point, plan)
-        cpu += seconds
-        found = rows_by_role(plan, rows)
-        ramped = {name: threshold([row["skew"] for row in found[("ramp", name)]],
-                                  [row["late"] for row in found[("ramp", name)]]) for name in WSEL}
-        agreement = max(abs(ramped[name] - predicted[name]) for name in WSEL)
         print(f"nominal: offset code {nominal['offset']}, step code {nominal['step']}, sampler threshold "
-              f"{nominal['sampler'] * 1e12:+.3f} ps; edges from timing "
-              + " ".join(f"{name} {predicted[name] * 1e12:+.3f}" for name in WSEL) + ", from ramps "
-              + " ".join(f"{name} {ramped[name] * 1e12:+.3f}" for name in WSEL) + " ps", file=sys.stderr)
+              f"{nominal['sampler'] * 1e12:+.3f} ps; sampler clock {nominal['timing'][NORMAL]:.3f} and "
+              f"{nominal['timing'][CALIBRATE]:.3f} of a period after the tap in normal and calibrate mode",
+              file=sys.stderr)
 
         # seeds, two side by side, each in its own folders
         with futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda seed: chip_run(env, folder, point, seed, kvalue, nominal, nominal_curve,
-                                                          ramped), SEEDS))
+            results = list(pool.map(lambda seed: chip_run(env, folder, point, seed, kvalue, nominal), SEEDS))
         cpu += sum(result.pop("cpu") for result in results)
         untrimmed = [result["untrimmed"] for result in results]
         trimmed = [result["edges"]["none"] for result in results]
@@ -615,8 +852,10 @@ def main(argv=None):
         return 1
 
     cell = 1 / frequency / 8
-    stage_before = [(reset["wsel0"] - reset["wsel1"]) / 2]
+    stage_before = [(nominal["reset"]["wsel0"] - nominal["reset"]["wsel1"]) / 2]
     stage_after = [(result["edges"]["wsel0"] - result["edges"]["wsel1"]) / 2 for result in results]
+    offset_step = nominal["offset_step"]
+    stage_at = nominal["stage_at"]
     print(f"offset_ps = {worst(untrimmed) * 1e12:.3f}")
     print(f"window_ps = {least * 1e12:.3f}")
     print(f"window_ps = {largest * 1e12:.3f}")
@@ -640,7 +879,6 @@ def main(argv=None):
     print(f"stage_code63_ps = {stage_at[63] * 1e12:.3f}")
     print(f"stage_span = {stage_at[16] / stage_at[63]:.3f}")
     print(f"search_ends = {failed}")
-    print(f"ramp_agreement_ps = {agreement * 1e12:.3f}")
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"tap_ramp_ps = {point['ramp'] * 1e12:.2f}")
