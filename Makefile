@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop loops arbiter-grid delay-line flow wire2 crossings diffusion test pytest signoff report clean
+.PHONY: all setup netlists loop loops arbiter-grid arbiter-method delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -41,6 +41,15 @@ arbiter-grid: setup netlists
 		signoff sim $(CONFIG) arbiter -D fref=$(f) --corner $(c) -j 1 --out build/arbiter_grid/$(c)_$(f) \
 		> build/arbiter_grid/$(c)_$(f).log 2>&1 &)) wait
 	python3 -m vibra.arbiter_grid build/arbiter_grid doc/arbiter_grid.rst
+
+# outside ci: the arbiter bench at each corner, then the runs that check how it measures from its header and netlist
+arbiter-method: setup netlists
+	@mkdir -p build/arbiter_method
+	$(foreach c,$(LOOP_CORNERS),\
+		signoff sim $(CONFIG) arbiter --corner $(c) -j 1 --out build/arbiter_method/$(c) \
+		> build/arbiter_method/$(c).log 2>&1;)
+	python3 -m vibra.arbiter_method build/arbiter_method/checks doc/arbiter_method.rst \
+		$(foreach c,$(LOOP_CORNERS),build/arbiter_method/$(c))
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
