@@ -337,3 +337,13 @@ def test_lock_point_out_of_reach_fails():
 def test_pump_code_nearest_current():
     fit = linear_fit()
     assert noise.pump_code(fit, 0.4, 101e-6 * 1.01) == 5
+
+
+def test_settling_is_the_last_change_of_delay_before_the_kicks():
+    period = 500e-12
+    delays = 61.7e-12 + 2e-15 * 0.5 ** np.arange(10)
+    inputs = 100e-12 + period * np.arange(10)
+    outputs = inputs + delays
+    drift = noise.settling(inputs, outputs, inputs[0], period, lead=6)
+    assert drift == pytest.approx(delays[5] - delays[4], abs=1e-20) and drift < 0
+    assert noise.settling(inputs, inputs + delays[::-1], inputs[0], period, lead=6) > 0

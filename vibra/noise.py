@@ -19,8 +19,11 @@ PAIRS = {"a": ("n0", "n1"), "b": ("n1", "n2"), "c": ("n3", "n4"), "d": ("n4", "n
 PARITY = {"a": 0, "b": 1, "c": 0, "d": 1}
 CHARGE = 0.5e-15
 KICK_WIDTH = 1e-12
-QUIET_CYCLES = 6
-LEAD_CYCLES = 11
+# the runs power up from nothing: the quiet run's last cycle places the kicks to well within a ps, and the kick run
+# holds its kicks until the cell delays move less than SETTLED_DRIFT from one cycle to the next
+QUIET_CYCLES = 4
+LEAD_CYCLES = 7
+SETTLED_DRIFT = 0.002e-12
 SOURCE_FALL = 50e-12
 RAIL = 0.03
 WINDOW_LEAD = 0.3
@@ -428,6 +431,12 @@ def _cycle_delay(inputs, outputs, expected):
     return inputs[index], later[0] - inputs[index]
 
 
+def settling(inputs, outputs, first, period, lead=LEAD_CYCLES):
+    """Change of a cell's delay over the last cycle before the kicks, from its input edge in cycle 0 at first."""
+    return (_cycle_delay(inputs, outputs, first + (lead - 1) * period)[1]
+            - _cycle_delay(inputs, outputs, first + (lead - 2) * period)[1])
+
+
 def kick_run(env, folder, vlock, band, period):
     """Impulse sensitivity of the first-stage node and of the output node of a loaded cell at vlock, and the
     cell delay's sensitivity to its own vbn and vbp.
@@ -488,6 +497,11 @@ def kick_run(env, folder, vlock, band, period):
     table, edges = _edges(Path(folder) / "kicks", vdd)
 
     result = {"cell_delay": cell_delay, "windows": windows, "cpu": quiet_cpu + kick_cpu, "devices": devices}
+    for cell in KICKED:
+        source, sink = PAIRS[cell]
+        drift = settling(edges[source], edges[sink], inputs[cell], period)
+        if abs(drift) > SETTLED_DRIFT:
+            raise measure.MeasureError(f"cell {cell} still moves {drift * 1e15:+.1f} fs a cycle before the first kick")
     samples = {"mid": [], "out": []}
     for cell in KICKED:
         times = [time for name, _, time in plan if name == cell]
@@ -548,14 +562,32 @@ def pump_noise(env, folder, vlock, icode):
     return {"frequency": table["frequency"], "white": white, "flicker": flicker, "cpu": cpu, "devices": devices}
 
 
-def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
+def line_noise(env, folder, vlock, band, period):
+    """The kick run and then the cell noise run that takes its bias sensitivities."""
+    kicks = kick_run(env, folder, vlock, band, period)
+    return kicks, cell_noise(env, folder, vlock, band, kicks["vbn"], kicks["vbp"])
+
+
+def noise_runs(env, folder, vlock, band, icode, period, runs=None, rank=0):
+    """The kick, cell and pump noise runs at a lock point; given runs, a model.Runs, the pump's run goes beside the
+    other two, at rank among the simulations that wait."""
+    if runs is None:
+        kicks, cell = line_noise(env, folder, vlock, band, period)
+        return {"kicks": kicks, "cell": cell, "pump": pump_noise(env, folder, vlock, icode)}
+    pump = runs.simulate(pump_noise, env, folder, vlock, icode, rank=rank)
+    kicks, cell = runs.simulate(line_noise, env, folder, vlock, band, period, rank=rank).result()
+    return {"kicks": kicks, "cell": cell, "pump": pump.result()}
+
+
+def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode, measured=None):
     """Random jitter at ck360 from 10 kHz to 1 GHz, an estimate from simulated sensitivities and .noise.
 
     kd is the line's K_d (s/V) at vlock, c_loop the loop capacitance that a uses, overlap the time up and down
-    are both on in lock, icode the pump code that gives a. A stage's white noise is taken at its held mid-rail
-    point over the whole of its sensitivity, which bounds it from above. The kit's model cards set no noise
-    parameters, so flicker comes from the BSIM-CMG defaults, and flicker_s gives the total with every flicker
-    density scaled by 10, 100 and 1000 as well.
+    are both on in lock, icode the pump code that gives a. measured holds the noise runs at that lock point, made
+    here when it is None. A stage's white noise is taken at its held mid-rail point over the whole of its
+    sensitivity, which bounds it from above. The kit's model cards set no noise parameters, so flicker comes from
+    the BSIM-CMG defaults, and flicker_s gives the total with every flicker density scaled by 10, 100 and 1000 as
+    well.
     """
     period = 1 / fref
     if not 0 < a < 2:
@@ -564,9 +596,9 @@ def budget(env, folder, fref, a, vlock, band, kd, c_loop, overlap, icode):
         raise measure.MeasureError(f"K_d = {kd:g} s/V is not positive")
     current = a * c_loop / kd
 
-    kicks = kick_run(env, folder, vlock, band, period)
-    cell = cell_noise(env, folder, vlock, band, kicks["vbn"], kicks["vbp"])
-    pump = pump_noise(env, folder, vlock, icode)
+    if measured is None:
+        measured = noise_runs(env, folder, vlock, band, icode, period)
+    kicks, cell, pump = measured["kicks"], measured["cell"], measured["pump"]
 
     frequency = grid(BOTTOM, min(TOP, fref / 2))
     white_current, flicker = {}, np.zeros_like(frequency)
@@ -646,10 +678,11 @@ def pump_code(fit, vlock, current):
     return int(np.argmin(np.abs(np.asarray(means) - current)))
 
 
-def jitter(env, folder, fit, fref, a, band=None, icode=None):
+def jitter(env, folder, fit, fref, a, band=None, icode=None, measured=None):
     """Random jitter at ck360 for the corner of env, an estimate; see budget for the returned figures.
 
     icode is the pump code that gives a; without it, the code whose current gives a on the loop capacitor alone.
+    measured holds noise runs already made at the lock point of band and icode.
     """
     period = 1 / fref
     if band is None:
@@ -658,7 +691,7 @@ def jitter(env, folder, fit, fref, a, band=None, icode=None):
     if icode is None:
         icode = pump_code(fit, vlock, a * fit.c_loop / kd)
     capacitance = fit.c_eff(icode)
-    result = budget(env, folder, fref, a, vlock, band, kd, capacitance, fit.overlap, icode)
+    result = budget(env, folder, fref, a, vlock, band, kd, capacitance, fit.overlap, icode, measured)
     result |= {"band": band, "vlock": vlock, "kd": kd, "icode": icode}
     return result
 
