@@ -1,4 +1,4 @@
-one loaded delay cell at one vctrl in every band
+one loaded delay cell at one vctrl in one band
 .include include.sp
 .csparam wire_used={wire}
 
@@ -6,7 +6,7 @@ one loaded delay cell at one vctrl in every band
 * every cell output a phase buffer with its sampler, a loop buffer, an arbiter buffer with its source legs and a
 * sampler input. Without the taps on its input the cell sees a sharper edge than in the line and reads up to 1%
 * short, and without the cells and taps after it or with a cell on the preamp's twin output it reads up to 0.9%
-* long in band 7. Each chain has its own bias, as the line has
+* long in band 7. Each band's chain runs on a bias of its own, as the line does
 .subckt chain src in out vctrl mref band0 band1 band2 vdd vss
 xbias vctrl vbp vbn pump_p pump_n vdd vss bias
 xdrive vss vdd src ref INVx2_ASAP7_75t_R
@@ -70,40 +70,30 @@ Cw_pump_n pump_n vss {wire*cscale}
 
 vsupply vdd 0 {vdd}
 xmid mref vdd 0 midrail
+vb0 b0 0 {band0*vdd}
+vb1 b1 0 {band1*vdd}
+vb2 b2 0 {band2*vdd}
 
-* a chain in each band, all at {vctrl}. The operating point of the chains fails at ff_cold unless it holds the
-* supply, the midrail and each bias (initial conditions in include.sp) and the chains' own nets (below)
+* the chain at {vctrl}. The operating point fails at ff_cold unless it holds the supply, the midrail and the bias
+* (initial conditions in include.sp) and the chain's own nets (below)
 vc vctrl 0 {vctrl}
-x0 src i0 o0 vctrl mref 0 0 0 vdd 0 chain
-x1 src i1 o1 vctrl mref vdd 0 0 vdd 0 chain
-x2 src i2 o2 vctrl mref 0 vdd 0 vdd 0 chain
-x3 src i3 o3 vctrl mref vdd vdd 0 vdd 0 chain
-x4 src i4 o4 vctrl mref 0 0 vdd vdd 0 chain
-x5 src i5 o5 vctrl mref vdd 0 vdd vdd 0 chain
-x6 src i6 o6 vctrl mref 0 vdd vdd vdd 0 chain
-x7 src i7 o7 vctrl mref vdd vdd vdd vdd 0 chain
+x src in out vctrl mref b0 b1 b2 vdd 0 chain
 
 * chain nets where a low input leaves them
-.ic v(x0.ref)={vdd} v(x0.line)={vdd} v(x0.twin)={vdd} v(i0)={vdd} v(o0)={vdd} v(x0.next)={vdd} v(x0.last)={vdd}
-.ic v(x1.ref)={vdd} v(x1.line)={vdd} v(x1.twin)={vdd} v(i1)={vdd} v(o1)={vdd} v(x1.next)={vdd} v(x1.last)={vdd}
-.ic v(x2.ref)={vdd} v(x2.line)={vdd} v(x2.twin)={vdd} v(i2)={vdd} v(o2)={vdd} v(x2.next)={vdd} v(x2.last)={vdd}
-.ic v(x3.ref)={vdd} v(x3.line)={vdd} v(x3.twin)={vdd} v(i3)={vdd} v(o3)={vdd} v(x3.next)={vdd} v(x3.last)={vdd}
-.ic v(x4.ref)={vdd} v(x4.line)={vdd} v(x4.twin)={vdd} v(i4)={vdd} v(o4)={vdd} v(x4.next)={vdd} v(x4.last)={vdd}
-.ic v(x5.ref)={vdd} v(x5.line)={vdd} v(x5.twin)={vdd} v(i5)={vdd} v(o5)={vdd} v(x5.next)={vdd} v(x5.last)={vdd}
-.ic v(x6.ref)={vdd} v(x6.line)={vdd} v(x6.twin)={vdd} v(i6)={vdd} v(o6)={vdd} v(x6.next)={vdd} v(x6.last)={vdd}
-.ic v(x7.ref)={vdd} v(x7.line)={vdd} v(x7.twin)={vdd} v(i7)={vdd} v(o7)={vdd} v(x7.next)={vdd} v(x7.last)={vdd}
+.ic v(x.ref)={vdd} v(x.line)={vdd} v(x.twin)={vdd} v(in)={vdd} v(out)={vdd} v(x.next)={vdd} v(x.last)={vdd}
 
-* the reference source vsrc is written into include.sp: a falling edge at the chain input to set the cells'
-* history and the measured rising edge after it, or at vpre a running clock whose last rising edge is measured
+* the reference source vsrc is written into include.sp: a falling edge at the chain input to set the cell's
+* history and the measured rising edge after it, or at vpre a running clock whose last rising edge is measured;
+* {stop} comes soon after the measured edge has settled
 
 .options method=trap reltol=1e-4
-.tran 1p {stop} 0 1p
+.tran 1p {stop} 0 {tmax}
 .control
 set wr_vecnames
 set wr_singlescale
 run
 rusage all
-wrdata model_cell.txt v(i0) v(o0) v(i1) v(o1) v(i2) v(o2) v(i3) v(o3) v(i4) v(o4) v(i5) v(o5) v(i6) v(o6) v(i7) v(o7)
+wrdata model_cell.txt v(in) v(out)
 echo "wire_used = $&wire_used"
 echo DONE
 .endc

@@ -1,6 +1,6 @@
-detector and pump from release, at three skews, and a fourth whose vctrl steps
+detector and pump from release at one skew, with vctrl held or stepped
 * include.sp sets the corner, the circuits, vlock, the code, release, stop, the reference source vsrc, the
-* feedback sources vfb0 to vfb3, each at its own skew, and vc3, the fourth pump's vctrl
+* feedback source vfb at the run's skew and the source vc of the pump's vctrl, held at vlock or stepped
 .include include.sp
 .csparam wire_used={wire}
 
@@ -39,22 +39,13 @@ vi3 i3 0 {icode3*vdd}
 * start low holds the pump's matching loop in its idle state until release
 vstart start 0 pwl(0 0 {release} 0 {release+20p} {vdd})
 
-* vctrl of each pump held at {vlock} through its own source, which reads the pump's charge; on a loop capacitor
-* the three vctrl part by up to 40 mV over the run and the comparisons are no longer alike
-vc0 c0 0 {vlock}
-vc1 c1 0 {vlock}
-vc2 c2 0 {vlock}
-x0 src fb0 start ready0 up0 dn0 c0 i0 i1 i2 i3 vdd 0 comparison
-x1 src fb1 start ready1 up1 dn1 c1 i0 i1 i2 i3 vdd 0 comparison
-x2 src fb2 start ready2 up2 dn2 c2 i0 i1 i2 i3 vdd 0 comparison
-x3 src fb3 start ready3 up3 dn3 c3 i0 i1 i2 i3 vdd 0 comparison
+* vctrl held at {vlock}, or stepped, through its own source, which reads the pump's charge; on a loop capacitor
+* the runs at the three skews part by up to 40 mV and the comparisons are no longer alike
+x src fb start ready up dn c i0 i1 i2 i3 vdd 0 comparison
 Cw_start start 0 {wire*cscale}
 
 * the operating point fails at ff_cold unless it holds the drivers and the bias (initial conditions in include.sp)
-.ic v(x0.a)={vdd} v(x0.b)={vdd} v(x0.ck_ref)={vdd} v(x0.ck_fb)={vdd}
-.ic v(x1.a)={vdd} v(x1.b)={vdd} v(x1.ck_ref)={vdd} v(x1.ck_fb)={vdd}
-.ic v(x2.a)={vdd} v(x2.b)={vdd} v(x2.ck_ref)={vdd} v(x2.ck_fb)={vdd}
-.ic v(x3.a)={vdd} v(x3.b)={vdd} v(x3.ck_ref)={vdd} v(x3.ck_fb)={vdd}
+.ic v(x.a)={vdd} v(x.b)={vdd} v(x.ck_ref)={vdd} v(x.ck_fb)={vdd}
 
 * rshunt finds the operating point at ss and -40 C and at ff_cold with slow passives
 .options method=trap reltol=1e-4 rshunt=1e9
@@ -62,10 +53,10 @@ Cw_start start 0 {wire*cscale}
 .control
 set wr_vecnames
 set wr_singlescale
-save v(up0) v(dn0) v(up1) v(dn1) v(up2) v(dn2) v(ready0) i(vc0) i(vc1) i(vc2) i(vc3)
+save v(up) v(dn) v(ready) i(vc)
 run
 rusage all
-wrdata model_charge.txt v(up0) v(dn0) v(up1) v(dn1) v(up2) v(dn2) v(ready0) i(vc0) i(vc1) i(vc2) i(vc3)
+wrdata model_charge.txt v(up) v(dn) v(ready) i(vc)
 echo "wire_used = $&wire_used"
 echo DONE
 .endc

@@ -1,6 +1,9 @@
 import dataclasses
 import json
 import math
+import threading
+import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -230,35 +233,66 @@ def test_initial_conditions_fail_on_a_missing_point_or_midrail():
         model.initial_conditions(BIAS_LOG.replace("mref", "nref"), 0.7, [0.25])
 
 
-def edge_table(delay, top=0.7, vdd=0.7):
-    """Every band's input falls at the edge and rises half a period later; its output follows delay later, up to top."""
-    time = np.arange(0, model.CELL_STOP, 1e-12)
-    rise = model.CELL_EDGE + model.CELL_PERIOD / 2
+def edge_table(delay, top=0.7, vdd=0.7, stop=None):
+    """The band's input falls at the edge and rises half a period later; its output follows delay later, up to
+    top."""
+    launch = model.CELL_EDGE + model.CELL_PERIOD / 2
+    time = np.arange(0, launch + model.CELL_TAIL if stop is None else stop, 1e-12)
 
     def ramp(start, low, high):
         return low + (high - low) * np.clip((time - start) / 15e-12, 0, 1)
 
-    signal_in = vdd - ramp(model.CELL_EDGE, 0, vdd) + ramp(rise, 0, vdd)
-    signal_out = vdd - ramp(model.CELL_EDGE + delay, 0, vdd) + ramp(rise + delay, 0, top)
-    table = {"time": time}
-    for band in range(8):
-        table[f"v(i{band})"], table[f"v(o{band})"] = signal_in, signal_out
-    return table
+    signal_in = vdd - ramp(model.CELL_EDGE, 0, vdd) + ramp(launch, 0, vdd)
+    signal_out = vdd - ramp(model.CELL_EDGE + delay, 0, vdd) + ramp(launch + delay, 0, top)
+    return {"time": time, "v(in)": signal_in, "v(out)": signal_out}
 
 
-def test_point_delays_known_answer_and_rail_to_rail():
-    assert model.point_delays(edge_table(60e-12)) == pytest.approx(np.full(8, 60e-12), abs=0.5e-12)
-    assert np.all(np.isinf(model.point_delays(edge_table(60e-12, top=0.6))))
-    assert np.all(np.isinf(model.point_delays(edge_table(500e-12))))
+def test_band_delay_known_answer_and_rail_to_rail():
+    launch = model.CELL_EDGE + model.CELL_PERIOD / 2
+    delay, settled = model.band_delay(edge_table(60e-12), model.CELL_EDGE, launch + model.CELL_TAIL)
+    assert delay == pytest.approx(60e-12, abs=0.5e-12)
+    # the output crosses 0.9 vdd 13.5 ps into its 15 ps ramp
+    assert settled == pytest.approx(launch + 60e-12 + 13.5e-12, abs=0.5e-12)
+    for table in (edge_table(60e-12, top=0.6), edge_table(500e-12), edge_table(60e-12, stop=launch + 70e-12)):
+        assert model.band_delay(table, model.CELL_EDGE, table["time"][-1]) == (math.inf, None)
 
 
-def test_point_delays_take_the_rise_after_the_given_fall():
+def test_band_delay_takes_the_rise_after_the_given_fall():
     table = edge_table(60e-12)
-    assert np.all(np.isinf(model.point_delays(table, model.CELL_EDGE + model.CELL_PERIOD / 2 + 100e-12)))
+    stop = table["time"][-1]
+    assert model.band_delay(table, model.CELL_EDGE + model.CELL_PERIOD / 2 + 100e-12, stop) == (math.inf, None)
     shifted = {name: np.interp(table["time"] - 300e-12, table["time"], values) if name != "time" else values
                for name, values in table.items()}
-    assert model.point_delays(shifted, model.CELL_EDGE + 300e-12, model.CELL_STOP) == pytest.approx(
-        np.full(8, 60e-12), abs=0.5e-12)
+    assert model.band_delay(shifted, model.CELL_EDGE + 300e-12, stop)[0] == pytest.approx(60e-12, abs=0.5e-12)
+
+
+def test_a_band_run_stops_after_the_settling_time_below_and_runs_again_when_cut_short(monkeypatch, tmp_path):
+    stops = []
+
+    def run(env, deck, folder, params, extra=()):
+        stops.append(params["stop"])
+        table = edge_table(150e-12, stop=params["stop"])
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        rows = ["time v(in) v(out)"] + [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in
+                                         zip(table["time"], table["v(in)"], table["v(out)"])]
+        (Path(folder) / "model_cell.txt").write_text("\n".join(rows) + "\n")
+        return "", 1.0
+
+    monkeypatch.setattr(model, "_checked", run)
+    text = BIAS_LOG
+    launch = model.CELL_EDGE + model.CELL_PERIOD / 2
+    (delay, settled), cpu = model.band_run({"vdd": 0.7}, tmp_path, text, 0.25, 0, 3)
+    assert delay == pytest.approx(150e-12, abs=0.5e-12) and cpu == 1.0
+    assert settled == pytest.approx(150e-12 + 13.5e-12, abs=0.5e-12)
+    assert stops == [pytest.approx(launch + model.CELL_TAIL)]
+    stops.clear()
+    (delay, _), cpu = model.band_run({"vdd": 0.7}, tmp_path, text, 0.25, 0, 3, settled)
+    assert stops == [pytest.approx(launch + settled + model.CELL_MARGIN)] and cpu == 1.0
+    # an edge that took longer than at the point below is run again with the whole tail
+    stops.clear()
+    (delay, _), cpu = model.band_run({"vdd": 0.7}, tmp_path, text, 0.25, 0, 3, 100e-12)
+    assert stops == [pytest.approx(launch + 100e-12 + model.CELL_MARGIN), pytest.approx(launch + model.CELL_TAIL)]
+    assert delay == pytest.approx(150e-12, abs=0.5e-12) and cpu == 2.0
 
 
 def synthetic_arbiter(edges, calls):
@@ -272,24 +306,25 @@ def synthetic_arbiter(edges, calls):
     return run
 
 
-def test_arbiter_thresholds_from_ramps_at_the_reset_codes(monkeypatch, tmp_path):
+def test_arbiter_thresholds_from_coarse_and_fine_runs_at_the_reset_codes(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(model.arbiter, "run", synthetic_arbiter({0: 0.3e-12, 1: 7.2e-12, 2: -5.4e-12}, calls))
     monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
     skew, cpu = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.41234, 2, 40e-12)
-    # halfway between the last early and the first late point of each 0.5 ps ramp
+    # halfway between the last early and the first late point of each 0.5 ps grid
     assert skew == pytest.approx((0.25e-12, 7.25e-12, -5.25e-12), abs=1e-16)
-    assert cpu == 2.0 and len(calls) == 1
-    run = calls[0]
-    assert run["seed"] is None
-    assert run["point"] == {"band": 2, "frequency": 2e9, "vctrl": 0.4123, "ramp": 40e-12}
-    guard, *ramps = run["cycles"]
-    assert guard["role"] is None and len(ramps) == 3 * 17
-    assert all(entry["mode"] == 0 and entry["step"] == 32 and entry["offset"] == 16 and entry["kcode"] == 1
-               for entry in run["cycles"])
-    wsel1 = [entry["skew"] for entry in ramps if entry["wsel"] == 2]
-    assert wsel1[0] == pytest.approx(-10e-12) and wsel1[-1] == pytest.approx(-2e-12)
-    assert np.diff(wsel1) == pytest.approx(np.full(16, 0.5e-12))
+    assert cpu == 4.0 and len(calls) == 2
+    assert all(run["seed"] is None for run in calls)
+    assert calls[0]["point"] == {"band": 2, "frequency": 2e9, "vctrl": 0.4123, "ramp": 40e-12}
+    for run, count in zip(calls, (15, 9)):
+        guard, *ramps = run["cycles"]
+        assert guard["role"] is None and len(ramps) == count
+        assert all(entry["mode"] == 0 and entry["step"] == 32 and entry["offset"] == 16 and entry["kcode"] == 1
+                   for entry in run["cycles"])
+    coarse = [entry["skew"] for entry in calls[0]["cycles"] if entry["wsel"] == 2]
+    fine = [entry["skew"] for entry in calls[1]["cycles"] if entry["wsel"] == 2]
+    assert coarse == pytest.approx([-10e-12, -8e-12, -6e-12, -4e-12, -2e-12])
+    assert fine == pytest.approx([-5.5e-12, -5e-12, -4.5e-12])
 
 
 def test_arbiter_ramp_moves_towards_a_flip_beyond_it(monkeypatch, tmp_path):
@@ -298,7 +333,7 @@ def test_arbiter_ramp_moves_towards_a_flip_beyond_it(monkeypatch, tmp_path):
     monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
     skew, cpu = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
     assert skew == pytest.approx((-0.25e-12, 11.25e-12, -6.25e-12), abs=1e-16)
-    assert cpu == 4.0 and len(calls) == 2
+    assert cpu == 6.0 and len(calls) == 3
     moved = calls[1]["cycles"][1:]
     assert {entry["wsel"] for entry in moved} == {1}
     assert moved[0]["skew"] == pytest.approx(10e-12)
@@ -521,14 +556,6 @@ def test_line_error_and_band_disagreements():
         model.line_errors(fit, line[:7])
 
 
-def test_chain_state_holds_every_band_at_its_own_bias():
-    line = model.chain_state(BIAS_LOG, 0.7, 0.48, 2)
-    nodes = dict(item.split("=") for item in line.split()[1:])
-    assert nodes["v(x0.vbp)"] == "0.297359" and nodes["v(x7.xbias.ref)"] == "0.45"
-    assert nodes["v(mref)"] == "0.337136" and nodes["v(vctrl)"] == "0.48"
-    assert len(nodes) == 3 + 8 * 6
-
-
 def test_motion_response_known_answer_and_sign():
     held = np.full(12, 2e-18)
     stepped = held.copy()
@@ -583,3 +610,44 @@ def test_fit_keeps_its_motion_response_and_refuses_one_that_eats_the_capacitor(t
     assert model.Fit.load(path).motion == pytest.approx((-5e-15, 60e-15, 20e-15))
     with pytest.raises(model.ModelError):
         with_fields(linear_fit(), motion=(0.0, 0.6e-12), motion_code=0)
+
+
+def test_runs_hold_at_most_their_workers_and_let_the_lower_rank_go_first():
+    held, most, order = [0], [0], []
+    lock, gate = threading.Lock(), threading.Event()
+
+    def job(name):
+        with lock:
+            held[0] += 1
+            most[0] = max(most[0], held[0])
+        gate.wait(5)
+        with lock:
+            held[0] -= 1
+            order.append(name)
+        return name
+
+    with model.Runs(2) as runs:
+        first = [runs.simulate(job, f"first{index}") for index in range(2)]
+        while held[0] < 2:
+            time.sleep(0.01)
+        waiting = [runs.simulate(job, "late", rank=2), runs.simulate(job, "early", rank=0),
+                   runs.simulate(job, "middle", rank=1)]
+        time.sleep(0.1)
+        gate.set()
+        assert [job.result() for job in first + waiting] == ["first0", "first1", "late", "early", "middle"]
+    assert most[0] == 2
+    assert order.index("early") < order.index("middle") < order.index("late")
+    with pytest.raises(model.ModelError):
+        model.Runs(-1)
+
+
+@pytest.mark.parametrize("edges", [{0: 0.3e-12, 1: 7.9e-12, 2: -9.9e-12}, {0: -3.6e-12, 1: 2.1e-12, 2: -2.2e-12},
+                                   {0: 1.1e-12, 1: 6.1e-12, 2: -6.3e-12}])
+def test_coarse_and_fine_runs_give_the_threshold_of_a_whole_ramp(monkeypatch, tmp_path, edges):
+    monkeypatch.setattr(model.arbiter, "run", synthetic_arbiter(edges, []))
+    monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
+    skew, _ = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
+    grid = np.arange(-model.ARBITER_SPAN, model.ARBITER_SPAN + model.ARBITER_STEP / 2, model.ARBITER_STEP)
+    for wsel, centre in enumerate(model.ARBITER_NOMINAL):
+        ramp = centre + grid
+        assert skew[wsel] == pytest.approx(model.arbiter.threshold(ramp, ramp > edges[wsel]), abs=1e-16)

@@ -1,10 +1,15 @@
 import argparse
+from concurrent import futures
 import dataclasses
+import heapq
+import itertools
 import json
 import math
+import os
 import re
 import resource
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +27,12 @@ BANDWIDTH_HIGH = 60e6
 SWEEP = np.round(np.arange(1.8e9, 2.2e9 + 1e6, 10e6))
 WIDE = np.round(np.arange(1.4e9, 2.8e9 + 1e6, 10e6))
 TRIM_PATH = spice.ROOT / "rtl" / "trim.svh"
+# simulations side by side, one ngspice thread each; VIBRA_WORKERS sets another count on a shared machine
+WORKERS = 4
+THREADS = 32
+# ranks of waiting simulations: the line and arbiter fits hold up the most, then the noise runs, then the other
+# fits, then the delay-line bench's line
+FIRST, NOISE, LATE, LAST = range(4)
 
 
 class ModelError(ValueError):
@@ -528,25 +539,31 @@ CELL_LOW = 0.25
 CELL_POINTS = 5
 # the history edge must settle before the measured one: band 7 below vpre at ss and -40 C needs the 800 ps
 CELL_PERIOD = 800e-12
-CELL_EDGE = 150e-12
-CELL_STOP = 1.15e-9
+CELL_EDGE = 30e-12
+# a band passes a clock when its measured edge settles within CELL_TAIL of its launch
+CELL_TAIL = 600e-12
+CELL_MARGIN = 20e-12
+# the largest time step of the cell runs; make model-method sets it against 1 ps
+CELL_STEP = 2e-12
 # vpre is taken in a running 2 GHz clock, as the delay-line bench takes it, from the last of CELL_RUNNING edges;
 # the third edge is within 0.05% of the settled delay
 CELL_RUNNING = 3
 LINE_PERIOD = 500e-12
-LINE_TAIL = 600e-12
 SAMPLING_PERIOD = 500e-12
 SAMPLING_EDGE = 300e-12
 SAMPLING_STOP = 1.0e-9
 CHARGE_PERIOD = 500e-12
 CHARGE_SKEWS = (-20e-12, -10e-12, 0.0)
-CHARGE_IDLE = 3
-CHARGE_COMPARISONS = 20
+# the pump starts idle from its operating point, so one idle cycle serves, and its comparisons have settled well
+# before the last CHARGE_SETTLED of CHARGE_COMPARISONS; make model-method sets both against three idle cycles and
+# twenty comparisons
+CHARGE_IDLE = 1
+CHARGE_COMPARISONS = 12
 CHARGE_SETTLED = 6
 # a fourth pump at zero skew sees its vctrl step by MOTION_STEP inside comparison MOTION_AT, the way the loop moves
 # vctrl down from vpre; its matching loop has settled again within MOTION_CYCLES comparisons
 MOTION_STEP = -0.01
-MOTION_AT = 10
+MOTION_AT = 4
 MOTION_CYCLES = 8
 MOTION_EDGE = 0.4
 LAG_PERIOD = 500e-12
@@ -560,9 +577,61 @@ ARBITER_NOMINAL = (0.0, 6e-12, -6e-12)
 # either side of its setting's nominal edge
 ARBITER_SPAN = 4e-12
 ARBITER_STEP = 0.5e-12
+ARBITER_COARSE = 2e-12
 ARBITER_RETRIES = 2
 START = 100e-12
 EDGE = 15e-12
+
+
+class Runs:
+    """Simulations side by side, at most workers at once, each on one ngspice thread in a folder of its own.
+
+    simulate starts a function whose simulations run one after another, and start a function that waits on
+    simulations of its own; the latter takes no place while it waits. A waiting simulation of a lower rank goes
+    first, so the runs that later ones wait on are not held up behind runs that nothing waits on.
+    """
+
+    def __init__(self, workers=None):
+        self.workers = workers or int(os.environ.get("VIBRA_WORKERS", WORKERS))
+        if self.workers < 1:
+            raise ModelError(f"{self.workers} workers")
+        self._free = self.workers
+        self._queue = []
+        self._order = itertools.count()
+        self._changed = threading.Condition()
+        self._threads = futures.ThreadPoolExecutor(max_workers=THREADS)
+
+    def _take(self, rank):
+        with self._changed:
+            ticket = (rank, next(self._order))
+            heapq.heappush(self._queue, ticket)
+            self._changed.wait_for(lambda: self._free and self._queue[0] == ticket)
+            heapq.heappop(self._queue)
+            self._free -= 1
+            self._changed.notify_all()
+
+    def _give(self):
+        with self._changed:
+            self._free += 1
+            self._changed.notify_all()
+
+    def simulate(self, function, *args, rank=FIRST):
+        def job():
+            self._take(rank)
+            try:
+                return function(*args)
+            finally:
+                self._give()
+        return self._threads.submit(job)
+
+    def start(self, function, *args):
+        return self._threads.submit(function, *args)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *failure):
+        self._threads.shutdown(wait=True, cancel_futures=True)
 
 
 def _bits(value, count):
@@ -649,61 +718,85 @@ def bias_state(env, folder, points, prefix="", midrail=True):
         raise spice.SimulationError(f"{folder}/model_bias.log: {error}") from None
 
 
-def point_delays(table, fall=CELL_EDGE, stop=CELL_STOP):
-    """Delay of the measured cell in each band from its first input rise after fall.
+def band_delay(table, fall, stop):
+    """Delay of the measured cell from its first input rise after fall, and the time at which its output then
+    reaches 0.9 vdd.
 
-    A band passes the clock when the fall before brought its input and output near ground before the measured
-    rise and the output then reaches near vdd; otherwise its delay is inf.
+    The band passes the clock when the fall before brought its input and output near ground before the measured
+    rise and the output then reaches near vdd before stop; otherwise its delay is inf and the time None.
     """
-    time = table["time"]
-    vdd = float(np.max(table["v(i0)"]))
-    delays = np.full(BANDS, math.inf)
-    for band in range(BANDS):
-        signal_in, signal_out = table[f"v(i{band})"], table[f"v(o{band})"]
-        rises = measure.crossings(time, signal_in, vdd / 2)
-        rises = rises[rises > fall]
-        if not len(rises):
-            continue
-        outs = measure.crossings(time, signal_out, vdd / 2)
-        outs = outs[outs > rises[0]]
-        if not len(outs) or outs[0] >= stop:
-            continue
-        before = (time > fall) & (time < rises[0])
-        after = time > outs[0]
-        if max(signal_in[before].min(), signal_out[before].min()) > 0.1 * vdd or signal_out[after].max() < 0.9 * vdd:
-            continue
-        delays[band] = outs[0] - rises[0]
-    return delays
+    time, signal_in, signal_out = table["time"], table["v(in)"], table["v(out)"]
+    vdd = float(np.max(signal_in))
+    rises = measure.crossings(time, signal_in, vdd / 2)
+    rises = rises[rises > fall]
+    if not len(rises):
+        return math.inf, None
+    outs = measure.crossings(time, signal_out, vdd / 2)
+    outs = outs[outs > rises[0]]
+    if not len(outs) or outs[0] >= stop:
+        return math.inf, None
+    before = (time > fall) & (time < rises[0])
+    if max(signal_in[before].min(), signal_out[before].min()) > 0.1 * vdd:
+        return math.inf, None
+    highs = measure.crossings(time, signal_out, 0.9 * vdd)
+    highs = highs[highs > outs[0]]
+    if not len(highs) or highs[0] >= stop:
+        return math.inf, None
+    return float(outs[0] - rises[0]), float(highs[0])
 
 
-def chain_state(text, vdd, value, index):
-    """One .ic line holding every band's chain at its own bias, from point index of the bias run's log."""
-    nodes = {}
-    for band in range(BANDS):
-        line = initial_conditions(text, vdd, [value], prefix=f"x{band}.", midrail=band == 0, index=index)[0]
-        nodes |= dict(item.split("=", 1) for item in line.split()[1:])
-    return ".ic " + " ".join(f"{node}={voltage}" for node, voltage in nodes.items())
+def cell_timing(index, settled=None, edge=CELL_EDGE):
+    """Reference edges, period, launch of the measured edge and stop of the run at point index, the first edge at
+    edge.
+
+    settled is the time that the band's edge took to settle from its launch at the point below, where the cell is
+    slower, so the run stops CELL_MARGIN after that; without it the run has CELL_TAIL after the launch.
+    """
+    if index == CELL_POINTS - 1:
+        edges, period = edge + LINE_PERIOD * np.arange(CELL_RUNNING), LINE_PERIOD
+    else:
+        edges, period = np.array([edge]), CELL_PERIOD
+    launch = float(edges[-1] + period / 2)
+    tail = CELL_TAIL if settled is None else min(CELL_TAIL, settled + CELL_MARGIN)
+    return edges, period, launch, launch + tail
 
 
-def cell_run(env, folder, pump):
-    """Cell delay in every band at each vctrl point, one run a point, each band's chain on its own bias."""
+def band_run(env, folder, text, value, index, band, settled=None, edge=CELL_EDGE, step=CELL_STEP):
+    """Delay of the loaded cell in band at point index of the bias run's log, and the time its edge took to settle.
+
+    A run cut short by settled that shows no settled edge is run again with the whole tail.
+    """
+    edges, period, launch, stop = cell_timing(index, settled, edge)
+    params = {"vctrl": value, "stop": stop, "tmax": step}
+    params |= {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
+    state = initial_conditions(text, env["vdd"], [value], prefix="x.", index=index + 1)
+    source = _source("vsrc", "src", edges, period, stop)
+    _, cpu = _checked(env, "model_cell.sp", folder, params, [source] + state)
+    delay, high = band_delay(measure.read_table(Path(folder) / "model_cell.txt"), edges[-1], stop)
+    if high is None and stop < launch + CELL_TAIL:
+        (delay, took), seconds = band_run(env, folder, text, value, index, band, edge=edge, step=step)
+        return (delay, took), cpu + seconds
+    return (delay, None if high is None else high - launch), cpu
+
+
+def cell_run(env, folder, pump, runs):
+    """Cell delay in every band at each vctrl point, each band's chain on its own bias in a run of its own.
+
+    The points run from the lowest vctrl up, the bands of a point side by side, and each band's run stops soon
+    after its edge would have settled at the point below.
+    """
     folder = Path(folder) / "cell"
     points = cell_points(env["vdd"], pump["vtop"])
-    text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index + 1}": value
-                                                                  for index, value in enumerate(points)})
+    text, cpu = runs.simulate(_checked, env, "model_bias.sp", folder / "bias",
+                              {f"v{index + 1}": value for index, value in enumerate(points)}).result()
     delays = np.full((BANDS, len(points)), math.inf)
+    settled = [None] * BANDS
     for index, value in enumerate(points):
-        run = folder / f"point{index + 1}"
-        if index == len(points) - 1:
-            edges = CELL_EDGE + LINE_PERIOD * np.arange(CELL_RUNNING)
-            period, stop = LINE_PERIOD, edges[-1] + LINE_PERIOD / 2 + LINE_TAIL
-        else:
-            edges, period, stop = np.array([CELL_EDGE]), CELL_PERIOD, CELL_STOP
-        source = _source("vsrc", "src", edges, period, stop)
-        state = chain_state(text, env["vdd"], value, index + 1)
-        _, seconds = _checked(env, "model_cell.sp", run, {"vctrl": value, "stop": stop}, [source, state])
-        cpu += seconds
-        delays[:, index] = point_delays(measure.read_table(run / "model_cell.txt"), edges[-1], stop)
+        jobs = [runs.simulate(band_run, env, folder / f"point{index + 1}" / f"band{band}", text, value, index, band,
+                              settled[band]) for band in range(BANDS)]
+        for band, job in enumerate(jobs):
+            (delays[band, index], settled[band]), seconds = job.result()
+            cpu += seconds
     return np.array(points), delays, cpu
 
 
@@ -791,62 +884,77 @@ def motion_response(held, stepped, first, count, step):
     return tuple(float(value) for value in (stepped[first:first + count] - held[first:first + count]) / step)
 
 
-def charge_run(env, folder, fit, vlock, icode):
+def _table(env, deck, folder, params, extra, name):
+    """Run a deck of benches/ that writes the table name, and read it."""
+    _, cpu = _checked(env, deck, folder, params, extra)
+    return measure.read_table(Path(folder) / name), cpu
+
+
+def charge_run(env, folder, fit, vlock, icode, runs, idle=CHARGE_IDLE, comparisons=CHARGE_COMPARISONS,
+               motion_at=MOTION_AT):
     """Pump charge per comparison from release at CHARGE_SKEWS, the overlap of up and dn at zero skew, and the
     charge that a vctrl step draws at the comparisons after it.
 
     Detector and pump run with the matching loop closed and vctrl held at vlock, where the current is the pump's
-    fitted current; start rises between reference edges after CHARGE_IDLE cycles, the next edge is hidden and sets
-    ready, and the edges after it compare. The drivers invert, so the sources fall at the edges.
+    fitted current; start rises between reference edges after idle cycles, the next edge is hidden and sets ready,
+    and the edges after it compare. Each skew, and a pump at zero skew whose vctrl steps in comparison motion_at, is
+    a run of its own. The drivers invert, so the sources fall at the edges.
     """
     folder = Path(folder) / "charge"
     period = CHARGE_PERIOD
-    cycles = CHARGE_IDLE + 1 + CHARGE_COMPARISONS
+    cycles = idle + 1 + comparisons
     edges = START + period / 2 + period * np.arange(cycles)
     stop = edges[-1] + period
-    release = edges[CHARGE_IDLE] - period / 2
+    release = edges[idle] - period / 2
     vlock = round(vlock, 4)
     params = {"vlock": vlock, "release": release, "stop": stop}
     params |= {f"icode{k}": bit for k, bit in enumerate(_bits(icode, 4))}
-    sources = [_source("vsrc", "src", edges - period / 2, period, stop)]
-    moved = len(CHARGE_SKEWS)
-    sources += [_source(f"vfb{index}", f"fb{index}", edges + skew - period / 2, period, stop)
-                for index, skew in enumerate(CHARGE_SKEWS + (0.0,))]
-    compared = edges[CHARGE_IDLE + 1:]
-    step = compared[MOTION_AT] + MOTION_EDGE * period
-    sources.append(f"vc{moved} c{moved} 0 pwl(0 {vlock} {step:.6g} {vlock} {step + EDGE:.6g} "
-                   f"{vlock + MOTION_STEP:.4f})")
-    text, cpu = _checked(env, "model_bias.sp", folder / "bias", {f"v{index}": vlock for index in range(1, 6)})
-    state = [initial_conditions(text, env["vdd"], [vlock], prefix=f"x{index}.", midrail=False)[0]
-             .replace(f"v(vctrl)={vlock:.6g}", f"v(c{index})={vlock:.6g}")
-             for index in range(moved + 1)]
-    _, seconds = _checked(env, "model_charge.sp", folder, params, sources + state)
-    cpu += seconds
-    table = measure.read_table(folder / "model_charge.txt")
-    time, level = table["time"], env["vdd"] / 2
-    readies = measure.crossings(time, table["v(ready0)"], level)
-    if len(readies) != 1 or not edges[CHARGE_IDLE] < readies[0] < edges[CHARGE_IDLE] + period / 2:
-        raise measure.MeasureError(f"{folder}: ready rises at {readies * 1e12} ps, not once after the edge at "
-                                   f"{edges[CHARGE_IDLE] * 1e12:.0f} ps")
+    compared = edges[idle + 1:]
+    step = compared[motion_at] + MOTION_EDGE * period
+    held = f"vc c 0 {vlock}"
+    stepped = f"vc c 0 pwl(0 {vlock} {step:.6g} {vlock} {step + EDGE:.6g} {vlock + MOTION_STEP:.4f})"
+    text, cpu = runs.simulate(_checked, env, "model_bias.sp", folder / "bias",
+                              {f"v{index}": vlock for index in range(1, 6)}, rank=LATE).result()
+    state = initial_conditions(text, env["vdd"], [vlock], prefix="x.", midrail=False)[0]
+    state = state.replace(f"v(vctrl)={vlock:.6g}", f"v(c)={vlock:.6g}")
+
+    names = [f"skew{index}" for index in range(len(CHARGE_SKEWS))] + ["step"]
+    plan = [(skew, held) for skew in CHARGE_SKEWS] + [(0.0, stepped)]
+    jobs = [runs.simulate(_table, env, "model_charge.sp", folder / name, params,
+                          [_source("vsrc", "src", edges - period / 2, period, stop),
+                           _source("vfb", "fb", edges + skew - period / 2, period, stop), vctrl, state],
+                          "model_charge.txt", rank=LATE)
+            for name, (skew, vctrl) in zip(names, plan)]
+    tables = []
+    for name, job in zip(names, jobs):
+        table, seconds = job.result()
+        cpu += seconds
+        readies = measure.crossings(table["time"], table["v(ready)"], env["vdd"] / 2)
+        if len(readies) != 1 or not edges[idle] < readies[0] < edges[idle] + period / 2:
+            raise measure.MeasureError(f"{folder / name}: ready rises at {readies * 1e12} ps, not once after the "
+                                       f"edge at {edges[idle] * 1e12:.0f} ps")
+        tables.append(table)
+
     current = sum(fit.pump(vlock, icode)) / 2
-    charges = [comparison_charges(time, table[f"i(vc{index})"], compared, period)
-               for index in range(moved + 1)]
+    charges = [comparison_charges(table["time"], table["i(vc)"], compared, period) for table in tables]
+    moved = len(CHARGE_SKEWS)
     factors, gain, offset = charge_fit(CHARGE_SKEWS, charges[:moved], current)
     zero = CHARGE_SKEWS.index(0.0)
-    motion = motion_response(charges[zero], charges[moved], MOTION_AT, MOTION_CYCLES, MOTION_STEP)
+    motion = motion_response(charges[zero], charges[moved], motion_at, MOTION_CYCLES, MOTION_STEP)
 
     begin, end = compared[-CHARGE_SETTLED] - period / 4, compared[-1] + 3 * period / 4
+    table, level = tables[zero], env["vdd"] / 2
     widths = []
-    for name in (f"v(up{zero})", f"v(dn{zero})"):
-        rises = measure.crossings(time, table[name], level)
-        falls = measure.crossings(time, table[name], level, "fall")
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(table["time"], table[name], level)
+        falls = measure.crossings(table["time"], table[name], level, "fall")
         for rise in rises[(rises > begin) & (rises < end)]:
             later = falls[falls > rise]
             if len(later):
                 widths.append(later[0] - rise)
     if len(widths) < CHARGE_SETTLED:
-        raise measure.MeasureError(f"{folder}: {len(widths)} up and dn pulses in the last {CHARGE_SETTLED} "
-                                   f"comparisons")
+        raise measure.MeasureError(f"{folder / names[zero]}: {len(widths)} up and dn pulses in the last "
+                                   f"{CHARGE_SETTLED} comparisons")
     return {"factors": factors, "gain": gain, "offset": offset, "overlap": float(np.mean(widths)),
             "charges": np.array(charges[:moved]), "current": current, "motion": motion}, cpu
 
@@ -936,42 +1044,73 @@ def lag_run(env, folder, vlock, band):
     return {"lag": lag, "before": first, "after": last}, cpu
 
 
-def arbiter_plan(centres, kvalue):
-    """Guard cycle, then a rising skew ramp for each setting in centres (name to nominal edge), at the reset
-    codes."""
-    steps = np.arange(-ARBITER_SPAN, ARBITER_SPAN + ARBITER_STEP / 2, ARBITER_STEP)
+def arbiter_plan(skews, kvalue):
+    """Guard cycle, then a rising run of skews for each setting in skews (name to skews), at the reset codes."""
     plan = [arbiter.cycle(kcode_value=kvalue)]
-    for name, centre in centres.items():
-        plan += [arbiter.cycle(wsel=name, skew=float(centre + step), kcode_value=kvalue, role=name) for step in steps]
+    for name, values in skews.items():
+        plan += [arbiter.cycle(wsel=name, skew=float(value), kcode_value=kvalue, role=name) for value in values]
     return plan
+
+
+def _arbiter_pass(env, folder, point, skews, kvalue):
+    """late at each skew of each setting in skews from one run; returns name to (skew, late) pairs and CPU."""
+    plan = arbiter_plan(skews, kvalue)
+    rows, cpu = arbiter.run(env, folder, point, plan)
+    arbiter.transistors(Path(folder) / "arbiter.sp")
+    found = {name: [(row["skew"], row["late"]) for row in settings]
+             for name, settings in arbiter.rows_by_role(plan, rows).items()}
+    return found, cpu
+
+
+def _threshold(pairs):
+    skews, lates = zip(*sorted(pairs))
+    return arbiter.threshold(skews, lates)
 
 
 def arbiter_run(env, folder, vlock, band, ramp):
     """late threshold in tap skew of the settings none, wsel0 and wsel1, at the reset codes, vlock and band.
 
-    A ramp whose flip lies beyond its span is run again, moved by its width towards the flip.
+    Each threshold lies on a grid of ARBITER_STEP within ARBITER_SPAN of its setting's nominal edge. A coarse run
+    takes every ARBITER_COARSE of the grid, and a fine run the grid between the two coarse skews around the flip,
+    so the threshold is the one that a ramp over the whole grid gives. A coarse run whose flip lies beyond its span
+    is run again, moved by its width towards the flip.
     """
     folder = Path(folder) / "arbiter"
     point = {"band": band, "frequency": ARBITER_FREQUENCY, "vctrl": round(vlock, 4), "ramp": ramp}
     kvalue = arbiter.kcode(ARBITER_FREQUENCY)
     centres = dict(zip(arbiter.WSEL, ARBITER_NOMINAL))
+    coarse = np.arange(-ARBITER_SPAN, ARBITER_SPAN + ARBITER_STEP / 2, ARBITER_COARSE)
     found, cpu = {}, 0.0
     for attempt in range(ARBITER_RETRIES + 1):
-        missing = {name: centre for name, centre in centres.items() if name not in found}
+        missing = {name: centre + coarse for name, centre in centres.items() if name not in found}
         if not missing:
             break
-        plan = arbiter_plan(missing, kvalue)
-        rows, seconds = arbiter.run(env, folder / f"ramps{attempt}", point, plan)
+        runs, seconds = _arbiter_pass(env, folder / f"coarse{attempt}", point, missing, kvalue)
         cpu += seconds
-        arbiter.transistors(folder / f"ramps{attempt}" / "arbiter.sp")
-        for name, settings in arbiter.rows_by_role(plan, rows).items():
+        for name, pairs in runs.items():
+            # a coarse run takes no more than one disagreement at the flip, which a fine run then sees
+            lates = [late for _, late in sorted(pairs)]
+            index, errors = arbiter.flip_fit(lates)
+            if errors and index in (0, len(lates)):
+                raise measure.MeasureError(f"arbiter {name}: late does not turn on once as the skew rises: "
+                                           f"{''.join('1' if late else '0' for late in lates)}")
             try:
-                found[name] = arbiter.threshold([row["skew"] for row in settings], [row["late"] for row in settings])
+                _threshold(pairs)
+                found[name] = pairs
             except arbiter.OutOfRange as error:
                 if attempt == ARBITER_RETRIES:
                     raise measure.MeasureError(f"arbiter {name}: {error}") from None
                 centres[name] += error.direction * 2 * ARBITER_SPAN
-    return tuple(found[name] for name in arbiter.WSEL), cpu
+
+    fine = {}
+    for name in arbiter.WSEL:
+        skews, lates = zip(*sorted(found[name]))
+        index, _ = arbiter.flip_fit(lates)
+        steps = round((skews[index] - skews[index - 1]) / ARBITER_STEP)
+        fine[name] = skews[index - 1] + ARBITER_STEP * np.arange(1, steps)
+    runs, seconds = _arbiter_pass(env, folder / "fine", point, fine, kvalue)
+    cpu += seconds
+    return tuple(_threshold(found[name] + runs.get(name, [])) for name in arbiter.WSEL), cpu
 
 
 def loop_capacitor(env, path=spice.ROOT / "circuits" / "dll.sp"):
@@ -984,13 +1123,10 @@ def loop_capacitor(env, path=spice.ROOT / "circuits" / "dll.sp"):
     return float(value) * scales[unit] * env["cscale"]
 
 
-def fit_corner(env, folder):
-    """Fit of every block at the corner of env, from its own runs; returns the fit and the ngspice CPU seconds."""
-    folder = Path(folder)
-    pump, cpu = pump_run(env, folder)
-    points, delays, seconds = cell_run(env, folder, pump)
-    cpu += seconds
-
+def fit_line(env, folder, pump, runs):
+    """Fit of the line at the corner of env from its cell runs, with the pump's currents and the arbiter's nominal
+    thresholds; returns the fit and the ngspice CPU seconds."""
+    points, delays, cpu = cell_run(env, folder, pump, runs)
     vctrl = pump["vctrl"]
     cell = np.full((BANDS, len(vctrl)), math.inf)
     for band in range(BANDS):
@@ -1004,37 +1140,56 @@ def fit_corner(env, folder):
                               1 / (speed(points[-1]) + speed.slope(points[-1]) * (value - points[-1]))
                               for value in vctrl[inside]]
     vbottom = float(min(points[np.isfinite(delays[band])][0] for band in range(BANDS)))
-
     fit = Fit(corner=env["corner"], vdd=env["vdd"], c_loop=loop_capacitor(env), vctrl=vctrl, cell_delay=cell,
               pump_up=pump["up"], pump_dn=pump["dn"], leak=0.0, overlap=0.0, offset=0.0,
               skew=ARBITER_NOMINAL, sampling=0.0, vpre=pump["vtop"], vbottom=vbottom,
               window_top=env["vdd"] - 0.15)
-    period = 1 / 2e9
+    return fit, cpu
+
+
+def fit_blocks(env, folder, fit, pump, runs):
+    """The fit of the line completed with the detector and pump, sampling, arbiter and bias runs at the 2 GHz lock,
+    side by side; returns the fit and the ngspice CPU seconds."""
+    folder = Path(folder)
     band = search(fit, 2e9)
     if band is None:
         raise measure.MeasureError(f"band 0 is late at vpre for 2 GHz at {env['corner']}")
-    vlock = fit.lock_vctrl(period, band)
+    vlock = fit.lock_vctrl(1 / 2e9, band)
     if vlock is None:
         raise measure.MeasureError(f"band {band} cannot delay 500 ps at {env['corner']}")
 
     icode = 7
-    charge, seconds = charge_run(env, folder, fit, vlock, icode)
+    charge_job = runs.start(charge_run, env, folder, fit, vlock, icode, runs)
+    lag_job = runs.simulate(lag_run, env, folder, vlock, band, rank=LATE)
+    sampling, ramp, cpu = runs.simulate(sampling_run, env, folder, vlock, band).result()
+    skew, seconds = runs.simulate(arbiter_run, env, folder, vlock, band, ramp).result()
     cpu += seconds
-    sampling, ramp, seconds = sampling_run(env, folder, vlock, band)
+    charge, seconds = charge_job.result()
     cpu += seconds
-    skew, seconds = arbiter_run(env, folder, vlock, band, ramp)
+    lag, seconds = lag_job.result()
     cpu += seconds
-    lag, seconds = lag_run(env, folder, vlock, band)
-    cpu += seconds
-    inside = (vctrl >= vbottom) & (vctrl <= fit.window_top)
-    leak = pump["idle"][inside][np.argmax(np.abs(pump["idle"][inside]))]
 
+    vctrl = pump["vctrl"]
+    inside = (vctrl >= fit.vbottom) & (vctrl <= fit.window_top)
+    leak = pump["idle"][inside][np.argmax(np.abs(pump["idle"][inside]))]
     fit = dataclasses.replace(fit, leak=float(leak), overlap=charge["overlap"], offset=charge["offset"],
                               skew=skew, sampling=sampling,
                               charge_factor=tuple(charge["factors"][:-CHARGE_SETTLED]), charge_gain=charge["gain"],
                               bias_lag=lag["lag"], motion=charge["motion"], motion_code=icode,
                               run=f"model bench at {env['corner']} in {_relative(folder)}")
     return fit, cpu
+
+
+def fit_corner(env, folder, workers=None):
+    """Fit of every block at the corner of env, from its own runs, workers of them side by side (WORKERS when
+    None); returns the fit and the ngspice CPU seconds."""
+    folder = Path(folder)
+    with Runs(workers) as runs:
+        pump, cpu = pump_run(env, folder)
+        fit, seconds = fit_line(env, folder, pump, runs)
+        cpu += seconds
+        fit, seconds = fit_blocks(env, folder, fit, pump, runs)
+    return fit, cpu + seconds
 
 
 def _relative(folder):
@@ -1196,12 +1351,44 @@ def main(argv=None):
 
     env = spice.corner()
     folder = Path(env["dir"]).resolve()
-    fit, cpu = fit_corner(env, folder)
+    trim = read_trim()
+    with Runs() as runs:
+        pump, cpu = pump_run(env, folder)
+        vpre = round(pump["vtop"], 4)
+        line_job = runs.simulate(delay_line.staircase, env, [(vpre, band) for band in range(BANDS)], "line", folder,
+                                 rank=LAST)
+        fit, seconds = fit_line(env, folder, pump, runs)
+        cpu += seconds
+
+        # the noise runs need only the line, so they start in the band that the nominal thresholds keep at 2 GHz,
+        # and run again in the rare case that the arbiter's own thresholds keep another
+        period = 1 / 2e9
+        started = search(fit, 2e9)
+        if started is None:
+            raise measure.MeasureError(f"band 0 is late at vpre for 2 GHz at {env['corner']}")
+        noise_job = runs.start(noise.noise_runs, env, folder / "noise", noise.lock_point(fit, period, started)[0],
+                               started, trim[started], period, runs, NOISE)
+        fit, seconds = fit_blocks(env, folder, fit, pump, runs)
+        cpu += seconds
+        measured = noise_job.result()
+        cpu += sum(part["cpu"] for part in measured.values())
+        noise_band = search(fit, 2e9)
+        if noise_band is None:
+            raise measure.MeasureError(f"band 0 is late at vpre for 2 GHz at {env['corner']}")
+        if noise_band != started:
+            print(f"the arbiter's thresholds keep band {noise_band} at 2 GHz, not {started}: the noise runs again",
+                  file=sys.stderr)
+            measured = noise.noise_runs(env, folder / "noise", noise.lock_point(fit, period, noise_band)[0],
+                                        noise_band, trim[noise_band], period, runs, NOISE)
+            cpu += sum(part["cpu"] for part in measured.values())
+        line, _, _, seconds = line_job.result()
+        cpu += seconds
+    print(f"{runs.workers} simulations side by side", file=sys.stderr)
+
     fit_path = folder / f"fit_{env['corner']}.json"
     fit.save(fit_path)
     if args.save_fit:
         fit.save(args.save_fit)
-    trim = read_trim()
     shares = ", ".join(f"{factor:.2f}" for factor in fit.charge_factor[:6])
     print(f"pump: first comparisons after release deliver {shares} of I*e, settled {fit.charge_gain:.3f}, "
           f"offset {fit.offset * 1e12:+.2f} ps, overlap {fit.overlap * 1e12:.1f} ps", file=sys.stderr)
@@ -1217,9 +1404,6 @@ def main(argv=None):
     print(f"bias_lag_ns = {fit.bias_lag * 1e9:.4f}")
 
     # the delay-line bench's own measurement at vpre in every band
-    line, _, _, seconds = delay_line.staircase(env, [(round(fit.vpre, 4), band) for band in range(BANDS)], "line",
-                                               folder)
-    cpu += seconds
     errors = line_errors(fit, line)
     for band, (delay, error) in enumerate(zip(line, errors)):
         print(f"band {band} at vpre: model {fit.line_delay(round(fit.vpre, 4), band) * 1e12:.2f} ps, "
@@ -1277,11 +1461,9 @@ def main(argv=None):
         print(f"vctrl_margin_mv = {min(margins) * 1e3:.1f}")
     print(f"harmonic_locks = {sum(bool(record['harmonic']) for record in records)}")
 
-    band = search(fit, 2e9)
-    a = loop_gain(fit, 2e9, band, trim[band])
-    result = noise.jitter(env, folder / "noise", fit, 2e9, a, band, trim[band])
+    a = loop_gain(fit, 2e9, noise_band, trim[noise_band])
+    result = noise.jitter(env, folder / "noise", fit, 2e9, a, noise_band, trim[noise_band], measured)
     noise.write_spectra(folder / "noise" / "jitter_spectra.csv", result["spectra"])
-    cpu += result["cpu_s"]
     print(f"jitter_ps = {result['total_s'] * 1e12:.3f}")
     for scale in noise.FLICKER_SCALES[1:]:
         print(f"jitter_flicker{scale}_ps = {result['flicker_s'][scale] * 1e12:.3f}")
