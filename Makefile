@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop loops arbiter-grid delay-line flow wire2 crossings diffusion test pytest signoff report clean
+.PHONY: all setup netlists loop loops arbiter-grid model-method delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -41,6 +41,13 @@ arbiter-grid: setup netlists
 		signoff sim $(CONFIG) arbiter -D fref=$(f) --corner $(c) -j 1 --out build/arbiter_grid/$(c)_$(f) \
 		> build/arbiter_grid/$(c)_$(f).log 2>&1 &)) wait
 	python3 -m vibra.arbiter_grid build/arbiter_grid doc/arbiter_grid.rst
+
+# outside ci: the model bench at every corner, then its shortened runs against the full runs they stand for
+model-method: setup netlists
+	@mkdir -p build/model_method
+	$(foreach c,$(LOOP_CORNERS),\
+		signoff sim $(CONFIG) model --corner $(c) --out build/model_method/$(c) > build/model_method/$(c).log 2>&1 &) wait
+	python3 -m vibra.model_method build/model_method doc/model_method.rst
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
