@@ -316,15 +316,22 @@ def test_arbiter_thresholds_from_coarse_and_fine_runs_at_the_reset_codes(monkeyp
     assert cpu == 4.0 and len(calls) == 2
     assert all(run["seed"] is None for run in calls)
     assert calls[0]["point"] == {"band": 2, "frequency": 2e9, "vctrl": 0.4123, "ramp": 40e-12}
-    for run, count in zip(calls, (15, 9)):
+    for run, count in zip(calls, (12, 9)):
         guard, *ramps = run["cycles"]
         assert guard["role"] is None and len(ramps) == count
         assert all(entry["mode"] == 0 and entry["step"] == 32 and entry["offset"] == 16 and entry["kcode"] == 1
                    for entry in run["cycles"])
     coarse = [entry["skew"] for entry in calls[0]["cycles"] if entry["wsel"] == 2]
     fine = [entry["skew"] for entry in calls[1]["cycles"] if entry["wsel"] == 2]
-    assert coarse == pytest.approx([-10e-12, -8e-12, -6e-12, -4e-12, -2e-12])
-    assert fine == pytest.approx([-5.5e-12, -5e-12, -4.5e-12])
+    assert coarse == pytest.approx([-9e-12, -7e-12, -5e-12, -3e-12])
+    assert fine == pytest.approx([-6.5e-12, -6e-12, -5.5e-12])
+
+
+def test_arbiter_fine_run_reaches_the_ends_of_the_grid():
+    assert len(model.ARBITER_GRID) == 17
+    assert list(model.arbiter_fine(0)) == [0, 1]
+    assert list(model.arbiter_fine(2)) == [7, 8, 9]
+    assert list(model.arbiter_fine(4)) == [15, 16]
 
 
 def test_arbiter_ramp_moves_towards_a_flip_beyond_it(monkeypatch, tmp_path):
@@ -333,10 +340,10 @@ def test_arbiter_ramp_moves_towards_a_flip_beyond_it(monkeypatch, tmp_path):
     monkeypatch.setattr(model.arbiter, "transistors", lambda deck: 1)
     skew, cpu = model.arbiter_run({"vdd": 0.7}, tmp_path, 0.4, 2, 40e-12)
     assert skew == pytest.approx((-0.25e-12, 11.25e-12, -6.25e-12), abs=1e-16)
-    assert cpu == 6.0 and len(calls) == 3
-    moved = calls[1]["cycles"][1:]
+    assert cpu == 8.0 and len(calls) == 4
+    moved = calls[2]["cycles"][1:]
     assert {entry["wsel"] for entry in moved} == {1}
-    assert moved[0]["skew"] == pytest.approx(10e-12)
+    assert moved[0]["skew"] == pytest.approx(11e-12)
 
 
 @pytest.mark.parametrize("edges, complaint", [({0: 0.0, 1: 40e-12, 2: -6e-12}, "wsel0: early up to"),
@@ -350,7 +357,7 @@ def test_arbiter_flip_out_of_reach_fails(monkeypatch, tmp_path, edges, complaint
 
 def test_arbiter_ramp_that_flips_twice_fails(monkeypatch, tmp_path):
     def run(env, folder, point, cycles, seed=None):
-        return [{"raw": 0.0, "skew": entry["skew"], "late": abs(entry["skew"] - 6e-12) < 1e-12}
+        return [{"raw": 0.0, "skew": entry["skew"], "late": abs(entry["skew"] - 6e-12) < 1.5e-12}
                 for entry in cycles], 1.0
 
     monkeypatch.setattr(model.arbiter, "run", run)

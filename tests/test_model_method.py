@@ -73,11 +73,12 @@ def test_bench_delays_read_each_band_at_each_point(tmp_path):
                 return np.clip((time - start) / 15e-12, 0, 1) * 0.7
 
             signal_in = 0.7 - ramp(edges[0]) + sum(ramp(edge + period / 2) - ramp(edge + period) for edge in edges)
-            signal_out = 0.7 - ramp(edges[0] + delay) + sum(ramp(edge + period / 2 + delay) - ramp(edge + period + delay)
-                                                             for edge in edges)
+            signal_out = 0.7 - ramp(edges[0] + delay) + sum(ramp(edge + period / 2 + delay)
+                                                             - ramp(edge + period + delay) for edge in edges)
             folder = tmp_path / "cell" / f"point{index + 1}" / f"band{band}"
             folder.mkdir(parents=True)
-            rows = ["time v(in) v(out)"] + [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, signal_in, signal_out)]
+            rows = ["time v(in) v(out)"]
+            rows += [f"{t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, signal_in, signal_out)]
             (folder / "model_cell.txt").write_text("\n".join(rows) + "\n")
     delays = model_method.bench_delays(tmp_path, points)
     expected = np.array([[(20 + 10 * band + 5 * index) * 1e-12 for index in range(2)] for band in range(8)])

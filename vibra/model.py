@@ -543,8 +543,10 @@ CELL_EDGE = 30e-12
 # a band passes a clock when its measured edge settles within CELL_TAIL of its launch
 CELL_TAIL = 600e-12
 CELL_MARGIN = 20e-12
-# the largest time step of the cell runs; make model-method sets it against 1 ps
+# the largest time step of the cell runs below vpre, which make model-method sets against 1 ps; the band test
+# reads the line at vpre, where a tenth of a ps can move the band kept, so those runs keep 1 ps
 CELL_STEP = 2e-12
+VPRE_STEP = 1e-12
 # vpre is taken in a running 2 GHz clock, as the delay-line bench takes it, from the last of CELL_RUNNING edges;
 # the third edge is within 0.05% of the settled delay
 CELL_RUNNING = 3
@@ -577,7 +579,8 @@ ARBITER_NOMINAL = (0.0, 6e-12, -6e-12)
 # either side of its setting's nominal edge
 ARBITER_SPAN = 4e-12
 ARBITER_STEP = 0.5e-12
-ARBITER_COARSE = 2e-12
+ARBITER_GRID = np.arange(-ARBITER_SPAN, ARBITER_SPAN + ARBITER_STEP / 2, ARBITER_STEP)
+ARBITER_COARSE_INDICES = np.arange(2, len(ARBITER_GRID), 4)
 ARBITER_RETRIES = 2
 START = 100e-12
 EDGE = 15e-12
@@ -761,11 +764,13 @@ def cell_timing(index, settled=None, edge=CELL_EDGE):
     return edges, period, launch, launch + tail
 
 
-def band_run(env, folder, text, value, index, band, settled=None, edge=CELL_EDGE, step=CELL_STEP):
+def band_run(env, folder, text, value, index, band, settled=None, edge=CELL_EDGE, step=None):
     """Delay of the loaded cell in band at point index of the bias run's log, and the time its edge took to settle.
 
     A run cut short by settled that shows no settled edge is run again with the whole tail.
     """
+    if step is None:
+        step = VPRE_STEP if index == CELL_POINTS - 1 else CELL_STEP
     edges, period, launch, stop = cell_timing(index, settled, edge)
     params = {"vctrl": value, "stop": stop, "tmax": step}
     params |= {f"band{k}": bit for k, bit in enumerate(_bits(band, 3))}
@@ -1067,50 +1072,54 @@ def _threshold(pairs):
     return arbiter.threshold(skews, lates)
 
 
+def arbiter_fine(index):
+    """Indices of the grid that a fine run takes when the coarse run first reads late at its index'th skew, or
+    never when index is past its last."""
+    coarse = ARBITER_COARSE_INDICES
+    low = coarse[index - 1] + 1 if index > 0 else 0
+    high = coarse[index] if index < len(coarse) else len(ARBITER_GRID)
+    return np.arange(low, high)
+
+
 def arbiter_run(env, folder, vlock, band, ramp):
     """late threshold in tap skew of the settings none, wsel0 and wsel1, at the reset codes, vlock and band.
 
-    Each threshold lies on a grid of ARBITER_STEP within ARBITER_SPAN of its setting's nominal edge. A coarse run
-    takes every ARBITER_COARSE of the grid, and a fine run the grid between the two coarse skews around the flip,
-    so the threshold is the one that a ramp over the whole grid gives. A coarse run whose flip lies beyond its span
-    is run again, moved by its width towards the flip.
+    Each threshold lies on ARBITER_GRID about its setting's nominal edge. A coarse run takes every fourth point of
+    the grid, from the third, and must flip once, and a fine run takes the grid between the coarse skews around the
+    flip, or beyond the outer one to the end of the grid, so the threshold is the one that a ramp over the whole
+    grid gives. A setting whose flip lies beyond the grid is run again, moved by the grid's width towards the flip.
     """
     folder = Path(folder) / "arbiter"
     point = {"band": band, "frequency": ARBITER_FREQUENCY, "vctrl": round(vlock, 4), "ramp": ramp}
     kvalue = arbiter.kcode(ARBITER_FREQUENCY)
     centres = dict(zip(arbiter.WSEL, ARBITER_NOMINAL))
-    coarse = np.arange(-ARBITER_SPAN, ARBITER_SPAN + ARBITER_STEP / 2, ARBITER_COARSE)
     found, cpu = {}, 0.0
     for attempt in range(ARBITER_RETRIES + 1):
-        missing = {name: centre + coarse for name, centre in centres.items() if name not in found}
-        if not missing:
+        pending = {name: centre for name, centre in centres.items() if name not in found}
+        if not pending:
             break
-        runs, seconds = _arbiter_pass(env, folder / f"coarse{attempt}", point, missing, kvalue)
+        coarse, seconds = _arbiter_pass(env, folder / f"coarse{attempt}", point,
+                                        {name: centre + ARBITER_GRID[ARBITER_COARSE_INDICES]
+                                         for name, centre in pending.items()}, kvalue)
         cpu += seconds
-        for name, pairs in runs.items():
-            # a coarse run takes no more than one disagreement at the flip, which a fine run then sees
+        skews = {}
+        for name, pairs in coarse.items():
             lates = [late for _, late in sorted(pairs)]
             index, errors = arbiter.flip_fit(lates)
-            if errors and index in (0, len(lates)):
+            if errors:
                 raise measure.MeasureError(f"arbiter {name}: late does not turn on once as the skew rises: "
                                            f"{''.join('1' if late else '0' for late in lates)}")
+            skews[name] = pending[name] + ARBITER_GRID[arbiter_fine(index)]
+        fine, seconds = _arbiter_pass(env, folder / f"fine{attempt}", point, skews, kvalue)
+        cpu += seconds
+        for name in pending:
             try:
-                _threshold(pairs)
-                found[name] = pairs
+                found[name] = _threshold(coarse[name] + fine[name])
             except arbiter.OutOfRange as error:
                 if attempt == ARBITER_RETRIES:
                     raise measure.MeasureError(f"arbiter {name}: {error}") from None
                 centres[name] += error.direction * 2 * ARBITER_SPAN
-
-    fine = {}
-    for name in arbiter.WSEL:
-        skews, lates = zip(*sorted(found[name]))
-        index, _ = arbiter.flip_fit(lates)
-        steps = round((skews[index] - skews[index - 1]) / ARBITER_STEP)
-        fine[name] = skews[index - 1] + ARBITER_STEP * np.arange(1, steps)
-    runs, seconds = _arbiter_pass(env, folder / "fine", point, fine, kvalue)
-    cpu += seconds
-    return tuple(_threshold(found[name] + runs.get(name, [])) for name in arbiter.WSEL), cpu
+    return tuple(found[name] for name in arbiter.WSEL), cpu
 
 
 def loop_capacitor(env, path=spice.ROOT / "circuits" / "dll.sp"):

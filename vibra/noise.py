@@ -22,7 +22,7 @@ KICK_WIDTH = 1e-12
 # the runs power up from nothing: the quiet run's last cycle places the kicks to well within a ps, and the kick run
 # holds its kicks until the cell delays move less than SETTLED_DRIFT from one cycle to the next
 QUIET_CYCLES = 4
-LEAD_CYCLES = 7
+LEAD_CYCLES = 8
 SETTLED_DRIFT = 0.002e-12
 SOURCE_FALL = 50e-12
 RAIL = 0.03
