@@ -4,7 +4,7 @@ FREF ?= 2e9
 JOBS ?= 8
 SIGNOFF_RUN_NAME ?= the sign-off run
 
-.PHONY: all setup netlists loop loops arbiter-grid arbiter-method delay-line flow wire2 crossings diffusion test pytest signoff report clean
+.PHONY: all setup netlists loop loops arbiter-grid arbiter-method model-method delay-line flow wire2 crossings diffusion test pytest signoff report clean
 
 all: setup netlists
 
@@ -51,6 +51,13 @@ arbiter-method: setup netlists
 		> build/arbiter_method/$(c).log 2>&1;)
 	python3 -m vibra.arbiter_method build/arbiter_method/checks doc/arbiter_method.rst \
 		$(foreach c,$(LOOP_CORNERS),build/arbiter_method/$(c))
+
+# outside ci: the model bench at every corner, then its shortened runs against the full runs they stand for
+model-method: setup netlists
+	@mkdir -p build/model_method
+	$(foreach c,$(LOOP_CORNERS),\
+		signoff sim $(CONFIG) model --corner $(c) --out build/model_method/$(c) > build/model_method/$(c).log 2>&1 &) wait
+	python3 -m vibra.model_method build/model_method doc/model_method.rst
 
 delay-line: setup netlists
 	signoff sim $(CONFIG) delay_line --corner tt
