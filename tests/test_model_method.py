@@ -50,8 +50,10 @@ def result(**changes):
 
 def test_misses_pass_small_differences_and_catch_each_figure():
     assert model_method.misses(result()) == []
-    assert "arbiter" in model_method.misses(result(arbiter=((0.25e-12, 4.75e-12, -5.25e-12),
-                                                            (0.25e-12, 4.75e-12, -4.75e-12))))[0]
+    one_point = ((0.25e-12, 4.75e-12, -5.25e-12), (0.25e-12, 5.25e-12, -5.25e-12))
+    assert model_method.misses(result(arbiter=one_point)) == []
+    two_points = ((0.25e-12, 4.75e-12, -5.25e-12), (0.25e-12, 4.75e-12, -4.25e-12))
+    assert "arbiter threshold moves by 1.00 ps" in model_method.misses(result(arbiter=two_points))[0]
     for cell in (0.2, -0.2):
         assert "cell delay" in model_method.misses(result(cell=(cell, 40)))[0]
     for gain in ((1.085, 1.09), (1.09, 1.085)):
@@ -83,3 +85,11 @@ def test_bench_delays_read_each_band_at_each_point(tmp_path):
     delays = model_method.bench_delays(tmp_path, points)
     expected = np.array([[(20 + 10 * band + 5 * index) * 1e-12 for index in range(2)] for band in range(8)])
     assert delays == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_render_names_the_runs_and_what_lies_outside_its_tolerance():
+    full = result(arbiter_cpu=(50.0, 100.0), cell_cpu=(80.0, 180.0), charge_cpu=(70.0, 120.0), run="build/x/tt")
+    text = model_method.render([full], "build/x")
+    assert "under build/x" in text and "build/x/tt" in text and "inside the tolerances" in text
+    text = model_method.render([full | {"gain": (1.085, 1.095)}], "build/x")
+    assert "Outside its tolerance: tt: the pump's gain moves by" in text
