@@ -38,17 +38,25 @@ xl315 ck315 ld315 vdd vss phase_buffer
 xl360 ck360 lb360 vdd vss phase_buffer
 xl405 ck405 ld405 vdd vss phase_buffer
 
-* arbiter buffers, and the buffer's input load where unused
+* arbiter buffers, dummies where unused, each dummy loaded as the arbiter's source legs
+* an input stage alone in place of a dummy saved 0.33 mW at tt but cost the self-test 0.5 ps of margin at ss_hot
 xa000 ck000 ab000 vdd_arbiter_buffers vss arbiter_buffer
 xa045 ck045 ab045 vdd_arbiter_buffers vss arbiter_buffer
-xa090 ck090 vdd_arbiter_buffers vss arbiter_buffer_dummy
-xa135 ck135 vdd_arbiter_buffers vss arbiter_buffer_dummy
-xa180 ck180 vdd_arbiter_buffers vss arbiter_buffer_dummy
-xa225 ck225 vdd_arbiter_buffers vss arbiter_buffer_dummy
-xa270 ck270 vdd_arbiter_buffers vss arbiter_buffer_dummy
-xa315 ck315 vdd_arbiter_buffers vss arbiter_buffer_dummy
+xa090 ck090 ad090 vdd_arbiter_buffers vss arbiter_buffer
+xa135 ck135 ad135 vdd_arbiter_buffers vss arbiter_buffer
+xa180 ck180 ad180 vdd_arbiter_buffers vss arbiter_buffer
+xa225 ck225 ad225 vdd_arbiter_buffers vss arbiter_buffer
+xa270 ck270 ad270 vdd_arbiter_buffers vss arbiter_buffer
+xa315 ck315 ad315 vdd_arbiter_buffers vss arbiter_buffer
 xa360 ck360 ab360 vdd_arbiter_buffers vss arbiter_buffer
-xa405 ck405 vdd_arbiter_buffers vss arbiter_buffer_dummy
+xa405 ck405 ad405 vdd_arbiter_buffers vss arbiter_buffer
+Ca090 ad090 vss {16f*cscale}
+Ca135 ad135 vss {16f*cscale}
+Ca180 ad180 vss {16f*cscale}
+Ca225 ad225 vss {16f*cscale}
+Ca270 ad270 vss {16f*cscale}
+Ca315 ad315 vss {16f*cscale}
+Ca405 ad405 vss {16f*cscale}
 
 * self-test samplers, dummies at the ends
 xs000 sclk ck000 mref sd000 vdd vss saff
@@ -68,7 +76,8 @@ xhalf tw000 sclk vbp vbn band0 band1 band2 vdd vss half_cell
 xtp tw000 tpd vdd vss phase_buffer
 Cts tpd vss {10f*cscale}
 xtl tw000 tld vdd vss phase_buffer
-xta tw000 vdd_arbiter_buffers vss arbiter_buffer_dummy
+xta tw000 tad vdd_arbiter_buffers vss arbiter_buffer
+Cta tad vss {16f*cscale}
 xts sclk tw000 mref tsd vdd vss saff
 
 Cw_ck045 ck045 vss {wire*cscale}
@@ -95,4 +104,12 @@ Cw_tw000 tw000 vss {wire*cscale}
 Cw_tpd tpd vss {wire*cscale}
 Cw_tld tld vss {wire*cscale}
 Cw_tsd tsd vss {wire*cscale}
+Cw_ad090 ad090 vss {wire*cscale}
+Cw_ad135 ad135 vss {wire*cscale}
+Cw_ad180 ad180 vss {wire*cscale}
+Cw_ad225 ad225 vss {wire*cscale}
+Cw_ad270 ad270 vss {wire*cscale}
+Cw_ad315 ad315 vss {wire*cscale}
+Cw_ad405 ad405 vss {wire*cscale}
+Cw_tad tad vss {wire*cscale}
 .ends delay_line

@@ -605,10 +605,30 @@ controller           die area in Controller layout           flow bench, layout
 Power
 -----
 
-The loop bench measures the analog part's supply power in lock at 2 GHz (Results): 3.92 mW at tt, 2.97 mW at
-ss_hot and 5.63 mW at ff_cold (schematic, the sign-off run of a clean clone of d23e3e5). The controller's power is
+The loop bench measures the analog part's supply power in lock at 2 GHz (Results): 4.25 mW at tt, 3.22 mW at
+ss_hot and 6.11 mW at ff_cold (schematic, the sign-off run of a clean clone of 9c5494a). The controller's power is
 the flow bench's vectorless estimate at the typical libraries and 550 MHz (Controller layout), so the IP's power
 at tt is their sum, within the 20 mW limit by a wide margin.
+
+The arbiter and its tap buffers have supply pins of their own, one a group, which the product ties to vdd. The
+loop bench averages each over the same 32 cycles in lock.
+
+======================================  =======  =======  =======
+arbiter supply group (mW)               tt       ss_hot   ff_cold
+======================================  =======  =======  =======
+tap buffers (three real, eight dummy)   0.114    0.101    0.142
+source legs                             0.093    0.082    0.110
+chains                                  0.098    0.093    0.113
+sampler and timer                       0.054    0.052    0.066
+bias, trims and decode                  0.158    0.107    0.248
+arbiter in all                          0.517    0.436    0.677
+======================================  =======  =======  =======
+
+In that run the seven dummy buffers and the twin's were their input stage alone, which cost the self-test
+0.49 ps of margin at ss_hot. They are whole buffers again, each loaded as the arbiter's source legs, so the tap
+buffers take about 0.44 mW at tt and the arbiter about 0.85 mW, against the plan's 0.5 mW (on the pending list).
+Before the step trim's units went to half a fin's current the arbiter took 1.21 mW at tt (Design failures,
+"Arbiter power").
 
 Plots
 -----

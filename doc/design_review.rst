@@ -443,3 +443,49 @@ a further reading of the revised plan. Rows R9 and Q1 to Q3 are the arbiter's, r
        flicker density at 10, 100 and 1000 times the defaults.
      - Model bench at every corner (jitter_flicker10_ps, jitter_flicker100_ps, jitter_flicker1000_ps), sign-off
        run of a clean clone of d23e3e5.
+
+Review of the calibrated comparator and the cost of the top level
+-----------------------------------------------------------------
+
+The calibrated comparator's first build was reviewed by a clean-clone CI run of 6dd70de, its leaves, benches and
+run folders. Rows S1 to S3 are the cost and power findings; the window's findings (S4 to S6) are answered with the
+window's own work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - S1
+     - CI took 78 minutes: the spec part 53 minutes (306.5 core-minutes), the loop's fits, main and drained runs one
+       after another, the arbiter bench 20 to 28 and the model bench 10 to 11 core-minutes a corner, the pump
+       fault's model bench 24 minutes of wall time.
+     - blocker
+     - Partly built. The loop's drained run goes beside its main run and its fits run four side by side; the model
+       bench's fit decks run side by side and shortened (5 to 6 core-minutes a corner by its own runs); the arbiter
+       bench times its read cycles at trtol 1 and runs the offset search in the deck; the runs that check a bench's
+       method moved to ``make arbiter-method`` and ``make model-method``. Every bench prints ``cpu_s`` for every
+       process that it started, and ``doc/cpu.rst`` gives the spec part and the faults against their budgets.
+       The loop's main run stays over 20 minutes, so CI stays over 35.
+     - ``doc/cpu.rst`` and the CI wall time (``signoff/pending``, bench_cpu and ci_time).
+   * - S2
+     - The top level's cost follows its device count: 1347 FinFETs, 502 of them in the arbiter and 44 in its tap
+       buffers.
+     - major
+     - Partly built. Parallel copies are one device of their summed fins (the two source legs of each source, the
+       four midrail copies, the reference offset bank's constant lines), and the dummy tap buffers keep only their
+       input stage: 1281 FinFETs, 456 in the arbiter. The chains and their decode, which the calibration uses,
+       were not cut.
+     - ``python3 -m vibra.netlists circuits`` prints every leaf's count and the top level's; the loop bench prints
+       ``devices``.
+   * - S3
+     - The arbiter cost a quarter of the IP's power: 3.92 to 4.97 mW in lock at tt when it went in.
+     - major
+     - Partly built. The arbiter's groups have their own supply pins, and the loop bench prints its power by group.
+       Dummy buffers of one stage and a step trim of half-current units with no dump took it from 1.21 to 0.52 mW
+       at tt, over its 0.5 mW (Design failures, "Arbiter power").
+     - Loop bench at tt (arbiter_power_mw and its five groups); ``signoff/pending``, arbiter_power.

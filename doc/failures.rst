@@ -698,3 +698,63 @@ the arbiter makes each loop time step about 1.5 times as costly. In the model be
 at the reset codes take 104 s, where the three copies of the earlier arbiter took 28 s in an earlier run on the
 same loaded machine. Most of the rest is likely the machine's load, which can double a bench's time, but that
 share was not measured. This stays open until a sign-off run gives the times on an unloaded machine.
+
+Loop bench time by its parts
+----------------------------
+
+The drained run now goes beside the main run, each on one thread in its own folder. It saves its wall time, 8.8
+minutes at tt and 12.5 at ff_cold, but no CPU, so the bench stays at 42 to 59 core-minutes a corner against its 20
+(loop bench at tt and ff_cold on 6dd70de and on the change, a load of 4 to 7 on the eight cores). The main run's
+cost is device evaluation, about 92% of it at 5.6 to 6.2 us a FinFET and Newton iteration at every corner. Its
+control (a pause, twelve measures and a resume every cycle), its output and its options took under 1 s of its
+1770 s. A cycle costs 13.7 to 16.7 s at tt and 16.2 to 23.7 s at ff_cold, where the truncation control rejects
+14.6% of the steps against 1.3% at tt. With 108 to 115 cycles a run, a main run under 20 minutes needs about 1,000
+FinFETs at tt and 740 at ff_cold, where the top level has 1281. A drained run as a bench of its own was not taken,
+because it would repeat the fits (about 540 s) for its band and vpre. Not tried: starting the main run from the
+settled state of the held pump, which the product reaches after its preset and band search, so that fewer hold
+cycles are simulated.
+
+Arbiter power
+-------------
+
+Measured on its own supplies at tt (``benches/arbiter_power.sp``, the line held at the tt lock vctrl, schematic),
+the arbiter with its tap buffers took 1.21 mW: 0.44 in the tap buffers, 0.09 in the source legs, 0.10 in the
+chains, 0.05 in the sampler and timer and 0.52 in the bias, the trims and the decode. Dummy buffers of their input stage
+alone on the taps that feed no arbiter input cut the tap buffers to 0.11 mW (0.88 mW in all), but in the CI run of
+a clean clone of 9c5494a the self-test margin at ss_hot fell from 10.18 to 9.69 ps (2.2 GHz, band 0, ck225),
+under its 10 ps row, so the dummies are whole buffers again and the self-test bench gives 10.18 ps there. A step trim at half a fin's current a unit with no dump diode, its
+diode at 7:8 and no capacitor on the trim node cut the bias to 0.16 mW (0.515 mW in all), but it doubled the spread
+of the calibrated stage at ff_cold, whose upper window edge moved from 6.59 to 7.29 ps (arbiter bench, ff_cold,
+20 seeds). A buffer second stage at fanout four moved the nominal chip's wsel0 edge 0.11 ps lower and was
+reverted. A step trim back at one fin a unit, with the 7:4 diode and the trim node's capacitor but still no dump,
+gives the window 5.12 to 6.47 ps at ff_cold; it was built after the sign-off run named in the datasheet and is not
+in the product yet. The 0.5 mW budget is not met: with whole dummy buffers the arbiter takes about 0.85 mW at tt.
+
+Arbiter bench time and its numerical error
+------------------------------------------
+
+The arbiter deck ran at trtol 7, which moved the pin timing through the starved stages by up to 0.31 ps in normal
+mode and 0.62 to 0.69 ps in calibrate mode against a converged run (reltol 1e-5, trtol 1), and pulled the window
+edges in by 0.2 to 0.3 ps. The first zero-mode cycle after a normal cycle also read 0.54 to 1.11 ps low, which had
+set the tt offset figure through seed 1, and a step curve read on its second cycle after a change kept up to a few
+ps of the change. Every cycle that the bench reads now runs at trtol 1 inside a window around its edges and its
+sampler clock, and at trtol 20 outside; a guard cycle follows each mode change; the controller's offset search
+runs in the deck itself. The bench then took 16.5, 13.5 and 20.9 core-minutes (tt, ss_hot, ff_cold, on the netlist
+before the device cut) against 20.6 at tt before, still over its 10. Tried without a gain: operating points from
+saved node sets (Newton failed from another mode), trtol 50 between windows (3%), a 10 ps maximum step (4%, with
+0.009 ps of timing moved), reltol 3e-3 between windows (singular matrix), gear integration (1.07 ps of calibrate
+error) and a longer operating-point step. The decision ramps, tolerance and settling checks moved to ``make
+arbiter-method`` (``doc/arbiter_method.rst``).
+
+Model bench time
+----------------
+
+The model bench took 10.4 to 12.6 core-minutes a corner against 6. Its fit decks now run side by side, one run a
+band and a skew; each band's cell run stops 20 ps after its edge settled at the point below; the detector and
+pump run 12 comparisons a skew; the arbiter's thresholds come from four coarse skews a setting and a fine run
+around the flip; and the noise kicks start at cycle 8, with a check that the cell has settled. It took 5.6, 5.0
+and 5.9 core-minutes at tt, ss_hot and ff_cold (runs of the change, a load of 4 to 7). Not kept: 2 ps steps at vpre,
+which lengthened band 7 at ff_cold by 0.12 ps and flipped one band-test point; 2 ps steps in the detector and pump
+runs (pump gain +0.5%); dropping the chain's last cell (delays moved 0.4 to 0.6%); a ngspice stop to end each run
+early, which made each time point 13% dearer. The lock sweep already ran its 41 points in one Icarus simulation of
+2.4 to 3.6 s. ``make model-method`` compares the shortened runs with the full ones (``doc/model_method.rst``).

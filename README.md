@@ -66,6 +66,12 @@ signed off.
 | controller nets over the libraries' slew / capacitance limit, either clock | 0 / 0 |  |  | 0 / 0 (the project's own rows) | flow, layout |
 | area of the analog part, estimate from the devices (um²) | 4994 | | | | `python3 -m vibra.area` |
 
+The CI run of a clean clone of 9c5494a (64.7 minutes) is the latest: `doc/results.rst` and `doc/cpu.rst` hold
+its figures. It locked the loop at every corner with static errors of 1.07, 0.30 and 2.11 ps and the arbiter's window
+at 5.15 to 6.90, 5.02 to 6.55 and 5.05 to 7.42 ps, and it missed the self-test margin at ss_hot (9.69 ps) on
+one-stage dummy tap buffers, which the present netlist no longer has. The table above keeps the run of c03c893
+until a run of the present netlist replaces it.
+
 Every device carries its source and drain diffusion from one per-fin figure, checked against the kit's extracted
 inverters (`make diffusion`, datasheet, Operating conditions). The doubled wire load (`make wire2`) and the crossings
 (`make crossings`) were run on the design before those loads and have not been rerun; their tables in the datasheet
@@ -161,6 +167,7 @@ CI, `make loops` runs the loop bench at 1.8 and 2.2 GHz at every corner into `bu
 | missing | out | latched when the reference stops for 2 to 10 ns, until clear |
 | ready | out | start flop output |
 | vctrl | inout | loop control voltage |
+| vdd_arbiter_buffers, vdd_arbiter_legs, vdd_arbiter_chains, vdd_arbiter_sampler, vdd_arbiter_bias | supply | the arbiter's tap buffers, source legs, chains, sampler and timer, and bias with trims and decode, each on its own pin so that the loop bench measures its power by group; tied to vdd in the product |
 | vdd, vss | supply | 0.70 V ± 5% |
 
 The controller (`rtl/controller.sv`) takes clk4, rst_n, word[7:0] (word[7] is ck045), late and missing, and
