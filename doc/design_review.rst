@@ -477,15 +477,15 @@ window's own work.
        buffers.
      - major
      - Partly built. Parallel copies are one device of their summed fins (the two source legs of each source, the
-       four midrail copies, the reference offset bank's constant lines), and the dummy tap buffers keep only their
-       input stage: 1281 FinFETs, 456 in the arbiter. The chains and their decode, which the calibration uses,
-       were not cut.
+       four midrail copies, the reference offset bank's constant lines): 1297 FinFETs in the top level, 456 in the
+       arbiter. The chains and their decode, which the calibration uses, were not cut.
      - ``python3 -m vibra.netlists circuits`` prints every leaf's count and the top level's; the loop bench prints
        ``devices``.
    * - S3
      - The arbiter cost a quarter of the IP's power: 3.92 to 4.97 mW in lock at tt when it went in.
      - major
      - Partly built. The arbiter's groups have their own supply pins, and the loop bench prints its power by group.
-       Dummy buffers of one stage and a step trim of half-current units with no dump took it from 1.21 to 0.52 mW
-       at tt, over its 0.5 mW (Design failures, "Arbiter power").
+       A step trim of half-current units with no dump took it from 1.21 to about 0.85 mW at tt, and dummy buffers
+       of one stage to 0.52 mW, but those cost the self-test margin at ss_hot and were taken out again (Design
+       failures, "Arbiter power").
      - Loop bench at tt (arbiter_power_mw and its five groups); ``signoff/pending``, arbiter_power.
