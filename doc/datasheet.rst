@@ -626,7 +626,9 @@ arbiter in all                          0.517    0.436    0.677
 
 In that run the seven dummy buffers and the twin's were their input stage alone, which cost the self-test
 0.49 ps of margin at ss_hot. They are whole buffers again, each loaded as the arbiter's source legs, so the tap
-buffers take about 0.44 mW at tt and the arbiter about 0.85 mW, against the plan's 0.5 mW (on the pending list).
+buffers take 0.444 mW at tt and the arbiter 0.845 mW, against the plan's 0.5 mW (on the pending list), and the
+analog part 4.59 mW (the arbiter power deck, ``benches/arbiter_power.sp``, on 5f66a50 at tt with vctrl held at
+0.4152 V in band 2, schematic).
 Before the step trim's units went to half a fin's current the arbiter took 1.21 mW at tt (Design failures,
 "Arbiter power").
 

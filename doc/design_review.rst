@@ -485,7 +485,7 @@ window's own work.
      - The arbiter cost a quarter of the IP's power: 3.92 to 4.97 mW in lock at tt when it went in.
      - major
      - Partly built. The arbiter's groups have their own supply pins, and the loop bench prints its power by group.
-       A step trim of half-current units with no dump took it from 1.21 to about 0.85 mW at tt, and dummy buffers
+       A step trim of half-current units with no dump took it from 1.21 to 0.845 mW at tt, and dummy buffers
        of one stage to 0.52 mW, but those cost the self-test margin at ss_hot and were taken out again (Design
        failures, "Arbiter power").
      - Loop bench at tt (arbiter_power_mw and its five groups); ``signoff/pending``, arbiter_power.

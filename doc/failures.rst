@@ -728,7 +728,7 @@ of the calibrated stage at ff_cold, whose upper window edge moved from 6.59 to 7
 20 seeds). A buffer second stage at fanout four moved the nominal chip's wsel0 edge 0.11 ps lower and was
 reverted. A step trim back at one fin a unit, with the 7:4 diode and the trim node's capacitor but still no dump,
 gives the window 5.12 to 6.47 ps at ff_cold; it was built after the sign-off run named in the datasheet and is not
-in the product yet. The 0.5 mW budget is not met: with whole dummy buffers the arbiter takes about 0.85 mW at tt.
+in the product yet. The 0.5 mW budget is not met: with whole dummy buffers the arbiter takes 0.845 mW at tt (the arbiter power deck on 5f66a50, vctrl held at the tt lock).
 
 Arbiter bench time and its numerical error
 ------------------------------------------
