@@ -1,18 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from vibra import arbiter, arbiter_method, measure
 
 PS = 1e-12
-HEADER = """* ss_hot
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.option seed=1
-.temp 125
-.param vdd=0.665
-.param cscale=1.2
-.param rscale=1.2
-.param wire=1.5e-16
-.param mismatch=0
-"""
+HEADER = "* ss_hot\n" + (Path(__file__).parent / "cases" / "header_ss_hot.spice").read_text()
 
 
 def bench_run(tmp_path, corner="ss_hot", header=HEADER):

@@ -1,17 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from vibra import model, model_method
 
-HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.option seed=1
-.temp 125
-.param vdd=0.665
-.param cscale=1.2
-.param rscale=1.2
-.param wire=1.5e-16
-.param mismatch=0
-"""
+HEADER = (Path(__file__).parent / "cases" / "header_ss_hot.spice").read_text()
 
 
 def run_folder(tmp_path, header=HEADER):
