@@ -96,7 +96,7 @@ lists every figure and `doc/cpu.rst` the CPU time of each bench in the same run,
 | `signoff` | the project's sign-off, which the project needs and does not carry. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list, `signoff/pending`. |
 | ngspice 45 with OSDI | every bench |
 | ASAP7 kit under `PDK_ROOT` | BSIM-CMG models and the INVx2 cell that drives the reference |
-| Icarus Verilog 13 and cocotb | the controller's bench around the loop model, and its reset test |
+| Icarus Verilog 13 and cocotb | the controller's bench around the loop model, and its reset test. Icarus 13 does not support the unpacked array parameter in `rtl/trim.svh`, so these benches compile `controller.sv` with the same table written as constant nets. |
 | OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD, Yosys (read_slang) and KLayout | the controller from RTL to a routed layout on the kit's asap7 platform (`flow/run.sh`) and its timing at the slow and fast corners |
 | Python 3.11 with numpy, scipy, pytest, cocotb, matplotlib | measurement code, the loop model, benches, tests, plots |
 
